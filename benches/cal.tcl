@@ -1,0 +1,327 @@
+# cal.tcl RANGE: the calibration bench of one range (high or low), whole circuit on transistors with the search logic.
+# A signoff command bench: it runs in the project's root with SIGNOFF_DIR, SIGNOFF_HEADER (models, corner, seed),
+# SIGNOFF_NETLIST (the leaf cells) and the corner's parameters set, writes its decks into SIGNOFF_DIR and prints
+# only figures, `name = value`, on standard output. Any failed simulation or measure exits non-zero.
+#
+#   run A  CODE forced to 16, EN, kick, then CAP 0..7 for 40 ns each: the frequency of each; the nearest code is kept.
+#   run B  CAP set, EN rises, kick, the search logic runs: code; over 200 ns from DONE + 100 ns: amp_v, power_mw,
+#          env_pp_pct, vds_vov_min, freq_err_pct; over the whole run: vmax_hv_v, vmax_lv_v (device and terminals named).
+#   run C  the calibrated code forced, EN, kick: t90_ns from EN.
+#   noise  .noise at the balanced bias of the calibrated code (device densities into a noiseless sense resistor) and an
+#          .ac of the tank's loss: pn_dbc (Leeson estimate, labelled so) and ode_db.
+
+set root [pwd]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts devices.tcl]
+
+proc die {msg} { puts stderr "cal.tcl: $msg"; exit 1 }
+proc env_or_die {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { die "$name is not set: run this bench through signoff" }
+    return $::env($name)
+}
+proc slurp {path} {
+    if {[catch {open $path} f]} { die "$path: $f" }
+    set t [read $f]; close $f; return $t
+}
+
+if {[llength $argv] != 1 || [lindex $argv 0] ni {high low}} { die "usage: cal.tcl high|low" }
+set range_name [lindex $argv 0]
+set range [expr {$range_name eq "high" ? 1 : 0}]
+set dir     [env_or_die SIGNOFF_DIR]
+set header  [env_or_die SIGNOFF_HEADER]
+set netlist [env_or_die SIGNOFF_NETLIST]
+set vdd     [env_or_die SIGNOFF_VDD]
+set vddd    [env_or_die SIGNOFF_VDDD]
+set vref    [env_or_die SIGNOFF_VREF]
+set temp_k  [expr {[env_or_die SIGNOFF_TEMP] + 273.15}]
+
+set f0 2.44e9
+set fm 1e6
+set q_inductor 10.0
+set tstep 5p
+set tmax 5e-12
+
+# ---- deck assembly ---------------------------------------------------------------------------------------
+
+# The logic's d_cosim include names its library under $ROOT; put the project's path in.
+set logic_inc [file join $dir logic.spice]
+set f [open $logic_inc w]
+puts $f [string map [list {$ROOT} $root] [slurp [file join $root benches include logic.spice]]]
+close $f
+
+set dut_line "XDUT VDD 0 VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL timbrel"
+
+proc common {title params} {
+    global header netlist root dut_line range
+    return [join [list "Timbrel $title" \
+        ".include $header" ".include $netlist" \
+        ".include $root/spice/core.spice" ".include $root/spice/timbrel.spice" \
+        ".include $root/benches/include/tank.spice" \
+        ".param range=$range en0=0 ten=20n $params" \
+        ".include $root/benches/include/sources.spice" \
+        "XTANK VDD LP LN tank_l" $dut_line] \n]
+}
+
+# A static logic level on a pin through 500 ohm, as the pad driver gives it.
+proc static_pin {name level} {
+    return "V$name ${name}_s 0 [expr {$level ? {{vddd}} : 0}]\nR$name ${name}_s $name 500"
+}
+proc static_code {code} {
+    set out {}
+    for {set b 0} {$b < 5} {incr b} { lappend out [static_pin CODE$b [expr {($code >> $b) & 1}]] }
+    return [join $out \n]
+}
+proc static_cap {cap} {
+    set out {}
+    for {set b 0} {$b < 3} {incr b} { lappend out [static_pin CAP$b [expr {($cap >> $b) & 1}]] }
+    return [join $out \n]
+}
+
+# Run ngspice on a deck in the bench's folder; fail on any error line of its log.
+proc run_deck {name text} {
+    global dir
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]; puts $f "$text\n.end"; close $f
+    set log [file join $dir $name.log]
+    set t0 [clock milliseconds]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} err]} {
+        # ngspice's exit code is not reliable; the log decides below.
+    }
+    set text [slurp $log]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: |no such vector|Unable to open|failed!|is not a valid} $line]} {
+            die "$name: ngspice: [string trim $line] (see $log)"
+        }
+    }
+    puts stderr "cal.tcl: $name took [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+    return $text
+}
+
+# Values that a deck echoed as "tag value ..." lines, tag first: a dict tag -> rest of line. Fails if one is absent.
+proc echoed {log tags} {
+    set out [dict create]
+    foreach line [split $log \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] >= 2 && [lindex $w 0] in $tags} { dict set out [lindex $w 0] [lrange $w 1 end] }
+    }
+    foreach t $tags {
+        if {![dict exists $out $t]} { die "the log has no '$t' line" }
+        foreach v [dict get $out $t] { if {![string is double -strict $v]} { die "'$t' reads '$v', not a number" } }
+    }
+    return $out
+}
+
+proc wrdata_cmds {file vectors} {
+    return "set wr_singlescale\nset wr_vecnames\noption numdgt=7\nwrdata $file $vectors"
+}
+
+# ---- run A: frequency of each CAP code at a forced code of 16 --------------------------------------------
+set slot0 200e-9
+set slot 40e-9
+set capsrc {}
+for {set b 0} {$b < 3} {incr b} {
+    set pwl "0 0"
+    set level 0
+    for {set k 0} {$k < 8} {incr k} {
+        set want [expr {($k >> $b) & 1}]
+        set ts [expr {$slot0 + $k * $slot}]
+        if {$want != $level} {
+            append pwl " [format %.4g $ts] [expr {$level ? {{vddd}} : 0}] [format %.4g [expr {$ts + 200e-12}]] [expr {$want ? {{vddd}} : 0}]"
+            set level $want
+        }
+    }
+    lappend capsrc "VCAP$b CAP${b}_s 0 PWL($pwl)\nRCAP$b CAP${b}_s CAP$b 500"
+}
+set tstopA [expr {$slot0 + 8 * $slot}]
+set deckA [join [list [common "run A: CAP sweep at code 16" ""] [join $capsrc \n] [static_code 16] \
+    ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
+    ".save v(lp) v(ln)" ".control" "tran $tstep $tstopA 0 $tmax" "let vd = v(lp) - v(ln)" \
+    [wrdata_cmds runA.dat vd] ".endc"] \n]
+run_deck runA $deckA
+set wa [meas::read_wrdata [file join $dir runA.dat]]
+set t [dict get $wa time]
+set vd [dict get $wa vd]
+set bestcap -1; set besterr 1e9
+for {set k 0} {$k < 8} {incr k} {
+    set ts [expr {$slot0 + $k * $slot}]
+    set fk [meas::frequency $t $vd [expr {$ts + 15e-9}] [expr {$ts + $slot - 1e-12}]]
+    set ek [meas::freq_err_pct $fk $f0]
+    puts "fcap${k}_ghz = [format %.5f [expr {$fk / 1e9}]]"
+    if {$ek < $besterr} { set besterr $ek; set bestcap $k }
+}
+puts "cap = $bestcap"
+
+# ---- run B: the calibration transient with the search logic ----------------------------------------------
+set logic_vlogic [expr {0.92 * $vddd}]
+set top [dev::read_subckts "[slurp $netlist]\n[slurp $root/spice/core.spice]\n[slurp $root/spice/timbrel.spice]" ip]
+set devices [dev::devices $top $dut_line]
+if {[llength $devices] < 20} { die "only [llength $devices] MOS devices found below XDUT: the netlist is not the circuit" }
+set pairs [dev::node_pairs $devices]
+
+# The pair devices: one on each side, by drain (LP, LN), for V_DS/V_ov.
+set pairdev {}
+foreach side {lp ln} {
+    foreach d $devices {
+        lassign $d name model r n
+        if {[string match xdut.xcore.xpair.* $name] && $model eq "sg13_hv_nmos" && [lindex $n 0] eq $side} {
+            lappend pairdev [list $name {*}[lrange $n 0 2]]
+            break
+        }
+    }
+}
+if {[llength $pairdev] != 2} { die "no pair device with its drain on each tank node under xdut.xcore.xpair" }
+
+set nodes [dict create lp 1 ln 1 done 1 code0 1 code1 1 code2 1 code3 1 code4 1]
+foreach p $pairs { foreach n $p { if {$n ne "0"} { dict set nodes $n 1 } } }
+foreach p $pairdev { foreach n [lrange $p 1 3] { dict set nodes $n 1 } }
+set saves "v([join [dict keys $nodes] {) v(}])"
+set stress_cmds {}
+set i 0
+foreach p $pairs {
+    lassign $p a b
+    set expr [expr {$a eq "0" ? "v($b)" : ($b eq "0" ? "v($a)" : "v($a) - v($b)")}]
+    lappend stress_cmds "let st = vecmax(abs($expr))" "echo \"pair $a $b \$&st\""
+}
+set pv {}
+set k 0
+foreach p $pairdev {
+    lassign $p name d g s
+    lappend pv "let pd$k = v($d)" "let pg$k = v($g)" "let ps$k = v($s)"
+    incr k
+}
+set tstopB 2.4e-6
+set deckB [join [list [common "run B: calibration, $range_name range" "vlogic=$logic_vlogic"] \
+    [static_cap $bestcap] ".include $dir/logic.spice" \
+    ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
+    ".save $saves i(vsup) i(vsupd) i(vsref)" \
+    ".control" "tran $tstep $tstopB 0 $tmax" \
+    "meas tran tdone when v(done)=[expr {$logic_vlogic / 2}] rise=1" \
+    "meas tran c0 find v(code0) at=[expr {$tstopB - 1e-9}]" "meas tran c1 find v(code1) at=[expr {$tstopB - 1e-9}]" \
+    "meas tran c2 find v(code2) at=[expr {$tstopB - 1e-9}]" "meas tran c3 find v(code3) at=[expr {$tstopB - 1e-9}]" \
+    "meas tran c4 find v(code4) at=[expr {$tstopB - 1e-9}]" \
+    "echo \"done_at \$&tdone\"" "echo \"codebits \$&c0 \$&c1 \$&c2 \$&c3 \$&c4\"" \
+    {*}$stress_cmds \
+    "let vd = v(lp) - v(ln)" "let isup = i(vsup)" "let isupd = i(vsupd)" "let isref = i(vsref)" {*}$pv \
+    [wrdata_cmds runB.dat "vd isup isupd isref pd0 pg0 ps0 pd1 pg1 ps1"] ".endc"] \n]
+set logB [run_deck runB $deckB]
+set e [echoed $logB {done_at codebits}]
+set tdone [dict get $e done_at]
+set code 0
+set b 0
+foreach v [dict get $e codebits] {
+    if {$v > 0.7 * $logic_vlogic} { incr code [expr {1 << $b}] } elseif {$v > 0.3 * $logic_vlogic} { die "CODE$b sits at $v V, no logic level" }
+    incr b
+}
+set t0 [expr {$tdone + 100e-9}]
+set t1 [expr {$tdone + 300e-9}]
+if {$t1 > $tstopB} { die "DONE at $tdone s leaves no 200 ns window before $tstopB s" }
+
+# Stress maxima: one line a node pair, each read back.
+set maxima [dict create]
+foreach line [split $logB \n] {
+    if {[regexp {^pair (\S+) (\S+) (\S+)$} $line -> a b v]} {
+        if {![string is double -strict $v]} { die "stress of $a $b reads '$v'" }
+        dict set maxima [lsort [list $a $b]] $v
+    }
+}
+if {[dict size $maxima] != [llength $pairs]} { die "[dict size $maxima] stress maxima read for [llength $pairs] node pairs" }
+set stress [dev::stress $devices $maxima]
+
+set wb [meas::read_wrdata [file join $dir runB.dat]]
+set t [dict get $wb time]
+set vd [dict get $wb vd]
+lassign [meas::envelope $t $vd $t0 $t1] amp env_pp
+set fB [meas::frequency $t $vd $t0 $t1]
+set n [llength $t]
+set pw [meas::mean_power $t [list [lrepeat $n $vdd] [lrepeat $n $vddd] [lrepeat $n $vref]] \
+    [list [dict get $wb isup] [dict get $wb isupd] [dict get $wb isref]] $t0 $t1]
+set pvdd [meas::mean_power $t [list [lrepeat $n $vdd]] [list [dict get $wb isup]] $t0 $t1]
+
+# V_T of a lone pair finger (max-gm extrapolation at V_DS = 50 mV, V_SB = mean tail voltage in the window).
+set pairtext [slurp $netlist]
+if {![regexp -nocase -line {^\.subckt\s+pair\s.*$} $pairtext]} { die "$netlist has no .subckt pair" }
+regexp -nocase {\.subckt\s+pair\s(.*?)\.ends} $pairtext -> pairbody
+if {![regexp -nocase -line {^x\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_hv_nmos\s+(.*)$} $pairbody -> fingerparams]} {
+    die "the pair has no sg13_hv_nmos device"
+}
+lassign [meas::window $t $t0 $t1] a b
+set vs_sum 0.0
+foreach x [lrange [dict get $wb ps0] $a $b] { set vs_sum [expr {$vs_sum + $x}] }
+set vtail [expr {$vs_sum / ($b - $a + 1)}]
+set deckV [join [list "Timbrel lone pair finger for V_T" ".include $header" \
+    "VD d 0 [expr {$vtail + 0.05}]" "VG g 0 0" "VS s 0 $vtail" \
+    "XM d g s 0 sg13_hv_nmos $fingerparams" \
+    ".control" "dc vg [format %.4f $vtail] [format %.4f [expr {$vtail + 1.5}]] 0.005" \
+    "let id = -i(vd)" "let vgs = v(g) - [format %.6f $vtail]" [wrdata_cmds vt.dat "vgs id"] ".endc"] \n]
+run_deck vt $deckV
+set wv [meas::read_wrdata [file join $dir vt.dat]]
+set vt [meas::vt_maxgm [dict get $wv vgs] [dict get $wv id] 0.05]
+set devs {}
+foreach k {0 1} {
+    lappend devs [list [lindex $pairdev $k 0] [dict get $wb pd$k] [dict get $wb pg$k] [dict get $wb ps$k]]
+}
+# One steady period at the end of the window.
+set period [expr {1.0 / $fB}]
+lassign [meas::vds_vov_min $t $devs $vt [expr {$t1 - $period}] $t1] vdsvov vdsvov_dev
+
+puts "code = $code"
+puts "amp_v = [format %.5f $amp]"
+puts "env_pp_pct = [format %.4f $env_pp]"
+puts "freq_err_pct = [format %.4f [meas::freq_err_pct $fB $f0]]"
+puts "freq_ghz = [format %.5f [expr {$fB / 1e9}]]"
+puts "power_mw = [format %.4f [expr {$pw * 1e3}]]"
+puts "power_vdd_mw = [format %.4f [expr {$pvdd * 1e3}]]"
+puts "vt_pair_v = [format %.4f $vt]"
+puts "vtail_v = [format %.4f $vtail]"
+puts "vds_vov_min = [format %.4f $vdsvov]"
+puts "# vds_vov_min set by $vdsvov_dev"
+puts "done_ns = [format %.1f [expr {$tdone * 1e9}]]"
+foreach r {hv lv} {
+    if {![dict exists $stress $r]} { die "no $r device in the circuit" }
+    lassign [dict get $stress $r] v name model terms
+    puts "vmax_${r}_v = [format %.4f $v]"
+    puts "# vmax_${r}_v set by $name ($model), terminals $terms"
+}
+
+# ---- run C: start-up at the calibrated code ----------------------------------------------------------------
+set tstopC 400e-9
+set deckC [join [list [common "run C: start-up at code $code" ""] [static_cap $bestcap] [static_code $code] \
+    ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
+    ".save v(lp) v(ln)" ".control" "tran $tstep $tstopC 0 $tmax" "let vd = v(lp) - v(ln)" \
+    [wrdata_cmds runC.dat vd] ".endc"] \n]
+run_deck runC $deckC
+set wc [meas::read_wrdata [file join $dir runC.dat]]
+set t [dict get $wc time]
+set vd [dict get $wc vd]
+set final [lindex [meas::envelope $t $vd 300e-9 $tstopC] 0]
+puts "t90_ns = [format %.2f [expr {[meas::t90 $t $vd 20e-9 $final] * 1e9}]]"
+
+# ---- noise: device densities at the balanced bias, tank loss from an .ac with the tail off -----------------
+# The tank's inductors are ideal here and the nodes are held by a noiseless 1 ohm sense resistor, so the output
+# density is the IP's device noise current alone (S_i = S_v / R^2); the bench's buffer loads are left out.
+set deckN [join [list "Timbrel noise at the balanced bias, code $code" ".include $header" ".include $netlist" \
+    ".include $root/spice/core.spice" ".include $root/spice/timbrel.spice" \
+    ".param range=$range en0=1 ten=1u" ".include $root/benches/include/sources.spice" \
+    [static_cap $bestcap] [static_code $code] \
+    "LHP VDD LP 1n" "LHN VDD LN 1n" "RSENSE LP LN 1 noisy=0" $dut_line \
+    ".control" "noise v(lp,ln) vsref lin 1 $f0 $f0" "setplot noise1" "let sv = onoise_spectrum" \
+    "echo \"sv \$&sv\"" ".endc"] \n]
+set logN [run_deck noise $deckN]
+set sv [lindex [dict get [echoed $logN sv] sv] 0]
+set si [expr {$sv / 1.0}]
+set deckR [join [list [common "tank loss with the tail off, code $code" ""] [static_cap $bestcap] [static_code $code] \
+    ".include $root/benches/include/load.spice" "IAC LN LP dc 0 ac 1" \
+    ".control" "ac lin 1 $fB $fB" "let z = v(lp) - v(ln)" "let g = real(1/z)" "echo \"gdiff \$&g\"" ".endc"] \n]
+set logR [run_deck tankloss $deckR]
+set gdiff [lindex [dict get [echoed $logR gdiff] gdiff] 0]
+if {$gdiff <= 0} { die "tank conductance $gdiff S is not positive with the tail off" }
+set rdiff [expr {1.0 / $gdiff}]
+set ql [expr {$rdiff / (2 * acos(-1) * $fB * 2e-9)}]
+set F [meas::noise_factor $si $temp_k $rdiff]
+set ps [expr {$amp * $amp / (2.0 * $rdiff)}]
+set pn [meas::leeson_dbc $F $temp_k $ps $fB $fm $ql]
+puts "si_dev_a2hz = [format %.4e $si]"
+puts "rdiff_ohm = [format %.2f $rdiff]"
+puts "noise_factor = [format %.3f $F]"
+puts "pn_dbc = [format %.2f $pn]"
+puts "ode_db = [format %.2f [meas::ode_db $pn $temp_k $pvdd $q_inductor $fB $fm]]"

@@ -1,0 +1,235 @@
+# Timbrel measurement procedures: the figures that the calibration benches print, computed from ngspice's
+# waveform text (wrdata) and from the device list of the netlist. Each procedure checks its inputs and raises an
+# error naming what is wrong; a bench that catches none exits non-zero, so nothing unmeasured passes.
+# Tests: tests/measure.test (tcltest).
+
+namespace eval meas {
+    namespace export *
+    variable k_boltzmann 1.380649e-23
+}
+
+# Fail with a message that names the procedure's input.
+proc meas::fail {msg} { return -code error -errorcode {MEAS} "measure: $msg" }
+
+# Read an ngspice wrdata file written with wr_singlescale and wr_vecnames: a header line of names, then rows of
+# numbers. Returns a dict name -> list of values (the first column is the scale, usually "time").
+proc meas::read_wrdata {path} {
+    if {![file readable $path]} { fail "$path: no such waveform file" }
+    set f [open $path]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    if {[llength $lines] < 3} { fail "$path: fewer than two rows of data" }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] < 2 || [string is double -strict [lindex $names 0]]} {
+        fail "$path:1: no header of vector names (set wr_vecnames)"
+    }
+    set cols [dict create]
+    foreach n $names { dict set cols $n {} }
+    set lineno 1
+    foreach line [lrange $lines 1 end] {
+        incr lineno
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} { fail "$path:$lineno: [llength $words] columns, expected [llength $names]" }
+        foreach n $names w $words {
+            if {![string is double -strict $w] || [regexp -nocase {nan|inf} $w]} {
+                fail "$path:$lineno: '$w' is not a number"
+            }
+            dict lappend cols $n $w
+        }
+    }
+    return $cols
+}
+
+# Indices of the samples of t inside [t0, t1]; fails if the window is not inside the data or holds < 3 samples.
+proc meas::window {t t0 t1} {
+    if {$t1 <= $t0} { fail "window $t0..$t1 is empty" }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end] * (1 + 1e-9)} {
+        fail "window $t0..$t1 is outside the data [lindex $t 0]..[lindex $t end]"
+    }
+    set first -1; set last -1; set i 0
+    foreach x $t {
+        if {$x >= $t0 && $first < 0} { set first $i }
+        if {$x <= $t1} { set last $i }
+        incr i
+    }
+    if {$first < 0 || $last - $first < 2} { fail "window $t0..$t1 holds fewer than 3 samples" }
+    return [list $first $last]
+}
+
+# Times at which v crosses level in direction edge (rise or fall) within [t0, t1], by linear interpolation.
+proc meas::crossings {t v level edge t0 t1} {
+    if {$edge ni {rise fall}} { fail "edge '$edge' is neither rise nor fall" }
+    lassign [window $t $t0 $t1] a b
+    set out {}
+    for {set i $a} {$i < $b} {incr i} {
+        set v0 [expr {[lindex $v $i] - $level}]
+        set v1 [expr {[lindex $v [expr {$i + 1}]] - $level}]
+        if {($edge eq "rise" && $v0 < 0 && $v1 >= 0) || ($edge eq "fall" && $v0 > 0 && $v1 <= 0)} {
+            set ta [lindex $t $i]; set tb [lindex $t [expr {$i + 1}]]
+            lappend out [expr {$ta + ($tb - $ta) * $v0 / ($v0 - $v1)}]
+        }
+    }
+    return $out
+}
+
+# Mean frequency (Hz) of v over [t0, t1] from its rising crossings of its own mean; needs >= 3 crossings.
+proc meas::frequency {t v t0 t1} {
+    lassign [window $t $t0 $t1] a b
+    set sum 0.0
+    foreach x [lrange $v $a $b] { set sum [expr {$sum + $x}] }
+    set mid [expr {$sum / ($b - $a + 1)}]
+    set c [crossings $t $v $mid rise $t0 $t1]
+    if {[llength $c] < 3} { fail "fewer than 3 rising crossings in $t0..$t1: no oscillation" }
+    return [expr {([llength $c] - 1) / ([lindex $c end] - [lindex $c 0])}]
+}
+
+# Magnitude of the frequency error against f0, in percent: a limit on |f - f0|, so both signs read positive.
+proc meas::freq_err_pct {f f0} {
+    if {$f0 <= 0} { fail "reference frequency $f0 is not positive" }
+    return [expr {abs($f - $f0) / $f0 * 100.0}]
+}
+
+# Peak amplitude of each whole cycle of a differential signal v over [t0, t1]: (max - min)/2 between successive
+# rising crossings of zero. Returns a list of {time_of_cycle_end peak}.
+proc meas::cycle_peaks {t v t0 t1} {
+    set c [crossings $t $v 0.0 rise $t0 $t1]
+    if {[llength $c] < 2} { fail "fewer than 2 rising zero crossings in $t0..$t1: no whole cycle" }
+    set out {}
+    lassign [window $t $t0 $t1] a b
+    set k 0
+    set cstart [lindex $c 0]
+    set hi -1e300; set lo 1e300
+    for {set i $a} {$i <= $b} {incr i} {
+        set x [lindex $t $i]
+        if {$x < $cstart} continue
+        set y [lindex $v $i]
+        if {$k + 1 < [llength $c] && $x >= [lindex $c [expr {$k + 1}]]} {
+            lappend out [list [lindex $c [expr {$k + 1}]] [expr {($hi - $lo) / 2.0}]]
+            incr k
+            set hi -1e300; set lo 1e300
+            if {$k + 1 >= [llength $c]} break
+        }
+        if {$y > $hi} { set hi $y }
+        if {$y < $lo} { set lo $y }
+    }
+    return $out
+}
+
+# Envelope over [t0, t1]: {mean peak, peak-to-peak variation of the cycle peaks in percent of the mean}.
+proc meas::envelope {t v t0 t1} {
+    set peaks [cycle_peaks $t $v $t0 $t1]
+    if {[llength $peaks] < 3} { fail "fewer than 3 whole cycles in $t0..$t1" }
+    set sum 0.0; set hi -1e300; set lo 1e300
+    foreach p $peaks {
+        set a [lindex $p 1]
+        set sum [expr {$sum + $a}]
+        if {$a > $hi} { set hi $a }
+        if {$a < $lo} { set lo $a }
+    }
+    set mean [expr {$sum / [llength $peaks]}]
+    if {$mean <= 0} { fail "mean amplitude $mean is not positive" }
+    return [list $mean [expr {($hi - $lo) / $mean * 100.0}]]
+}
+
+# Start-up time: from ten to the end of the first cycle whose peak reaches 90 % of final (both in s).
+proc meas::t90 {t v ten final} {
+    if {$final <= 0} { fail "final amplitude $final is not positive" }
+    foreach p [cycle_peaks $t $v $ten [lindex $t end]] {
+        lassign $p tc a
+        if {$a >= 0.9 * $final} { return [expr {$tc - $ten}] }
+    }
+    fail "the amplitude never reached 90 % of $final after $ten"
+}
+
+# Mean power (W) delivered by supplies over [t0, t1]. volts and amps are lists of waveforms, one pair a source;
+# ngspice's source current is positive into the source's + terminal, so a supply delivering power has i < 0.
+proc meas::mean_power {t volts amps t0 t1} {
+    if {[llength $volts] != [llength $amps] || [llength $volts] == 0} { fail "need one current for each voltage" }
+    lassign [window $t $t0 $t1] a b
+    set energy 0.0
+    foreach v $volts i $amps {
+        for {set k $a} {$k < $b} {incr k} {
+            set k1 [expr {$k + 1}]
+            set p0 [expr {-[lindex $v $k] * [lindex $i $k]}]
+            set p1 [expr {-[lindex $v $k1] * [lindex $i $k1]}]
+            set energy [expr {$energy + 0.5 * ($p0 + $p1) * ([lindex $t $k1] - [lindex $t $k])}]
+        }
+    }
+    return [expr {$energy / ([lindex $t $b] - [lindex $t $a])}]
+}
+
+# Threshold voltage by maximum-gm linear extrapolation of a triode sweep at drain voltage vds:
+# VT = VGS(gm max) - ID/gm_max - VDS/2. vg and id are lists of the sweep, vg rising.
+proc meas::vt_maxgm {vg id vds} {
+    if {[llength $vg] != [llength $id] || [llength $vg] < 5} { fail "sweep needs >= 5 equal-length points" }
+    set best -1; set gmax -1e300
+    for {set i 1} {$i < [llength $vg] - 1} {incr i} {
+        set dv [expr {[lindex $vg [expr {$i + 1}]] - [lindex $vg [expr {$i - 1}]]}]
+        if {$dv <= 0} { fail "gate sweep is not rising at point $i" }
+        set gm [expr {([lindex $id [expr {$i + 1}]] - [lindex $id [expr {$i - 1}]]) / $dv}]
+        if {$gm > $gmax} { set gmax $gm; set best $i }
+    }
+    if {$gmax <= 0} { fail "no positive gm in the sweep" }
+    return [expr {[lindex $vg $best] - [lindex $id $best] / $gmax - $vds / 2.0}]
+}
+
+# Least VDS/(VGS - VT) over [t0, t1] while VGS > VT, over several devices. devices: list of {name vd vg vs}.
+# Returns {value device}: the worst (smallest) device and its figure.
+proc meas::vds_vov_min {t devices vt t0 t1} {
+    lassign [window $t $t0 $t1] a b
+    set worst 1e300; set who ""
+    foreach dev $devices {
+        lassign $dev name vd vg vs
+        set conducting 0
+        for {set k $a} {$k <= $b} {incr k} {
+            set vov [expr {[lindex $vg $k] - [lindex $vs $k] - $vt}]
+            if {$vov <= 0} continue
+            incr conducting
+            set r [expr {([lindex $vd $k] - [lindex $vs $k]) / $vov}]
+            if {$r < $worst} { set worst $r; set who $name }
+        }
+        if {!$conducting} { fail "device $name never conducts in $t0..$t1" }
+    }
+    return [list $worst $who]
+}
+
+# Worst (largest) record of a list of {value label ...}: the stress maxima. Fails on an empty or garbled list.
+proc meas::worst {records} {
+    if {[llength $records] == 0} { fail "no records to pick a worst from" }
+    set best {}
+    foreach r $records {
+        set v [lindex $r 0]
+        if {![string is double -strict $v]} { fail "record '$r' has no number first" }
+        if {$best eq {} || $v > [lindex $best 0]} { set best $r }
+    }
+    return $best
+}
+
+# Leeson's phase noise (dBc/Hz) at offset fm: L = 10 log10[(2 F k T / Ps) (1 + (f0 / (2 QL fm))^2)].
+proc meas::leeson_dbc {F temp_k ps f0 fm ql} {
+    variable k_boltzmann
+    foreach {n x} [list F $F T $temp_k Ps $ps f0 $f0 fm $fm QL $ql] {
+        if {![string is double -strict $x] || $x <= 0} { fail "$n = '$x' must be a positive number" }
+    }
+    set r [expr {$f0 / (2.0 * $ql * $fm)}]
+    return [expr {10.0 * log10(2.0 * $F * $k_boltzmann * $temp_k / $ps * (1.0 + $r * $r))}]
+}
+
+# Noise factor from the device noise current density into the tank (A^2/Hz) and the tank's parallel resistance.
+proc meas::noise_factor {si_dev temp_k rdiff} {
+    variable k_boltzmann
+    if {$si_dev < 0 || $rdiff <= 0 || $temp_k <= 0} { fail "noise density, resistance and temperature must be positive" }
+    return [expr {1.0 + $si_dev / (4.0 * $k_boltzmann * $temp_k / $rdiff)}]
+}
+
+# Oscillator design efficiency (dB): the theoretical limit kT/(2P)(1/Q^2)(f0/fm)^2 less the estimate, so a value
+# above 0 dB claims better than the limit and is inconsistent (van der Tang and Kasperkovitz, "Oscillator design
+# efficiency: a new figure of merit for oscillator benchmarking", eq. 3, with CNR = -L).
+proc meas::ode_db {pn_dbc temp_k p_w q f0 fm} {
+    variable k_boltzmann
+    foreach {n x} [list T $temp_k P $p_w Q $q f0 $f0 fm $fm] {
+        if {![string is double -strict $x] || $x <= 0} { fail "$n = '$x' must be a positive number" }
+    }
+    set limit [expr {10.0 * log10($k_boltzmann * $temp_k / (2.0 * $p_w) / ($q * $q) * ($f0 / $fm) ** 2)}]
+    return [expr {$limit - $pn_dbc}]
+}
