@@ -8,7 +8,7 @@ LEAVES  := pair gbias tailref tail capbank detector comparator vddl dbuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists cal test clean
-all: netlists
+all: netlists cosim
 
 netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch scripts/netlist.tcl
@@ -28,3 +28,24 @@ signoff: all
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 test: tcltests signoff
+
+# ---- search logic: Icarus benches, and its d_cosim library (Verilator) with the cosim deck's check ----------
+COSIM_SO := build/cosim/timbrel_cal_cosim.so
+
+.PHONY: logic cosim
+logic:
+	tclsh tests/logic/run.test
+	tclsh tests/logic/cosim.test
+	tclsh flow/run.test
+	tclsh tests/logic/run.tcl
+
+cosim: $(COSIM_SO)
+	tclsh tests/logic/cosim.tcl
+
+# vlnggen names the library after the first *.v argument: the wrapper goes in through a .v link, read as SystemVerilog.
+$(COSIM_SO): rtl/timbrel_cal.sv rtl/timbrel_cal_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	ln -s ../../rtl/timbrel_cal_cosim.sv build/cosim/timbrel_cal_cosim.v
+	cd build/cosim && ngspice vlnggen -- -sv --top-module timbrel_cal_cosim timbrel_cal_cosim.v \
+	    ../../rtl/timbrel_cal.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }

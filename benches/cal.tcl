@@ -89,7 +89,7 @@ proc run_deck {name text} {
     }
     set text [slurp $log]
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: |no such vector|Unable to open|failed!|is not a valid} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: |no such vector|Unable to open|failed!|failed to load|is not a valid} $line]} {
             die "$name: ngspice: [string trim $line] (see $log)"
         }
     }
@@ -153,8 +153,11 @@ puts "cap = $bestcap"
 
 # ---- run B: the calibration transient with the search logic ----------------------------------------------
 set logic_vlogic [expr {0.92 * $vddd}]
-set top [dev::read_subckts "[slurp $netlist]\n[slurp $root/spice/core.spice]\n[slurp $root/spice/timbrel.spice]" ip]
-set devices [dev::devices $top $dut_line]
+set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+set top [dev::read_subckts [join [list [slurp $netlist] [slurp $root/spice/core.spice] [slurp $root/spice/timbrel.spice] \
+    [slurp $stdcells] [slurp $root/benches/include/logic_cells.spice]] \n] ip]
+# Every MOS device of the IP, and the representative logic cells on their rail; not the bench's buffer loads.
+set devices [concat [dev::devices $top $dut_line] [dev::devices $top "XREP CLKL CMP ENL VDDDL 0 logic_cells"]]
 if {[llength $devices] < 20} { die "only [llength $devices] MOS devices found below XDUT: the netlist is not the circuit" }
 set pairs [dev::node_pairs $devices]
 
@@ -192,6 +195,9 @@ foreach p $pairdev {
 set tstopB 2.4e-6
 set deckB [join [list [common "run B: calibration, $range_name range" "vlogic=$logic_vlogic"] \
     [static_cap $bestcap] ".include $dir/logic.spice" \
+    ".include $stdcells" ".include $root/benches/include/logic_cells.spice" \
+    "XREP CLKL CMP ENL VDDDL 0 logic_cells" \
+    "XLOGIC CLKL ENL RANGEL CAPL0 CAPL1 CAPL2 CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE cal_logic vlogic=$logic_vlogic" \
     ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
     ".save $saves i(vsup) i(vsupd) i(vsref)" \
     ".control" "tran $tstep $tstopB 0 $tmax" \
@@ -202,7 +208,8 @@ set deckB [join [list [common "run B: calibration, $range_name range" "vlogic=$l
     "echo \"done_at \$&tdone\"" "echo \"codebits \$&c0 \$&c1 \$&c2 \$&c3 \$&c4\"" \
     {*}$stress_cmds \
     "let vd = v(lp) - v(ln)" "let isup = i(vsup)" "let isupd = i(vsupd)" "let isref = i(vsref)" {*}$pv \
-    [wrdata_cmds runB.dat "vd isup isupd isref pd0 pg0 ps0 pd1 pg1 ps1"] ".endc"] \n]
+    "let codev = (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3) + 16 * v(code4)) / $logic_vlogic" \
+    [wrdata_cmds runB.dat "vd isup isupd isref pd0 pg0 ps0 pd1 pg1 ps1 codev"] ".endc"] \n]
 set logB [run_deck runB $deckB]
 set e [echoed $logB {done_at codebits}]
 set tdone [dict get $e done_at]
@@ -263,6 +270,18 @@ foreach k {0 1} {
 # One steady period at the end of the window.
 set period [expr {1.0 / $fB}]
 lassign [meas::vds_vov_min $t $devs $vt [expr {$t1 - $period}] $t1] vdsvov vdsvov_dev
+
+# Envelope and code against time for the datasheet's plot (scripts/plot_cal.tcl): one row a cycle.
+set f [open [file join $dir envelope.dat] w]
+puts $f "# time_ns peak_v code   (run B, $range_name range, corner $::env(SIGNOFF_CORNER))"
+set codev [dict get $wb codev]
+set i 0
+foreach p [meas::cycle_peaks $t $vd 25e-9 [lindex $t end]] {
+    lassign $p tc pk
+    while {$i < $n - 1 && [lindex $t $i] < $tc} { incr i }
+    puts $f [format "%.3f %.5f %.2f" [expr {$tc * 1e9}] $pk [lindex $codev $i]]
+}
+close $f
 
 puts "code = $code"
 puts "amp_v = [format %.5f $amp]"

@@ -1,0 +1,367 @@
+// tb_timbrel_cal: self-checking bench of the calibration search (timbrel_cal) around a behavioural model of the
+// oscillator, detector and comparator.
+//
+// Model: amplitude = AMP0_MV + ALSB_MV * CODE (rises with code; 0 while EN is low, the tail being off).
+// The comparator decides on CLK's falling edge and holds its decision while CLK is high (CMP = 1 when the
+// amplitude is above the threshold), T_DECIDE_NS after the edge. The envelope needs T_SETTLE_NS after the code
+// moves (or EN rises) to settle; a decision taken earlier is modelled as the wrong one (worst case), so a search
+// that read CMP before the third rising edge would end on a wrong code.
+// The threshold for an expected final code k lies half an LSB above the amplitude of code k; k = -1 puts it below
+// every code (the search must end on 0).
+//
+// Each search is checked against the definition of the search, not against a copy of the logic:
+//   - CODE 16 and DONE 0 at most two cycles after the start (EN rise, RANGE or CAP change);
+//   - the trial codes of the expected result, MSB first (trial of bit b = result's bits above b, plus bit b),
+//     each held three cycles; none below half the final code;
+//   - DONE three cycles after the LSB trial moved, at most 17 cycles after the start; the result held after DONE.
+// Cases: every final code 0..31 (and the below-every-code threshold), RANGE and CAP changes mid-search and after
+// DONE, EN-low pulses between clock edges (mid-search and after DONE), an EN-low pulse while CLK is stopped after
+// DONE, and an enable after CLK was stopped with the flops in a stale state (EN synchronisers at 1,1, DONE 1).
+// Prints each failure (first ten) with its time, what was expected and what was seen, then
+// `BENCH PASS checks=N` or `BENCH FAIL failures=N checks=M`.
+
+`timescale 1ns / 1ps
+
+module tb_timbrel_cal;
+
+  localparam real T_CLK       = 100.0;  // 10 MHz calibration clock
+  localparam real AMP0_MV     = 400.0;  // model amplitude at code 0 (pedestal)
+  localparam real ALSB_MV     = 25.0;   // model amplitude step per code
+  localparam real T_SETTLE_NS = 240.0;  // envelope settled this long after the code moved
+  localparam real T_DECIDE_NS = 3.0;    // comparator decision after CLK's falling edge
+
+  // ---- clock: a rising edge on a 50 ns grid; stops low -------------------------------------------
+  logic clk = 1'b0;
+  bit   clk_on = 1'b0;
+  always #(T_CLK / 2) clk = clk_on ? ~clk : 1'b0;
+
+  // ---- DUT -----------------------------------------------------------------------------------------
+  logic       en;
+  logic       range_i;
+  logic [2:0] cap_i;
+  logic       cmp;
+  logic [4:0] code;
+  logic       done;
+
+  timbrel_cal u_dut (
+      .clk(clk), .en(en), .range_i(range_i), .cap_i(cap_i), .cmp(cmp), .code(code), .done(done)
+  );
+
+  // ---- behavioural oscillator, detector and comparator -------------------------------------------
+  real thr_mv;   // detector threshold (set by each case)
+  real t_moved;  // last time the tail current moved: CODE changed or EN rose
+
+  function automatic real amp_mv(input logic [4:0] c);
+    return AMP0_MV + ALSB_MV * c;
+  endfunction
+
+  function automatic real thr_for(input integer k);
+    return AMP0_MV + ALSB_MV * (k + 0.5);
+  endfunction
+
+  always @(code or posedge en) t_moved = $realtime;
+
+  always @(negedge clk) begin : comparator
+    logic decision;
+    decision = en && (amp_mv(code) > thr_mv);
+    if (en && ($realtime - t_moved < T_SETTLE_NS)) decision = ~decision;  // unsettled envelope
+    cmp <= #(T_DECIDE_NS) decision;
+  end
+
+  // ---- checking ------------------------------------------------------------------------------------
+  integer n_checks = 0;
+  integer n_fail = 0;
+  string  scen = "start";
+
+  task automatic check(input bit ok, input string what, input string expected, input string got);
+    n_checks++;
+    if (!ok) begin
+      n_fail++;
+      if (n_fail <= 10)
+        $display("FAIL t=%0.1f ns [%s] %s: expected %s, got %s", $realtime, scen, what, expected, got);
+    end
+  endtask
+
+  function automatic string outs();
+    return $sformatf("CODE %0d DONE %b", code, done);
+  endfunction
+
+  task automatic check_rest(input string what);
+    check(code === 5'd16 && done === 1'b0, what, "CODE 16 DONE 0", outs());
+  endtask
+
+  // A search started at t0 (EN rise, RANGE or CAP change, or CLK start after EN rose while it was stopped) must
+  // end on exp_code. Call at t0, returns once DONE is high (or the search overran).
+  task automatic run_search(input integer exp_code, input real t0);
+    logic [4:0] trial[0:4];
+    logic [4:0] exp_mv[0:4];
+    real        mv_t[0:7];
+    logic [4:0] mv_c[0:7];
+    integer     n_exp, n, i, b;
+    logic [4:0] last;
+    real        t_done;
+    for (b = 4; b >= 0; b--) trial[4-b] = (exp_code & ~((1 << (b + 1)) - 1)) | (1 << b);
+    for (i = 1; i <= 4; i++) exp_mv[i-1] = trial[i];
+    n_exp = 4;
+    if (trial[4] != exp_code) begin
+      exp_mv[4] = exp_code;
+      n_exp = 5;
+    end
+    for (i = 0; i <= 4; i++)
+      check(2 * trial[i] >= exp_code, $sformatf("trial %0d not below half the result", i),
+            $sformatf(">= %0d", (exp_code + 1) / 2), $sformatf("%0d", trial[i]));
+
+    #(t0 + 2 * T_CLK + 1.0 - $realtime);
+    check_rest("restart within two cycles of the start");
+
+    n = 0;
+    last = code;
+    while (done !== 1'b1 && $realtime < t0 + 18 * T_CLK + 1.0) begin
+      #1;
+      if ((^{code, done}) === 1'bx) check(0, "outputs known during the search", "0/1", outs());
+      if (code !== last) begin
+        if (n < 8) begin
+          mv_t[n] = $realtime;
+          mv_c[n] = code;
+        end
+        n++;
+        last = code;
+      end
+    end
+    t_done = $realtime;
+    check(done === 1'b1, "DONE within 17 cycles of the start", "DONE 1", outs());
+    check(code === exp_code[4:0], "final code", $sformatf("CODE %0d", exp_code), outs());
+    check(n == n_exp, "number of code moves in the search", $sformatf("%0d", n_exp), $sformatf("%0d", n));
+    if (n == n_exp) begin
+      for (i = 0; i < n_exp; i++)
+        check(mv_c[i] === exp_mv[i], $sformatf("code after move %0d", i + 1), $sformatf("%0d", exp_mv[i]),
+              $sformatf("%0d", mv_c[i]));
+      check(mv_t[0] > t0 + 3 * T_CLK && mv_t[0] <= t0 + 5 * T_CLK + 1.0, "first trial held three cycles",
+            $sformatf("move in (%0.1f, %0.1f] ns", t0 + 3 * T_CLK, t0 + 5 * T_CLK), $sformatf("%0.1f ns", mv_t[0]));
+      for (i = 1; i < 4; i++)
+        check(mv_t[i] - mv_t[i-1] > 3 * T_CLK - 1.5 && mv_t[i] - mv_t[i-1] < 3 * T_CLK + 1.5,
+              $sformatf("trial %0d held three cycles", i), "300 ns", $sformatf("%0.1f ns", mv_t[i] - mv_t[i-1]));
+      check(t_done - mv_t[3] > 3 * T_CLK - 1.5 && t_done - mv_t[3] < 3 * T_CLK + 1.5,
+            "LSB trial held three cycles before DONE", "300 ns", $sformatf("%0.1f ns", t_done - mv_t[3]));
+      if (n_exp == 5)
+        check(mv_t[4] == t_done, "result and DONE on the same edge", $sformatf("%0.1f ns", t_done),
+              $sformatf("%0.1f ns", mv_t[4]));
+    end
+  endtask
+
+  // After DONE: the result and DONE hold for `cycles` cycles.
+  task automatic hold_after(input integer cycles);
+    logic [4:0] res;
+    integer     i;
+    res = code;
+    for (i = 0; i < cycles; i++) begin
+      @(posedge clk);
+      #1;
+      check(code === res && done === 1'b1, "result held after DONE", $sformatf("CODE %0d DONE 1", res), outs());
+    end
+  endtask
+
+  // EN low for `width` ns starting now: CODE 16 and DONE 0 at once (asynchronous), held throughout.
+  task automatic en_low_pulse(input real width);
+    en = 1'b0;
+    #0.5;
+    check_rest("EN low: rest state at once");
+    #(width - 0.5);
+    check_rest("EN low: rest state held");
+    en = 1'b1;
+  endtask
+
+  // Wait for a rising edge, then `phase` ns (a time between clock edges).
+  task automatic after_edge(input real phase);
+    @(posedge clk);
+    #(phase);
+  endtask
+
+  function automatic integer imax(input integer a, input integer b);
+    return a > b ? a : b;
+  endfunction
+
+  // ---- cases ---------------------------------------------------------------------------------------
+  integer k, k2, i;
+  real    t0;
+
+  initial begin
+    range_i = 1'b1;
+    cap_i   = 3'd3;
+    cmp     = 1'b0;
+    thr_mv  = thr_for(0);
+    #1 en = 1'b0;                       // power-up with EN low
+    #1 check_rest("EN low at power-up, CLK stopped");
+    clk_on = 1'b1;
+    repeat (3) begin
+      @(posedge clk);
+      #1 check_rest("EN low, CLK running");
+    end
+
+    // Every final code, with RANGE and CAP set while EN is low, EN rising at different clock phases.
+    for (k = -1; k <= 31; k++) begin
+      scen    = $sformatf("final code %0d", imax(k, 0));
+      thr_mv  = thr_for(k);
+      range_i = k[0];
+      cap_i   = k[3:1];
+      after_edge(7.0 + ((k + 1) * 13) % 86);
+      en = 1'b1;
+      t0 = $realtime;
+      run_search(imax(k, 0), t0);
+      hold_after(4);
+      after_edge(31.0);
+      en = 1'b0;
+      #0.5 check_rest("EN falls: rest state at once");
+      repeat (2) begin
+        @(posedge clk);
+        #1 check_rest("EN low, CLK running");
+      end
+    end
+
+    // RANGE moved mid-search (the threshold moves with it): fresh search on the new threshold.
+    for (i = 0; i < 4; i++) begin
+      k  = 5 + 7 * i;
+      k2 = 27 - 6 * i;
+      scen   = $sformatf("RANGE moved after %0d cycles of a search for %0d, new result %0d", 3 + 4 * i, k, k2);
+      thr_mv = thr_for(k);
+      after_edge(20.0);
+      en = 1'b1;
+      repeat (3 + 4 * i) @(posedge clk);
+      #(11.0 + 17 * i);
+      range_i = ~range_i;
+      thr_mv  = thr_for(k2);
+      t0 = $realtime;
+      run_search(k2, t0);
+      hold_after(2);
+      after_edge(40.0);
+      en_low_pulse(150.0);
+      en = 1'b0;
+    end
+
+    // Each CAP bit moved mid-search.
+    for (i = 0; i < 3; i++) begin
+      k  = 30 - 9 * i;
+      k2 = 1 + 10 * i;
+      scen   = $sformatf("CAP%0d moved mid-search, new result %0d", i, k2);
+      thr_mv = thr_for(k);
+      after_edge(60.0);
+      en = 1'b1;
+      repeat (6 + 3 * i) @(posedge clk);
+      #(23.0 + 21 * i);
+      cap_i[i] = ~cap_i[i];
+      thr_mv   = thr_for(k2);
+      t0 = $realtime;
+      run_search(k2, t0);
+      after_edge(40.0);
+      en = 1'b0;
+      #200;
+    end
+
+    // RANGE, then each CAP bit, moved after DONE: DONE low within two cycles, fresh search.
+    scen   = "RANGE and CAP moved after DONE";
+    thr_mv = thr_for(12);
+    after_edge(45.0);
+    en = 1'b1;
+    t0 = $realtime;
+    run_search(12, t0);
+    for (i = 0; i < 4; i++) begin
+      k2   = 3 + 8 * i;
+      scen = (i == 0) ? $sformatf("RANGE moved after DONE, new result %0d", k2)
+                      : $sformatf("CAP%0d moved after DONE, new result %0d", i - 1, k2);
+      hold_after(3);
+      after_edge(9.0 + 25 * i);
+      if (i == 0) range_i = ~range_i;
+      else cap_i[i-1] = ~cap_i[i-1];
+      thr_mv = thr_for(k2);
+      t0 = $realtime;
+      run_search(k2, t0);
+    end
+    after_edge(40.0);
+    en = 1'b0;
+    #200;
+
+    // EN-low pulses between clock edges: mid-search (short and long) and after DONE.
+    for (i = 0; i < 3; i++) begin
+      k  = 19;
+      k2 = 6 + 11 * i;
+      scen   = $sformatf("EN-low pulse between edges (%0d), new result %0d", i, k2);
+      thr_mv = thr_for(k);
+      after_edge(30.0);
+      en = 1'b1;
+      if (i < 2) repeat (5 + 4 * i) @(posedge clk);
+      else run_search(k, $realtime);
+      #(10.0 + 20 * i);
+      thr_mv = thr_for(k2);
+      en_low_pulse(i == 0 ? 2.0 : 25.0);
+      t0 = $realtime;
+      run_search(k2, t0);
+      after_edge(40.0);
+      en = 1'b0;
+      #200;
+    end
+
+    // CLK stopped after DONE, EN-low pulse while it is stopped: rest state, then a fresh search once CLK runs.
+    scen   = "EN-low pulse with CLK stopped after DONE";
+    thr_mv = thr_for(25);
+    after_edge(30.0);
+    en = 1'b1;
+    run_search(25, $realtime);
+    after_edge(60.0);                     // CLK is low from here
+    clk_on = 1'b0;
+    #300;
+    check(done === 1'b1 && code === 5'd25, "result held with CLK stopped", "CODE 25 DONE 1", outs());
+    thr_mv = thr_for(4);
+    en_low_pulse(30.0);
+    #400;
+    check_rest("after the EN-low pulse, CLK still stopped");
+    #33 clk_on = 1'b1;
+    t0 = $realtime;
+    run_search(4, t0);
+    after_edge(40.0);
+    en = 1'b0;
+    #200;
+
+    // Enable after CLK was stopped with the flops stale (EN synchronisers 1,1, DONE 1, an old code), as a
+    // search without asynchronous reset would have left them: EN low then high with CLK stopped, then CLK.
+    scen = "enable with CLK stopped beforehand, flops stale";
+    after_edge(60.0);
+    en = 1'b1;
+    clk_on = 1'b0;
+    #100;
+    force u_dut.en_s1_q = 1'b1;
+    force u_dut.en_s2_q = 1'b1;
+    force u_dut.state_q = u_dut.S_DONE;
+    force u_dut.code_x_q = 5'd9 ^ 5'd16;
+    force u_dut.step_q = 3'd4;
+    force u_dut.hold_q = 2'd2;
+    #1;
+    release u_dut.en_s1_q;
+    release u_dut.en_s2_q;
+    release u_dut.state_q;
+    release u_dut.code_x_q;
+    release u_dut.step_q;
+    release u_dut.hold_q;
+    #1 check(code === 5'd9 && done === 1'b1, "stale state set up", "CODE 9 DONE 1", outs());
+    thr_mv = thr_for(30);
+    en_low_pulse(200.0);
+    #500;
+    check_rest("EN high, CLK still stopped");
+    #17 clk_on = 1'b1;
+    t0 = $realtime;
+    run_search(30, t0);
+    hold_after(3);
+
+    if (n_fail == 0) $display("BENCH PASS checks=%0d", n_checks);
+    else $display("BENCH FAIL failures=%0d checks=%0d", n_fail, n_checks);
+    $finish;
+  end
+
+  // Watchdog: the cases take about 120 us.
+  initial begin
+    #1ms;
+    $display("FAIL t=%0.1f ns [%s] watchdog: expected the cases to end, got no end", $realtime, scen);
+    $display("BENCH FAIL failures=%0d checks=%0d", n_fail + 1, n_checks);
+    $finish;
+  end
+
+endmodule
