@@ -39,7 +39,7 @@ set f0 2.44e9
 set fm 1e6
 set q_inductor 10.0
 set tstep 5p
-set tmax 5e-12
+set tmax 8e-12
 
 # ---- deck assembly ---------------------------------------------------------------------------------------
 
@@ -112,11 +112,12 @@ proc echoed {log tags} {
 }
 
 proc wrdata_cmds {file vectors} {
-    return "set wr_singlescale\nset wr_vecnames\noption numdgt=7\nwrdata $file $vectors"
+    global dir
+    return "set wr_singlescale\nset wr_vecnames\noption numdgt=7\nwrdata [file join $dir $file] $vectors"
 }
 
 # ---- run A: frequency of each CAP code at a forced code of 16 --------------------------------------------
-set slot0 200e-9
+set slot0 150e-9
 set slot 40e-9
 set capsrc {}
 for {set b 0} {$b < 3} {incr b} {
@@ -192,7 +193,7 @@ foreach p $pairdev {
     lappend pv "let pd$k = v($d)" "let pg$k = v($g)" "let ps$k = v($s)"
     incr k
 }
-set tstopB 2.4e-6
+set tstopB 2.1e-6
 set deckB [join [list [common "run B: calibration, $range_name range" "vlogic=$logic_vlogic"] \
     [static_cap $bestcap] ".include $dir/logic.spice" \
     ".include $stdcells" ".include $root/benches/include/logic_cells.spice" \
