@@ -1,0 +1,173 @@
+* offset: detector + comparator threshold, referred to differential amplitude, one mismatch sample (rows offset_high,
+* offset_low: signoff runs 30 fixed seeds and takes sigma).
+* Figures: thr_high_mv, thr_low_mv  differential peak amplitude at LP - LN (mV) at which CMP flips, high and low range
+*          (targets 1.033*0.8 V = 826 mV and 1.026*0.5 V = 513 mV);
+*          vos_high_mv, vos_low_mv    the comparator's own input offset (PK - REF at which CMP flips) at each range's
+*                                     common mode; slope_high, slope_low  d(PK - REF)/dA of the detector.
+* Method, both ranges in one deck, one sample:
+*  1. detector driven by a 2.44 GHz differential source through 125 ohm per side (R_diff/2), source raised by
+*     |1 + 125*Y_in| so the node amplitude sits at the target; two amplitudes, 0.98 and 1.02 x the range's
+*     threshold target, one 30 ns transient each. PK settles with tau = C*n*U_T/I_sink ~15 ns, so each run starts
+*     with PK set (.ic) to its expected value REF + 0.42*(A - A_th) (REF from the operating point); mean PK - REF
+*     over the last 10 periods (25.9-30 ns), node amplitude from the RMS of LP - LN over the same periods. PK and REF carry the comparator's input
+*     capacitance in reset (54 fF each, AC at 0.45 V, tt), the state just before a decision;
+*  2. the comparator (its own instance; the detector carries its input C) with DC inputs at that range's REF level
+*     through 10 kohm into 1 pF, clocked through a dbuf from a pin source (500 ohm, 200 ps edges): reset while
+*     CLK is high, decision on the falling edge at 3 ns, read at 12 ns; binary search on PK - REF over +-6.4 mV
+*     in 7 steps (0.1 mV);
+*  3. threshold: A = A1 + (vos - D1)/slope, slope = (D2 - D1)/(A2 - A1).
+
+* ---- include ------------------------------------------------------------------
+.include build/netlist/detector.spice
+.include build/netlist/comparator.spice
+.include build/netlist/dbuf.spice
+.include build/netlist/vddl.spice
+.include benches/include/sources.spice
+
+* ---- options ------------------------------------------------------------------
+.option reltol=1e-4 method=gear
+
+* ---- parameters ---------------------------------------------------------------
+* ten, en0, range: read by sources.spice (RANGE is stepped below with alter, as are the amplitudes and the
+* comparator inputs: no reset, so the sample's mismatch draw and the parsed circuit stay as they are).
+.param ten=1u en0=0 range=0 f0=2.44e9 pkic=0.4
+* PK's start for each detector run (set by the control section)
+.ic v(PK)={pkic}
+
+* ---- sources ------------------------------------------------------------------
+* detector drive: differential peak ka (V, set by alter), full from 1 ns
+VKA ka 0 DC 0
+VE1 e1 0 PWL(0 0 1n 1)
+BSP sp VDD V = v(e1)*v(ka)/2*sin(2*pi*{f0}*time)
+BSN sn VDD V = -v(e1)*v(ka)/2*sin(2*pi*{f0}*time)
+VACP sp sp2 DC 0 AC 0.5
+VACN sn sn2 DC 0 AC 0.5 180
+RSP sp2 LP 125
+RSN sn2 LN 125
+* comparator inputs (set by alter) through 10 kohm into 1 pF (as the hold nodes); during the detector runs they sit
+* 50 mV apart, so the comparator decides cleanly and draws nothing from VDDL
+VPKC pkc_s 0 DC 0.45
+VREFC refc_s 0 DC 0.40
+RPKC pkc_s PKC 10k
+RREFC refc_s REFC 10k
+CPKC PKC 0 1p
+CREFC REFC 0 1p
+* comparator clock pin: high (reset) from 0, falling at 3 ns; 500 ohm, 200 ps edge
+VCKO cko_s 0 PWL(0 {vddd} 3n {vddd} 3.2n 0)
+RCKO cko_s CKO 500
+
+* ---- DUT ----------------------------------------------------------------------
+XRAIL VDD VDDL 0 vddl
+XRNG RANGE RH RL VDDL 0 dbuf
+XDET LP LN VREF RH RL PK REF TH TL VDD VDDL 0 detector
+* the comparator's input capacitance in reset, as the detector's load
+CLPK PK 0 54f
+CLREF REF 0 54f
+XCKO CKO CKC CKCB VDDL 0 dbuf
+XCMP CKC PKC REFC CMP VDDL 0 comparator
+CCMP CMP 0 10f
+* a defined start for the NOR latch (a balanced latch has a metastable operating point)
+.nodeset v(CMP)=0
+
+* ---- saves --------------------------------------------------------------------
+.save v(LP) v(LN) v(PK) v(REF) v(CMP) v(VDDL) v(VDDD) i(VACP)
+
+* ---- control / measures -------------------------------------------------------
+.control
+set num_threads=1
+op
+let vdl = v(VDDD)
+set vdl = "$&vdl"
+ac lin 1 2.44e9 2.44e9
+let y = i(VACP)/v(LP)
+let corr = mag(1 + 125*y)
+set corr = "$&corr"
+* REF at the operating point in each range (PK's start is set from it)
+alter VRANGE dc = 0
+op
+let ref0 = v(REF)
+set ref0 = "$&ref0"
+alter VRANGE dc = $vdl
+op
+let ref1 = v(REF)
+set ref1 = "$&ref1"
+foreach rr 0 1
+  if $rr eq 1
+    set ath = 0.8264
+  else
+    set ath = 0.513
+  end
+  let vrg = $rr*$vdl
+  set vrg = "$&vrg"
+* ---- 1. detector at two amplitudes, 0.98 and 1.02 x the target
+  foreach kk 0.98 1.02
+    let ak = $kk*$ath*$corr
+    let pki = $ref0 + 0.42*($kk - 1)*$ath
+    if $rr eq 1
+      let pki = $ref1 + 0.42*($kk - 1)*$ath
+    end
+    set ak = "$&ak"
+    set pki = "$&pki"
+    alterparam pkic = $pki
+    reset
+    alter VRANGE dc = $vrg
+    alter VKA dc = $ak
+    alter VPKC dc = 0.45
+    alter VREFC dc = 0.40
+    tran 20p 30n
+    let dpk = v(PK) - v(REF)
+    let dln = v(LP) - v(LN)
+    meas tran dk AVG dpk FROM=25.9016n TO=30n
+    meas tran rk RMS dln FROM=25.9016n TO=30n
+    meas tran vrefk AVG v(REF) FROM=25.9016n TO=30n
+    let amk = sqrt(2)*rk
+    if $kk eq 0.98
+      set d1 = "$&dk"
+      set am1 = "$&amk"
+    else
+      set d2 = "$&dk"
+      set am2 = "$&amk"
+      set vcmv = "$&vrefk"
+    end
+  end
+  let slope = ($d2 - $d1)/($am2 - $am1)
+  set slope = "$&slope"
+* ---- 2. comparator offset by binary search (detector idle)
+  alter VKA dc = 0
+  set lo = -6.4e-3
+  set hi = 6.4e-3
+  repeat 7
+    let mid = ($lo + $hi)/2
+    let vp = $vcmv + mid/2
+    let vn = $vcmv - mid/2
+    set mid = "$&mid"
+    set vp = "$&vp"
+    set vn = "$&vn"
+    alter VPKC dc = $vp
+    alter VREFC dc = $vn
+    tran 20p 12n
+    meas tran vc FIND v(CMP) AT=12n
+    meas tran vl FIND v(VDDL) AT=12n
+    if vc gt vl/2
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+  end
+* ---- 3. threshold
+  let vos = ($lo + $hi)/2
+  let thr = 1000*($am1 + (vos - $d1)/$slope)
+  let vosm = 1000*vos
+  let slp = $slope
+  if $rr eq 1
+    echo "thr_high_mv = $&thr"
+    echo "vos_high_mv = $&vosm"
+    echo "slope_high = $&slp"
+  else
+    echo "thr_low_mv = $&thr"
+    echo "vos_low_mv = $&vosm"
+    echo "slope_low = $&slp"
+  end
+end
+.endc
+.end

@@ -1,0 +1,44 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {dbuf: hv inverter pair on VDDL; every digital signal enters an analog block through one (R3).} -600 -400 0 0 0.25 0.25 {}
+T {Ports: A (in, 0..VDDD up to 1.32 V, or a 0..VDDL logic output), Y (out, same sense as A, 0..VDDL),} -600 -378 0 0 0.25 0.25 {}
+T {YB (out, inverse of A, 0..VDDL), VDDL (0.99-1.21 V), VSS. hv gates take A above VDDL; no lv gate ever sees VDDD.} -600 -356 0 0 0.25 0.25 {}
+T {Sized for: Y into the cap-bank MSB switch gate (600 um hv, ~1.3 pF; dbuf_edge tt: rise 4.9 ns, fall 2.8 ns, static bits),} -600 -334 0 0 0.25 0.25 {}
+T {or the comparator clock (~0.1 pF: rise 0.55 ns, fall 0.46 ns);} -600 -312 0 0 0.25 0.25 {}
+T {YB into the bias resistors of a cap-bank bit or tail gate switches (<= 0.2 pF).} -600 -290 0 0 0.25 0.25 {}
+C {ipin.sym} -560 -228 0 0 {name=p1 lab=A}
+C {opin.sym} -560 -208 0 0 {name=p2 lab=Y}
+C {opin.sym} -560 -188 0 0 {name=p3 lab=YB}
+C {iopin.sym} -560 -168 0 0 {name=p4 lab=VDDL}
+C {iopin.sym} -560 -148 0 0 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -28 0 0 {name=MN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -58 0 0 {name=l1 lab=YB}
+C {lab_pin.sym} -420 -28 0 0 {name=l2 lab=A}
+C {lab_pin.sym} -380 2 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} -380 -28 0 0 {name=l4 lab=VSS}
+T {MN1 4/0.45 hv: first stage, input C ~15 fF on the pin;} -340 -88 0 0 0.2 0.2 {}
+T {drives MP2/MN2 (~90 fF) in ~0.6 ns.} -340 -72 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -28 0 0 {name=MP1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -58 0 0 {name=l5 lab=VDDL}
+C {lab_pin.sym} 280 -28 0 0 {name=l6 lab=A}
+C {lab_pin.sym} 320 2 0 0 {name=l7 lab=YB}
+C {lab_pin.sym} 320 -28 0 0 {name=l8 lab=VDDL}
+T {MP1 10/0.45 hv: 2.5 x MN1 for hv hole mobility,} 360 -88 0 0 0.2 0.2 {}
+T {switching point ~VDDL/2.} 360 -72 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -28 0 0 {name=MN2 l=0.45u w=6u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -58 0 0 {name=l9 lab=Y}
+C {lab_pin.sym} 980 -28 0 0 {name=l10 lab=YB}
+C {lab_pin.sym} 1020 2 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} 1020 -28 0 0 {name=l12 lab=VSS}
+T {MN2 2 x 6/0.45 hv: ~0.3 mA at VGS = VDDL,} 1060 -88 0 0 0.2 0.2 {}
+T {1.3 pF in ~3 ns 10-90 % (cap-bank MSB), 0.1 pF in 0.5 ns.} 1060 -72 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -28 0 0 {name=MP2 l=0.45u w=10u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -58 0 0 {name=l13 lab=VDDL}
+C {lab_pin.sym} 1680 -28 0 0 {name=l14 lab=YB}
+C {lab_pin.sym} 1720 2 0 0 {name=l15 lab=Y}
+C {lab_pin.sym} 1720 -28 0 0 {name=l16 lab=VDDL}
+T {MP2 3 x 10/0.45 hv: 2.5 x MN2, equal edges.} 1760 -88 0 0 0.2 0.2 {}
