@@ -39,7 +39,7 @@ set f0 2.44e9
 set fm 1e6
 set q_inductor 10.0
 set tstep 5p
-set tmax 8e-12
+set tmax 10e-12
 
 # ---- deck assembly ---------------------------------------------------------------------------------------
 
@@ -59,7 +59,10 @@ proc common {title params} {
         ".include $root/benches/include/tank.spice" \
         ".param range=$range en0=0 ten=20n $params" \
         ".include $root/benches/include/sources.spice" \
-        "XTANK VDD LP LN tank_l" $dut_line] \n]
+        "XTANK VDD LP LN tank_l" $dut_line \
+        "* The transients run at ngspice's default reltol (1e-3), the step held to tmax = $::tmax s (41 points a" \
+        "* period): 2x faster than 1e-4 and within the figures' resolution (see the README's bench notes)." \
+        ".options reltol=1e-3"] \n]
 }
 
 # A static logic level on a pin through 500 ohm, as the pad driver gives it.
@@ -145,7 +148,7 @@ set vd [dict get $wa vd]
 set bestcap -1; set besterr 1e9
 for {set k 0} {$k < 8} {incr k} {
     set ts [expr {$slot0 + $k * $slot}]
-    set fk [meas::frequency $t $vd [expr {$ts + 15e-9}] [expr {$ts + $slot - 1e-12}]]
+    set fk [meas::frequency $t $vd [expr {$ts + 20e-9}] [expr {$ts + $slot - 1e-12}]]
     set ek [meas::freq_err_pct $fk $f0]
     puts "fcap${k}_ghz = [format %.5f [expr {$fk / 1e9}]]"
     if {$ek < $besterr} { set besterr $ek; set bestcap $k }

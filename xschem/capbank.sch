@@ -98,13 +98,13 @@ C {sg13g2_pr/rppd.sym} 1000 852 0 0 {name=RB2 w=0.5e-6 l=19.19e-6 model=rppd bod
 C {lab_pin.sym} 1000 822 0 0 {name=l35 lab=PB2}
 C {lab_pin.sym} 1000 882 0 0 {name=l36 lab=B2B}
 T {RB2: as RA2 on the LN side.} 1060 792 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 852 0 0 {name=CFP model=cap_cmim w=31.62e-6 l=31.62e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 852 0 0 {name=CFP model=cap_cmim w=34.74e-6 l=34.74e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 822 0 0 {name=l37 lab=LP}
 C {lab_pin.sym} 1700 882 0 0 {name=l38 lab=VSS}
-T {CFP/CFN: FIXED TANK CAP, one pair, 1.5 pF per node (31.62 um square).} 1760 792 0 0 0.2 0.2 {}
+T {CFP/CFN: fixed tank cap, 1.81 pF per node (34.74 um square): sets 2.44 GHz between codes 3 and 4 at tt in the whole circuit (cal_high run A).} 1760 792 0 0 0.2 0.2 {}
 T {Tank wants 4.21 pF per node at tt mid-code: pair 1.3, detector 0.17-0.27, load 0.02,} 1760 808 0 0 0.2 0.2 {}
 T {wiring 0.2, this bank off + half switched ~0.8: retune this pair after the whole circuit runs.} 1760 824 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 1112 0 0 {name=CFN model=cap_cmim w=31.62e-6 l=31.62e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 1112 0 0 {name=CFN model=cap_cmim w=34.74e-6 l=34.74e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 1082 0 0 {name=l39 lab=LN}
 C {lab_pin.sym} -400 1142 0 0 {name=l40 lab=VSS}
 T {CFN: fixed tank cap on LN, equal to CFP.} -340 1052 0 0 0.2 0.2 {}
