@@ -49,3 +49,10 @@ $(COSIM_SO): rtl/timbrel_cal.sv rtl/timbrel_cal_cosim.sv
 	cd build/cosim && ngspice vlnggen -- -sv --top-module timbrel_cal_cosim timbrel_cal_cosim.v \
 	    ../../rtl/timbrel_cal.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+# ---- the high-range calibration at typical, and its plot (envelope and code steps) --------------------------
+CAL_DIR := build/signoff/timbrel.sim.cal_high/spec/cal_high/tt
+cal: all
+	signoff sim signoff/timbrel.toml cal_high --corner tt
+	tclsh scripts/plot_cal.tcl $(CAL_DIR)/envelope.dat docs/cal_high_tt.png \
+	    "Timbrel high-range calibration, tt, schematic (signoff sim cal_high --corner tt)"

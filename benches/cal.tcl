@@ -327,10 +327,14 @@ set deckN [join [list "Timbrel noise at the balanced bias, code $code" ".include
     ".param range=$range en0=1 ten=1u" ".include $root/benches/include/sources.spice" \
     [static_cap $bestcap] [static_code $code] \
     "LHP VDD LP 1n" "LHN VDD LN 1n" "RSENSE LP LN 1 noisy=0" $dut_line \
-    ".control" "noise v(lp,ln) vsref lin 1 $f0 $f0" "setplot noise1" "let sv = onoise_spectrum" \
+    "* .noise needs an input source with an AC value; this one drives nothing, only onoise is read." \
+    "VNZ NZ 0 dc 0 ac 1" "RNZ NZ 0 1k noisy=0" \
+    ".control" "set sqrnoise" "noise v(lp,ln) vnz lin 1 $f0 $f0" "setplot noise1" "let sv = onoise_spectrum" \
     "echo \"sv \$&sv\"" ".endc"] \n]
 set logN [run_deck noise $deckN]
+# With sqrnoise set, onoise_spectrum is a density in V^2/Hz (without it, V/sqrt(Hz)); across 1 ohm it is A^2/Hz.
 set sv [lindex [dict get [echoed $logN sv] sv] 0]
+if {$sv <= 0} { die "the device noise density reads $sv V^2/Hz" }
 set si [expr {$sv / 1.0}]
 set deckR [join [list [common "tank loss with the tail off, code $code" ""] [static_cap $bestcap] [static_code $code] \
     ".include $root/benches/include/load.spice" "IAC LN LP dc 0 ac 1" \
