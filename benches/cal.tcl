@@ -3,7 +3,8 @@
 # SIGNOFF_NETLIST (the leaf cells) and the corner's parameters set, writes its decks into SIGNOFF_DIR and prints
 # only figures, `name = value`, on standard output. Any failed simulation or measure exits non-zero.
 #
-#   run A  CODE forced to 16, EN, kick, then CAP 0..7 for 40 ns each: the frequency of each; the nearest code is kept.
+#   run A  CODE forced to 16, EN, kick, then CAP 0..7 for 40 ns each: the frequency of each slot that oscillates;
+#          the nearest code is kept. If one does not oscillate at code 16, the sweep is repeated at code 31.
 #   run B  CAP set, EN rises, kick, the search logic runs: code; over 200 ns from DONE + 100 ns: amp_v, power_mw,
 #          env_pp_pct, vds_vov_min, freq_err_pct; over the whole run: vmax_hv_v, vmax_lv_v (device and terminals named).
 #   run C  the calibrated code forced, EN, kick: t90_ns from EN.
@@ -120,8 +121,12 @@ proc wrdata_cmds {file vectors} {
 }
 
 # ---- run A: frequency of each CAP code at a forced code of 16 --------------------------------------------
+# A slot counts only where the core oscillates steadily: whole cycles and a mean peak of at least amin_a. Where a
+# slot does not at code 16 (the low range at slow starts no oscillation there), run A is repeated at full scale,
+# code 31, and says so (runa_code). A slot without oscillation prints a comment, never a frequency.
 set slot0 150e-9
 set slot 40e-9
+set amin_a 0.1
 set capsrc {}
 for {set b 0} {$b < 3} {incr b} {
     set pwl "0 0"
@@ -137,26 +142,54 @@ for {set b 0} {$b < 3} {incr b} {
     lappend capsrc "VCAP$b CAP${b}_s 0 PWL($pwl)\nRCAP$b CAP${b}_s CAP$b 500"
 }
 set tstopA [expr {$slot0 + 8 * $slot}]
-set deckA [join [list [common "run A: CAP sweep at code 16" ""] [join $capsrc \n] [static_code 16] \
-    ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
-    ".save v(lp) v(ln)" ".control" "tran $tstep $tstopA 0 $tmax" "let vd = v(lp) - v(ln)" \
-    [wrdata_cmds runA.dat vd] ".endc"] \n]
-run_deck runA $deckA
-set wa [meas::read_wrdata [file join $dir runA.dat]]
-set t [dict get $wa time]
-set vd [dict get $wa vd]
+
+# One CAP sweep at a forced code: a list of {k f_hz amp_v}, or {k {} reason} for a slot without oscillation.
+proc run_a {code} {
+    global root dir capsrc tstep tstopA tmax slot0 slot amin_a
+    set deck [join [list [common "run A: CAP sweep at code $code" ""] [join $capsrc \n] [static_code $code] \
+        ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
+        ".save v(lp) v(ln)" ".control" "tran $tstep $tstopA 0 $tmax" "let vd = v(lp) - v(ln)" \
+        [wrdata_cmds runA_c$code.dat vd] ".endc"] \n]
+    run_deck runA_c$code $deck
+    set w [meas::read_wrdata [file join $dir runA_c$code.dat]]
+    set t [dict get $w time]
+    set vd [dict get $w vd]
+    set out {}
+    for {set k 0} {$k < 8} {incr k} {
+        set t0 [expr {$slot0 + $k * $slot + 20e-9}]
+        set t1 [expr {$slot0 + ($k + 1) * $slot - 1e-12}]
+        if {[catch {meas::envelope $t $vd $t0 $t1} env]} {
+            lappend out [list $k {} "no whole cycles ($env)"]
+        } elseif {[lindex $env 0] < $amin_a} {
+            lappend out [list $k {} "mean peak [format %.3g [lindex $env 0]] V, under $amin_a V"]
+        } else {
+            lappend out [list $k [meas::frequency $t $vd $t0 $t1] [lindex $env 0]]
+        }
+    }
+    return $out
+}
+
+set runa_code 16
+set slots [run_a $runa_code]
+if {[llength [lsearch -all -index 1 -exact $slots {}]] > 0} {
+    set runa_code 31
+    set slots [run_a $runa_code]
+}
+puts "runa_code = $runa_code"
 set bestcap -1; set besterr 1e9
-for {set k 0} {$k < 8} {incr k} {
-    set ts [expr {$slot0 + $k * $slot}]
-    set fk [meas::frequency $t $vd [expr {$ts + 20e-9}] [expr {$ts + $slot - 1e-12}]]
+foreach s $slots {
+    lassign $s k fk ak
+    if {$fk eq {}} { puts "# fcap$k: no oscillation at code $runa_code: $ak"; continue }
     set ek [meas::freq_err_pct $fk $f0]
     puts "fcap${k}_ghz = [format %.5f [expr {$fk / 1e9}]]"
+    puts "acap${k}_v = [format %.4f $ak]"
     if {$ek < $besterr} { set besterr $ek; set bestcap $k }
 }
+if {$bestcap < 0} { die "run A: no CAP code oscillates at code 16 or at code 31" }
 puts "cap = $bestcap"
 
 # ---- run B: the calibration transient with the search logic ----------------------------------------------
-set logic_vlogic [expr {0.92 * $vddd}]
+set logic_vlogic [expr {0.82 * $vddd}]   ;# VDDDL unloaded (xschem/vdddl.sch)
 set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set top [dev::read_subckts [join [list [slurp $netlist] [slurp $root/spice/core.spice] [slurp $root/spice/timbrel.spice] \
     [slurp $stdcells] [slurp $root/benches/include/logic_cells.spice]] \n] ip]

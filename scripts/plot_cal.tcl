@@ -6,7 +6,7 @@ lassign $argv data png title
 if {![file readable $data]} { die "$data: no envelope data (run the calibration bench first)" }
 if {[catch {exec which gnuplot}]} { die "gnuplot is not installed" }
 set script [string map [list @DATA@ $data @PNG@ $png @TITLE@ $title] {
-set terminal pngcairo size 900,420 font ",10"
+set terminal pngcairo size 900,420 font ",10" noenhanced
 set output "@PNG@"
 set title "@TITLE@"
 set xlabel "time (ns)"

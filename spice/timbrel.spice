@@ -3,7 +3,7 @@
 *
 * Ports (levels):
 *   VDD VSS           analog supply 1.08..1.32 V; the inductor's centre tap is at VDD
-*   VDDD              logic supply (= VDD); VDDDL its local rail (~0.92 VDDD) for the search logic's cells
+*   VDDD              logic supply (= VDD); VDDDL its local rail (~0.82 VDDD, block vdddl) for the search logic's cells
 *   VREF              1.2 V reference, loaded by the detector's one rppd string (<= 12 uA) and MOS gates only
 *   LP LN             tank nodes (VDD +- A/2): inductor, buffer inputs
 *   EN RANGE CAP0..2 CLK   logic pins (0..VDDD), each through a dbuf
@@ -15,9 +15,10 @@
 .subckt timbrel VDD VSS VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK
 + CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL
 
-* ---- local rails: lv circuits switch on ~0.92 VDD, so feedthrough stays under the 1.32 V rating
+* ---- local rails: lv circuits switch on ~0.92 VDD, so feedthrough stays under the 1.32 V rating; the logic's
+* kit cells on ~0.82 VDDD, as their flops' stack nodes swing 0.17 V beyond the rails (xschem/vdddl.sch)
 XVDDL  VDD  VDDL  VSS vddl
-XVDDDL VDDD VDDDL VSS vddl
+XVDDDL VDDD VDDDL VSS vdddl
 
 * ---- input buffers (hv inverter pairs on VDDL) ---------------------------------------------
 XBEN  EN    ENL   ENB   VDDL VSS dbuf

@@ -20,7 +20,7 @@
 * Typical supplies (a standalone deck). EN rises at 20 ns; the clock's first rising edge is at 50 ns.
 .param vdd=1.2 vddd=1.2 vref=1.2
 .param ten=20n en0=0 range=1 cap=3 tstop=2u
-.param vlogic={0.92*vddd}
+.param vlogic={0.82*vddd}
 
 * ---- sources ----------------------------------------------------------------------------------------
 * Pins: sources.spice (500 ohm, 200 ps edges); CAP static at cap through 500 ohm. Comparator stand-in: the code read from the CODE nets, CMP high
@@ -68,8 +68,8 @@ meas tran f3 find v(CODE3) at=2u
 meas tran f4 find v(CODE4) at=2u
 meas tran fd find v(DONE) at=2u
 meas tran t_done when v(DONE)=0.552 rise=1
-* A bit reads 1 above half the logic rail (0.92 x 1.2 V / 2).
-let half = 0.5 * 0.92 * 1.2
+* A bit reads 1 above half the logic rail (0.82 x 1.2 V / 2).
+let half = 0.5 * 0.82 * 1.2
 let code_rest = (r0 gt half) + 2*(r1 gt half) + 4*(r2 gt half) + 8*(r3 gt half) + 16*(r4 gt half)
 let done_rest = (rd gt half)
 let code = (f0 gt half) + 2*(f1 gt half) + 4*(f2 gt half) + 8*(f3 gt half) + 16*(f4 gt half)

@@ -4,8 +4,8 @@
 * .subckt cal_logic CLK EN RANGE CAP0 CAP1 CAP2 CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE  vlogic=...
 *   in : CLK EN RANGE CAP0..CAP2 (pins, 0..VDDD), CMP (comparator, 0..VDDL)
 *   out: CODE0..CODE4 (CODE4 = MSB), DONE: 0..vlogic through the cells' output resistance; each feeds a dbuf.
-*   vlogic: the logic's local rail (about 0.92 x VDDD, so that its lv cells stay under 1.32 V at fast);
-*           the instantiating deck passes vlogic={0.92*vddd}.
+*   vlogic: the logic's local rail VDDDL (about 0.82 x VDDD, so that its lv cells stay under 1.32 V at fast);
+*           the instantiating deck passes vlogic={0.82*vddd}.
 * The logic's supply current is not modelled (a two-state model); the bridges are its pins:
 *   inputs : adc_bridge, threshold at half the logic rail (+-1 mV band), 100 ps input-cell delay; each input net
 *            carries the cells' input capacitance (CLK: clock-tree root buffer and wire, 10 fF; others: one or
@@ -15,7 +15,7 @@
 * The library path uses $ROOT, the project root (replaced in decks that signoff runs; command benches
 * substitute it).
 
-.subckt cal_logic CLK EN RANGE CAP0 CAP1 CAP2 CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE vlogic=1.104
+.subckt cal_logic CLK EN RANGE CAP0 CAP1 CAP2 CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE vlogic=0.984
 
 * ---- input loads: the cells' input capacitance and wire ----
 CLCLK CLK   0 10f

@@ -1,4 +1,4 @@
-* Representative cells of the search logic at transistor level, on the logic's local rail VDDDL (~0.92 VDDD).
+* Representative cells of the search logic at transistor level, on the logic's local rail VDDDL (~0.82 VDDD).
 * The search logic runs as a two-state model (d_cosim) in the calibration bench, which has no transistors; these
 * kit cells switch as its first stage and its outputs do, so that the lv stress figure (vmax_lv_v) sees the
 * clock feedthrough and Miller bumps of its cells at the rail they run on.

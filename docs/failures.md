@@ -99,3 +99,52 @@
   follower gates swing; the gate node relaxes with tau = RG*(CC + C_in) ~ 320 ns, longer than a benchmark run.
 - Fix: not yet. Candidates: RG ~20 kohm (tau ~60 ns, +0.04 mS per node), or measure the steady state; then retune
   the taps R4-R6 on the settled figure.
+
+## timbrel (whole circuit), cal_high run A, tt: nearest cap code at 2.443 GHz only at CAP 5, the top codes unused
+- Bench: cal_high at tt, first whole-circuit run, fixed tank cap 1.5 pF per node: f at CAP 0..7 = 2.669, 2.630,
+  2.591, 2.532, 2.540, 2.443, 2.409, 2.361 GHz.
+- Cause: the fixed cap was set from the block budget (4.21 pF per node wanted) before the detector, wiring estimate
+  and buffer loads were on the tank together; the whole circuit had ~0.3 pF per node less than planned.
+- Fix: fixed cap 1.81 pF per node (34.74 um square): f at CAP 0..7 = 2.549, 2.510, 2.469, 2.424, 2.408, 2.345,
+  2.309, 2.272 GHz, nearest code 3 (-0.66 %). Run: `signoff sim signoff/timbrel.toml cal_high --corner tt`.
+  The step from code 3 to 4 reads 16 MHz against ~40 MHz for the others: that step switches all three bits, and
+  20 ns after it the amplitude is still 27 % low (0.72 V against 0.98 V in slot 3), so slot 4 is read while the
+  envelope recovers. The bench's choice is unaffected at tt (code 3 is 0.66 % off, code 4 1.3 %); not yet fixed.
+
+## timbrel (whole circuit), cal_high run B, tt: the calibration transient timed out at 40 minutes
+- Bench: cal_high at tt with the transients at reltol 1e-4 and a 8 ps step limit: 1.06 CPU-s per ns of run B
+  (2.1 us), over the bench's 40-minute limit.
+- Cause: at reltol 1e-4 the step control took twice the steps that reltol 1e-3 takes under the same step limit
+  (measured on a 100 ns stretch of run B: 1.06 against 0.49 CPU-s per ns with an 8 ps limit).
+- Fix: the transients run at reltol 1e-3 with the step held to 10 ps (41 points a period): 0.34 CPU-s per ns, run B
+  722 s, no step rejected. Run: `signoff sim signoff/timbrel.toml cal_high --corner tt`. Still over the 8 CPU-minute
+  budget of a bench; recorded in the README.
+
+## timbrel, cal_high noise deck, tt: .noise stopped with "ac input not found", and the density was read in V/sqrt(Hz)
+- Bench: cal_high at tt, first run to reach the noise deck.
+- Cause: the deck named VREF's source as the noise input, which has no AC value; and ngspice prints
+  onoise_spectrum in V/sqrt(Hz) unless `sqrnoise` is set, while the bench took it as V^2/Hz.
+- Fix: a 1 kohm-loaded AC source of its own as the input (it drives nothing; only the output density is read) and
+  `set sqrnoise`: S_i 2.43e-22 A^2/Hz at code 10, F 4.46, pn_dbc -122.05, ode_db -14.93.
+  Run: the noise and tank-loss decks of cal_high at tt, with runs A-C's figures typed in (cap 3, code 10).
+
+## timbrel, lv stress of the search logic's cells at fast: 1.385 V with the logic on 0.92 x VDDD
+- Bench: a short deck of the representative cells (benches/include/logic_cells.spice) at fast, VDDD 1.32 V, the
+  rail from `vddl` (0.92 x VDDD = 1.214 V), CLK 10 MHz, EN rising at 300 ns: 1.385 V between net6 and net9 of
+  the kit's reset flop (sg13g2_dfrbp_1), over the 1.32 V rating.
+- Cause: net9 is the node between two off NMOS in the flop's slave stack; the falling internal clock pushes it
+  0.19 V below VSS, and net7 rises 0.17 V over the rail. Any cell rail above ~1.12 V breaks the rating.
+- Fix: the logic has a rail of its own, `vdddl`, at 0.82 x VDDD (1.082 V at fast): 1.244 V at fast in the same
+  deck (0.80: 1.216 V; 0.85: 1.287 V). Run: the short deck; then `stress_lv_high`, `stress_lv_low` at fast in CI.
+
+## timbrel, cal_low run A, slow: frequencies read where the core did not oscillate
+- Bench: cal_low at slow (full run): at code 16 the low range starts no oscillation at slow, yet run A printed a
+  frequency for each CAP code (2.456 ... 1.522 GHz) from crossings of a decaying ring-down, chose CAP 4, and run B
+  then ran 6.2 % off 2.44 GHz at code 31.
+- Cause: run A read the frequency of each slot without checking that the slot held an oscillation.
+- Fix: a slot counts only with whole cycles and a mean peak of at least 0.1 V; where a slot fails at code 16 the
+  sweep is repeated at full scale (code 31) and the bench prints runa_code; a slot without oscillation prints a
+  comment, never a frequency. Run: `signoff sim signoff/timbrel.toml cal_low --corner slow`: no slot oscillates
+  at code 16; at code 31 slots 2, 3, 4, 6, 7 do (0.13-0.30 V, still growing: start-up at slow takes 360 ns) and
+  read 2.42 GHz at CAP 4, but run B at code 31 and 0.455 V runs at 2.288 GHz (6.22 % off). The bench is now
+  honest; the low range at slow is not fixed (open, in signoff/pending).
