@@ -62,7 +62,7 @@ proc common {title params} {
         ".include $root/benches/include/sources.spice" \
         "XTANK VDD LP LN tank_l" $dut_line \
         "* The transients run at ngspice's default reltol (1e-3), the step held to tmax = $::tmax s (41 points a" \
-        "* period): 2x faster than 1e-4 and within the figures' resolution (see the README's bench notes)." \
+        "* period): 2x faster than 1e-4 (docs/failures.md, run B time-out)." \
         ".options reltol=1e-3"] \n]
 }
 
@@ -93,7 +93,7 @@ proc run_deck {name text} {
     }
     set text [slurp $log]
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|doAnalyses: |no such vector|Unable to open|failed!|failed to load|is not a valid} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small|doAnalyses: |no such vector|no such command|Undefined parameter|Unable to open|Unable to find definition|Too (few|many) parameters|failed!|failed to load|is not a valid} $line]} {
             die "$name: ngspice: [string trim $line] (see $log)"
         }
     }

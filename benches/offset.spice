@@ -154,8 +154,11 @@ foreach rr 0 1
       set lo = $mid
     end
   end
-* ---- 3. threshold
+* ---- 3. threshold (a search that ends at a bound found no flip inside +-6.4 mV: no result)
   let vos = ($lo + $hi)/2
+  if abs(vos) gt 6.3e-3
+    echo "Error: range $rr: the comparator did not flip inside +-6.4 mV (search ended at $&vos V)"
+  end
   let thr = 1000*($am1 + (vos - $d1)/$slope)
   let vosm = 1000*vos
   let slp = $slope

@@ -102,8 +102,8 @@ C {sg13g2_pr/cap_cmim.sym} 1700 852 0 0 {name=CFP model=cap_cmim w=34.74e-6 l=34
 C {lab_pin.sym} 1700 822 0 0 {name=l37 lab=LP}
 C {lab_pin.sym} 1700 882 0 0 {name=l38 lab=VSS}
 T {CFP/CFN: fixed tank cap, 1.81 pF per node (34.74 um square): sets 2.44 GHz between codes 3 and 4 at tt in the whole circuit (cal_high run A).} 1760 792 0 0 0.2 0.2 {}
-T {Tank wants 4.21 pF per node at tt mid-code: pair 1.3, detector 0.17-0.27, load 0.02,} 1760 808 0 0 0.2 0.2 {}
-T {wiring 0.2, this bank off + half switched ~0.8: retune this pair after the whole circuit runs.} 1760 824 0 0 0.2 0.2 {}
+T {Budget 4.21 pF per node at tt mid-code: pair 1.3, detector 0.28, load 0.02, wiring 0.2, this bank off + half switched ~0.8;} 1760 808 0 0 0.2 0.2 {}
+T {1.5 pF from that budget left the whole circuit 0.3 pF short (2.443 GHz only at code 5); 1.81 pF after cal_high run A.} 1760 824 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -400 1112 0 0 {name=CFN model=cap_cmim w=34.74e-6 l=34.74e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 1082 0 0 {name=l39 lab=LN}
 C {lab_pin.sym} -400 1142 0 0 {name=l40 lab=VSS}

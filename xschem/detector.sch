@@ -62,8 +62,8 @@ T {CCN: as CCP, LN -> GN.} 1760 356 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 676 0 0 {name=RGP w=0.5e-6 l=194.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 646 0 0 {name=l17 lab=GP}
 C {lab_pin.sym} -400 706 0 0 {name=l18 lab=V0}
-T {RGP 100 kohm: gate bias from V0; loss k^2/R ~ 0.01 mS per node;} -340 616 0 0 0.2 0.2 {}
-T {the gate draws no DC, so GP sits at V0 at any amplitude.} -340 632 0 0 0.2 0.2 {}
+T {RGP 100 kohm: gate bias from V0; loss k^2/R ~ 0.01 mS per node. Open: the swinging gate draws ~40 nA DC,} -340 616 0 0 0.2 0.2 {}
+T {so GP drifts above V0 with tau = RG*(CC+Cin) ~ 320 ns (detector_pk, tt; docs/failures.md).} -340 632 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 676 0 0 {name=RGN w=0.5e-6 l=194.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 646 0 0 {name=l19 lab=GN}
 C {lab_pin.sym} 300 706 0 0 {name=l20 lab=V0}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1680 1196 0 0 {name=l52 lab=NB}
 C {lab_pin.sym} 1720 1226 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 1720 1196 0 0 {name=l54 lab=VSS}
 T {MSK 4/20 lv: PK sink 3 uA = MB (80 um2: sigma dI/I ~0.4 %, ~0.15 mV of follower Vgs).} 1760 1136 0 0 0.2 0.2 {}
-T {Droop 3 uA/1.6 pF ~1.9 mV/ns; settling tau = C*n*Ut/I ~10 ns. Separate from the replica sinks.} 1760 1152 0 0 0.2 0.2 {}
+T {Droop 3 uA/1.3 pF ~2.3 mV/ns; settling tau = C*n*Ut/I ~15 ns. Separate from the replica sinks.} 1760 1152 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1456 0 0 {name=MRL l=20u w=13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1426 0 0 {name=l55 lab=REF}
 C {lab_pin.sym} -420 1456 0 0 {name=l56 lab=NB}

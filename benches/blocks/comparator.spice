@@ -60,8 +60,10 @@ foreach vc 0.15 0.3 0.47
   let half = 0.5*vl
   let v10 = 0.1*vl
   let v90 = 0.9*vl
-  meas tran tf1 WHEN v(CLK)=0.6 FALL=2
-  meas tran tf2 WHEN v(CLK)=0.6 FALL=3
+  meas tran vck MAX v(CLK) FROM=0 TO=360n
+  let ck50 = 0.5*vck
+  meas tran tf1 WHEN v(CLK)=ck50 FALL=2
+  meas tran tf2 WHEN v(CLK)=ck50 FALL=3
   meas tran td1 WHEN v(CMP)=half RISE=1 FROM=200n
   meas tran td2 WHEN v(CMP)=half FALL=1 FROM=300n
   meas tran ts1 WHEN v(CMP)=v90 RISE=1 FROM=200n

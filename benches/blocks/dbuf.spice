@@ -44,7 +44,8 @@ meas tran ybhi AVG v(YBH) FROM=140n TO=149n
 let v10 = 0.1*vddl_v
 let v50 = 0.5*vddl_v
 let v90 = 0.9*vddl_v
-let a50 = 0.6
+meas tran vck MAX v(CLK) FROM=0 TO=150n
+let a50 = 0.5*vck
 meas tran tr1 WHEN v(YH)=v10 RISE=1
 meas tran tr2 WHEN v(YH)=v90 RISE=1
 meas tran tf1 WHEN v(YH)=v90 FALL=1

@@ -3,7 +3,7 @@
 *        differential peak amplitude at LP - LN of 0.8 V (high range) and 0.5 V (low range): the source amplitude is
 *        raised by |1 + 125*Y_in| (Y_in from the AC run), as the tank resonates the detector's C in the circuit.
 * Load: the comparator on PK/REF, its clock pin held high (reset: the state just before each decision).
-* Figures, per range (high, low), over 75-80 ns unless said (PK settles with tau ~10 ns from the start):
+* Figures, per range (high, low), over 75-80 ns unless said (PK settles with tau ~15 ns from the start):
 *   pk_ref_high_mv, pk_ref_low_mv  mean PK - REF (> 0: amplitude above the range's threshold, 1.033*0.8 / 1.026*0.5 V)
 *   k_d, k_d_low                   follower gate AC amplitude / tank node AC amplitude (RMS over 10 periods)
 *   a_high_v, a_low_v              differential peak at LP - LN (sqrt2 * RMS over 10 periods)

@@ -115,7 +115,7 @@
 - Bench: cal_high at tt with the transients at reltol 1e-4 and a 8 ps step limit: 1.06 CPU-s per ns of run B
   (2.1 us), over the bench's 40-minute limit.
 - Cause: at reltol 1e-4 the step control took twice the steps that reltol 1e-3 takes under the same step limit
-  (measured on a 100 ns stretch of run B: 1.06 against 0.49 CPU-s per ns with an 8 ps limit).
+  (two trial runs of run B, cut short: 1.06 against 0.49 CPU-s per ns of simulated time, 8 ps limit).
 - Fix: the transients run at reltol 1e-3 with the step held to 10 ps (41 points a period): 0.34 CPU-s per ns, run B
   722 s, no step rejected. Run: `signoff sim signoff/timbrel.toml cal_high --corner tt`. Still over the 8 CPU-minute
   budget of a bench; recorded in the README.
@@ -135,11 +135,13 @@
 - Cause: net9 is the node between two off NMOS in the flop's slave stack; the falling internal clock pushes it
   0.19 V below VSS, and net7 rises 0.17 V over the rail. Any cell rail above ~1.12 V breaks the rating.
 - Fix: the logic has a rail of its own, `vdddl`, at 0.82 x VDDD (1.082 V at fast): 1.244 V at fast in the same
-  deck (0.80: 1.216 V; 0.85: 1.287 V). Run: the short deck; then `stress_lv_high`, `stress_lv_low` at fast in CI.
+  deck (0.80: 1.216 V; 0.85: 1.287 V). Run: the short deck; then the CI run of the README: `stress_lv_high`
+  1.299 V, `stress_lv_low` 1.298 V at fast, now set by the comparator's latch NMOS on VDDL.
 
 ## timbrel, cal_low run A, slow: frequencies read where the core did not oscillate
 - Bench: cal_low at slow (full run): at code 16 the low range starts no oscillation at slow, yet run A printed a
-  frequency for each CAP code (2.456 ... 1.522 GHz) from crossings of a decaying ring-down, chose CAP 4, and run B
+  frequency for each CAP code (2.456 ... 1.522 GHz) from mean-level crossings of a residue that held no whole
+  cycle about zero in most slots, chose CAP 4, and run B
   then ran 6.2 % off 2.44 GHz at code 31.
 - Cause: run A read the frequency of each slot without checking that the slot held an oscillation.
 - Fix: a slot counts only with whole cycles and a mean peak of at least 0.1 V; where a slot fails at code 16 the
