@@ -54,5 +54,5 @@ $(COSIM_SO): rtl/timbrel_cal.sv rtl/timbrel_cal_cosim.sv
 CAL_DIR := build/signoff/timbrel.sim.cal_high/spec/cal_high/tt
 cal: all
 	signoff sim signoff/timbrel.toml cal_high --corner tt
-	tclsh scripts/plot_cal.tcl $(CAL_DIR)/envelope.dat docs/cal_high_tt.png \
+	tclsh scripts/plot_cal.tcl $(CAL_DIR)/envelope.dat doc/cal_high_tt.png \
 	    "Timbrel high-range calibration, tt, schematic (signoff sim cal_high --corner tt)"

@@ -62,7 +62,7 @@ proc common {title params} {
         ".include $root/benches/include/sources.spice" \
         "XTANK VDD LP LN tank_l" $dut_line \
         "* The transients run at ngspice's default reltol (1e-3), the step held to tmax = $::tmax s (41 points a" \
-        "* period): 2x faster than 1e-4 (docs/failures.md, run B time-out)." \
+        "* period): 2x faster than 1e-4 (doc/failures.md, run B time-out)." \
         ".options reltol=1e-3"] \n]
 }
 

@@ -63,7 +63,7 @@ C {sg13g2_pr/rppd.sym} -400 676 0 0 {name=RGP w=0.5e-6 l=194.4e-6 model=rppd bod
 C {lab_pin.sym} -400 646 0 0 {name=l17 lab=GP}
 C {lab_pin.sym} -400 706 0 0 {name=l18 lab=V0}
 T {RGP 100 kohm: gate bias from V0; loss k^2/R ~ 0.01 mS per node. Open: the swinging gate draws ~40 nA DC,} -340 616 0 0 0.2 0.2 {}
-T {so GP drifts above V0 with tau = RG*(CC+Cin) ~ 320 ns (detector_pk, tt; docs/failures.md).} -340 632 0 0 0.2 0.2 {}
+T {so GP drifts above V0 with tau = RG*(CC+Cin) ~ 320 ns (detector_pk, tt; doc/failures.md).} -340 632 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 676 0 0 {name=RGN w=0.5e-6 l=194.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 646 0 0 {name=l19 lab=GN}
 C {lab_pin.sym} 300 706 0 0 {name=l20 lab=V0}

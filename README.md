@@ -76,7 +76,7 @@ Offset rows: 30 fixed seeds at tt (σ; mean threshold 831.6 mV high, 513.8 mV lo
 Stretch rows (phase noise) gate nothing; the phase noise is a Leeson estimate from .noise device densities at the
 balanced bias (ngspice has no periodic noise analysis), and says so.
 
-![High-range calibration at typical: envelope and tail code](docs/cal_high_tt.png)
+![High-range calibration at typical: envelope and tail code](doc/cal_high_tt.png)
 
 *Envelope (cycle peaks of LP − LN) and tail code during the high-range search at tt, schematic: `make cal` (cal_high,
 tt; the same figures as [CI]'s cal_high at tt).*
@@ -131,7 +131,7 @@ tt; the same figures as [CI]'s cal_high at tt).*
 
 ## Commands
 
-    make cal     # the high-range calibration at typical (cal_high, tt) and docs/cal_high_tt.png
+    make cal     # the high-range calibration at typical (cal_high, tt) and doc/cal_high_tt.png
     make test    # the Tcl tests of the measurement code, then `signoff run` on each configuration in signoff/
 
 Needed tools: `signoff` (the project's sign-off; `signoff help`), ngspice 45 with the IHP SG13G2 kit under
@@ -152,7 +152,7 @@ Measured in [CI] on this machine, one ngspice thread a run: each run's wall time
 | logic, flow | < 0.1, 1.7 | — | no corners |
 
 The cal benches are twice over their budget: run B (2.1 µs of the whole circuit with the logic) dominates; see
-`docs/failures.md`. CI's wall time on 8 cores: 1001 s (16.7 minutes) for `make test` in [CI], of which the spec
+`doc/failures.md`. CI's wall time on 8 cores: 1001 s (16.7 minutes) for `make test` in [CI], of which the spec
 check took 984 s; `.ci/run` prints it as "CI wall time".
 
 ## Files
@@ -160,5 +160,5 @@ check took 984 s; `.ci/run` prints it as "CI wall time".
 `xschem/` leaf schematics, `spice/` hand SPICE above them, `rtl/` the search logic, `benches/` the benches (decks
 and the Tcl command bench `cal.tcl`) and their includes, `scripts/` the measurement code (Tcl) and the netlister,
 `tests/` tcltest tests, their cases and the planted faults, `flow/` the stock flow's script and constraints,
-`signoff/` the configuration, the locked limits and the pending list, `docs/` the review table (`review.md`) and
+`signoff/` the configuration, the locked limits and the pending list, `doc/` the review table (`review.md`) and
 the design failures (`failures.md`).

@@ -11,7 +11,7 @@ the README's results.
 | # | risk | fix in the design | shown by | state |
 |---|---|---|---|---|
 | R1 | Low range runs out of code at slow | `tailref`: OTA forces a VREF tap across rppd; RANGE picks a tap of half the voltage; 17-LSB pedestal | `fullscale_high`, `fullscale_low` at every corner; `tailref_high`, `tailref_low` | **open**: `fullscale_high` met at every corner (6 / 10 / 16 fast / tt / slow); `fullscale_low` 31 at slow (tail node at 0.22 V there); `tailref_*` met (PM ≥ 86°) |
-| R2 | The 1 mV imbalance decays before the pair has gain | kick 2.1 fC 20 ns after EN (benches/include/kick.spice); bias on while EN is low; CODE holds 16 while EN is low | `startup_high`, `startup_low`; run B's envelope plot | **open**: `startup_*` met at tt and fast (31–43 ns), missed at slow (290 / 360 ns); the envelope plot (docs/cal_high_tt.png) shows the kick start at tt |
+| R2 | The 1 mV imbalance decays before the pair has gain | kick 2.1 fC 20 ns after EN (benches/include/kick.spice); bias on while EN is low; CODE holds 16 while EN is low | `startup_high`, `startup_low`; run B's envelope plot | **open**: `startup_*` met at tt and fast (31–43 ns), missed at slow (290 / 360 ns); the envelope plot (doc/cal_high_tt.png) shows the kick start at tt |
 | R3 | lv stress at fast | every switching lv circuit on VDDL (`vddl`, 0.92·VDD); pins through `dbuf`; the bench names the device that sets `vmax_lv_v` | `stress_lv_high`, `stress_lv_low` at fast | **shown** on the schematic: `vmax_lv_v` 1.299 V high, 1.298 V low at fast, set by the comparator's latch NMOS on VDDL (run [CI] of the README) |
 | R4 | RANGE changed while EN is high leaves a stale code with DONE high | RANGE and CAP synchronised; any change while EN is high restarts the search | logic bench (tests/logic/tb_timbrel_cal.sv: RANGE and CAP toggled mid-search and after DONE), row `logic_bench` | **shown**: `logic_bench` 0 failures (1260 checks) |
 | R5 | Calibrating before choosing CAP | run A sweeps CAP at code 16 and keeps the nearest; run B sets CAP before EN | `freq_high`, `freq_low`, `squegging_high`, `squegging_low` | **open**: CAP set before EN in every cal run; `freq_high` met at every corner, `freq_low` 6.2 % at slow; run A now counts only slots that oscillate |
