@@ -56,3 +56,27 @@ cal: all
 	signoff sim signoff/timbrel.toml cal_high --corner tt
 	tclsh scripts/plot_cal.tcl $(CAL_DIR)/envelope.dat doc/cal_high_tt.png \
 	    "Timbrel high-range calibration, tt, schematic (signoff sim cal_high --corner tt)"
+
+# ---- outside CI: the crossings (doc/crossings.md) and mismatch on the whole circuit (doc/mc.md) -----------------
+# Each block's shortest bench and both cal benches once at each of the four crossings of signoff/crossings.toml,
+# judged against the specification's rows where their bench runs (build/crossings/all.toml includes them).
+CROSS_BENCHES := capbank_c tail_dac gbias_dc tank_g tailref detector_pk comparator_dec vddl_load vdddl_load \
+                 dbuf_edge cal_high cal_low
+.PHONY: crossings mc
+build/crossings/all.toml: signoff/crossings.toml
+	mkdir -p build/crossings
+	sed 's#^include = "signoff/crossings.limits.toml"#include = ["signoff/crossings.limits.toml", "signoff/timbrel.limits.toml"]#' $< > $@
+	grep -q 'timbrel.limits.toml' $@
+build/crossings/%.done: build/crossings/all.toml all
+	tclsh scripts/crossings.tcl run build/crossings/all.toml $*
+	touch $@
+crossings: $(CROSS_BENCHES:%=build/crossings/%.done)
+	tclsh scripts/crossings.tcl report build/crossings/all.toml doc/crossings.md $(CROSS_BENCHES)
+
+# Both cal benches at tt over 8 fixed seeds with mismatch on the whole circuit.
+MC_SAMPLES := 8
+build/mc/%.done: all
+	tclsh scripts/mc.tcl run $* $(MC_SAMPLES)
+	touch $@
+mc: build/mc/cal_high.done build/mc/cal_low.done
+	tclsh scripts/mc.tcl report doc/mc.md $(MC_SAMPLES) cal_high cal_low

@@ -3,27 +3,23 @@
 # SIGNOFF_NETLIST (the leaf cells) and the corner's parameters set, writes its decks into SIGNOFF_DIR and prints
 # only figures, `name = value`, on standard output. Any failed simulation or measure exits non-zero.
 #
-#   run A  CODE forced to 16, EN, kick, then CAP 0..7 for 40 ns each: the frequency of each slot that oscillates;
-#          the nearest code is kept. If one does not oscillate at code 16, the sweep is repeated at code 31.
+#   run A  CODE forced to 16, CAP 0 before EN, EN, kick, then CAP 1..7 in turn: each slot's frequency, read only
+#          over its last 25 ns and only once the envelope there is steady (mean peak above half the target, drift
+#          within 1 %); an unsteady slot fails the bench. The nearest code is kept.
 #   run B  CAP set, EN rises, kick, the search logic runs: code; over 200 ns from DONE + 100 ns: amp_v, power_mw,
-#          env_pp_pct, vds_vov_min, freq_err_pct; over the whole run: vmax_hv_v, vmax_lv_v (device and terminals named).
+#          env_pp_pct, vds_vov_min, freq_err_pct, itail_ma (the tank's centre-tap current); over the whole run:
+#          vmax_hv_v, vmax_lv_v (device and terminals named).
 #   run C  the calibrated code forced, EN, kick: t90_ns from EN.
 #   noise  .noise at the balanced bias of the calibrated code (device densities into a noiseless sense resistor) and an
-#          .ac of the tank's loss: pn_dbc (Leeson estimate, labelled so) and ode_db.
+#          .ac of the tank's loss: pn_dbc (Leeson estimate, labelled so) and ode_db; rdiff_ohm and
+#          eta = amp_v/(itail x rdiff); an .ac with the tail on at the calibrated code's balanced operating point:
+#          gm_ratio (the pair's negative conductance against the loaded tank) and vtail_bal_v.
 
 set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts devices.tcl]
-
-proc die {msg} { puts stderr "cal.tcl: $msg"; exit 1 }
-proc env_or_die {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} { die "$name is not set: run this bench through signoff" }
-    return $::env($name)
-}
-proc slurp {path} {
-    if {[catch {open $path} f]} { die "$path: $f" }
-    set t [read $f]; close $f; return $t
-}
+set bench_name cal.tcl
+source [file join $root scripts bench.tcl]
 
 if {[llength $argv] != 1 || [lindex $argv 0] ni {high low}} { die "usage: cal.tcl high|low" }
 set range_name [lindex $argv 0]
@@ -52,13 +48,13 @@ close $f
 
 set dut_line "XDUT VDD 0 VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL timbrel"
 
-proc common {title params} {
+proc common {title params {en0 0}} {
     global header netlist root dut_line range
     return [join [list "Timbrel $title" \
         ".include $header" ".include $netlist" \
         ".include $root/spice/core.spice" ".include $root/spice/timbrel.spice" \
         ".include $root/benches/include/tank.spice" \
-        ".param range=$range en0=0 ten=20n $params" \
+        ".param range=$range en0=$en0 ten=20n $params" \
         ".include $root/benches/include/sources.spice" \
         "XTANK VDD LP LN tank_l" $dut_line \
         "* The transients run at ngspice's default reltol (1e-3), the step held to tmax = $::tmax s (41 points a" \
@@ -66,74 +62,24 @@ proc common {title params} {
         ".options reltol=1e-3"] \n]
 }
 
-# A static logic level on a pin through 500 ohm, as the pad driver gives it.
-proc static_pin {name level} {
-    return "V$name ${name}_s 0 [expr {$level ? {{vddd}} : 0}]\nR$name ${name}_s $name 500"
-}
-proc static_code {code} {
-    set out {}
-    for {set b 0} {$b < 5} {incr b} { lappend out [static_pin CODE$b [expr {($code >> $b) & 1}]] }
-    return [join $out \n]
-}
-proc static_cap {cap} {
-    set out {}
-    for {set b 0} {$b < 3} {incr b} { lappend out [static_pin CAP$b [expr {($cap >> $b) & 1}]] }
-    return [join $out \n]
-}
-
-# Run ngspice on a deck in the bench's folder; fail on any error line of its log.
-proc run_deck {name text} {
-    global dir
-    set deck [file join $dir $name.sp]
-    set f [open $deck w]; puts $f "$text\n.end"; close $f
-    set log [file join $dir $name.log]
-    set t0 [clock milliseconds]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} err]} {
-        # ngspice's exit code is not reliable; the log decides below.
-    }
-    set text [slurp $log]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small|doAnalyses: |no such vector|no such command|Undefined parameter|Unable to open|Unable to find definition|Too (few|many) parameters|failed!|failed to load|is not a valid} $line]} {
-            die "$name: ngspice: [string trim $line] (see $log)"
-        }
-    }
-    puts stderr "cal.tcl: $name took [expr {([clock milliseconds] - $t0) / 1000.0}] s"
-    return $text
-}
-
-# Values that a deck echoed as "tag value ..." lines, tag first: a dict tag -> rest of line. Fails if one is absent.
-proc echoed {log tags} {
-    set out [dict create]
-    foreach line [split $log \n] {
-        set w [regexp -all -inline {\S+} $line]
-        if {[llength $w] >= 2 && [lindex $w 0] in $tags} { dict set out [lindex $w 0] [lrange $w 1 end] }
-    }
-    foreach t $tags {
-        if {![dict exists $out $t]} { die "the log has no '$t' line" }
-        foreach v [dict get $out $t] { if {![string is double -strict $v]} { die "'$t' reads '$v', not a number" } }
-    }
-    return $out
-}
-
-proc wrdata_cmds {file vectors} {
-    global dir
-    return "set wr_singlescale\nset wr_vecnames\noption numdgt=7\nwrdata [file join $dir $file] $vectors"
-}
-
 # ---- run A: frequency of each CAP code at a forced code of 16 --------------------------------------------
-# A slot counts only where the core oscillates steadily: whole cycles and a mean peak of at least amin_a. Where a
-# slot does not at code 16 (the low range at slow starts no oscillation there), run A is repeated at full scale,
-# code 31, and says so (runa_code). A slot without oscillation prints a comment, never a frequency.
+# CAP 0 is set before EN (start-up at 20 ns, kick at 40 ns); slot 0 ends at 150 ns, each later slot lasts 80 ns (the
+# bank's plates settle in about 10 ns, the envelope within about 50 ns). Each slot is read over its last 25 ns, and
+# only if the envelope there is steady: a slot that is not fails the bench, so no frequency comes from a start-up or
+# a settling envelope.
+set runa_code 16
 set slot0 150e-9
-set slot 40e-9
-set amin_a 0.1
+set slot 80e-9
+set win_a 25e-9
+set target [expr {$range ? 0.8 : 0.5}]
 set capsrc {}
+proc slot_end {k} { expr {$::slot0 + $k * $::slot} }
 for {set b 0} {$b < 3} {incr b} {
     set pwl "0 0"
     set level 0
-    for {set k 0} {$k < 8} {incr k} {
+    for {set k 1} {$k < 8} {incr k} {
         set want [expr {($k >> $b) & 1}]
-        set ts [expr {$slot0 + $k * $slot}]
+        set ts [slot_end [expr {$k - 1}]]
         if {$want != $level} {
             append pwl " [format %.4g $ts] [expr {$level ? {{vddd}} : 0}] [format %.4g [expr {$ts + 200e-12}]] [expr {$want ? {{vddd}} : 0}]"
             set level $want
@@ -141,51 +87,32 @@ for {set b 0} {$b < 3} {incr b} {
     }
     lappend capsrc "VCAP$b CAP${b}_s 0 PWL($pwl)\nRCAP$b CAP${b}_s CAP$b 500"
 }
-set tstopA [expr {$slot0 + 8 * $slot}]
+set tstopA [slot_end 7]
 
-# One CAP sweep at a forced code: a list of {k f_hz amp_v}, or {k {} reason} for a slot without oscillation.
-proc run_a {code} {
-    global root dir capsrc tstep tstopA tmax slot0 slot amin_a
-    set deck [join [list [common "run A: CAP sweep at code $code" ""] [join $capsrc \n] [static_code $code] \
-        ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
-        ".save v(lp) v(ln)" ".control" "tran $tstep $tstopA 0 $tmax" "let vd = v(lp) - v(ln)" \
-        [wrdata_cmds runA_c$code.dat vd] ".endc"] \n]
-    run_deck runA_c$code $deck
-    set w [meas::read_wrdata [file join $dir runA_c$code.dat]]
-    set t [dict get $w time]
-    set vd [dict get $w vd]
-    set out {}
-    for {set k 0} {$k < 8} {incr k} {
-        set t0 [expr {$slot0 + $k * $slot + 20e-9}]
-        set t1 [expr {$slot0 + ($k + 1) * $slot - 1e-12}]
-        if {[catch {meas::envelope $t $vd $t0 $t1} env]} {
-            lappend out [list $k {} "no whole cycles ($env)"]
-        } elseif {[lindex $env 0] < $amin_a} {
-            lappend out [list $k {} "mean peak [format %.3g [lindex $env 0]] V, under $amin_a V"]
-        } else {
-            lappend out [list $k [meas::frequency $t $vd $t0 $t1] [lindex $env 0]]
-        }
-    }
-    return $out
-}
-
-set runa_code 16
-set slots [run_a $runa_code]
-if {[llength [lsearch -all -index 1 -exact $slots {}]] > 0} {
-    set runa_code 31
-    set slots [run_a $runa_code]
-}
+set deck [join [list [common "run A: CAP sweep at code $runa_code" ""] [join $capsrc \n] [static_code $runa_code] \
+    ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
+    ".save v(lp) v(ln)" ".control" "tran $tstep $tstopA 0 $tmax" "let vd = v(lp) - v(ln)" \
+    [wrdata_cmds runA.dat vd] ".endc"] \n]
+run_deck runA $deck
+set w [meas::read_wrdata [file join $dir runA.dat]]
+set t [dict get $w time]
+set vd [dict get $w vd]
 puts "runa_code = $runa_code"
 set bestcap -1; set besterr 1e9
-foreach s $slots {
-    lassign $s k fk ak
-    if {$fk eq {}} { puts "# fcap$k: no oscillation at code $runa_code: $ak"; continue }
+for {set k 0} {$k < 8} {incr k} {
+    set t1 [expr {[slot_end $k] - 1e-12}]
+    set t0 [expr {$t1 - $win_a}]
+    if {[catch {meas::steady $t $vd $t0 $t1 [expr {0.5 * $target}] 1.0} st]} {
+        die "run A, CAP $k at code $runa_code: $st"
+    }
+    lassign $st ak drift
+    set fk [meas::frequency $t $vd $t0 $t1]
     set ek [meas::freq_err_pct $fk $f0]
     puts "fcap${k}_ghz = [format %.5f [expr {$fk / 1e9}]]"
     puts "acap${k}_v = [format %.4f $ak]"
+    puts "# CAP $k: envelope drift [format %+.3f $drift] % over the slot's last 25 ns"
     if {$ek < $besterr} { set besterr $ek; set bestcap $k }
 }
-if {$bestcap < 0} { die "run A: no CAP code oscillates at code 16 or at code 31" }
 puts "cap = $bestcap"
 
 # ---- run B: the calibration transient with the search logic ----------------------------------------------
@@ -236,7 +163,7 @@ set deckB [join [list [common "run B: calibration, $range_name range" "vlogic=$l
     "XREP CLKL CMP ENL VDDDL 0 logic_cells" \
     "XLOGIC CLKL ENL RANGEL CAPL0 CAPL1 CAPL2 CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE cal_logic vlogic=$logic_vlogic" \
     ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
-    ".save $saves i(vsup) i(vsupd) i(vsref)" \
+    ".save $saves i(vsup) i(vsupd) i(vsref) i(v.xtank.vct)" \
     ".control" "tran $tstep $tstopB 0 $tmax" \
     "meas tran tdone when v(done)=[expr {$logic_vlogic / 2}] rise=1" \
     "meas tran c0 find v(code0) at=[expr {$tstopB - 1e-9}]" "meas tran c1 find v(code1) at=[expr {$tstopB - 1e-9}]" \
@@ -244,9 +171,10 @@ set deckB [join [list [common "run B: calibration, $range_name range" "vlogic=$l
     "meas tran c4 find v(code4) at=[expr {$tstopB - 1e-9}]" \
     "echo \"done_at \$&tdone\"" "echo \"codebits \$&c0 \$&c1 \$&c2 \$&c3 \$&c4\"" \
     {*}$stress_cmds \
-    "let vd = v(lp) - v(ln)" "let isup = i(vsup)" "let isupd = i(vsupd)" "let isref = i(vsref)" {*}$pv \
+    "let vd = v(lp) - v(ln)" "let isup = i(vsup)" "let isupd = i(vsupd)" "let isref = i(vsref)" \
+    "let ict = i(v.xtank.vct)" {*}$pv \
     "let codev = (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3) + 16 * v(code4)) / $logic_vlogic" \
-    [wrdata_cmds runB.dat "vd isup isupd isref pd0 pg0 ps0 pd1 pg1 ps1 codev"] ".endc"] \n]
+    [wrdata_cmds runB.dat "vd isup isupd isref ict pd0 pg0 ps0 pd1 pg1 ps1 codev"] ".endc"] \n]
 set logB [run_deck runB $deckB]
 set e [echoed $logB {done_at codebits}]
 set tdone [dict get $e done_at]
@@ -280,6 +208,9 @@ set n [llength $t]
 set pw [meas::mean_power $t [list [lrepeat $n $vdd] [lrepeat $n $vddd] [lrepeat $n $vref]] \
     [list [dict get $wb isup] [dict get $wb isupd] [dict get $wb isref]] $t0 $t1]
 set pvdd [meas::mean_power $t [list [lrepeat $n $vdd]] [list [dict get $wb isup]] $t0 $t1]
+# Tail current: the tank's centre-tap current (the only DC path into LP and LN), mean over the window.
+set itail [expr {-[meas::mean_power $t [list [lrepeat $n 1.0]] [list [dict get $wb ict]] $t0 $t1]}]
+if {$itail <= 0} { die "run B: the tank's centre-tap current reads [format %.4g $itail] A, not a tail current" }
 
 # V_T of a lone pair finger (max-gm extrapolation at V_DS = 50 mV, V_SB = mean tail voltage in the window).
 set pairtext [slurp $netlist]
@@ -327,6 +258,7 @@ puts "freq_err_pct = [format %.4f [meas::freq_err_pct $fB $f0]]"
 puts "freq_ghz = [format %.5f [expr {$fB / 1e9}]]"
 puts "power_mw = [format %.4f [expr {$pw * 1e3}]]"
 puts "power_vdd_mw = [format %.4f [expr {$pvdd * 1e3}]]"
+puts "itail_ma = [format %.4f [expr {$itail * 1e3}]]"
 puts "vt_pair_v = [format %.4f $vt]"
 puts "vtail_v = [format %.4f $vtail]"
 puts "vds_vov_min = [format %.4f $vdsvov]"
@@ -376,6 +308,18 @@ set logR [run_deck tankloss $deckR]
 set gdiff [lindex [dict get [echoed $logR gdiff] gdiff] 0]
 if {$gdiff <= 0} { die "tank conductance $gdiff S is not positive with the tail off" }
 set rdiff [expr {1.0 / $gdiff}]
+# The same .ac with the tail on at the calibrated code, at the balanced operating point (no oscillation in an .op):
+# the net conductance; the pair's negative conductance against the loaded tank is (g_off - g_on) / g_off.
+set deckS [join [list [common "tank with the tail on, code $code" "" 1] [static_cap $bestcap] [static_code $code] \
+    ".include $root/benches/include/load.spice" "IAC LN LP dc 0 ac 1" \
+    ".control" "op" "let vtb = v(xdut.xcore.tail)" "echo \"vtail \$&vtb\"" \
+    "ac lin 1 $fB $fB" "let z = v(lp) - v(ln)" "let g = real(1/z)" "echo \"gnet \$&g\"" ".endc"] \n]
+set logS [run_deck tankon $deckS]
+set es [echoed $logS {vtail gnet}]
+set gnet [lindex [dict get $es gnet] 0]
+puts "gm_ratio = [format %.4f [expr {($gdiff - $gnet) / $gdiff}]]"
+puts "vtail_bal_v = [format %.4f [lindex [dict get $es vtail] 0]]"
+puts "eta = [format %.4f [expr {$amp / ($itail * $rdiff)}]]"
 set ql [expr {$rdiff / (2 * acos(-1) * $fB * 2e-9)}]
 set F [meas::noise_factor $si $temp_k $rdiff]
 set ps [expr {$amp * $amp / (2.0 * $rdiff)}]

@@ -131,6 +131,28 @@ proc meas::envelope {t v t0 t1} {
     return [list $mean [expr {($hi - $lo) / $mean * 100.0}]]
 }
 
+# Steady envelope over [t0, t1]: {mean peak, drift in percent} where drift is the mean cycle peak of the window's second
+# half less that of its first half, in percent of the mean (positive while the envelope grows). Fails unless the
+# mean is at least amin and |drift| at most drift_max: a frequency is read only from a steady oscillation.
+proc meas::steady {t v t0 t1 amin drift_max} {
+    if {$amin <= 0 || $drift_max <= 0} { fail "steady: limits $amin V and $drift_max % must be positive" }
+    set peaks [cycle_peaks $t $v $t0 $t1]
+    set n [llength $peaks]
+    if {$n < 6} { fail "steady: fewer than 6 whole cycles in $t0..$t1" }
+    set h [expr {$n / 2}]
+    set s1 0.0; set s2 0.0
+    foreach p [lrange $peaks 0 [expr {$h - 1}]] { set s1 [expr {$s1 + [lindex $p 1]}] }
+    foreach p [lrange $peaks $h [expr {2 * $h - 1}]] { set s2 [expr {$s2 + [lindex $p 1]}] }
+    set m1 [expr {$s1 / $h}]; set m2 [expr {$s2 / $h}]
+    set mean [expr {($m1 + $m2) / 2.0}]
+    if {$mean < $amin} { fail "steady: mean peak [format %.4g $mean] V in $t0..$t1 is under $amin V" }
+    set drift [expr {($m2 - $m1) / $mean * 100.0}]
+    if {abs($drift) > $drift_max} {
+        fail "steady: envelope drifts [format %+.3g $drift] % in $t0..$t1 (limit $drift_max %): not settled"
+    }
+    return [list $mean $drift]
+}
+
 # Start-up time: from ten to the end of the first cycle whose peak reaches 90 % of final (both in s).
 proc meas::t90 {t v ten final} {
     if {$final <= 0} { fail "final amplitude $final is not positive" }

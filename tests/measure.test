@@ -137,4 +137,34 @@ test ode-sign {an estimate below the limit reads above 0 dB} -body {
     expr {[meas::ode_db -140 300.0 5e-3 10 2.44e9 1e6] > 0}
 } -result 1
 
+test steady-flat {a steady 0.8 V sine is steady: mean 0.8 V, drift 0} -body {
+    lassign [sine 0.8 2.44e9 0 30e-9 2e-12] t v
+    lassign [meas::steady $t $v 5e-9 30e-9 0.4 1.0] m d
+    list [near $m 0.8 0.002] [near $d 0 0.05]
+} -result {1 1}
+test steady-grow {an envelope growing 5 % over the window is not steady} -body {
+    lassign [sine 0.8 2.44e9 0 30e-9 2e-12 {{x} {expr {0.8 * (1 + 0.05 * $x / 30e-9)}}}] t v
+    meas::steady $t $v 5e-9 30e-9 0.4 1.0
+} -returnCodes error -match glob -result {*drifts +*not settled*}
+test steady-decay {an envelope falling 5 % over the window is not steady, with the drift's sign} -body {
+    lassign [sine 0.8 2.44e9 0 30e-9 2e-12 {{x} {expr {0.8 * (1 - 0.05 * $x / 30e-9)}}}] t v
+    meas::steady $t $v 5e-9 30e-9 0.4 1.0
+} -returnCodes error -match glob -result {*drifts -*not settled*}
+test steady-drift-value {a rise of 2 % per 30 ns reads +0.83 % between the half-window means 12.5 ns apart} -body {
+    lassign [sine 0.8 2.44e9 0 30e-9 2e-12 {{x} {expr {0.8 * (1 + 0.02 * $x / 30e-9)}}}] t v
+    lassign [meas::steady $t $v 5e-9 30e-9 0.4 3.0] m d
+    list [near $d 0.833 0.03]
+} -result 1
+test steady-small {a steady 0.1 V sine is under a 0.4 V floor} -body {
+    lassign [sine 0.1 2.44e9 0 30e-9 2e-12] t v
+    meas::steady $t $v 5e-9 30e-9 0.4 1.0
+} -returnCodes error -match glob -result {*under 0.4 V*}
+test steady-short {a window of three cycles cannot show a steady envelope} -body {
+    lassign [sine 0.8 2.44e9 0 30e-9 2e-12] t v
+    meas::steady $t $v 10e-9 11.3e-9 0.4 1.0
+} -returnCodes error -match glob -result {*fewer than*}
+test steady-dc {a flat line has no cycle} -body {
+    meas::steady {0 1e-9 2e-9 3e-9} {0.5 0.5 0.5 0.5} 0 3e-9 0.4 1.0
+} -returnCodes error -match glob -result {measure: *}
+
 cleanupTests

@@ -59,12 +59,12 @@ C {sg13g2_pr/cap_cmim.sym} 1700 416 0 0 {name=CCN model=cap_cmim w=43.97e-6 l=43
 C {lab_pin.sym} 1700 386 0 0 {name=l15 lab=LN}
 C {lab_pin.sym} 1700 446 0 0 {name=l16 lab=GN}
 T {CCN: as CCP, LN -> GN.} 1760 356 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 676 0 0 {name=RGP w=0.5e-6 l=194.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 676 0 0 {name=RGP w=0.5e-6 l=34.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 646 0 0 {name=l17 lab=GP}
 C {lab_pin.sym} -400 706 0 0 {name=l18 lab=V0}
-T {RGP 100 kohm: gate bias from V0; loss k^2/R ~ 0.01 mS per node. Open: the swinging gate draws ~40 nA DC,} -340 616 0 0 0.2 0.2 {}
-T {so GP drifts above V0 with tau = RG*(CC+Cin) ~ 320 ns (detector_pk, tt; doc/failures.md).} -340 632 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 676 0 0 {name=RGN w=0.5e-6 l=194.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RGP 18 kohm (l 34.74 um): gate bias from V0; tau = RG*(CC + C_in) = 18k*3.2 pF = 58 ns, settled within a trial (300 ns);} -340 616 0 0 0.2 0.2 {}
+T {the swinging gate's ~40 nA DC lifts GP only ~0.7 mV above V0; loss k^2/RG = 0.046 mS per node.} -340 632 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 676 0 0 {name=RGN w=0.5e-6 l=34.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 646 0 0 {name=l19 lab=GN}
 C {lab_pin.sym} 300 706 0 0 {name=l20 lab=V0}
 T {RGN: as RGP.} 360 616 0 0 0.2 0.2 {}

@@ -7,41 +7,42 @@ E {}
 T {pair: hv NMOS cross-coupled pair of the Class-C core, gates AC-coupled, biased from VB; Ctail on TAIL.} -600 -900 0 0 0.3 0.3 {}
 T {Ports: LP, LN tank nodes (VDD +- A/2, up to VDD + 0.45 V); TAIL (0.2-0.6 V, the tail DAC drains);} -600 -860 0 0 0.2 0.2 {}
 T {VB gate bias from gbias (1.1-1.2 V, high impedance); VSS.} -600 -835 0 0 0.2 0.2 {}
-T {Sizing (tt, 27 C): I_spec per square of sg13_hv_nmos = 0.391 uA at L 0.45 um (bench ispec, gm/ID method, n = 1.38).} -600 -800 0 0 0.2 0.2 {}
-T {M1 = M1A + M1B, M2 = M2A + M2B: W 400 um, L 0.45 um (889 squares) each; ABBA quad in layout: A B B A.} -600 -775 0 0 0.2 0.2 {}
-T {IC = I_D / (I_spec * W/L) = 2.05 mA / 348 uA = 5.9 at the high range code 7 (4.1 mA tail), 4.1 low (code 14, 2.85 mA): moderate inversion.} -600 -750 0 0 0.2 0.2 {}
-T {(The plan asked IC 8-10 at W 400 um from I_spec 0.2 uA; the measured I_spec is 0.39 uA, so W 400 um, kept for the tank budget and eta, sits at IC 6.)} -600 -725 0 0 0.2 0.2 {}
-T {C per node (gate C 0.62 pF of one device at V_GS 0.8 V + C_db + 4 C_gd) about 1.0 pF of the 1.3 pF budget (from f in core_osc at 0.8 V).} -600 -700 0 0 0.2 0.2 {}
-T {g_m per device at the balanced point about 19 mS (EKV at IC 6) against g_crit = 2/R_diff = 8 mS.} -600 -675 0 0 0.2 0.2 {}
+T {Sizing (tt, 27 C): I_spec per square of sg13_hv_nmos = 0.391 uA at L 0.45 um (bench ispec, gm/ID method, n = 1.38).} -600 -812 0 0 0.2 0.2 {}
+T {M1 = M1A + M1B, M2 = M2A + M2B: W 400 um, L 0.45 um (889 squares) each; ABBA quad in layout: A B B A. Devices (m), not fingers (ng):} -600 -790 0 0 0.2 0.2 {}
+T {the kit hv model puts a fixed 35 ohm gate resistance (rgo) in each device; 20 fingers in one device left ~37 ohm a half, whose loss through the gate C was 0.42 of the pair's 0.54 mS (tail off); as 10 devices of 2 fingers the pair takes 0.12 mS (tank_g, tt).} -600 -768 0 0 0.2 0.2 {}
+T {IC = I_D / (I_spec * W/L) = 2.05 mA / 348 uA = 5.9 at the high range code 7 (4.1 mA tail), 4.1 low (code 14, 2.85 mA): moderate inversion.} -600 -746 0 0 0.2 0.2 {}
+T {(The plan asked IC 8-10 at W 400 um from I_spec 0.2 uA; the measured I_spec is 0.39 uA, so W 400 um, kept for the tank budget and eta, sits at IC 6.)} -600 -724 0 0 0.2 0.2 {}
+T {C per node (gate C 0.62 pF of one device at V_GS 0.8 V + C_db + 4 C_gd) about 1.0 pF of the 1.3 pF budget (from f in core_osc at 0.8 V).} -600 -702 0 0 0.2 0.2 {}
+T {g_m per device at the balanced point about 19 mS (EKV at IC 6) against g_crit = 2/R_diff = 8 mS.} -600 -680 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -640 0 0 {name=p1 lab=LP}
 C {iopin.sym} -600 -610 0 0 {name=p2 lab=LN}
 C {iopin.sym} -600 -580 0 0 {name=p3 lab=TAIL}
 C {ipin.sym} -600 -550 0 0 {name=p4 lab=VB}
 C {iopin.sym} -600 -520 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 -300 0 0 {name=M1A l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -300 0 0 {name=M1A l=0.45u w=20u ng=2 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -330 0 0 {name=l1 lab=LP}
 C {lab_pin.sym} -420 -300 0 0 {name=l2 lab=G1}
 C {lab_pin.sym} -380 -270 0 0 {name=l3 lab=TAIL}
 C {lab_pin.sym} -380 -300 0 0 {name=l4 lab=VSS}
-T {W 200 um, 20 fingers of 10 um, L 0.45 um: half of one pair device (ABBA quad), separate instance for layout and mismatch} -340 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 -100 0 0 {name=M1B l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W 200 um as m = 10 devices of 2 fingers of 10 um (shared drain), L 0.45 um: half of one pair device (ABBA quad), own mismatch draw} -340 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 -100 0 0 {name=M1B l=0.45u w=20u ng=2 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -130 0 0 {name=l5 lab=LP}
 C {lab_pin.sym} -420 -100 0 0 {name=l6 lab=G1}
 C {lab_pin.sym} -380 -70 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} -380 -100 0 0 {name=l8 lab=VSS}
-T {W 200 um, 20 fingers of 10 um, L 0.45 um: half of one pair device (ABBA quad), separate instance for layout and mismatch} -340 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 100 0 0 {name=M2A l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W 200 um as m = 10 devices of 2 fingers of 10 um (shared drain), L 0.45 um: half of one pair device (ABBA quad), own mismatch draw} -340 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 100 0 0 {name=M2A l=0.45u w=20u ng=2 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 70 0 0 {name=l9 lab=LN}
 C {lab_pin.sym} -420 100 0 0 {name=l10 lab=G2}
 C {lab_pin.sym} -380 130 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} -380 100 0 0 {name=l12 lab=VSS}
-T {W 200 um, 20 fingers of 10 um, L 0.45 um: half of one pair device (ABBA quad), separate instance for layout and mismatch} -340 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 300 0 0 {name=M2B l=0.45u w=200u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W 200 um as m = 10 devices of 2 fingers of 10 um (shared drain), L 0.45 um: half of one pair device (ABBA quad), own mismatch draw} -340 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 300 0 0 {name=M2B l=0.45u w=20u ng=2 m=10 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 270 0 0 {name=l13 lab=LN}
 C {lab_pin.sym} -420 300 0 0 {name=l14 lab=G2}
 C {lab_pin.sym} -380 330 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} -380 300 0 0 {name=l16 lab=VSS}
-T {W 200 um, 20 fingers of 10 um, L 0.45 um: half of one pair device (ABBA quad), separate instance for layout and mismatch} -340 280 0 0 0.2 0.2 {}
+T {W 200 um as m = 10 devices of 2 fingers of 10 um (shared drain), L 0.45 um: half of one pair device (ABBA quad), own mismatch draw} -340 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CC1 model=cap_cmim w=65.8e-6 l=65.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l17 lab=LN}
 C {lab_pin.sym} 600 -270 0 0 {name=l18 lab=G1}

@@ -1,16 +1,21 @@
 * detector_pk: replica-cancelled peak detector against amplitude and range (block detector)
-* Drive: 2.44 GHz differential sine around VDD through the tank's source impedance, 125 ohm per side (R_diff/2),
-*        differential peak amplitude at LP - LN of 0.8 V (high range) and 0.5 V (low range): the source amplitude is
-*        raised by |1 + 125*Y_in| (Y_in from the AC run), as the tank resonates the detector's C in the circuit.
+* Drive: 2.44 GHz differential sine around VDD through the tank's source impedance, 125 ohm per side (R_diff/2); the
+*        source amplitude is raised by |1 + 125*Y_in| (Y_in from the AC run), as the tank resonates the detector's C in
+*        the circuit. Two amplitudes per range, 0.98 and 1.02 x the range's threshold target (1.033*0.8 V high,
+*        1.026*0.5 V low), each a 300 ns transient from the operating point: the follower gates settle with
+*        tau = RG*(CC + C_in) ~ 58 ns and PK with ~15 ns, so every figure is read settled, over 290-300 ns (as the search
+*        reads its comparator 250-300 ns after a code step).
 * Load: the comparator on PK/REF, its clock pin held high (reset: the state just before each decision).
-* Figures, per range (high, low), over 75-80 ns unless said (PK settles with tau ~15 ns from the start):
-*   pk_ref_high_mv, pk_ref_low_mv  mean PK - REF (> 0: amplitude above the range's threshold, 1.033*0.8 / 1.026*0.5 V)
-*   k_d, k_d_low                   follower gate AC amplitude / tank node AC amplitude (RMS over 10 periods)
-*   a_high_v, a_low_v              differential peak at LP - LN (sqrt2 * RMS over 10 periods)
-*   pk_high_v, ref_high_v, pk_low_v, ref_low_v   node values
+* Figures, per range (high, low):
+*   thr_high_mv, thr_low_mv        differential peak amplitude at LP - LN where PK = REF (settled), interpolated between
+*                                  the two amplitudes: the detector's threshold without mismatch
+*   slope_high, slope_low          d(PK - REF)/dA between the two amplitudes
+*   k_d, k_d_low                   follower gate AC amplitude / tank node AC amplitude (RMS over 10 periods, lower run)
+*   pk_high_v, ref_high_v, pk_low_v, ref_low_v   node values (lower run)
 *   vgs_fol_high_v, vgs_rep_high_v, vgs_fol_low_v, vgs_rep_low_v   follower (gate peak - PK) and replica (RG - REF)
-*   ripple_mv                      PK max - min over 78-80 ns (high range); droop_mv_ns: PK fall rate 82-85 ns after the
-*                                  drive stops at 80 ns
+*   gdrift_high_mv                 follower gate DC (mean of GP, GN) above V0 at the end of the high range's lower run
+*   ripple_mv                      PK max - min over 298-300 ns (high range, lower run); droop_mv_ns: PK fall rate
+*                                  2-5 ns after the drive stops at 300 ns (high range, upper run)
 *   cin_pf, gin_ms                 detector input C and G per tank node at 2.44 GHz (AC at the operating point)
 *   th_v, tl_v, tl_ratio           tail reference taps; i_vref_ua: current from the VREF pin
 
@@ -26,10 +31,10 @@
 
 * ---- parameters ---------------------------------------------------------------
 * a: differential peak amplitude of the drive (set per range below); range: RANGE pin (sources.spice).
-.param ten=1u en0=0 range=1 a=0.8 f0=2.44e9
+.param ten=1u en0=0 range=1 a=0.8 f0=2.44e9 tstop=300n
 
 * ---- sources ------------------------------------------------------------------
-VENV env 0 PWL(0 0 2n 1 80n 1 80.2n 0)
+VENV env 0 PWL(0 0 2n 1 {tstop} 1 {tstop+0.2n} 0)
 BSP sp VDD V = v(env)*{a/2}*sin(2*pi*{f0}*time)
 BSN sn VDD V = -v(env)*{a/2}*sin(2*pi*{f0}*time)
 VACP sp sp2 DC 0 AC 0.5
@@ -50,7 +55,7 @@ XCMP CKL PK REF CMP VDDL 0 comparator
 .nodeset v(CMP)=0
 
 * ---- saves --------------------------------------------------------------------
-.save v(LP) v(LN) v(PK) v(REF) v(xdut.gp) v(xdut.gn) v(xdut.rg) v(TH) v(TL) i(VSREF) i(VACP)
+.save v(LP) v(LN) v(PK) v(REF) v(xdut.gp) v(xdut.gn) v(xdut.rg) v(xdut.v0) v(TH) v(TL) i(VSREF) i(VACP)
 
 * ---- control / measures -------------------------------------------------------
 .control
@@ -73,69 +78,89 @@ let gin_ms = real(y)*1e3
 echo "gin_ms = $&gin_ms"
 * drive correction: the source amplitude that puts a (differential peak) on LP - LN through 125 ohm
 let corr = mag(1 + 125*y)
-let ahi = 0.8*corr
-let alo = 0.5*corr
-set ahi = "$&ahi"
-set alo = "$&alo"
-* RMS windows: 10 periods (4.0984 ns) ending at 80 ns
-let rg = 0
+let s11 = 0.98*1.033*0.8*corr
+let s12 = 1.02*1.033*0.8*corr
+let s01 = 0.98*1.026*0.5*corr
+let s02 = 1.02*1.026*0.5*corr
+set s11 = "$&s11"
+set s12 = "$&s12"
+set s01 = "$&s01"
+set s02 = "$&s02"
+* RMS windows: 10 periods (4.0984 ns) ending at 300 ns
 foreach rr 1 0
-  if $rr eq 1
-    alterparam a = $ahi
-  else
-    alterparam a = $alo
-  end
   alterparam range = $rr
-  reset
-  tran 10p 85n
-  let dpk = v(PK) - v(REF)
-  let dln = v(LP) - v(LN)
-  let dgt = v(xdut.gp) - v(xdut.gn)
-  meas tran pkref AVG dpk FROM=75n TO=80n
-  meas tran pkv AVG v(PK) FROM=75n TO=80n
-  meas tran refv AVG v(REF) FROM=75n TO=80n
-  meas tran rgv AVG v(xdut.rg) FROM=75n TO=80n
-  meas tran arms RMS dln FROM=75.9016n TO=80n
-  meas tran grms RMS dgt FROM=75.9016n TO=80n
-  meas tran gpk MAX v(xdut.gp) FROM=75.9016n TO=80n
-  meas tran pkmax MAX v(PK) FROM=78n TO=80n
-  meas tran pkmin MIN v(PK) FROM=78n TO=80n
-  meas tran pk42 FIND v(PK) AT=82n
-  meas tran pk45 FIND v(PK) AT=85n
+  foreach run 1 2
+    if $rr eq 1
+      if $run eq 1
+        alterparam a = $s11
+      else
+        alterparam a = $s12
+      end
+    else
+      if $run eq 1
+        alterparam a = $s01
+      else
+        alterparam a = $s02
+      end
+    end
+    reset
+    tran 10p 305n
+    let dpk = v(PK) - v(REF)
+    let dln = v(LP) - v(LN)
+    let dgt = v(xdut.gp) - v(xdut.gn)
+    let gcm = (v(xdut.gp) + v(xdut.gn))/2 - v(xdut.v0)
+    meas tran pkref AVG dpk FROM=290n TO=300n
+    meas tran arms RMS dln FROM=295.9016n TO=300n
+    set d$run = "$&pkref"
+    let am = sqrt(2)*arms
+    set a$run = "$&am"
+    if $run eq 1
+      meas tran pkv AVG v(PK) FROM=290n TO=300n
+      meas tran refv AVG v(REF) FROM=290n TO=300n
+      meas tran rgv AVG v(xdut.rg) FROM=290n TO=300n
+      meas tran grms RMS dgt FROM=295.9016n TO=300n
+      meas tran gpk MAX v(xdut.gp) FROM=295.9016n TO=300n
+      meas tran gdr AVG gcm FROM=290n TO=300n
+      meas tran pkmax MAX v(PK) FROM=298n TO=300n
+      meas tran pkmin MIN v(PK) FROM=298n TO=300n
+      let kd = grms/arms
+      let vgsf = gpk - pkv
+      let vgsr = rgv - refv
+      if $rr eq 1
+        echo "k_d = $&kd"
+        echo "pk_high_v = $&pkv"
+        echo "ref_high_v = $&refv"
+        echo "vgs_fol_high_v = $&vgsf"
+        echo "vgs_rep_high_v = $&vgsr"
+        let gdrift_high_mv = gdr*1e3
+        echo "gdrift_high_mv = $&gdrift_high_mv"
+        let ripple_mv = (pkmax - pkmin)*1e3
+        echo "ripple_mv = $&ripple_mv"
+      else
+        echo "k_d_low = $&kd"
+        echo "pk_low_v = $&pkv"
+        echo "ref_low_v = $&refv"
+        echo "vgs_fol_low_v = $&vgsf"
+        echo "vgs_rep_low_v = $&vgsr"
+      end
+    else
+      if $rr eq 1
+        meas tran pk2 FIND v(PK) AT=302n
+        meas tran pk5 FIND v(PK) AT=305n
+        let droop_mv_ns = (pk2 - pk5)/3e-9*1e3*1e-9
+        echo "droop_mv_ns = $&droop_mv_ns"
+      end
+    end
+  end
+  let slope = ($d2 - $d1)/($a2 - $a1)
+  let thr = ($a1 - $d1/slope)*1e3
+  set slope = "$&slope"
   if $rr eq 1
-    let pk_ref_high_mv = pkref*1e3
-    echo "pk_ref_high_mv = $&pk_ref_high_mv"
-    let k_d = grms/arms
-    echo "k_d = $&k_d"
-    let a_high_v = sqrt(2)*arms
-    echo "a_high_v = $&a_high_v"
-    let pk_high_v = pkv
-    echo "pk_high_v = $&pk_high_v"
-    let ref_high_v = refv
-    echo "ref_high_v = $&ref_high_v"
-    let vgs_fol_high_v = gpk - pkv
-    echo "vgs_fol_high_v = $&vgs_fol_high_v"
-    let vgs_rep_high_v = rgv - refv
-    echo "vgs_rep_high_v = $&vgs_rep_high_v"
-    let ripple_mv = (pkmax - pkmin)*1e3
-    echo "ripple_mv = $&ripple_mv"
-    let droop_mv_ns = (pk42 - pk45)/3e-9*1e3*1e-9
-    echo "droop_mv_ns = $&droop_mv_ns"
+    echo "thr_high_mv = $&thr"
+    echo "slope_high = $&slope"
   else
-    let pk_ref_low_mv = pkref*1e3
-    echo "pk_ref_low_mv = $&pk_ref_low_mv"
-    let k_d_low = grms/arms
-    echo "k_d_low = $&k_d_low"
-    let a_low_v = sqrt(2)*arms
-    echo "a_low_v = $&a_low_v"
-    let pk_low_v = pkv
-    echo "pk_low_v = $&pk_low_v"
-    let ref_low_v = refv
-    echo "ref_low_v = $&ref_low_v"
-    let vgs_fol_low_v = gpk - pkv
-    echo "vgs_fol_low_v = $&vgs_fol_low_v"
-    let vgs_rep_low_v = rgv - refv
-    echo "vgs_rep_low_v = $&vgs_rep_low_v"
+    echo "thr_low_mv = $&thr"
+    echo "slope_low = $&slope"
   end
 end
 .endc

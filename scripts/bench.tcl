@@ -1,0 +1,66 @@
+# Procedures shared by the command benches (benches/cal.tcl, benches/core.tcl): environment, deck runs and their
+# logs. A bench sets bench_name (for its messages) and dir (its run folder) before it calls them.
+
+proc die {msg} { puts stderr "$::bench_name: $msg"; exit 1 }
+proc env_or_die {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { die "$name is not set: run this bench through signoff" }
+    return $::env($name)
+}
+proc slurp {path} {
+    if {[catch {open $path} f]} { die "$path: $f" }
+    set t [read $f]; close $f; return $t
+}
+
+# A static logic level on a pin through 500 ohm, as the pad driver gives it.
+proc static_pin {name level} {
+    return "V$name ${name}_s 0 [expr {$level ? {{vddd}} : 0}]\nR$name ${name}_s $name 500"
+}
+proc static_code {code} {
+    set out {}
+    for {set b 0} {$b < 5} {incr b} { lappend out [static_pin CODE$b [expr {($code >> $b) & 1}]] }
+    return [join $out \n]
+}
+proc static_cap {cap} {
+    set out {}
+    for {set b 0} {$b < 3} {incr b} { lappend out [static_pin CAP$b [expr {($cap >> $b) & 1}]] }
+    return [join $out \n]
+}
+
+# Run ngspice on a deck in the bench's folder; fail on any error line of its log.
+proc run_deck {name text} {
+    global dir
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]; puts $f "$text\n.end"; close $f
+    set log [file join $dir $name.log]
+    set t0 [clock milliseconds]
+    if {[catch {exec ngspice -b $deck > $log 2>@1} err]} {
+        # ngspice's exit code is not reliable; the log decides below.
+    }
+    set text [slurp $log]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small|doAnalyses: |no such vector|no such command|Undefined parameter|Unable to open|Unable to find definition|Too (few|many) parameters|failed!|failed to load|is not a valid} $line]} {
+            die "$name: ngspice: [string trim $line] (see $log)"
+        }
+    }
+    puts stderr "$::bench_name: $name took [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+    return $text
+}
+
+# Values that a deck echoed as "tag value ..." lines, tag first: a dict tag -> rest of line. Fails if one is absent.
+proc echoed {log tags} {
+    set out [dict create]
+    foreach line [split $log \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] >= 2 && [lindex $w 0] in $tags} { dict set out [lindex $w 0] [lrange $w 1 end] }
+    }
+    foreach t $tags {
+        if {![dict exists $out $t]} { die "the log has no '$t' line" }
+        foreach v [dict get $out $t] { if {![string is double -strict $v]} { die "'$t' reads '$v', not a number" } }
+    }
+    return $out
+}
+
+proc wrdata_cmds {file vectors} {
+    global dir
+    return "set wr_singlescale\nset wr_vecnames\noption numdgt=7\nwrdata [file join $dir $file] $vectors"
+}
