@@ -56,3 +56,24 @@ cal: all
 	signoff sim signoff/timbrel.toml cal_high --corner tt
 	tclsh scripts/plot_cal.tcl $(CAL_DIR)/envelope.dat doc/cal_high_tt.png \
 	    "Timbrel high-range calibration, tt, schematic (signoff sim cal_high --corner tt)"
+
+# ---- the drawn core: GDS from layout/core.tcl (Magic, batch) and the LVS netlist of its schematic ---------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_LEAVES := build/netlist/pair.spice build/netlist/gbias.spice build/netlist/tail.spice
+WIRE_LOADS := pair/XCWP pair/XCWN
+
+.PHONY: layout
+all: layout
+layout: build/gds/core.gds build/netlist/core_lvs.spice
+
+# Magic exits 0 after a script error: the script's last line is 'wrote PATH', and any 'Error' line fails the build.
+build/gds/core.gds: layout/core.tcl scripts/gdswrite.tcl
+	@mkdir -p build/gds
+	rm -f $@ build/gds/core.log
+	OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/gds/core.log 2>&1 || \
+	    { cat build/gds/core.log; exit 1; }
+	@if grep -q -i '^error\|error parsing\|core.tcl:' build/gds/core.log || ! grep -q '^wrote $@' build/gds/core.log; \
+	    then grep -i -A3 'error\|core.tcl:' build/gds/core.log; rm -f $@; echo "layout: Magic failed (build/gds/core.log)"; exit 1; fi
+
+build/netlist/core_lvs.spice: spice/core.spice $(CORE_LEAVES) scripts/core_lvs.tcl
+	tclsh scripts/core_lvs.tcl $@ spice/core.spice $(CORE_LEAVES) -- $(WIRE_LOADS)
