@@ -82,3 +82,8 @@ build/netlist/core_lvs.spice: spice/core.spice $(CORE_LEAVES) scripts/core_lvs.t
 .PHONY: layout-png
 layout-png: build/gds/core.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=1200
+
+# Two kit rules measured on the core's GDS by our own script (LU.b, wide-metal spacing); non-zero on a violation.
+.PHONY: rules
+rules: build/gds/core.gds
+	tclsh scripts/rules.tcl build/gds/core.gds

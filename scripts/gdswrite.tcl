@@ -2,7 +2,8 @@
 # angle and x reflection), one library. Units: 1 nm database unit, coordinates given in um.
 # Used by layout/core.tcl (the EXTBlock marks that Magic does not write) and by tests/rules.test (drawn cases).
 #   gdsw::write PATH CELLS      CELLS: a list of {NAME ELEMENTS}, top cell last; ELEMENTS: a list of
-#                               {box LAYER DATATYPE X1 Y1 X2 Y2} or {sref CELL X Y ?ANGLE? ?REFLECT?}
+#                               {box LAYER DATATYPE X1 Y1 X2 Y2}, {poly LAYER DATATYPE X1 Y1 X2 Y2 ...} (closed here)
+#                               or {sref CELL X Y ?ANGLE? ?REFLECT?}
 namespace eval gdsw {}
 
 # One record: 2-byte length, record type, data type, payload (padded to an even length).
@@ -46,6 +47,15 @@ proc gdsw::write {path cells} {
                     append out [gdsw::rec 0x0D 0x02 [gdsw::i2 $layer]]
                     append out [gdsw::rec 0x0E 0x02 [gdsw::i2 $dt]]
                     append out [gdsw::rec 0x10 0x03 [gdsw::i4 $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]
+                    append out [gdsw::rec 0x11 0x00]
+                }
+                poly {
+                    set pts [lmap v [lrange $e 3 end] {gdsw::nm $v}]
+                    lappend pts {*}[lrange $pts 0 1]
+                    append out [gdsw::rec 0x08 0x00]
+                    append out [gdsw::rec 0x0D 0x02 [gdsw::i2 [lindex $e 1]]]
+                    append out [gdsw::rec 0x0E 0x02 [gdsw::i2 [lindex $e 2]]]
+                    append out [gdsw::rec 0x10 0x03 [gdsw::i4 {*}$pts]]
                     append out [gdsw::rec 0x11 0x00]
                 }
                 sref {
