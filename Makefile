@@ -87,3 +87,9 @@ layout-png: build/gds/core.gds
 .PHONY: rules
 rules: build/gds/core.gds
 	tclsh scripts/rules.tcl build/gds/core.gds
+
+# Magic's own full rule set on the core's GDS (the drc check of signoff/core.toml runs the kit's KLayout deck).
+.PHONY: magic-drc
+magic-drc: build/gds/core.gds
+	GDS=build/gds/core.gds TOP=core magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic_drc.tcl </dev/null 2>&1 | \
+	    grep '^magic_drc' ; exit $${PIPESTATUS[0]}

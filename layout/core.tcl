@@ -61,6 +61,12 @@ set GRES {
     DUME  r3_l VSS  VSS
 }
 
+foreach k {pair_nf unit_nf ped bits dac_dum} {
+    if {![string is integer -strict $P($k)] || $P($k) < 1} { error "parameter $k must be a positive count, not '$P($k)'" }
+}
+if {[llength $SWITCHES] % 7} { error "SWITCHES: seven fields a device" }
+if {[llength $GRES] % 4} { error "GRES: four fields a resistor" }
+
 # ================================================================================================================
 # Helpers
 # ================================================================================================================
@@ -413,6 +419,7 @@ pin VSS metal1 [expr {$vss_xw + 0.2}] [expr {($vss_y1 + $vss_y2) / 2.0}]
 # ends of every half, so both nets' gates are fed alike.
 # ================================================================================================================
 set quad {M1A A M2A B M2B B M1B A}
+if {[llength $quad] != 8 || [lsort [lmap {n s} $quad {set s}]] ne {A A B B}} { error "the quad must be four halves, two A, two B" }
 set pcol [dict get $G(pair) ncol]
 set pspan [expr {($pcol - 1) * [dict get $G(pair) pitch]}]
 set pdiff [expr {$pspan + 0.30}]
