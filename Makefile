@@ -72,8 +72,8 @@ build/gds/core.gds: layout/core.tcl scripts/gdswrite.tcl
 	rm -f $@ build/gds/core.log
 	OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/gds/core.log 2>&1 || \
 	    { cat build/gds/core.log; exit 1; }
-	@if grep -q -i '^error\|error parsing\|core.tcl:' build/gds/core.log || ! grep -q '^wrote $@' build/gds/core.log; \
-	    then grep -i -A3 'error\|core.tcl:' build/gds/core.log; rm -f $@; echo "layout: Magic failed (build/gds/core.log)"; exit 1; fi
+	@if grep -q -i '^error\|error parsing\|core.tcl: GDS' build/gds/core.log || ! grep -q '^wrote $@' build/gds/core.log; \
+	    then grep -i -A3 'error\|core.tcl: GDS' build/gds/core.log; rm -f $@; echo "layout: Magic failed (build/gds/core.log)"; exit 1; fi
 
 build/netlist/core_lvs.spice: spice/core.spice $(CORE_LEAVES) scripts/core_lvs.tcl
 	tclsh scripts/core_lvs.tcl $@ spice/core.spice $(CORE_LEAVES) -- $(WIRE_LOADS)

@@ -274,6 +274,7 @@ lappend row {*}$westHalf $centre {*}$eastHalf
 foreach n $leftover { lappend row DUM }
 for {set i 0} {$i < $P(dac_dum)} {incr i} { lappend row DUM }
 set nrow [llength $row]
+puts "core.tcl row: DAC row west to east: $row"
 set ucol [dict get $G(unit) ncol]
 set uspan [expr {($ucol - 1) * [dict get $G(unit) pitch]}]      ;# first to last column
 set udiff [expr {$uspan + 0.30}]                                 ;# diffusion width (0.15 past the end contacts)
