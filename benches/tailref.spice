@@ -1,10 +1,12 @@
 * tailref: loop gain and phase margin of the tail reference V-to-I, both ranges in one deck; IREF of each range.
 * Two tailref instances, XRH in the high range (tap TH) and XRL in the low range (tap TL), each loaded by a tail
-* (its mirror diode on IREF), taps from an rppd string on VREF through its 1 kohm source. The loop is broken at the
+* (its reference device on IREF), taps from an rppd string on VREF through its 1 kohm source. The loop is broken at the
 * OTA output, between OTAO and PG, by Middlebrook's double injection (Tian's form): run 1 injects a voltage in series
 * (T_v = -v(OTAO)/v(PG)), run 2 a current into PG (T_i = -i_y/i_x); T = (T_v T_i - 1)/(T_v + T_i + 2).
 * Prints: pm_high_deg, pm_low_deg (180 deg + phase of T where |T| = 1), fc_high_mhz, fc_low_mhz (unity-gain
-* frequency), t0_high_db, t0_low_db (loop gain at 1 kHz), iref_high_ua, iref_low_ua (DC current into each tail diode).
+* frequency), t0_high_db, t0_low_db (loop gain at 1 kHz), iref_high_ua, iref_low_ua (DC current into each tail's reference
+* device, the operating point), iref_ratio (iref_low / iref_high; the specification's exact half) and iref_ratio_err_pct
+* (|iref_ratio / 0.5 - 1| x 100).
 
 * ---- include ------------------------------------------------------------------
 .include ../build/netlist/tailref.spice
@@ -15,7 +17,6 @@
 
 * ---- parameters ---------------------------------------------------------------
 * vdd, vref from the corner (signoff); av, ai: AC magnitudes of the voltage and current injection (set by control)
-.param vdd=1.2 vref=1.2
 .param vddl={0.92*vdd}
 .param av=1 ai=0
 
@@ -33,7 +34,7 @@ XRC TL 0 0 rppd w=0.5e-6 l=24.06e-6 m=1 b=0
 VHI hi_s 0 {vddl}
 RHI hi_s HI 500
 RLO 0 LO 500
-* tail node held at its typical rest level through 1 ohm
+* tail node held at its typical level through 1 ohm (the tail's reference device sits at this V_DS)
 VTL tail_s 0 0.35
 RTLH tail_s TAILH 1
 RTLL tail_s TAILL 1
@@ -65,6 +66,10 @@ let iref_high_ua = i(virh)*1e6
 let iref_low_ua = i(virl)*1e6
 echo "iref_high_ua = $&iref_high_ua"
 echo "iref_low_ua = $&iref_low_ua"
+let iref_ratio = iref_low_ua/iref_high_ua
+let iref_ratio_err_pct = abs(iref_ratio/0.5 - 1)*100
+echo "iref_ratio = $&iref_ratio"
+echo "iref_ratio_err_pct = $&iref_ratio_err_pct"
 * run 1: voltage injection
 ac dec 40 1k 10g
 let tvh = -v(otaoh)/v(pgh)

@@ -4,162 +4,311 @@ K {}
 V {}
 S {}
 E {}
-T {tail: 5-bit binary tail current DAC of sg13_lv_nmos unit devices with a 17-unit pedestal, mirrored from IREF.} -800 -1000 0 0 0.3 0.3 {}
-T {Ports: TAIL (pair sources, 0.2-0.6 V, < 1.32 V at every code); IREF (current in from tailref, diode at about 0.48 V);} -800 -960 0 0 0.2 0.2 {}
-T {EN, ENB (EN = 1 tail on); D0..D4, D0B..D4B (D4 = MSB), all 0..VDDL from dbuf; VDDL (TG PMOS wells); VSS.} -800 -935 0 0 0.2 0.2 {}
-T {I_tail = (17 + CODE) * I_lsb, I_lsb = 4 * IREF less the V_DS difference: high range at tt IREF 44.9 uA, I_lsb 0.169 mA, I_ped 2.87 mA, full scale 48 LSB = 8.1 mA (bench tail_dac, TAIL at 0.35 V).} -800 -910 0 0 0.2 0.2 {}
-T {Unit: W 10 um (4 fingers of 2.5 um), L 0.5 um: 0.163 mA at V_GS 0.48 V, V_DS,sat about 0.15 V (tail at rest 0.25-0.35 V);} -800 -885 0 0 0.2 0.2 {}
-T {W*L 5 um2 per unit. The pedestal and each bit are one instance of m units (own mismatch draw a bit, the units of a bit share it,
- which overstates a bit's error); bits switch the unit gates (GE or VSS), no series switch.} -800 -860 0 0 0.2 0.2 {}
-T {EN = 0: the unit gate line GE is cut from the diode and pulled to VSS; the diode keeps IREF (bias stays on).} -800 -835 0 0 0.2 0.2 {}
-C {iopin.sym} -800 -780 0 0 {name=p1 lab=TAIL}
-C {iopin.sym} -800 -750 0 0 {name=p2 lab=IREF}
-C {ipin.sym} -800 -720 0 0 {name=p3 lab=EN}
-C {ipin.sym} -800 -690 0 0 {name=p4 lab=ENB}
-C {ipin.sym} -800 -660 0 0 {name=p5 lab=D0}
-C {ipin.sym} -800 -630 0 0 {name=p6 lab=D1}
-C {ipin.sym} -800 -600 0 0 {name=p7 lab=D2}
-C {ipin.sym} -800 -570 0 0 {name=p8 lab=D3}
-C {ipin.sym} -800 -540 0 0 {name=p9 lab=D4}
-C {ipin.sym} -800 -510 0 0 {name=p10 lab=D0B}
-C {ipin.sym} -800 -480 0 0 {name=p11 lab=D1B}
-C {ipin.sym} -800 -450 0 0 {name=p12 lab=D2B}
-C {ipin.sym} -800 -420 0 0 {name=p13 lab=D3B}
-C {ipin.sym} -800 -390 0 0 {name=p14 lab=D4B}
-C {iopin.sym} -800 -360 0 0 {name=p15 lab=VDDL}
-C {iopin.sym} -800 -330 0 0 {name=p16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -200 0 0 {name=MD l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -230 0 0 {name=l1 lab=IREF}
-C {lab_pin.sym} -420 -200 0 0 {name=l2 lab=IREF}
-C {lab_pin.sym} -380 -170 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} -380 -200 0 0 {name=l4 lab=VSS}
-T {Mirror diode: one unit finger (W 2.5 um, L 0.5 um) = 1/4 unit, so I_lsb = 4 x IREF; at the unit current density.} -340 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 100 0 0 {name=MEN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 70 0 0 {name=l5 lab=IREF}
-C {lab_pin.sym} -420 100 0 0 {name=l6 lab=EN}
-C {lab_pin.sym} -380 130 0 0 {name=l7 lab=GE}
-C {lab_pin.sym} -380 100 0 0 {name=l8 lab=VSS}
-T {EN transmission gate NMOS (4/0.13): passes the mirror gate line (0.48 V) to GE; carries only gate charge.} -340 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 300 0 0 {name=MENP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 270 0 0 {name=l9 lab=IREF}
-C {lab_pin.sym} -420 300 0 0 {name=l10 lab=ENB}
-C {lab_pin.sym} -380 330 0 0 {name=l11 lab=GE}
-C {lab_pin.sym} -380 300 0 0 {name=l12 lab=VDDL}
-T {EN transmission gate PMOS (4/0.13): keeps the switch on at slow, where the NMOS alone is weak at 0.5 V.} -340 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 500 0 0 {name=MENPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 470 0 0 {name=l13 lab=GE}
-C {lab_pin.sym} -420 500 0 0 {name=l14 lab=ENB}
-C {lab_pin.sym} -380 530 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} -380 500 0 0 {name=l16 lab=VSS}
-T {EN = 0: GE to VSS, every unit off.} -340 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=MP l=0.5u w=10u ng=4 m=17 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -330 0 0 {name=l17 lab=TAIL}
-C {lab_pin.sym} 380 -300 0 0 {name=l18 lab=GE}
-C {lab_pin.sym} 420 -270 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 420 -300 0 0 {name=l20 lab=VSS}
-T {MP: pedestal, 17 units (m=17) on GE (17 LSB = 2.87 mA high range at tt).} 400 -380 0 0 0.2 0.2 {}
-T {Bit 0: 1 unit(s) (MB0, m=1) on GB0; TG to GE when D0 = 1 (MSN0 1/0.13, MSP0 2/0.13), MPD0 to VSS when D0 = 0.} 400 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSN0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 0 {name=l85 lab=GE}
-C {lab_pin.sym} 380 300 0 0 {name=l86 lab=D0}
-C {lab_pin.sym} 420 330 0 0 {name=l87 lab=GB0}
-C {lab_pin.sym} 420 300 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 300 0 0 {name=MSP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 570 270 0 0 {name=l89 lab=GE}
-C {lab_pin.sym} 530 300 0 0 {name=l90 lab=D0B}
-C {lab_pin.sym} 570 330 0 0 {name=l91 lab=GB0}
-C {lab_pin.sym} 570 300 0 0 {name=l92 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MPD0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 270 0 0 {name=l93 lab=GB0}
-C {lab_pin.sym} 680 300 0 0 {name=l94 lab=D0B}
-C {lab_pin.sym} 720 330 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 720 300 0 0 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MB0 l=0.5u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 270 0 0 {name=l97 lab=TAIL}
-C {lab_pin.sym} 880 300 0 0 {name=l98 lab=GB0}
-C {lab_pin.sym} 920 330 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 920 300 0 0 {name=l100 lab=VSS}
-T {Bit 1: 2 unit(s) (MB1, m=2) on GB1; TG to GE when D1 = 1 (MSN1 1/0.13, MSP1 2/0.13), MPD1 to VSS when D1 = 0.} 400 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MSN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l101 lab=GE}
-C {lab_pin.sym} 380 600 0 0 {name=l102 lab=D1}
-C {lab_pin.sym} 420 630 0 0 {name=l103 lab=GB1}
-C {lab_pin.sym} 420 600 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 600 0 0 {name=MSP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 570 570 0 0 {name=l105 lab=GE}
-C {lab_pin.sym} 530 600 0 0 {name=l106 lab=D1B}
-C {lab_pin.sym} 570 630 0 0 {name=l107 lab=GB1}
-C {lab_pin.sym} 570 600 0 0 {name=l108 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MPD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 570 0 0 {name=l109 lab=GB1}
-C {lab_pin.sym} 680 600 0 0 {name=l110 lab=D1B}
-C {lab_pin.sym} 720 630 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 720 600 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MB1 l=0.5u w=10u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l113 lab=TAIL}
-C {lab_pin.sym} 880 600 0 0 {name=l114 lab=GB1}
-C {lab_pin.sym} 920 630 0 0 {name=l115 lab=VSS}
-C {lab_pin.sym} 920 600 0 0 {name=l116 lab=VSS}
-T {Bit 2: 4 unit(s) (MB2, m=4) on GB2; TG to GE when D2 = 1 (MSN2 1/0.13, MSP2 2/0.13), MPD2 to VSS when D2 = 0.} 400 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MSN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 870 0 0 {name=l121 lab=GE}
-C {lab_pin.sym} 380 900 0 0 {name=l122 lab=D2}
-C {lab_pin.sym} 420 930 0 0 {name=l123 lab=GB2}
-C {lab_pin.sym} 420 900 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 900 0 0 {name=MSP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 570 870 0 0 {name=l125 lab=GE}
-C {lab_pin.sym} 530 900 0 0 {name=l126 lab=D2B}
-C {lab_pin.sym} 570 930 0 0 {name=l127 lab=GB2}
-C {lab_pin.sym} 570 900 0 0 {name=l128 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 900 0 0 {name=MPD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 870 0 0 {name=l129 lab=GB2}
-C {lab_pin.sym} 680 900 0 0 {name=l130 lab=D2B}
-C {lab_pin.sym} 720 930 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 720 900 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=MB2 l=0.5u w=10u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 870 0 0 {name=l133 lab=TAIL}
-C {lab_pin.sym} 880 900 0 0 {name=l134 lab=GB2}
-C {lab_pin.sym} 920 930 0 0 {name=l135 lab=VSS}
-C {lab_pin.sym} 920 900 0 0 {name=l136 lab=VSS}
-T {Bit 3: 8 unit(s) (MB3, m=8) on GB3; TG to GE when D3 = 1 (MSN3 1/0.13, MSP3 2/0.13), MPD3 to VSS when D3 = 0.} 400 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MSN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l149 lab=GE}
-C {lab_pin.sym} 380 1200 0 0 {name=l150 lab=D3}
-C {lab_pin.sym} 420 1230 0 0 {name=l151 lab=GB3}
-C {lab_pin.sym} 420 1200 0 0 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 1200 0 0 {name=MSP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 570 1170 0 0 {name=l153 lab=GE}
-C {lab_pin.sym} 530 1200 0 0 {name=l154 lab=D3B}
-C {lab_pin.sym} 570 1230 0 0 {name=l155 lab=GB3}
-C {lab_pin.sym} 570 1200 0 0 {name=l156 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1200 0 0 {name=MPD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1170 0 0 {name=l157 lab=GB3}
-C {lab_pin.sym} 680 1200 0 0 {name=l158 lab=D3B}
-C {lab_pin.sym} 720 1230 0 0 {name=l159 lab=VSS}
-C {lab_pin.sym} 720 1200 0 0 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MB3 l=0.5u w=10u ng=4 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1170 0 0 {name=l161 lab=TAIL}
-C {lab_pin.sym} 880 1200 0 0 {name=l162 lab=GB3}
-C {lab_pin.sym} 920 1230 0 0 {name=l163 lab=VSS}
-C {lab_pin.sym} 920 1200 0 0 {name=l164 lab=VSS}
-T {Bit 4: 16 unit(s) (MB4, m=16) on GB4; TG to GE when D4 = 1 (MSN4 1/0.13, MSP4 2/0.13), MPD4 to VSS when D4 = 0.} 400 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MSN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 0 {name=l193 lab=GE}
-C {lab_pin.sym} 380 1500 0 0 {name=l194 lab=D4}
-C {lab_pin.sym} 420 1530 0 0 {name=l195 lab=GB4}
-C {lab_pin.sym} 420 1500 0 0 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 1500 0 0 {name=MSP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 570 1470 0 0 {name=l197 lab=GE}
-C {lab_pin.sym} 530 1500 0 0 {name=l198 lab=D4B}
-C {lab_pin.sym} 570 1530 0 0 {name=l199 lab=GB4}
-C {lab_pin.sym} 570 1500 0 0 {name=l200 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1500 0 0 {name=MPD4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1470 0 0 {name=l201 lab=GB4}
-C {lab_pin.sym} 680 1500 0 0 {name=l202 lab=D4B}
-C {lab_pin.sym} 720 1530 0 0 {name=l203 lab=VSS}
-C {lab_pin.sym} 720 1500 0 0 {name=l204 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=MB4 l=0.5u w=10u ng=4 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1470 0 0 {name=l205 lab=TAIL}
-C {lab_pin.sym} 880 1500 0 0 {name=l206 lab=GB4}
-C {lab_pin.sym} 920 1530 0 0 {name=l207 lab=VSS}
-C {lab_pin.sym} 920 1500 0 0 {name=l208 lab=VSS}
+T {tail: 5-bit binary tail current DAC of sg13_lv_nmos units with a 17-unit pedestal, and its gate-line driver.} -800 -1000 0 0 0.3 0.3 {}
+T {Ports: TAIL (pair sources, 0.1-0.6 V, < 1.32 V at every code); IREF (current in from tailref: the reference device MR, held at V_DS = V(TAIL));} -800 -960 0 0 0.2 0.2 {}
+T {EN, ENB (EN = 1 tail on); D0..D4, D0B..D4B (D4 = MSB), all 0..VDDL from dbuf; VDDL (0.92 VDD: driver supply, PMOS wells); VSS.} -800 -935 0 0 0.2 0.2 {}
+T {I_tail = (P + CODE) x I_lsb, P = 17 (m of MP), I_lsb = I_unit = 4 x IREF (MR is one of the unit's four fingers); tt high range IREF 41.4 uA, I_unit 0.166 mA.} -800 -910 0 0 0.2 0.2 {}
+T {Unit: W 10 um (4 fingers of 2.5 um), L 0.5 um, W*L 5 um2: V_GS 0.51 V (tt) / 0.57 V (slow) at 0.163 mA, V_DSsat about 0.15 V. Units of a bit share one instance (m = weight).} -800 -885 0 0 0.2 0.2 {}
+T {Replica loop (always on): MR carries IREF at V_DS = V(TAIL) (low-passed), so the units mirror it at their own V_DS: the current no longer follows the tail node.} -800 -860 0 0 0.2 0.2 {}
+T {Main line driver: M5 (12 x the replica PMOS M5R) into the diode M6 (12 x M6R) on GE: GE = V(GM) by scaling, a low-impedance line that never disturbs the loop.} -800 -835 0 0 0.2 0.2 {}
+T {EN = 0: M5's current is steered into the dummy diode M6D (so its gate line N1 sees no step), GE pulled to VSS; the loop, MR and M5 stay on (standby current).} -800 -810 0 0 0.2 0.2 {}
+T {EN rise: MB (PMOS, enabled by MBS) pulls GE up hard until GE passes the inverter MIN/MIP (about 0.1 V below the target), then the diode settles it.} -800 -785 0 0 0.2 0.2 {}
+C {iopin.sym} -800 -720 0 0 {name=p1 lab=TAIL}
+C {iopin.sym} -800 -690 0 0 {name=p2 lab=IREF}
+C {ipin.sym} -800 -660 0 0 {name=p3 lab=EN}
+C {ipin.sym} -800 -630 0 0 {name=p4 lab=ENB}
+C {ipin.sym} -800 -600 0 0 {name=p5 lab=D0}
+C {ipin.sym} -800 -570 0 0 {name=p6 lab=D1}
+C {ipin.sym} -800 -540 0 0 {name=p7 lab=D2}
+C {ipin.sym} -800 -510 0 0 {name=p8 lab=D3}
+C {ipin.sym} -800 -480 0 0 {name=p9 lab=D4}
+C {ipin.sym} -800 -450 0 0 {name=p10 lab=D0B}
+C {ipin.sym} -800 -420 0 0 {name=p11 lab=D1B}
+C {ipin.sym} -800 -390 0 0 {name=p12 lab=D2B}
+C {ipin.sym} -800 -360 0 0 {name=p13 lab=D3B}
+C {ipin.sym} -800 -330 0 0 {name=p14 lab=D4B}
+C {iopin.sym} -800 -300 0 0 {name=p15 lab=VDDL}
+C {iopin.sym} -800 -270 0 0 {name=p16 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -140 0 0 {name=MR l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -170 0 0 {name=l1 lab=IREF}
+C {lab_pin.sym} -420 -140 0 0 {name=l2 lab=GM}
+C {lab_pin.sym} -380 -110 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} -380 -140 0 0 {name=l4 lab=VSS}
+T {MR: reference device, one unit finger (W 2.5 um, L 0.5 um) = 1/4 unit, so I_unit = 4 x IREF; its drain is the IREF port, held at V(TAIL) by the loop.} -340 -160 0 0 0.2 0.2 {}
+T {V_DS tracking: I_unit/IREF stays 4 from TAIL 0.12 V to about 0.4 V (above that the amplifier's input range ends and the units, saturated, read a few % high).} -340 -138 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -400 -30 0 0 {name=RX w=1e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 -60 0 0 {name=l5 lab=IREF}
+C {lab_pin.sym} -400 0 0 0 {name=l6 lab=XR2}
+T {RX 20 kohm (w 1 um, l 77 um): shunts the IREF node at the loop's crossover (its pole moves above 100 MHz, r_ds of MR alone gave 20-50 kohm by range);} -340 -50 0 0 0.2 0.2 {}
+T {to XR2, a second low-pass of TAIL (RF2, CF2), so the amplifier's offset drives only offset/(RX + RF2) (< 0.1 uA) through it and XR stays at V(TAIL).} -340 -28 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -400 80 0 0 {name=RF2 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 50 0 0 {name=l7 lab=TAIL}
+C {lab_pin.sym} -400 110 0 0 {name=l8 lab=XR2}
+T {RF2 51 kohm: DC path of XR2 to TAIL.} -340 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 190 0 0 {name=CF2 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -400 160 0 0 {name=l9 lab=XR2}
+C {lab_pin.sym} -400 220 0 0 {name=l10 lab=VSS}
+T {CF2 4 pF (51.6 um square): AC ground of RX; the RX-CF2 zero (2 MHz) sits 3x below the loop crossover (5-7 MHz): PM 68-82 deg.} -340 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -400 300 0 0 {name=RF w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 270 0 0 {name=l11 lab=TAIL}
+C {lab_pin.sym} -400 330 0 0 {name=l12 lab=XR}
+T {RF 51 kohm, CF: tail-node low-pass, 5 ns: the 4.9 GHz ripple at TAIL reaches XR 150 x smaller; no DC current.} -340 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 410 0 0 {name=CF model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -400 380 0 0 {name=l13 lab=XR}
+C {lab_pin.sym} -400 440 0 0 {name=l14 lab=VSS}
+T {CF 96 fF (8 um square).} -340 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -400 520 0 0 {name=RLS1 w=0.5e-6 l=280e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 490 0 0 {name=l15 lab=VDDL}
+C {lab_pin.sym} -400 550 0 0 {name=l16 lab=XRS}
+T {RLS1, RLS2 144 kohm: 2.5-4.5 uA into each level shifter, not self-biased.} -340 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 630 0 0 {name=MLS1 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 660 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} -420 630 0 0 {name=l18 lab=XR}
+C {lab_pin.sym} -380 600 0 0 {name=l19 lab=XRS}
+C {lab_pin.sym} -380 630 0 0 {name=l20 lab=VDDL}
+T {MLS1, MLS2 3/0.5 um: PMOS followers, shift XR and IREF up by V_SG (0.35-0.5 V) into the NMOS pair's range; small, as their gate C loads the IREF node.} -340 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -400 740 0 0 {name=RLS2 w=0.5e-6 l=280e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 710 0 0 {name=l21 lab=VDDL}
+C {lab_pin.sym} -400 770 0 0 {name=l22 lab=XS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 850 0 0 {name=MLS2 l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 880 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} -420 850 0 0 {name=l24 lab=IREF}
+C {lab_pin.sym} -380 820 0 0 {name=l25 lab=XS}
+C {lab_pin.sym} -380 850 0 0 {name=l26 lab=VDDL}
+T {MLS2: as MLS1, on the IREF (MR drain) side.} -340 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 960 0 0 {name=MN1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 930 0 0 {name=l27 lab=NM}
+C {lab_pin.sym} -420 960 0 0 {name=l28 lab=XRS}
+C {lab_pin.sym} -380 990 0 0 {name=l29 lab=NS}
+C {lab_pin.sym} -380 960 0 0 {name=l30 lab=VSS}
+T {MN1, MN2 2/2 um: NMOS input pair at 2 uA each; long for matching (W*L 4 um2) and for a low NS, so MN2 stays saturated with N1 at 0.3 V (slow).} -340 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1070 0 0 {name=MN2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 1040 0 0 {name=l31 lab=N1}
+C {lab_pin.sym} -420 1070 0 0 {name=l32 lab=XS}
+C {lab_pin.sym} -380 1100 0 0 {name=l33 lab=NS}
+C {lab_pin.sym} -380 1070 0 0 {name=l34 lab=VSS}
+C {sg13g2_pr/rppd.sym} -400 1180 0 0 {name=RNT w=0.5e-6 l=95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 1150 0 0 {name=l35 lab=NS}
+C {lab_pin.sym} -400 1210 0 0 {name=l36 lab=VSS}
+T {RNT 49 kohm: pair tail, 3.5-4.5 uA with NS at 0.17-0.22 V; not self-biased.} -340 1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 1290 0 0 {name=MP3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 1320 0 0 {name=l37 lab=NM}
+C {lab_pin.sym} -420 1290 0 0 {name=l38 lab=NM}
+C {lab_pin.sym} -380 1260 0 0 {name=l39 lab=VDDL}
+C {lab_pin.sym} -380 1290 0 0 {name=l40 lab=VDDL}
+T {MP3, MP4 2/2 um: PMOS mirror load; N1 idles at VDDL - V_SG, where the PMOS gates of M5/M5R want it at every corner.} -340 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 1400 0 0 {name=MP4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 1430 0 0 {name=l41 lab=N1}
+C {lab_pin.sym} -420 1400 0 0 {name=l42 lab=NM}
+C {lab_pin.sym} -380 1370 0 0 {name=l43 lab=VDDL}
+C {lab_pin.sym} -380 1400 0 0 {name=l44 lab=VDDL}
+C {sg13g2_pr/cap_cmim.sym} -400 1510 0 0 {name=CN model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -400 1480 0 0 {name=l45 lab=N1}
+C {lab_pin.sym} -400 1540 0 0 {name=l46 lab=VDDL}
+T {CN 0.94 pF (25 um square) to VDDL, with the M5 gates (2.2 pF): dominant pole at N1; loop crossover 3-7 MHz, PM >= 68 deg (both ranges, tt/slow/fast).} -340 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 1620 0 0 {name=M5R l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 1650 0 0 {name=l47 lab=D5R}
+C {lab_pin.sym} -420 1620 0 0 {name=l48 lab=N1}
+C {lab_pin.sym} -380 1590 0 0 {name=l49 lab=VDDL}
+C {lab_pin.sym} -380 1620 0 0 {name=l50 lab=VDDL}
+T {M5R 6/2 um: replica output PMOS, 4-8 uA into M6R; wide so that N1 >= 0.34 V at slow (MN2 saturated).} -340 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 1730 0 0 {name=MSAR l=0.13u w=1.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 1760 0 0 {name=l51 lab=GM}
+C {lab_pin.sym} -420 1730 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} -380 1700 0 0 {name=l53 lab=D5R}
+C {lab_pin.sym} -380 1730 0 0 {name=l54 lab=VDDL}
+T {MSAR 1.33/0.13 um, gate at VSS: always-on copy (1/12) of the steering switch MSA, so M5R and M5 see the same V_DS.} -340 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 1840 0 0 {name=M6R l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 1810 0 0 {name=l55 lab=GM}
+C {lab_pin.sym} -420 1840 0 0 {name=l56 lab=GM}
+C {lab_pin.sym} -380 1870 0 0 {name=l57 lab=VSS}
+C {lab_pin.sym} -380 1840 0 0 {name=l58 lab=VSS}
+T {M6R 1/2 um: replica diode; GM is the gate voltage at which MR carries IREF at V_DS = V(TAIL). W*L 2 um2: sigma(V_GS) about 2.5 mV.} -340 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 1950 0 0 {name=M5 l=2u w=6u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 1980 0 0 {name=l59 lab=D5}
+C {lab_pin.sym} -420 1950 0 0 {name=l60 lab=N1}
+C {lab_pin.sym} -380 1920 0 0 {name=l61 lab=VDDL}
+C {lab_pin.sym} -380 1950 0 0 {name=l62 lab=VDDL}
+T {M5: 12 x M5R, 50-100 uA into the line (always on, steered by EN).} -340 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 2060 0 0 {name=MSA l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 2090 0 0 {name=l63 lab=GE}
+C {lab_pin.sym} -420 2060 0 0 {name=l64 lab=ENB}
+C {lab_pin.sym} -380 2030 0 0 {name=l65 lab=D5}
+C {lab_pin.sym} -380 2060 0 0 {name=l66 lab=VDDL}
+T {MSA 16/0.13 um (2 fingers): EN = 1 steers M5 into GE; wide so that M5 stays saturated (D5 >= 0.55 V at slow).} -340 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 2170 0 0 {name=MSB l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 2200 0 0 {name=l67 lab=DD}
+C {lab_pin.sym} -420 2170 0 0 {name=l68 lab=EN}
+C {lab_pin.sym} -380 2140 0 0 {name=l69 lab=D5}
+C {lab_pin.sym} -380 2170 0 0 {name=l70 lab=VDDL}
+T {MSB: EN = 0 steers M5 into the dummy diode M6D at the same voltage.} -340 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 2280 0 0 {name=M6D l=2u w=1u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 2250 0 0 {name=l71 lab=DD}
+C {lab_pin.sym} -420 2280 0 0 {name=l72 lab=DD}
+C {lab_pin.sym} -380 2310 0 0 {name=l73 lab=VSS}
+C {lab_pin.sym} -380 2280 0 0 {name=l74 lab=VSS}
+T {M6D: dummy diode, as M6.} -340 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 2390 0 0 {name=M6 l=2u w=1u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 2360 0 0 {name=l75 lab=GE}
+C {lab_pin.sym} -420 2390 0 0 {name=l76 lab=GE}
+C {lab_pin.sym} -380 2420 0 0 {name=l77 lab=VSS}
+C {lab_pin.sym} -380 2390 0 0 {name=l78 lab=VSS}
+T {M6: 12 x M6R, line diode: GE = V(GM); g_m 0.5-0.8 mS gives tau = C_GE/g_m of 3-5 ns on 1.5-2.6 pF of unit gates (33-48 units at 45 fF, TG and wire).} -340 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 2500 0 0 {name=MENPD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 2470 0 0 {name=l79 lab=GE}
+C {lab_pin.sym} -420 2500 0 0 {name=l80 lab=ENB}
+C {lab_pin.sym} -380 2530 0 0 {name=l81 lab=VSS}
+C {lab_pin.sym} -380 2500 0 0 {name=l82 lab=VSS}
+T {MENPD 2/0.13 um: EN = 0 pulls GE (and every unit gate through its bit switch or pull-down) to VSS: tail off.} -340 2480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 2610 0 0 {name=MIP l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 2640 0 0 {name=l83 lab=K}
+C {lab_pin.sym} -420 2610 0 0 {name=l84 lab=GE}
+C {lab_pin.sym} -380 2580 0 0 {name=l85 lab=VDDL}
+C {lab_pin.sym} -380 2610 0 0 {name=l86 lab=VDDL}
+T {MIP 0.3/4 um, MIN 2.5/0.5 um: skewed inverter on GE, threshold near the unit V_T (0.1 V below the line target at every corner);} -340 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 2720 0 0 {name=MIN l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 2690 0 0 {name=l87 lab=K}
+C {lab_pin.sym} -420 2720 0 0 {name=l88 lab=GE}
+C {lab_pin.sym} -380 2750 0 0 {name=l89 lab=VSS}
+C {lab_pin.sym} -380 2720 0 0 {name=l90 lab=VSS}
+T {K = 1 while GE is low (EN rise); MIP leaks < 5 uA with GE at its target.} -340 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 2830 0 0 {name=MIP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 2860 0 0 {name=l91 lab=KB}
+C {lab_pin.sym} -420 2830 0 0 {name=l92 lab=K}
+C {lab_pin.sym} -380 2800 0 0 {name=l93 lab=VDDL}
+C {lab_pin.sym} -380 2830 0 0 {name=l94 lab=VDDL}
+T {MIP2, MIN2: second inverter, a driven gate for MB (an NMOS pull-up bootstraps its gate above VDDL).} -340 2810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 2940 0 0 {name=MIN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 2910 0 0 {name=l95 lab=KB}
+C {lab_pin.sym} -420 2940 0 0 {name=l96 lab=K}
+C {lab_pin.sym} -380 2970 0 0 {name=l97 lab=VSS}
+C {lab_pin.sym} -380 2940 0 0 {name=l98 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 3050 0 0 {name=MBS l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 3080 0 0 {name=l99 lab=VB2}
+C {lab_pin.sym} -420 3050 0 0 {name=l100 lab=ENB}
+C {lab_pin.sym} -380 3020 0 0 {name=l101 lab=VDDL}
+C {lab_pin.sym} -380 3050 0 0 {name=l102 lab=VDDL}
+T {MBS 8/0.13 um: MB's supply only while EN = 1 (GE stays at VSS when EN = 0).} -340 3030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 3160 0 0 {name=MB l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 3190 0 0 {name=l103 lab=GE}
+C {lab_pin.sym} -420 3160 0 0 {name=l104 lab=KB}
+C {lab_pin.sym} -380 3130 0 0 {name=l105 lab=VB2}
+C {lab_pin.sym} -380 3160 0 0 {name=l106 lab=VDDL}
+T {MB 8/0.13 um: EN-rise pull-up, about 1 mA, charges the 33-unit line (1.5 pF) to the inverter threshold in about 1 ns; off near the target.} -340 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -400 3270 0 0 {name=CWG model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -400 3240 0 0 {name=l107 lab=GE}
+C {lab_pin.sym} -400 3300 0 0 {name=l108 lab=VSS}
+T {Estimated wire load 0.1 pF: the gate line along the row of 48 units (about 600 um of Metal2).} -340 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 3380 0 0 {name=MP l=0.5u w=10u ng=4 m=17 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 3350 0 0 {name=l109 lab=TAIL}
+C {lab_pin.sym} -420 3380 0 0 {name=l110 lab=GE}
+C {lab_pin.sym} -380 3410 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} -380 3380 0 0 {name=l112 lab=VSS}
+T {MP: pedestal, P = 17 units (m) on GE: 17 LSB = 2.8 mA high range at tt.} -340 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 3490 0 0 {name=MSN0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 3460 0 0 {name=l113 lab=GE}
+C {lab_pin.sym} -420 3490 0 0 {name=l114 lab=D0}
+C {lab_pin.sym} -380 3520 0 0 {name=l115 lab=GB0}
+C {lab_pin.sym} -380 3490 0 0 {name=l116 lab=VSS}
+T {Bit 0: 1 unit(s) (MB0, m=1) on GB0; TG MSN0/MSP0 4u/0.13 um to GE when D0 = 1, MPD0 1u/0.13 um to VSS when D0 = 0.} -340 3470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 3600 0 0 {name=MSP0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 3630 0 0 {name=l117 lab=GB0}
+C {lab_pin.sym} -420 3600 0 0 {name=l118 lab=D0B}
+C {lab_pin.sym} -380 3570 0 0 {name=l119 lab=GE}
+C {lab_pin.sym} -380 3600 0 0 {name=l120 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 3710 0 0 {name=MPD0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 3680 0 0 {name=l121 lab=GB0}
+C {lab_pin.sym} -420 3710 0 0 {name=l122 lab=D0B}
+C {lab_pin.sym} -380 3740 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} -380 3710 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 3820 0 0 {name=MB0 l=0.5u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 3790 0 0 {name=l125 lab=TAIL}
+C {lab_pin.sym} -420 3820 0 0 {name=l126 lab=GB0}
+C {lab_pin.sym} -380 3850 0 0 {name=l127 lab=VSS}
+C {lab_pin.sym} -380 3820 0 0 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 3930 0 0 {name=MSN1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 3900 0 0 {name=l129 lab=GE}
+C {lab_pin.sym} -420 3930 0 0 {name=l130 lab=D1}
+C {lab_pin.sym} -380 3960 0 0 {name=l131 lab=GB1}
+C {lab_pin.sym} -380 3930 0 0 {name=l132 lab=VSS}
+T {Bit 1: 2 unit(s) (MB1, m=2) on GB1; TG MSN1/MSP1 8u/0.13 um to GE when D1 = 1, MPD1 1u/0.13 um to VSS when D1 = 0.} -340 3910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 4040 0 0 {name=MSP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 4070 0 0 {name=l133 lab=GB1}
+C {lab_pin.sym} -420 4040 0 0 {name=l134 lab=D1B}
+C {lab_pin.sym} -380 4010 0 0 {name=l135 lab=GE}
+C {lab_pin.sym} -380 4040 0 0 {name=l136 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 4150 0 0 {name=MPD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 4120 0 0 {name=l137 lab=GB1}
+C {lab_pin.sym} -420 4150 0 0 {name=l138 lab=D1B}
+C {lab_pin.sym} -380 4180 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} -380 4150 0 0 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 4260 0 0 {name=MB1 l=0.5u w=10u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 4230 0 0 {name=l141 lab=TAIL}
+C {lab_pin.sym} -420 4260 0 0 {name=l142 lab=GB1}
+C {lab_pin.sym} -380 4290 0 0 {name=l143 lab=VSS}
+C {lab_pin.sym} -380 4260 0 0 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 4370 0 0 {name=MSN2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 4340 0 0 {name=l145 lab=GE}
+C {lab_pin.sym} -420 4370 0 0 {name=l146 lab=D2}
+C {lab_pin.sym} -380 4400 0 0 {name=l147 lab=GB2}
+C {lab_pin.sym} -380 4370 0 0 {name=l148 lab=VSS}
+T {Bit 2: 4 unit(s) (MB2, m=4) on GB2; TG MSN2/MSP2 16u/0.13 um to GE when D2 = 1, MPD2 1u/0.13 um to VSS when D2 = 0.} -340 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 4480 0 0 {name=MSP2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 4510 0 0 {name=l149 lab=GB2}
+C {lab_pin.sym} -420 4480 0 0 {name=l150 lab=D2B}
+C {lab_pin.sym} -380 4450 0 0 {name=l151 lab=GE}
+C {lab_pin.sym} -380 4480 0 0 {name=l152 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 4590 0 0 {name=MPD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 4560 0 0 {name=l153 lab=GB2}
+C {lab_pin.sym} -420 4590 0 0 {name=l154 lab=D2B}
+C {lab_pin.sym} -380 4620 0 0 {name=l155 lab=VSS}
+C {lab_pin.sym} -380 4590 0 0 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 4700 0 0 {name=MB2 l=0.5u w=10u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 4670 0 0 {name=l157 lab=TAIL}
+C {lab_pin.sym} -420 4700 0 0 {name=l158 lab=GB2}
+C {lab_pin.sym} -380 4730 0 0 {name=l159 lab=VSS}
+C {lab_pin.sym} -380 4700 0 0 {name=l160 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 4810 0 0 {name=MSN3 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 4780 0 0 {name=l161 lab=GE}
+C {lab_pin.sym} -420 4810 0 0 {name=l162 lab=D3}
+C {lab_pin.sym} -380 4840 0 0 {name=l163 lab=GB3}
+C {lab_pin.sym} -380 4810 0 0 {name=l164 lab=VSS}
+T {Bit 3: 8 unit(s) (MB3, m=8) on GB3; TG MSN3/MSP3 32u/0.13 um each (fingers <= 8 um) to GE when D3 = 1, MPD3 2u/0.13 um to VSS when D3 = 0.} -340 4790 0 0 0.2 0.2 {}
+T {TG width in proportion to the bit: GB3 charges with about 3 ns at the TG's worst level (0.5-0.55 V at slow, where neither device is well on).} -340 4812 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 4920 0 0 {name=MSP3 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 4950 0 0 {name=l165 lab=GB3}
+C {lab_pin.sym} -420 4920 0 0 {name=l166 lab=D3B}
+C {lab_pin.sym} -380 4890 0 0 {name=l167 lab=GE}
+C {lab_pin.sym} -380 4920 0 0 {name=l168 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 5030 0 0 {name=MPD3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 5000 0 0 {name=l169 lab=GB3}
+C {lab_pin.sym} -420 5030 0 0 {name=l170 lab=D3B}
+C {lab_pin.sym} -380 5060 0 0 {name=l171 lab=VSS}
+C {lab_pin.sym} -380 5030 0 0 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 5140 0 0 {name=MB3 l=0.5u w=10u ng=4 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 5110 0 0 {name=l173 lab=TAIL}
+C {lab_pin.sym} -420 5140 0 0 {name=l174 lab=GB3}
+C {lab_pin.sym} -380 5170 0 0 {name=l175 lab=VSS}
+C {lab_pin.sym} -380 5140 0 0 {name=l176 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 5250 0 0 {name=MSN4 l=0.13u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 5220 0 0 {name=l177 lab=GE}
+C {lab_pin.sym} -420 5250 0 0 {name=l178 lab=D4}
+C {lab_pin.sym} -380 5280 0 0 {name=l179 lab=GB4}
+C {lab_pin.sym} -380 5250 0 0 {name=l180 lab=VSS}
+T {Bit 4: 16 unit(s) (MB4, m=16) on GB4; TG MSN4/MSP4 64u/0.13 um each (fingers <= 8 um) to GE when D4 = 1, MPD4 2u/0.13 um to VSS when D4 = 0.} -340 5230 0 0 0.2 0.2 {}
+T {TG width in proportion to the bit: GB4 charges with about 3 ns at the TG's worst level (0.5-0.55 V at slow, where neither device is well on).} -340 5252 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 5360 0 0 {name=MSP4 l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 5390 0 0 {name=l181 lab=GB4}
+C {lab_pin.sym} -420 5360 0 0 {name=l182 lab=D4B}
+C {lab_pin.sym} -380 5330 0 0 {name=l183 lab=GE}
+C {lab_pin.sym} -380 5360 0 0 {name=l184 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 5470 0 0 {name=MPD4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 5440 0 0 {name=l185 lab=GB4}
+C {lab_pin.sym} -420 5470 0 0 {name=l186 lab=D4B}
+C {lab_pin.sym} -380 5500 0 0 {name=l187 lab=VSS}
+C {lab_pin.sym} -380 5470 0 0 {name=l188 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 5580 0 0 {name=MB4 l=0.5u w=10u ng=4 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 5550 0 0 {name=l189 lab=TAIL}
+C {lab_pin.sym} -420 5580 0 0 {name=l190 lab=GB4}
+C {lab_pin.sym} -380 5610 0 0 {name=l191 lab=VSS}
+C {lab_pin.sym} -380 5580 0 0 {name=l192 lab=VSS}

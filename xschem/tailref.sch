@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {tailref: V-to-I tail reference. A PMOS-input OTA forces the selected VREF tap across R_ref through an lv NMOS pass} -700 -1000 0 0 0.3 0.3 {}
+T {tailref: V-to-I tail reference. A two-stage amplifier (PMOS pair, NMOS CS) forces the selected VREF tap across R_ref through an lv NMOS pass} -700 -1000 0 0 0.3 0.3 {}
 T {device; a 1:4 lv PMOS mirror on VDDL sources IREF = 4 V_tap / R_ref into the tail diode. RANGE picks the tap at the OTA gate.} -700 -965 0 0 0.3 0.3 {}
 T {Ports: TH (0.3 V tap), TL (0.15 V tap = TH/2 exactly), both from the detector string; RH (1 = high range), RL complement,} -700 -925 0 0 0.2 0.2 {}
 T {0..VDDL; OTAO (OTA output) and PG (pass gate), joined at the level above, split for the loop-gain bench; IREF out to the tail} -700 -900 0 0 0.2 0.2 {}
-T {diode (about 0.48 V); VDDL (about 1.1 V); VSS. IREF = 45 uA high, 23 uA low at tt: I_R = V_tap/R_ref = 11.3 / 5.7 uA.} -700 -875 0 0 0.2 0.2 {}
-T {Loop: OTA gm1 / CC (dominant pole at OTAO) and the pass source follower; R_ref || 1/gm_pass sets the second pole at FB.} -700 -850 0 0 0.2 0.2 {}
+T {port of the tail (its reference device's drain, held at V(TAIL), 0.12-0.4 V); VDDL (about 1.1 V); VSS. IREF = 40.4 / 20.2 uA at tt.} -700 -875 0 0 0.2 0.2 {}
+T {Loop: gm1 / CC (Miller, dominant pole at NO), M5T and the pass source follower; R_ref || 1/gm_pass sets the pole at FB.} -700 -850 0 0 0.2 0.2 {}
 C {ipin.sym} -700 -800 0 0 {name=p1 lab=TH}
 C {ipin.sym} -700 -770 0 0 {name=p2 lab=TL}
 C {ipin.sym} -700 -740 0 0 {name=p3 lab=RH}
@@ -34,45 +34,45 @@ T {Tap switch, low range: passes 0.15 V, no current.} -240 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -600 0 0 {name=RT w=0.5e-6 l=194.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -630 0 0 {name=l9 lab=VDDL}
 C {lab_pin.sym} 400 -570 0 0 {name=l10 lab=VS}
-T {OTA tail 100 kohm (l 194.3 um) from VDDL: 4-5 uA with VS at 0.6-0.75 V; not self-biased.} 440 -620 0 0 0.2 0.2 {}
+T {Stage 1 tail 100 kohm (l 194.3 um) from VDDL: 4-5 uA with VS at 0.6-0.75 V; not self-biased.} 440 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -350 0 0 {name=M1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -380 0 0 {name=l11 lab=VS}
-C {lab_pin.sym} 280 -350 0 0 {name=l12 lab=VP}
+C {lab_pin.sym} 280 -350 0 0 {name=l12 lab=FB}
 C {lab_pin.sym} 320 -320 0 0 {name=l13 lab=NM}
 C {lab_pin.sym} 320 -350 0 0 {name=l14 lab=VDDL}
-T {OTA input (+), W/L 8/2 um: weak inversion at 2 uA, W*L 16 um2 for offset about 1 mV (0.4 % of I_R high, 0.8 % low).} 360 -370 0 0 0.2 0.2 {}
+T {Stage 1 input on FB, W/L 8/2 um: weak inversion at 2 uA, W*L 16 um2 for offset about 1 mV (0.4 % of I_R high, 0.8 % low).} 360 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -350 0 0 {name=M2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -380 0 0 {name=l15 lab=VS}
-C {lab_pin.sym} 680 -350 0 0 {name=l16 lab=FB}
-C {lab_pin.sym} 720 -320 0 0 {name=l17 lab=OTAO}
+C {lab_pin.sym} 680 -350 0 0 {name=l16 lab=VP}
+C {lab_pin.sym} 720 -320 0 0 {name=l17 lab=NO}
 C {lab_pin.sym} 720 -350 0 0 {name=l18 lab=VDDL}
-T {OTA input (-), R_ref feedback; as M1.} 760 -370 0 0 0.2 0.2 {}
+T {Stage 1 input on the tap VP; as M1. Its drain NO is the first stage's output.} 760 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l19 lab=NM}
 C {lab_pin.sym} 280 -100 0 0 {name=l20 lab=NM}
 C {lab_pin.sym} 320 -70 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 320 -100 0 0 {name=l22 lab=VSS}
-T {OTA load mirror diode, 1/4 um: long for output resistance (loop gain about 30 dB, static error 1 %).} 360 -120 0 0 0.2 0.2 {}
+T {Stage 1 load mirror diode, 1/4 um: long for output resistance.} 360 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -130 0 0 {name=l23 lab=OTAO}
+C {lab_pin.sym} 720 -130 0 0 {name=l23 lab=NO}
 C {lab_pin.sym} 680 -100 0 0 {name=l24 lab=NM}
 C {lab_pin.sym} 720 -70 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 720 -100 0 0 {name=l26 lab=VSS}
-T {OTA load mirror output, as M3.} 760 -120 0 0 0.2 0.2 {}
+T {Stage 1 load mirror output, as M3: NO sits near V_GS(M5T), close to V_GS(M3) in both ranges, so the output level no longer sets the offset.} 760 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1100 -100 0 0 {name=CC model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -130 0 0 {name=l27 lab=OTAO}
-C {lab_pin.sym} 1100 -70 0 0 {name=l28 lab=VSS}
-T {Compensation 1 pF (25.8 x 25.8 um): dominant pole at OTAO, unity-gain about gm1/(2 pi CC).} 1140 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MP l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 -70 0 0 {name=l28 lab=NZ}
+T {Miller compensation CC 1 pF (25.8 x 25.8 um) from OTAO to NO through RZ: dominant pole at NO, unity gain about gm1/(2 pi CC).} 1140 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MP l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 0 {name=l29 lab=PD}
 C {lab_pin.sym} 680 200 0 0 {name=l30 lab=PG}
 C {lab_pin.sym} 720 230 0 0 {name=l31 lab=FB}
 C {lab_pin.sym} 720 200 0 0 {name=l32 lab=VSS}
-T {Pass device 40/0.5 um: weak inversion at 10 uA, V_GS about 0.3 V, so PG (0.45-0.65 V) stays inside the OTA output range.} 760 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 500 0 0 {name=RREF w=1e-6 l=101.30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Pass device 10/0.5 um (2 fingers): V_GS 0.15-0.35 V at 5-10 uA, so PG (0.3-0.65 V) keeps M5T saturated at fast.} 760 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 500 0 0 {name=RREF w=1e-6 l=113.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 470 0 0 {name=l33 lab=FB}
 C {lab_pin.sym} 700 530 0 0 {name=l34 lab=VSS}
-T {R_ref 26.25 kohm (w 1 um, l 101.30 um): I_R = 0.297 V / 26.25 k = 11.3 uA high, 5.7 uA low; spread of rppd only. Set so that 24 LSB (code 7) give 0.8 V at tt (core_osc: the DAC runs 7 % below 4 x IREF at its V_DS).} 740 480 0 0 0.2 0.2 {}
+T {R_ref 29.4 kohm (w 1 um, l 113.5 um): I_R = 0.297 V / 29.4 k = 10.1 uA high, 5.05 uA low; spread of rppd only. IREF = 4 I_R = 40.4 uA, I_lsb = 4 IREF = 0.162-0.166 mA at tt (the DAC mirrors at the tail node's V_DS).} 740 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=MM0 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 0 {name=l35 lab=VDDL}
 C {lab_pin.sym} 1280 300 0 0 {name=l36 lab=PD}
@@ -100,3 +100,17 @@ C {lab_pin.sym} 1930 300 0 0 {name=l52 lab=PD}
 C {lab_pin.sym} 1970 330 0 0 {name=l53 lab=IREF}
 C {lab_pin.sym} 1970 300 0 0 {name=l54 lab=VDDL}
 T {MM1..MM4: mirror outputs, 4 units (separate instances): IREF = 4 I_R.} 1500 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 150 0 0 {name=M5T l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 120 0 0 {name=l60 lab=OTAO}
+C {lab_pin.sym} 1080 150 0 0 {name=l61 lab=NO}
+C {lab_pin.sym} 1120 180 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 1120 150 0 0 {name=l63 lab=VSS}
+T {Stage 2 (M5T 2/4 um, 3-7 uA): common source into RL5; twice M3's W at about twice its current, so NO rests at M3's V_GS; loop gain about 70 dB.} 1160 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 -300 0 0 {name=RL5 w=0.5e-6 l=214e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -330 0 0 {name=l64 lab=VDDL}
+C {lab_pin.sym} 1100 -270 0 0 {name=l65 lab=OTAO}
+T {RL5 110 kohm (l 214 um): stage 2 load from VDDL; OTAO (= PG) at 0.45-0.65 V; not self-biased.} 1140 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=RZ w=0.5e-6 l=48.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 -130 0 0 {name=l66 lab=NZ}
+C {lab_pin.sym} 1300 -70 0 0 {name=l67 lab=NO}
+T {RZ 25 kohm (l 48.5 um) in series with CC: above 1/gm(M5T) (about 12 kohm), so the Miller zero lies in the left half plane.} 1340 -120 0 0 0.2 0.2 {}

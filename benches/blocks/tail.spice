@@ -1,27 +1,49 @@
-* tail_dac: DC transfer of the tail current DAC. IREF from a bench current source (the high range's typical
-* reference, 44.9 uA from tailref at tt), TAIL held at vtail through a 0 V ammeter, EN = 1, the code swept 0..31
-* (op at each code). Logic levels 0..VDDL through 500 ohm.
-* Prints: iped_ma (code 0: the 17-unit pedestal), ifs_ma (code 31), ilsb_ma ((I31 - I0)/31), ped_lsb (I0 / LSB),
-* dnl_max_lsb (max |I(c+1) - I(c) - LSB| / LSB over the codes; systematic only, no mismatch in this run),
-* ioff_ua (EN = 0, code 31: the tail off), rout_pct (code 7: current change from TAIL 0.25 V to 0.6 V, %).
+* tail_dac: DC transfer of the tail current DAC (tail). IREF from the real tail reference (tailref, high range, OTA output
+* joined to the pass gate as in the circuit) through a 0 V ammeter; TAIL held at vtail through a 0 V ammeter; EN = 1 and the
+* code swept 0..31 (an operating point at each code); logic levels 0..VDDL through 500 ohm (dbuf outputs).
+* The tail has a VDDL source of its own (VSLT) so that its driver's current is read alone.
+* Prints (all operating points):
+*   iref_ua       IREF from tailref, code 0
+*   iped_ma       code 0: the 17-unit pedestal                      ifs_ma   code 31
+*   ilsb_ma       (I31 - I0)/31                                      ped_lsb  I0 / LSB
+*   dnl_max_lsb   max |I(c+1) - I(c) - LSB| / LSB over the codes (systematic only: no mismatch in this run)
+*   ioff_ua       EN = 0, code 31: the tail off
+*   rout_pct      code 7: current change from TAIL 0.25 V to 0.6 V, % of the 0.25 V value
+*   vds_sens_pct  code 16: current change from TAIL 0.12 V to 0.5 V, % of the 0.12 V value
+*   vds_sens_035_pct  the same from 0.12 V to 0.35 V (the range the tail node spans at the slow corner)
+*   vdsat_unit_v  V_DSsat of a lone unit (W 10 um, 4 fingers, L 0.5 um) at the unit current: the kit model's vdss with its
+*                 gate at the DAC's gate line (code 16, TAIL 0.2 V) and V_DS 0.2 V
+*   idrv_ua       current of the tail block from VDDL at EN = 1, code 16 (replica loop, line driver, boost inverter)
+*   istby_ua      the same with EN = 0 (standby: the bias stays on)
 
 * ---- include ------------------------------------------------------------------
 .include ../../build/netlist/tail.spice
+.include ../../build/netlist/tailref.spice
 
 * ---- options ------------------------------------------------------------------
 .option method=gear reltol=1e-4
 
 * ---- parameters ---------------------------------------------------------------
-* code, en, vtail: set by the control section
-.param vdd=1.2
+* vdd, vref from the corner (signoff); code, en, vtail, vgu: set by the control section
 .param vddl={0.92*vdd}
-.param code=0 en=1 vtail=0.35
-.param iref=44.9u
+.param code=0 en=1 vtail=0.35 vgu=0.5
 
 * ---- sources ------------------------------------------------------------------
-VSL vddl_s 0 {vddl}
-RSL vddl_s VDDL 100
-IREF 0 IREF {iref}
+* VDDL stands in for the vddl block: 0.92 VDD through 100 ohm; one source for the tail, one for the reference
+VSLT vddlt_s 0 {vddl}
+RSLT vddlt_s VDDLT 100
+VSLR vddlr_s 0 {vddl}
+RSLR vddlr_s VDDLR 100
+* VREF through its 1 kohm source; rppd string 75k / 12.5k / 12.5k: TH = 0.297 V, TL = TH/2 (the detector's string)
+VSREF vref_s 0 {vref}
+RSREF vref_s VREF 1k
+XRA VREF TH 0 rppd w=0.5e-6 l=145.76e-6 m=1 b=0
+XRB TH TL 0 rppd w=0.5e-6 l=24.06e-6 m=1 b=0
+XRC TL 0 0 rppd w=0.5e-6 l=24.06e-6 m=1 b=0
+* range high: RH = VDDL, RL = 0 through 500 ohm
+VRH rh_s 0 {vddl}
+RRH rh_s RH 500
+RRL 0 RL 500
 VEN en_s 0 {en*vddl}
 REN en_s EN 500
 VENB enb_s 0 {(1-en)*vddl}
@@ -49,29 +71,39 @@ RD3B d3b_s D3B 500
 VD4B d4b_s 0 {(1-b4)*vddl}
 RD4B d4b_s D4B 500
 VTL TAIL 0 {vtail}
+* lone unit for V_DSsat: gate from VGU (set to the DAC's gate line by control), drain at 0.2 V
+VGU gu 0 {vgu}
+VDU du 0 0.2
 
 * ---- DUT ----------------------------------------------------------------------
-XDAC TAIL IREF EN ENB D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B VDDL 0 tail
+XREF TH TL RH RL OTAO OTAO IREFO VDDLR 0 tailref
+VIR IREFO IREF 0
+XDAC TAIL IREF EN ENB D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B VDDLT 0 tail
+XU du gu 0 0 sg13_lv_nmos w=10u l=0.5u ng=4 m=1
 
-* ---- measures -----------------------------------------------------------------
+* ---- measures (operating points in control) -----------------------------------
 * ---- saves --------------------------------------------------------------------
-.save i(vtl)
+.save i(vtl) i(vir) i(vslt) v(xdac.ge)
 
 * ---- control ------------------------------------------------------------------
 .control
 set num_threads=1
 setplot const
 let itl = vector(32)
-let i7a = vector(1)
+let iv = vector(8)
 let c = 0
 while c < 32
   alterparam code = $&c
   reset
   op
   let const.itl[const.c] = -i(vtl)
+  if const.c = 0
+    let const.iv[0] = i(vir)
+  end
   let const.c = const.c + 1
 end
 setplot const
+let iref_ua = iv[0]*1e6
 let iped_ma = itl[0]*1e3
 let ifs_ma = itl[31]*1e3
 let lsb = (itl[31] - itl[0])/31
@@ -80,25 +112,60 @@ let ped_lsb = itl[0]/lsb
 let steps = itl[1,31] - itl[0,30]
 let dnl = abs(steps/lsb - 1)
 let dnl_max_lsb = vecmax(dnl)
+echo "iref_ua = $&iref_ua"
 echo "iped_ma = $&iped_ma"
 echo "ifs_ma = $&ifs_ma"
 echo "ilsb_ma = $&ilsb_ma"
 echo "ped_lsb = $&ped_lsb"
 echo "dnl_max_lsb = $&dnl_max_lsb"
+* rout: code 7, TAIL 0.25 V and 0.6 V
 alterparam code = 7
+alterparam vtail = 0.25
 reset
 op
-let const.i7a[0] = -i(vtl)
+let const.iv[1] = -i(vtl)
 alterparam vtail = 0.6
 reset
 op
-let rout_pct = (-i(vtl)/const.i7a - 1)*100
+let rout_pct = (-i(vtl)/const.iv[1] - 1)*100
 echo "rout_pct = $&rout_pct"
+* V_DS sensitivity: code 16, TAIL 0.12 V, 0.35 V, 0.5 V
+alterparam code = 16
+alterparam vtail = 0.12
+reset
+op
+let const.iv[2] = -i(vtl)
+alterparam vtail = 0.35
+reset
+op
+let const.iv[3] = -i(vtl)
+alterparam vtail = 0.5
+reset
+op
+let vds_sens_pct = (-i(vtl)/const.iv[2] - 1)*100
+let vds_sens_035_pct = (const.iv[3]/const.iv[2] - 1)*100
+echo "vds_sens_pct = $&vds_sens_pct"
+echo "vds_sens_035_pct = $&vds_sens_035_pct"
+* driver current at code 16, TAIL 0.2 V; the lone unit's V_DSsat at that gate line
+alterparam vtail = 0.2
+reset
+op
+let idrv_ua = -i(vslt)*1e6
+let vgeu = v(xdac.ge)
+echo "idrv_ua = $&idrv_ua"
+alterparam vgu = $&vgeu
+reset
+op
+let vdsat_unit_v = @n.xu.nsg13_lv_nmos[vdss]
+echo "vdsat_unit_v = $&vdsat_unit_v"
+* EN = 0: standby current and the tail off (code 31)
 alterparam code = 31
 alterparam en = 0
 reset
 op
 let ioff_ua = -i(vtl)*1e6
+let istby_ua = -i(vslt)*1e6
 echo "ioff_ua = $&ioff_ua"
+echo "istby_ua = $&istby_ua"
 .endc
 .end
