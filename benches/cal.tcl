@@ -3,7 +3,7 @@
 # SIGNOFF_NETLIST (the leaf cells) and the corner's parameters set, writes its decks into SIGNOFF_DIR and prints
 # only figures, `name = value`, on standard output. Any failed simulation or measure exits non-zero.
 #
-#   run A  CODE forced to 16, CAP 0 before EN, EN, kick, then CAP 1..7 in turn: each slot's frequency, read only
+#   run A  CODE forced to 16, CAP 0 before EN, EN, kick, then CAP in Gray order: each slot's frequency, read only
 #          over its last 25 ns and only once the envelope there is steady (mean peak above half the target, drift
 #          within 1 %); an unsteady slot fails the bench. The nearest code is kept.
 #   run B  CAP set, EN rises, kick, the search logic runs: code; over 200 ns from DONE + 100 ns: amp_v, power_mw,
@@ -63,22 +63,33 @@ proc common {title params {en0 0}} {
 }
 
 # ---- run A: frequency of each CAP code at a forced code of 16 --------------------------------------------
-# CAP 0 is set before EN (start-up at 20 ns, kick at 40 ns); slot 0 ends at 150 ns, each later slot lasts 80 ns (the
-# bank's plates settle in about 10 ns, the envelope within about 50 ns). Each slot is read over its last 25 ns, and
-# only if the envelope there is steady: a slot that is not fails the bench, so no frequency comes from a start-up or
-# a settling envelope.
+# The codes run in Gray order (0 1 3 2 6 7 5 4), so that each step switches one bit of the bank and the envelope
+# recovers from a small step. CAP 0 is set before EN (start-up at 20 ns, kick at 40 ns); slot 0 ends at 150 ns, each
+# later slot lasts 80 ns (the plates settle in about 10 ns, the envelope within about 50 ns), and the one after the MSB
+# switches 160 ns (the largest step: at tt the envelope still drifted 0.9 % 55-80 ns after it). Each slot is read over
+# its last 25 ns, and only if the envelope there is steady: a slot that is not fails the bench, so no frequency comes
+# from a start-up or a settling envelope.
 set runa_code 16
+set gray {0 1 3 2 6 7 5 4}
 set slot0 150e-9
 set slot 80e-9
 set win_a 25e-9
 set target [expr {$range ? 0.8 : 0.5}]
+# End of slot s (s = 0..7, in Gray order): 80 ns a slot, 160 ns where the step into it switches the MSB.
+proc slot_end {s} {
+    set t $::slot0
+    for {set k 1} {$k <= $s} {incr k} {
+        set msb [expr {([lindex $::gray $k] ^ [lindex $::gray [expr {$k - 1}]]) & 4}]
+        set t [expr {$t + ($msb ? 2 : 1) * $::slot}]
+    }
+    return $t
+}
 set capsrc {}
-proc slot_end {k} { expr {$::slot0 + $k * $::slot} }
 for {set b 0} {$b < 3} {incr b} {
     set pwl "0 0"
     set level 0
     for {set k 1} {$k < 8} {incr k} {
-        set want [expr {($k >> $b) & 1}]
+        set want [expr {([lindex $gray $k] >> $b) & 1}]
         set ts [slot_end [expr {$k - 1}]]
         if {$want != $level} {
             append pwl " [format %.4g $ts] [expr {$level ? {{vddd}} : 0}] [format %.4g [expr {$ts + 200e-12}]] [expr {$want ? {{vddd}} : 0}]"
@@ -99,14 +110,19 @@ set t [dict get $w time]
 set vd [dict get $w vd]
 puts "runa_code = $runa_code"
 set bestcap -1; set besterr 1e9
-for {set k 0} {$k < 8} {incr k} {
-    set t1 [expr {[slot_end $k] - 1e-12}]
+set freqs [dict create]
+for {set s 0} {$s < 8} {incr s} {
+    set k [lindex $gray $s]
+    set t1 [expr {[slot_end $s] - 1e-12}]
     set t0 [expr {$t1 - $win_a}]
     if {[catch {meas::steady $t $vd $t0 $t1 [expr {0.5 * $target}] 1.0} st]} {
         die "run A, CAP $k at code $runa_code: $st"
     }
     lassign $st ak drift
-    set fk [meas::frequency $t $vd $t0 $t1]
+    dict set freqs $k [list [meas::frequency $t $vd $t0 $t1] $ak $drift]
+}
+for {set k 0} {$k < 8} {incr k} {
+    lassign [dict get $freqs $k] fk ak drift
     set ek [meas::freq_err_pct $fk $f0]
     puts "fcap${k}_ghz = [format %.5f [expr {$fk / 1e9}]]"
     puts "acap${k}_v = [format %.4f $ak]"

@@ -7,8 +7,9 @@
 # The whole analog top (timbrel: the core with its tail reference, the cap bank with its fixed cmim, the detector, the
 # comparator, rails and input buffers), the tank inductor model and the buffer-input loads, with the tail code held
 # at 27 (4 LSB below full scale), in each range:
-#   cap     the cap-bank code whose resonance is nearest 2.44 GHz: an .ac of the whole top at the balanced operating
-#           point of code 27 (tail on), CAP 0..7, the frequency where the tank's susceptance crosses zero
+#   cap     the cap-bank code whose resonance is nearest 2.44 GHz: an .ac of the whole top with the tail off, CAP 0..7,
+#           the frequency where the tank's susceptance crosses zero (the large swing runs above the small-signal
+#           resonance, so the code is moved by the transient's own frequency error in bank steps, once, if needed)
 #   tran    CAP set, EN at 20 ns, the 2.1 fC kick 20 ns later, 300 ns: a_RANGE_v, the mean differential peak over
 #           250-300 ns, read only once steady (drift within 1 %), and f_RANGE_ghz over the same window
 #   rdiff   an .ac with the tail off at that frequency: rdiff_RANGE_ohm, the loaded tank's differential resistance
@@ -50,9 +51,9 @@ proc common {title range en0} {
         ".include $root/benches/include/load.spice" ".options reltol=1e-3"] \n]
 }
 
-# Resonance of the loaded tank at each CAP code, tail on at code 27 (balanced operating point): a list of 8 Hz.
+# Resonance of the loaded tank at each CAP code, tail off: a list of 8 frequencies (Hz).
 proc resonances {range} {
-    set lines [list [common "resonance against CAP, range $range" $range 1]]
+    set lines [list [common "resonance against CAP, range $range" $range 0]]
     for {set b 0} {$b < 3} {incr b} { lappend lines "VCAP$b CAP${b}_s 0 0" "RCAP$b CAP${b}_s CAP$b 500" }
     lappend lines "IAC LN LP dc 0 ac 1" ".control"
     for {set k 0} {$k < 8} {incr k} {
@@ -68,6 +69,24 @@ proc resonances {range} {
     set out {}
     foreach tg $tags { lappend out [lindex [dict get $e $tg] 0] }
     return $out
+}
+
+# Transient at code 27 and CAP cap: {steady mean peak (V), frequency (Hz)} over 250-300 ns.
+proc transient {range cap} {
+    global dir tstep tstop tmax
+    set name [expr {$range ? "high" : "low"}]
+    set target [expr {$range ? 0.8 : 0.5}]
+    set deck [join [list [common "transient, range $name, CAP $cap" $range 0] [static_cap $cap] \
+        ".include $::root/benches/include/kick.spice" ".save v(lp) v(ln)" ".control" \
+        "tran $tstep $tstop 0 $tmax" "let vd = v(lp) - v(ln)" [wrdata_cmds tran_${name}_c$cap.dat vd] ".endc"] \n]
+    run_deck tran_${name}_c$cap $deck
+    set w [meas::read_wrdata [file join $dir tran_${name}_c$cap.dat]]
+    set t [dict get $w time]
+    set vd [dict get $w vd]
+    set t0 250e-9
+    set t1 [expr {$tstop - 1e-12}]
+    if {[catch {meas::steady $t $vd $t0 $t1 [expr {0.5 * $target}] 1.0} st]} { die "range $name at code 27, CAP $cap: $st" }
+    return [list [lindex $st 0] [meas::frequency $t $vd $t0 $t1]]
 }
 
 # One range: cap code, steady amplitude and frequency at code 27, and the loaded tank's resistance there.
@@ -90,18 +109,14 @@ proc one_range {range} {
     set step [expr {[tcl::mathop::+ {*}$steps] / [llength $steps]}]
     if {$step <= 0} { die "range $name: the bank's resonances do not move with CAP" }
 
-    set deck [join [list [common "transient, range $name, CAP $best" $range 0] [static_cap $best] \
-        ".include $::root/benches/include/kick.spice" ".save v(lp) v(ln)" ".control" \
-        "tran $tstep $tstop 0 $tmax" "let vd = v(lp) - v(ln)" [wrdata_cmds tran_$name.dat vd] ".endc"] \n]
-    run_deck tran_$name $deck
-    set w [meas::read_wrdata [file join $dir tran_$name.dat]]
-    set t [dict get $w time]
-    set vd [dict get $w vd]
-    set t0 250e-9
-    set t1 [expr {$tstop - 1e-12}]
-    if {[catch {meas::steady $t $vd $t0 $t1 [expr {0.5 * $target}] 1.0} st]} { die "range $name at code 27: $st" }
-    set amp [lindex $st 0]
-    set f [meas::frequency $t $vd $t0 $t1]
+    lassign [transient $range $best] amp f
+    set moved [expr {$best + round(($f - $f0) / $step)}]
+    set moved [expr {max(0, min(7, $moved))}]
+    if {$moved != $best} {
+        puts "# range $name: CAP $best ran at [format %.4f [expr {$f / 1e9}]] GHz; CAP $moved is nearer"
+        set best $moved
+        lassign [transient $range $best] amp f
+    }
 
     set deckR [join [list [common "tank loss, range $name, CAP $best" $range 0] [static_cap $best] \
         "IAC LN LP dc 0 ac 1" ".control" "ac lin 1 $f $f" "let g = real(1/(v(lp) - v(ln)))" \

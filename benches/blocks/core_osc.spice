@@ -23,10 +23,9 @@
 .option method=gear reltol=1e-4
 
 * ---- parameters ---------------------------------------------------------------
-* vdd, vref: from the corner (signoff). code (0..31) and range (1 high, 0 low): the bench's operating point.
+* vdd, vref: from the corner (signoff, not set here). code (0..31) and range (1 high, 0 low): the bench's operating point.
 * cb: bench cmim per node for the rest of the tank (4.21 pF per node in all, less the pair's ~0.9 pF and 0.1 pF of
 * its wire load, less the buffer input): tuned for 2.44 GHz at tt.
-.param vdd=1.2 vref=1.2
 .param code=7 range=1
 .param ten=20n tstop=300n
 .param vddl={0.92*vdd}

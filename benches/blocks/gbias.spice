@@ -13,7 +13,7 @@
 .option method=gear reltol=1e-4
 
 * ---- parameters ---------------------------------------------------------------
-.param vdd=1.2
+* vdd: from the corner (signoff, not set here).
 
 * ---- sources ------------------------------------------------------------------
 VSUP vdd_s 0 {vdd}
