@@ -150,3 +150,38 @@
   at code 16; at code 31 slots 2, 3, 4, 6, 7 do (0.13-0.30 V, still growing: start-up at slow takes 360 ns) and
   read 2.42 GHz at CAP 4, but run B at code 31 and 0.455 V runs at 2.288 GHz (6.22 % off). The bench is now
   honest; the low range at slow is not fixed (open, in signoff/pending).
+
+## pair, tank_g, tt: the pair took 0.54 mS of the tank with the tail off (budget 0.2 mS)
+- Bench: tank_g at tt, schematic (each load on the tank at its own operating point, differential): inductor 3.23 mS,
+  cap bank 0.33, core with the tail off 0.54, detector 0.05, buffer loads 0.03; R_diff 238.7 ohm.
+- Cause: the kit's hv model (sg13g2_moshv_parm.lib) puts a fixed gate resistance rgo = 35 ohm in each device
+  instance, besides the per-finger rshg term. Each pair half was one device of 20 fingers, so about 37 ohm sat in
+  series with 0.3 pF of gate capacitance: 0.42 of the 0.54 mS (0.82 mS with the tail on). Finger width barely
+  mattered (exploratory decks with 10, 5 and 2.5 um fingers: 0.46-0.53 mS); setting rgo and rshg to 0 in a copy of the
+  model left 0.03 mS.
+- Fix: each half as m = 10 devices of 2 fingers of 10 um (same W, L and gate area; each device contacted on its own).
+  Run: tank_g at tt: core with the tail off 0.124 mS, R_diff 265.1 ohm; the pair's negative conductance at code 16
+  -9.63 mS (was -8.50). cal_high at tt: eta 0.82 (was about 0.72), code 4, 5.06 mW (was 6.25 mW).
+
+## cal bench, run A, tt: a slot read while its envelope still drifted
+- Bench: cal_high at tt with run A's new steadiness check (each slot read over its last 25 ns only if the mean cycle
+  peak there is above half the target and drifts by at most 1 %): with 60 ns slots CAP 2 drifted +1.43 %; with 80 ns
+  slots in binary order CAP 4 (all three bits switched at once) drifted +1.01 %.
+- Cause: after a step of the bank the envelope dips and recovers with a slow tail (the gate bias network, Rb*Cc = 91 ns);
+  a step that switches several bits at once, the MSB above all, dips deepest.
+- Fix: the codes run in Gray order (one bit a step), 80 ns a slot and 160 ns after the MSB switches. Run: cal_high at
+  tt: every slot steady, largest drift +0.88 % (CAP 6, after the MSB step, before the longer slot was added).
+
+## detector, detector_pk, tt: the threshold settles with the V0 tap, tau about 200 ns, not 60 ns (open)
+- Bench: detector_pk at tt with RG 18 kohm (was 100 kohm): the follower gates' own tau is RG*(CC + C_in) = 58 ns,
+  but PK - REF at 0.98 x the high threshold still moved -4.30, -5.32, -6.07, -6.80, -7.25 mV at 100, 200, 300, 500,
+  1000 ns (an exploratory 1 us run), and V0 0.8033 -> 0.8006 V.
+- Cause: the common mode of the two follower gates settles through RG/2 and the V0 tap of the VREF string
+  (Thevenin about 27 kohm) into 2 x CC (5.8 pF): tau = (9k + 27k) x 5.8 pF, about 200 ns. The charge that the gates'
+  nonlinear capacitance gives up when the amplitude changes shifts V0, and the threshold with it (about 8 mV of
+  amplitude, 1 %, from rest to steady). The string's impedance is bound by VREF's 12 uA.
+- Tried: a unity-gain lv OTA buffering V0 for the gate bias resistors (exploratory): its systematic offset moved
+  -7.7 / -2.5 / +3.0 mV at slow / tt / fast even with its loads on VDD (on VDDL the input pair ran out of headroom at
+  slow, -13 to -60 mV), i.e. about 2.8 % of spread in the threshold (2 x 10.7 mV / k_d): worse than the drift it removes. Not adopted.
+- State: RG 18 kohm; detector_pk reads the threshold at 290-300 ns (827.7 / 510.2 mV at tt, 2.7 and 3.1 mV below
+  its 1 us values of 830.4 / 513.3 mV). Open: a V0 node of lower impedance without a new offset term.
