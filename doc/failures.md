@@ -150,3 +150,20 @@
   at code 16; at code 31 slots 2, 3, 4, 6, 7 do (0.13-0.30 V, still growing: start-up at slow takes 360 ns) and
   read 2.42 GHz at CAP 4, but run B at code 31 and 0.455 V runs at 2.288 GHz (6.22 % off). The bench is now
   honest; the low range at slow is not fixed (open, in signoff/pending).
+
+## capbank, cal_high and cal_low run A, slow: the MSB did not switch on within a run-A slot (review C1)
+- Bench: cal_high at slow, run A (tail code 16): CAP 0-7 read 2.432, 2.443, 2.437, 2.345, 2.437, 2.261, 2.257,
+  2.191 GHz, CAP 4 (the MSB alone) level with CAP 0-2; cal_low at ss/-40 C/1.08 V, bcs passives: CAP 4 at 2.599 GHz,
+  the highest of all.
+- Cause: the switch gates came from dbuf Y on VDDL and the plates were biased from dbuf YB through 10-40 kohm. On
+  CAP 3 -> 4 at slow, YB had to sink the MSB plates' discharge (0.2 mA) through its 4 um first stage: it stayed at
+  0.1-0.5 V for 20 ns, Y (the 600 um gate) sat below 0 V until 25 ns and reached 0.8 V at 40 ns, and 30 ns after
+  the step the plates still swung 0.55 V apart (switch open). Run A reads 20-40 ns into each 40 ns slot. Settled, the
+  MSB's Q at slow was 7 (capbank_c AC; 29 ohm a unit with the gate at VDDL).
+- Fix: new bank (xschem/capbank.sch): binary unit cells; gates from hv inverters on VDD (input BnB), plates held at
+  VSS by pull-downs when on and biased to H = VDD through rppd when off (H from an hv inverter on VDD, input Bn), so
+  no dbuf output carries plate current; switch 275 um a unit for Q >= 20 at tt; CFP/CFN 1.71 pF (was 1.82) for the
+  larger off capacitance. capbank_c prints each bit's step and Q, the off loss, the switches under a 0.8 V and 1.0 V
+  swing and the switching times. Run: capbank_c at tt / slow / fast and the four crossings: Q 27 / 19 / 35 (>= 22.5
+  at the crossings), monotonic, t_on_ns <= 9.6; cal_high at slow, run A: 2.437, 2.424, 2.379, 2.339, 2.298, 2.262,
+  2.225, 2.190 GHz; cal_low at slow_cold_fastpass (crossings.toml), run A at code 31: CAP 1-7 2.572 ... 2.353 GHz.
