@@ -213,15 +213,15 @@ C {lab_pin.sym} -420 3866 0 0 {name=l107 lab=B2}
 C {lab_pin.sym} -380 3866 0 0 {name=l108 lab=VSS}
 T {MNH2: the inverter's NMOS (see MPH2).} -340 3826 0 0 0.20 0.20 {}
 T {---- fixed tank cap ----} -600 3956 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -400 4036 0 0 {name=CFP model=cap_cmim w=33.75e-6 l=33.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 4036 0 0 {name=CFP model=cap_cmim w=32.14e-6 l=32.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 4006 0 0 {name=l109 lab=LP}
 C {lab_pin.sym} -400 4066 0 0 {name=l110 lab=VSS}
-T {CFP/CFN: fixed tank cap, 1.71 pF per node (33.75 um square; 1.82 pF, 34.74 um, with the first bank). This bank's off part is 0.10 pF more than the first bank's} -340 3996 0 0 0.20 0.20 {}
-T {(wider switches and the pull-downs: 0.56 against 0.46 pF per node), so CFP is 0.10 pF less and code 0 keeps 2.27 pF per node at tt (capbank_c c_code0_pf).} -340 4012 0 0 0.20 0.20 {}
-T {Whole circuit, cal_high at tt: run A (tail code 16) reads 2.461 / 2.421 GHz at CAP 2 / 3 and calibrates at CAP 3, 0.78 % from 2.44 GHz.} -340 4028 0 0 0.20 0.20 {}
+T {CFP/CFN: fixed tank cap, 1.55 pF per node (32.14 um square), set so that 2.44 GHz falls between CAP 3 and 4 at tt in the whole circuit. This bank's off part is 0.10 pF more than the first bank's} -340 3996 0 0 0.20 0.20 {}
+T {(wider switches and the pull-downs: 0.56 against 0.46 pF per node), which came out of CFP (1.82 -> 1.71 pF); the pair as two-finger devices (xschem/pair.sch) then ran} -340 4012 0 0 0.20 0.20 {}
+T {the whole circuit 1.9 % low at CAP 3.5 (cal_high at tt, run A at code 16: 2.451 / 2.414 GHz at CAP 2 / 3), so CFP lost 0.16 pF more.} -340 4028 0 0 0.20 0.20 {}
 T {Budget 4.21 pF per node at tt mid-code: pair 1.3, detector 0.28, load 0.02, wiring 0.2, this bank off + half switched 1.05 (plan 0.9: the extra 0.15 pF} -340 4044 0 0 0.20 0.20 {}
 T {comes out of this fixed cmim).} -340 4060 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} -400 4166 0 0 {name=CFN model=cap_cmim w=33.75e-6 l=33.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 4166 0 0 {name=CFN model=cap_cmim w=32.14e-6 l=32.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 4136 0 0 {name=l111 lab=LN}
 C {lab_pin.sym} -400 4196 0 0 {name=l112 lab=VSS}
 T {CFN: fixed tank cap on LN, equal to CFP.} -340 4126 0 0 0.20 0.20 {}

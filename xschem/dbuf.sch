@@ -7,9 +7,9 @@ E {}
 T {dbuf: hv inverter pair on VDDL; every digital signal enters an analog block through one (R3).} -600 -400 0 0 0.25 0.25 {}
 T {Ports: A (in, 0..VDDD up to 1.32 V, or a 0..VDDL logic output), Y (out, same sense as A, 0..VDDL),} -600 -378 0 0 0.25 0.25 {}
 T {YB (out, inverse of A, 0..VDDL), VDDL (0.99-1.21 V), VSS. hv gates take A above VDDL; no lv gate ever sees VDDD.} -600 -356 0 0 0.25 0.25 {}
-T {Sized for: Y into the cap-bank MSB switch gate (600 um hv, ~1.3 pF; dbuf_edge tt: rise 4.9 ns, fall 2.8 ns, static bits),} -600 -334 0 0 0.25 0.25 {}
-T {or the comparator clock (~0.1 pF: rise 0.55 ns, fall 0.46 ns);} -600 -312 0 0 0.25 0.25 {}
-T {YB into the bias resistors of a cap-bank bit or tail gate switches (<= 0.2 pF).} -600 -290 0 0 0.25 0.25 {}
+T {Loads: gates only, 5 fF (logic inputs) to ~0.3 pF (the cap bank's MSB inverters on Y and YB); the comparator clock ~0.1 pF.} -600 -334 0 0 0.25 0.25 {}
+T {Light loads let the second stage's gate-drain coupling kick Y 0.2-0.28 V beyond the rails at ss/-40 C (with 12/30 um at 5-20 fF),} -600 -312 0 0 0.25 0.25 {}
+T {past the lv rating for the lv gates it drives: hence 200 fF on Y and 100 fF on YB (+-0.034 V on Y, +-0.044 V on YB at worst).} -600 -290 0 0 0.25 0.25 {}
 C {ipin.sym} -560 -228 0 0 {name=p1 lab=A}
 C {opin.sym} -560 -208 0 0 {name=p2 lab=Y}
 C {opin.sym} -560 -188 0 0 {name=p3 lab=YB}
@@ -21,7 +21,7 @@ C {lab_pin.sym} -420 -28 0 0 {name=l2 lab=A}
 C {lab_pin.sym} -380 2 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} -380 -28 0 0 {name=l4 lab=VSS}
 T {MN1 4/0.45 hv: first stage, input C ~15 fF on the pin;} -340 -88 0 0 0.2 0.2 {}
-T {drives MP2/MN2 (~90 fF) in ~0.6 ns.} -340 -72 0 0 0.2 0.2 {}
+T {drives MP2/MN2 and CYB (~0.19 pF) in ~0.7 ns (tt).} -340 -72 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -28 0 0 {name=MP1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -58 0 0 {name=l5 lab=VDDL}
 C {lab_pin.sym} 280 -28 0 0 {name=l6 lab=A}
@@ -34,11 +34,19 @@ C {lab_pin.sym} 1020 -58 0 0 {name=l9 lab=Y}
 C {lab_pin.sym} 980 -28 0 0 {name=l10 lab=YB}
 C {lab_pin.sym} 1020 2 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 1020 -28 0 0 {name=l12 lab=VSS}
-T {MN2 2 x 6/0.45 hv: ~0.3 mA at VGS = VDDL,} 1060 -88 0 0 0.2 0.2 {}
-T {1.3 pF in ~3 ns 10-90 % (cap-bank MSB), 0.1 pF in 0.5 ns.} 1060 -72 0 0 0.2 0.2 {}
+T {MN2 2 x 6/0.45 hv: ~0.3 mA at VGS = VDDL: fast edges for the comparator clock (0.1 pF + CY),} 1060 -88 0 0 0.2 0.2 {}
+T {and the cap bank's MSB inverters (~0.3 pF) in a few ns.} 1060 -72 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -28 0 0 {name=MP2 l=0.45u w=10u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -58 0 0 {name=l13 lab=VDDL}
 C {lab_pin.sym} 1680 -28 0 0 {name=l14 lab=YB}
 C {lab_pin.sym} 1720 2 0 0 {name=l15 lab=Y}
 C {lab_pin.sym} 1720 -28 0 0 {name=l16 lab=VDDL}
 T {MP2 3 x 10/0.45 hv: 2.5 x MN2, equal edges.} 1760 -88 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 232 0 0 {name=CY model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 202 0 0 {name=l17 lab=Y}
+C {lab_pin.sym} 1000 262 0 0 {name=l18 lab=VSS}
+T {CY 200 fF (11.55 um square): the least load on Y; holds the second stage's kick to +-0.034 V (ss/-40 C/1.32 V, 20 fF beside it).} 1060 172 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 232 0 0 {name=CYB model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 202 0 0 {name=l19 lab=YB}
+C {lab_pin.sym} 1700 262 0 0 {name=l20 lab=VSS}
+T {CYB 100 fF (8.16 um square): the same on YB, beside the second stage's gates (+-0.032 V; +0.041 V at fast).} 1760 172 0 0 0.2 0.2 {}

@@ -3,12 +3,14 @@
 *          t_dec_ns (CLK pin falling 50 % to CMP 50 %, worse of both transitions),
 *          setup_margin_ns (CMP settled within 10 % of VDDL to the next CLK rising edge, worse of both; >= 45 ns).
 * Sequence: PK - REF = -2 mV (decision at 100 ns sets CMP = 0), +2 mV (decision at 200 ns, CMP rises, read at 245 ns),
-* -2 mV (decision at 300 ns, CMP falls, read at 345 ns); repeated at common modes 0.15, 0.3 and 0.47 V (PK/REF at
-* tt sit at 0.36-0.47 V; 0.15-0.6 V over corners). cmp_pos is 1 only if every run gave 1, cmp_neg 0 only if every
-* run gave 0; t_dec_ns and setup_margin_ns are the worst of all runs.
+* -2 mV (decision at 300 ns, CMP falls, read at 345 ns); repeated at the common modes the comparator meets at this
+* corner: REF of the detector in each range (an operating point of the detector in this deck, VREF through 1 kohm;
+* printed as vcm_low_v, vcm_high_v) and 0.15 V below them. cmp_pos is 1 only if every run gave 1, cmp_neg 0 only if
+* every run gave 0; t_dec_ns and setup_margin_ns are the worst of all runs.
 
 * ---- include ------------------------------------------------------------------
 .include build/netlist/comparator.spice
+.include build/netlist/detector.spice
 .include build/netlist/dbuf.spice
 .include build/netlist/vddl.spice
 .include benches/include/sources.spice
@@ -33,6 +35,9 @@ CREF REF 0 1p
 
 * ---- DUT ----------------------------------------------------------------------
 XRAIL VDD VDDL 0 vddl
+* the detector, idle (tank nodes at VDD), for the REF levels of each range at this corner
+XRNG RANGE RH RL VDDL 0 dbuf
+XDET VDD VDD VREF RH RL PKD REFD TH TL VDD VDDL 0 detector
 XCKB CLK CKL CKLB VDDL 0 dbuf
 XDUT CKL PK REF CMP VDDL 0 comparator
 * next stage: the search logic's input (a standard-cell input, ~5 fF) and its wire
@@ -41,7 +46,7 @@ CCMP CMP 0 10f
 .nodeset v(CMP)=0
 
 * ---- saves --------------------------------------------------------------------
-.save v(CLK) v(CMP) v(VDDL)
+.save v(CLK) v(CMP) v(VDDL) v(REFD) v(VDDD)
 
 * ---- control / measures -------------------------------------------------------
 .control
@@ -50,7 +55,18 @@ set pos_all = 1
 set neg_any = 0
 set tdec = 0
 set marg = 100
-foreach vc 0.15 0.3 0.47
+alter VRANGE dc = 0
+op
+let vcm_low_v = v(REFD)
+echo "vcm_low_v = $&vcm_low_v"
+set vlo = "$&vcm_low_v"
+let vrh = v(VDDD)
+alter VRANGE dc = $&vrh
+op
+let vcm_high_v = v(REFD)
+echo "vcm_high_v = $&vcm_high_v"
+set vhi = "$&vcm_high_v"
+foreach vc 0.15 $vlo $vhi
   alterparam vcm = $vc
   reset
   tran 20p 360n

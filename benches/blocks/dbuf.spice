@@ -1,7 +1,9 @@
 * dbuf_edge: hv inverter pair on VDDL, edges and levels at its heaviest and lightest loads (block dbuf)
-* Figures: y_hi_v, y_lo_v (Y levels, heavy load), yb_hi_v; trise_heavy_ns, tfall_heavy_ns (Y 10-90 %, into the cap-bank
-*          MSB switch gate, hv NMOS 600/0.45); tpd_heavy_ns (A 50 % rising to Y 50 % rising); trise_clk_ns, tfall_clk_ns
-*          (Y 10-90 % into a 0.1 pF comparator clock load); i_vddl_ua (VDDL static current, idle).
+* Figures: y_hi_v, y_lo_v (Y levels, heavy load), yb_hi_v; trise_heavy_ns, tfall_heavy_ns (Y 10-90 %, into the cap
+*          bank's MSB inverters: hv gates 4 x 10 + 4 x 2 um on Y, 4 x 20 + 4 x 10 um on YB); tpd_heavy_ns (A 50 %
+*          rising to Y 50 % rising); trise_clk_ns, tfall_clk_ns (Y 10-90 % into a 0.1 pF comparator clock load);
+*          y_beyond_mv, yb_beyond_mv: how far Y and YB go beyond VSS or VDDL into a light load (20 fF: lv gates of
+*          the tail's switches or the logic's inputs), over both edges.
 
 * ---- include ------------------------------------------------------------------
 .include build/netlist/dbuf.spice
@@ -21,16 +23,22 @@
 
 * ---- DUT ----------------------------------------------------------------------
 XRAIL VDD VDDL 0 vddl
-* heavy: Y into the cap-bank MSB switch gate, YB into 0.2 pF (tail gate switches / bias resistors estimate)
+* heavy: the cap bank's MSB inverters (xschem/capbank.sch, bit 2: four unit inverters on each input), gates only
 XBH CLK YH YBH VDDL 0 dbuf
-XLH 0 YH 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=60
-CLB YBH 0 0.2p
-* light: Y into 0.1 pF (comparator clock devices and wiring)
+XLHN 0 YH 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 m=4
+XLHP VDD YH VDD VDD sg13_hv_pmos w=10u l=0.45u ng=1 m=4
+XLBN 0 YBH 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=4
+XLBP VDD YBH VDD VDD sg13_hv_pmos w=20u l=0.45u ng=1 m=4
+* clock: Y into 0.1 pF (comparator clock devices and wiring)
 XBL CLK YL YBL VDDL 0 dbuf
 CLL YL 0 0.1p
+* light: Y and YB into 20 fF each
+XBS CLK YS YBS VDDL 0 dbuf
+CLS YS 0 20f
+CLSB YBS 0 20f
 
 * ---- saves --------------------------------------------------------------------
-.save v(CLK) v(YH) v(YBH) v(YL) v(VDDL)
+.save v(CLK) v(YH) v(YBH) v(YL) v(YS) v(YBS) v(VDDL)
 
 * ---- control / measures -------------------------------------------------------
 * levels: Y, YB averaged over 90-99 ns (A high) and 140-149 ns (A low); edges 10-90 % of VDDL.
@@ -72,5 +80,13 @@ echo "tfall_heavy_ns = $&tfall_heavy_ns"
 echo "tpd_heavy_ns = $&tpd_heavy_ns"
 echo "trise_clk_ns = $&trise_clk_ns"
 echo "tfall_clk_ns = $&tfall_clk_ns"
+meas tran ysmax MAX v(YS) FROM=40n TO=150n
+meas tran ysmin MIN v(YS) FROM=40n TO=150n
+meas tran ybsmax MAX v(YBS) FROM=40n TO=150n
+meas tran ybsmin MIN v(YBS) FROM=40n TO=150n
+let y_beyond_mv = 1e3*max(ysmax - vddl_v, -ysmin)
+let yb_beyond_mv = 1e3*max(ybsmax - vddl_v, -ybsmin)
+echo "y_beyond_mv = $&y_beyond_mv"
+echo "yb_beyond_mv = $&yb_beyond_mv"
 .endc
 .end
