@@ -96,7 +96,8 @@ magic-drc: build/gds/core.gds
 
 # ---- outside CI: the crossings (doc/crossings.md) and mismatch on the whole circuit (doc/mc.md) -----------------
 # Each block's shortest bench and both cal benches once at each of the four crossings of signoff/crossings.toml,
-# judged against the specification's rows where their bench runs (build/crossings/all.toml includes them).
+# judged against the specification's rows where their bench runs (build/crossings/all.toml includes them); the four
+# corners of a bench run at once, so `make -j2 crossings` keeps 8 cores busy.
 CROSS_BENCHES := capbank_c tail_dac gbias_dc tank_g tailref detector_pk comparator_dec vddl_load vdddl_load \
                  dbuf_edge cal_high cal_low
 .PHONY: crossings mc
@@ -105,7 +106,7 @@ build/crossings/all.toml: signoff/crossings.toml
 	sed 's#^include = "signoff/crossings.limits.toml"#include = ["signoff/crossings.limits.toml", "signoff/timbrel.limits.toml"]#' $< > $@
 	grep -q 'timbrel.limits.toml' $@
 build/crossings/%.done: build/crossings/all.toml all
-	tclsh scripts/crossings.tcl run build/crossings/all.toml $*
+	tclsh scripts/crossings.tcl run build/crossings/all.toml $* 4
 	touch $@
 crossings: $(CROSS_BENCHES:%=build/crossings/%.done)
 	tclsh scripts/crossings.tcl report build/crossings/all.toml doc/crossings.md $(CROSS_BENCHES)
@@ -113,7 +114,7 @@ crossings: $(CROSS_BENCHES:%=build/crossings/%.done)
 # Both cal benches at tt over 8 fixed seeds with mismatch on the whole circuit.
 MC_SAMPLES := 8
 build/mc/%.done: all
-	tclsh scripts/mc.tcl run $* $(MC_SAMPLES)
+	tclsh scripts/mc.tcl run $* $(MC_SAMPLES) 4
 	touch $@
 mc: build/mc/cal_high.done build/mc/cal_low.done
 	tclsh scripts/mc.tcl report doc/mc.md $(MC_SAMPLES) cal_high cal_low

@@ -1,6 +1,6 @@
 # core.tcl: the drawn core's full scale on the IP's own tank (row core_fullscale of signoff/core.toml).
 # A signoff command bench: it runs in the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST (the
-# extracted core and the schematics of the other blocks) and the corner's parameters set, writes its decks into
+# core, extracted from its layout, and the schematics of the other blocks) and the corner's parameters set, writes its decks into
 # SIGNOFF_DIR and prints only figures, `name = value`, on standard output. Any failed simulation or measure exits
 # non-zero.
 #
@@ -42,8 +42,7 @@ set dut_line "XDUT VDD 0 VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK CODE0
 proc common {title range en0} {
     global header netlist root dut_line code
     return [join [list "Timbrel core full scale: $title" \
-        ".include $header" ".include $netlist" \
-        ".include $root/spice/core.spice" ".include $root/spice/timbrel.spice" \
+        ".include $header" ".include $netlist" ".include $root/spice/timbrel.spice" \
         ".include $root/benches/include/tank.spice" \
         ".param range=$range en0=$en0 ten=20n" \
         ".include $root/benches/include/sources.spice" \

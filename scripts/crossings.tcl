@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Benches once at the crossings, outside CI (`make crossings`), and their table doc/crossings.md.
-#   tclsh scripts/crossings.tcl run CONFIG BENCH          BENCH at each crossing corner of CONFIG, one after another;
-#                                                        signoff's output of each run into build/crossings/
+#   tclsh scripts/crossings.tcl run CONFIG BENCH JOBS     BENCH at the four crossing corners of CONFIG, JOBS of them at
+#                                                        once (one signoff sim); its output into build/crossings/
 #   tclsh scripts/crossings.tcl report CONFIG OUT BENCH...  the table of those runs, written to OUT
 # CONFIG is build/crossings/all.toml: signoff/crossings.toml with the specification's rows included too, so that
 # signoff judges every row whose bench runs there. A run that fails or prints nothing is a failure in the table.
@@ -40,24 +40,26 @@ proc parse_run {text bench corner} {
     return [list ok $figs $rows]
 }
 
-if {[llength $argv] < 3} { die "usage: crossings.tcl run CONFIG BENCH | report CONFIG OUT BENCH..." }
+if {[llength $argv] < 3} { die "usage: crossings.tcl run CONFIG BENCH JOBS | report CONFIG OUT BENCH..." }
 set mode [lindex $argv 0]
 set config [lindex $argv 1]
 if {![file readable $config]} { die "$config: no such configuration" }
 file mkdir $outdir
 
 if {$mode eq "run"} {
-    set bench [lindex $argv 2]
-    foreach c $corners {
-        set out [file join $outdir $bench.$c.out]
-        set t0 [clock seconds]
-        set rc [catch {exec signoff sim $config $bench --corner $c 2>@1} text]
-        set f [open $out w]
-        puts $f "# signoff sim $config $bench --corner $c, exit [expr {$rc ? 1 : 0}], [expr {[clock seconds] - $t0}] s"
-        puts $f $text
-        close $f
-        puts "crossings: $bench at $c: [lindex [parse_run $text $bench $c] 0] ([expr {[clock seconds] - $t0}] s)"
-    }
+    lassign [lrange $argv 2 3] bench jobs
+    if {![string is integer -strict $jobs] || $jobs < 1} { die "run: job count '$jobs' is not a positive integer" }
+    set out [file join $outdir $bench.out]
+    set t0 [clock seconds]
+    set rc [catch {exec signoff sim $config $bench --corner [join $corners ,] -j $jobs \
+        --out [file join $outdir run.$bench] 2>@1} text]
+    set f [open $out w]
+    puts $f "# signoff sim $config $bench --corner [join $corners ,] -j $jobs, exit [expr {$rc ? 1 : 0}],\
+        [expr {[clock seconds] - $t0}] s"
+    puts $f $text
+    close $f
+    foreach c $corners { puts "crossings: $bench at $c: [lindex [parse_run $text $bench $c] 0]" }
+    puts "crossings: $bench, [expr {[clock seconds] - $t0}] s"
     exit 0
 }
 if {$mode ne "report"} { die "unknown mode '$mode'" }
@@ -83,7 +85,7 @@ foreach b $benches {
     set names {}
     set rowlines {}
     foreach c $corners {
-        set out [file join $outdir $b.$c.out]
+        set out [file join $outdir $b.out]
         if {![file exists $out]} { dict set res $c [list error "not run" {}]; incr failures; continue }
         set r [parse_run [slurp $out] $b $c]
         dict set res $c $r

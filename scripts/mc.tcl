@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Mismatch on the whole circuit, outside CI (`make mc`): a cal bench at tt over fixed seeds, and their record.
-#   tclsh scripts/mc.tcl run BENCH N            signoff sim signoff/timbrel.toml BENCH --corner tt --samples N; each
-#                                               sample's log is kept in build/mc/BENCH.sample_K.log
+#   tclsh scripts/mc.tcl run BENCH N JOBS       signoff sim signoff/timbrel.toml BENCH --corner tt --samples N -j JOBS;
+#                                               each sample's log is kept in build/mc/BENCH.sample_K.log
 #   tclsh scripts/mc.tcl report OUT N BENCH...  the table of every sample's code and amplitude, written to OUT
 # A sample whose bench failed, or whose log lacks a figure, is a row marked failed: misses are recorded, not dropped.
 
@@ -24,21 +24,23 @@ proc figures_of {text} {
     return $d
 }
 
-if {[llength $argv] < 3} { die "usage: mc.tcl run BENCH N | report OUT N BENCH..." }
+if {[llength $argv] < 3} { die "usage: mc.tcl run BENCH N JOBS | report OUT N BENCH..." }
 set mode [lindex $argv 0]
 file mkdir $outdir
 if {$mode eq "run"} {
-    lassign [lrange $argv 1 2] bench n
+    lassign [lrange $argv 1 3] bench n jobs
     if {![string is integer -strict $n] || $n < 1} { die "sample count '$n' is not a positive integer" }
+    if {![string is integer -strict $jobs] || $jobs < 1} { die "job count '$jobs' is not a positive integer" }
     set t0 [clock seconds]
-    set rc [catch {exec signoff sim signoff/timbrel.toml $bench --corner tt --samples $n 2>@1} text]
+    set rc [catch {exec signoff sim signoff/timbrel.toml $bench --corner tt --samples $n -j $jobs \
+        --out [file join $outdir run.$bench] 2>@1} text]
     set f [open [file join $outdir $bench.out] w]
     puts $f "# signoff sim signoff/timbrel.toml $bench --corner tt --samples $n, exit [expr {$rc ? 1 : 0}],\
         [expr {[clock seconds] - $t0}] s"
     puts $f $text
     close $f
     for {set k 1} {$k <= $n} {incr k} {
-        set src [file join build signoff timbrel.sim.$bench spec $bench tt_sample_$k command.log]
+        set src [file join $outdir run.$bench spec $bench tt_sample_$k command.log]
         set dst [file join $outdir $bench.sample_$k.log]
         if {[file exists $src]} { file copy -force $src $dst } else { file delete $dst }
     }

@@ -69,10 +69,10 @@ C {lab_pin.sym} 680 200 0 0 {name=l30 lab=PG}
 C {lab_pin.sym} 720 230 0 0 {name=l31 lab=FB}
 C {lab_pin.sym} 720 200 0 0 {name=l32 lab=VSS}
 T {Pass device 10/0.5 um (2 fingers): V_GS 0.15-0.35 V at 5-10 uA, so PG (0.3-0.65 V) keeps M5T saturated at fast.} 760 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 500 0 0 {name=RREF w=1e-6 l=113.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 500 0 0 {name=RREF w=1e-6 l=131.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 470 0 0 {name=l33 lab=FB}
 C {lab_pin.sym} 700 530 0 0 {name=l34 lab=VSS}
-T {R_ref 29.4 kohm (w 1 um, l 113.5 um): I_R = 0.297 V / 29.4 k = 10.1 uA high, 5.05 uA low; spread of rppd only. IREF = 4 I_R = 40.4 uA, I_lsb = 4 IREF = 0.162-0.166 mA at tt (the DAC mirrors at the tail node's V_DS).} 740 480 0 0 0.2 0.2 {}
+T {R_ref 34.0 kohm (w 1 um, l 131.3 um): I_R = 0.297 V / 34 k = 8.7 uA high, 4.4 uA low; spread of rppd only. IREF = 4 I_R = 35 uA, I_lsb = 4 IREF = 0.14 mA at tt: the code table from the whole circuit's measured need (cal_high at tt: 3.65 mA at eta 0.82, R_diff 273 ohm) puts the high range at about code 8 of 31 at tt.} 740 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=MM0 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 0 {name=l35 lab=VDDL}
 C {lab_pin.sym} 1280 300 0 0 {name=l36 lab=PD}
