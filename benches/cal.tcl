@@ -64,14 +64,15 @@ proc common {title params {en0 0}} {
 
 # ---- run A: frequency of each CAP code at a forced code of 16 --------------------------------------------
 # The codes run in Gray order (0 1 3 2 6 7 5 4), so that each step switches one bit of the bank and the envelope
-# recovers from a small step. CAP 0 is set before EN (start-up at 20 ns, kick at 40 ns); slot 0 ends at 150 ns, each
-# later slot lasts 80 ns (the plates settle in about 10 ns, the envelope within about 50 ns), and the one after the MSB
-# switches 160 ns (the largest step: at tt the envelope still drifted 0.9 % 55-80 ns after it). Each slot is read over
-# its last 25 ns, and only if the envelope there is steady: a slot that is not fails the bench, so no frequency comes
-# from a start-up or a settling envelope.
+# recovers from a small step. CAP 0 is set before EN (start-up at 20 ns, kick at 40 ns). Slot 0 ends at 250 ns: at slow
+# the tail's replica loop and the envelope still drifted 1 % over 125-150 ns after the start. Each later slot lasts
+# 80 ns (the plates settle in about 10 ns, the envelope within about 50 ns), and the one after the MSB switches 160 ns
+# (the largest step: at tt the envelope still drifted 0.9 % 55-80 ns after it). Each slot is read over its last 25 ns,
+# and only if the envelope there is steady: a slot that is not fails the bench, so no frequency comes from a start-up
+# or a settling envelope.
 set runa_code 16
 set gray {0 1 3 2 6 7 5 4}
-set slot0 150e-9
+set slot0 250e-9
 set slot 80e-9
 set win_a 25e-9
 set target [expr {$range ? 0.8 : 0.5}]

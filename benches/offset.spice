@@ -22,6 +22,7 @@
 .include build/netlist/comparator.spice
 .include build/netlist/dbuf.spice
 .include build/netlist/vddl.spice
+.include build/netlist/vddlc.spice
 .include benches/include/sources.spice
 
 * ---- options ------------------------------------------------------------------
@@ -58,19 +59,21 @@ RCKO cko_s CKO 500
 
 * ---- DUT ----------------------------------------------------------------------
 XRAIL VDD VDDL 0 vddl
+* the comparator and its clock buffer on their own rail, as in the circuit (spice/timbrel.spice)
+XRAILC VDD VDDLC 0 vddlc
 XRNG RANGE RH RL VDDL 0 dbuf
 XDET LP LN VREF RH RL PK REF TH TL VDD VDDL 0 detector
 * the comparator's input capacitance in reset, as the detector's load
 CLPK PK 0 54f
 CLREF REF 0 54f
-XCKO CKO CKC CKCB VDDL 0 dbuf
-XCMP CKC PKC REFC CMP VDDL 0 comparator
+XCKO CKO CKC CKCB VDDLC 0 dbuf
+XCMP CKC PKC REFC CMP VDDLC 0 comparator
 CCMP CMP 0 10f
 * a defined start for the NOR latch (a balanced latch has a metastable operating point)
 .nodeset v(CMP)=0
 
 * ---- saves --------------------------------------------------------------------
-.save v(LP) v(LN) v(PK) v(REF) v(CMP) v(VDDL) v(VDDD) i(VACP)
+.save v(LP) v(LN) v(PK) v(REF) v(CMP) v(VDDLC) v(VDDD) i(VACP)
 
 * ---- control / measures -------------------------------------------------------
 .control
@@ -147,7 +150,7 @@ foreach rr 0 1
     alter VREFC dc = $vn
     tran 20p 12n
     meas tran vc FIND v(CMP) AT=12n
-    meas tran vl FIND v(VDDL) AT=12n
+    meas tran vl FIND v(VDDLC) AT=12n
     if vc gt vl/2
       set hi = $mid
     else

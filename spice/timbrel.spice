@@ -8,7 +8,7 @@
 *   LP LN             tank nodes (VDD +- A/2): inductor, buffer inputs
 *   EN RANGE CAP0..2 CLK   logic pins (0..VDDD), each through a dbuf
 *   CODE0..4          the search logic's code (CODE4 = MSB), each through a dbuf
-*   CMP               comparator decision (0..VDDL), 1 = amplitude above the threshold, to the logic
+*   CMP               comparator decision (0..VDDLC), 1 = amplitude above the threshold, to the logic
 *   ENL RANGEL CAPL0..2 CLKL   the buffered pins (0..VDDL) that feed the search logic, so no lv gate sees VDDD
 *
 * Every digital signal that enters an analog block comes through a dbuf on VDDL (hv inverter pair).
@@ -19,6 +19,8 @@
 * kit cells on ~0.82 VDDD, as their flops' stack nodes swing 0.17 V beyond the rails (xschem/vdddl.sch)
 XVDDL  VDD  VDDL  VSS vddl
 XVDDDL VDDD VDDDL VSS vdddl
+* the comparator and its clock buffer on a rail of their own, so that the clock's edges stay off VDDL (xschem/vddlc.sch)
+XVDDLC VDD  VDDLC VSS vddlc
 
 * ---- input buffers (hv inverter pairs on VDDL) ---------------------------------------------
 XBEN  EN    ENL   ENB   VDDL VSS dbuf
@@ -26,7 +28,7 @@ XBRG  RANGE RANGEL RNGB VDDL VSS dbuf
 XBC0  CAP0  CAPL0 B0B   VDDL VSS dbuf
 XBC1  CAP1  CAPL1 B1B   VDDL VSS dbuf
 XBC2  CAP2  CAPL2 B2B   VDDL VSS dbuf
-XBCK  CLK   CLKL  CLKB  VDDL VSS dbuf
+XBCK  CLK   CLKL  CLKB  VDDLC VSS dbuf
 XBD0  CODE0 D0 D0B VDDL VSS dbuf
 XBD1  CODE1 D1 D1B VDDL VSS dbuf
 XBD2  CODE2 D2 D2B VDDL VSS dbuf
@@ -42,7 +44,7 @@ XTREF TH TL RANGEL RNGB OTAO OTAO IREF VDDL VSS tailref
 * ---- frequency bank, amplitude detector, comparator --------------------------------------------
 XCAP  LP LN CAPL0 CAPL1 CAPL2 B0B B1B B2B VDD VSS capbank
 XDET  LP LN VREF RANGEL RNGB PK REF TH TL VDD VDDL VSS detector
-XCMP  CLKL PK REF CMP VDDL VSS comparator
+XCMP  CLKL PK REF CMP VDDLC VSS comparator
 
 * ---- estimated wiring of the tank nets (extraction replaces it): 0.2 pF per node -----------------
 * LP/LN run from the pair to the cap bank, the detector and the pins: about 400 um of wide Metal5

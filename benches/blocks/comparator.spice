@@ -1,7 +1,7 @@
 * comparator_dec: StrongARM + NOR latch decision, polarity and settling (block comparator)
 * Figures: cmp_pos (CMP after the falling edge with PK - REF = +2 mV: 1 expected), cmp_neg (-2 mV: 0 expected),
 *          t_dec_ns (CLK pin falling 50 % to CMP 50 %, worse of both transitions),
-*          setup_margin_ns (CMP settled within 10 % of VDDL to the next CLK rising edge, worse of both; >= 45 ns).
+*          setup_margin_ns (CMP settled within 10 % of VDDLC to the next CLK rising edge, worse of both; >= 45 ns).
 * Sequence: PK - REF = -2 mV (decision at 100 ns sets CMP = 0), +2 mV (decision at 200 ns, CMP rises, read at 245 ns),
 * -2 mV (decision at 300 ns, CMP falls, read at 345 ns); repeated at the common modes the comparator meets at this
 * corner: REF of the detector in each range (an operating point of the detector in this deck, VREF through 1 kohm;
@@ -13,6 +13,7 @@
 .include build/netlist/detector.spice
 .include build/netlist/dbuf.spice
 .include build/netlist/vddl.spice
+.include build/netlist/vddlc.spice
 .include benches/include/sources.spice
 
 * ---- options ------------------------------------------------------------------
@@ -35,18 +36,20 @@ CREF REF 0 1p
 
 * ---- DUT ----------------------------------------------------------------------
 XRAIL VDD VDDL 0 vddl
+* the comparator and its clock buffer on their own rail, as in the circuit (spice/timbrel.spice)
+XRAILC VDD VDDLC 0 vddlc
 * the detector, idle (tank nodes at VDD), for the REF levels of each range at this corner
 XRNG RANGE RH RL VDDL 0 dbuf
 XDET VDD VDD VREF RH RL PKD REFD TH TL VDD VDDL 0 detector
-XCKB CLK CKL CKLB VDDL 0 dbuf
-XDUT CKL PK REF CMP VDDL 0 comparator
+XCKB CLK CKL CKLB VDDLC 0 dbuf
+XDUT CKL PK REF CMP VDDLC 0 comparator
 * next stage: the search logic's input (a standard-cell input, ~5 fF) and its wire
 CCMP CMP 0 10f
 * a defined start for the NOR latch (a balanced latch has a metastable operating point)
 .nodeset v(CMP)=0
 
 * ---- saves --------------------------------------------------------------------
-.save v(CLK) v(CMP) v(VDDL) v(REFD) v(VDDD)
+.save v(CLK) v(CMP) v(VDDLC) v(REFD) v(VDDD)
 
 * ---- control / measures -------------------------------------------------------
 .control
@@ -70,7 +73,7 @@ foreach vc 0.15 $vlo $vhi
   alterparam vcm = $vc
   reset
   tran 20p 360n
-  meas tran vl AVG v(VDDL) FROM=240n TO=245n
+  meas tran vl AVG v(VDDLC) FROM=240n TO=245n
   meas tran cpos FIND v(CMP) AT=245n
   meas tran cneg FIND v(CMP) AT=345n
   let half = 0.5*vl

@@ -24,6 +24,7 @@
 .include build/netlist/comparator.spice
 .include build/netlist/dbuf.spice
 .include build/netlist/vddl.spice
+.include build/netlist/vddlc.spice
 .include benches/include/sources.spice
 
 * ---- options ------------------------------------------------------------------
@@ -47,10 +48,12 @@ RCKH ckh_s CKH 500
 
 * ---- DUT ----------------------------------------------------------------------
 XRAIL VDD VDDL 0 vddl
+* the comparator and its clock buffer on their own rail, as in the circuit (spice/timbrel.spice)
+XRAILC VDD VDDLC 0 vddlc
 XRNG RANGE RH RL VDDL 0 dbuf
-XCKB CKH CKL CKLB VDDL 0 dbuf
+XCKB CKH CKL CKLB VDDLC 0 dbuf
 XDUT LP LN VREF RH RL PK REF TH TL VDD VDDL 0 detector
-XCMP CKL PK REF CMP VDDL 0 comparator
+XCMP CKL PK REF CMP VDDLC 0 comparator
 * a defined start for the NOR latch (a balanced latch has a metastable operating point)
 .nodeset v(CMP)=0
 
