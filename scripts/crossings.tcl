@@ -7,6 +7,7 @@
 # signoff judges every row whose bench runs there. A run that fails or prints nothing is a failure in the table.
 
 proc die {msg} { puts stderr "crossings.tcl: $msg"; exit 1 }
+source [file join [file dirname [info script]] runs.tcl]
 proc slurp {path} {
     if {[catch {open $path} f]} { die "$path: $f" }
     set t [read $f]; close $f; return $t
@@ -14,30 +15,13 @@ proc slurp {path} {
 set corners {slow_cold_fastpass slow_cold_hv fast_hot_lv fast_hot_slowpass}
 set outdir build/crossings
 
-# The figures of one `signoff sim` run: its summary line "BENCH CORNER: a=1, b=2, ..." as a dict, its row lines
-# ("row NAME, met ..." / "missed ...") as a list. Fails on output with no summary line for the bench and corner.
-proc parse_run {text bench corner} {
-    set figs {}
-    set rows {}
-    set found 0
-    foreach line [split $text \n] {
-        if {[string match "$bench $corner: *" $line]} {
-            set found 1
-            set body [string range $line [string length "$bench $corner: "] end]
-            if {[string match "ngspice:*" $body] || ![string match "*=*" $body]} {
-                return [list error $body {}]
-            }
-            foreach item [split $body ,] {
-                set item [string trim $item]
-                if {![regexp {^([A-Za-z0-9_]+)=(\S+)$} $item -> k v]} { return [list error "unparsed item '$item'" {}] }
-                dict set figs $k $v
-            }
-        } elseif {[regexp {^row \S+, } $line]} {
-            lappend rows [string trim $line]
-        }
+# The log of BENCH's run at CORNER in its run folder: a deck's run.log or a command bench's command.log; "" if none.
+proc run_log {bench corner} {
+    foreach name {command.log run.log} {
+        set p [file join $::outdir run.$bench spec $bench $corner $name]
+        if {[file exists $p]} { return [slurp $p] }
     }
-    if {!$found} { return [list error "no figures for $bench at $corner" {}] }
-    return [list ok $figs $rows]
+    return ""
 }
 
 if {[llength $argv] < 3} { die "usage: crossings.tcl run CONFIG BENCH JOBS | report CONFIG OUT BENCH..." }
@@ -58,7 +42,7 @@ if {$mode eq "run"} {
         [expr {[clock seconds] - $t0}] s"
     puts $f $text
     close $f
-    foreach c $corners { puts "crossings: $bench at $c: [lindex [parse_run $text $bench $c] 0]" }
+    foreach c $corners { puts "crossings: $bench at $c: [lindex [parse_run $text [run_log $bench $c] $bench $c] 0]" }
     puts "crossings: $bench, [expr {[clock seconds] - $t0}] s"
     exit 0
 }
@@ -87,7 +71,7 @@ foreach b $benches {
     foreach c $corners {
         set out [file join $outdir $b.out]
         if {![file exists $out]} { dict set res $c [list error "not run" {}]; incr failures; continue }
-        set r [parse_run [slurp $out] $b $c]
+        set r [parse_run [slurp $out] [run_log $b $c] $b $c]
         dict set res $c $r
         if {[lindex $r 0] ne "ok"} { incr failures; continue }
         foreach k [dict keys [lindex $r 1]] { if {$k ni $names} { lappend names $k } }

@@ -6,6 +6,7 @@
 # A sample whose bench failed, or whose log lacks a figure, is a row marked failed: misses are recorded, not dropped.
 
 proc die {msg} { puts stderr "mc.tcl: $msg"; exit 1 }
+source [file join [file dirname [info script]] runs.tcl]
 proc slurp {path} {
     if {[catch {open $path} f]} { die "$path: $f" }
     set t [read $f]; close $f; return $t
@@ -14,15 +15,6 @@ set outdir build/mc
 set figures {code amp_v t90_ns freq_err_pct env_pp_pct itail_ma power_mw}
 # The amplitude window of each range (rows amp_high, amp_low of signoff/timbrel.limits.toml), for the record's column.
 set window {cal_high {0.72 0.88} cal_low {0.44 0.56}}
-
-# Figures "name = value" that a cal bench printed in one sample's log; missing ones are absent from the dict.
-proc figures_of {text} {
-    set d [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> k v] && [string is double -strict $v]} { dict set d $k $v }
-    }
-    return $d
-}
 
 if {[llength $argv] < 3} { die "usage: mc.tcl run BENCH N JOBS | report OUT N BENCH..." }
 set mode [lindex $argv 0]
