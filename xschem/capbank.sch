@@ -94,6 +94,10 @@ C {lab_pin.sym} -380 1356 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} -420 1326 0 0 {name=l35 lab=B0}
 C {lab_pin.sym} -380 1326 0 0 {name=l36 lab=VSS}
 T {MNH0: the inverter's NMOS (see MPH0).} -340 1286 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1326 0 0 {name=CH0 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1296 0 0 {name=lch0a lab=H0}
+C {lab_pin.sym} 300 1356 0 0 {name=lch0b lab=VSS}
+T {CH0: estimated wire load of the H0 line (~60 fF a unit: it runs across the unit to both plates' resistors); drawn later as wiring.} 360 1286 0 0 0.20 0.20 {}
 T {---- bit 1 (middle): 2 unit cells in parallel ----} -600 1416 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 1496 0 0 {name=CP1 model=cap_cmim w=12.10e-6 l=12.10e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} -400 1466 0 0 {name=l37 lab=LP}
@@ -153,6 +157,10 @@ C {lab_pin.sym} -380 2626 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} -420 2596 0 0 {name=l71 lab=B1}
 C {lab_pin.sym} -380 2596 0 0 {name=l72 lab=VSS}
 T {MNH1: the inverter's NMOS (see MPH1).} -340 2556 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 300 2596 0 0 {name=CH1 model=cap_cmim w=6e-6 l=6e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 300 2566 0 0 {name=lch1a lab=H1}
+C {lab_pin.sym} 300 2626 0 0 {name=lch1b lab=VSS}
+T {CH1: estimated wire load of the H1 line (~60 fF a unit: it runs across the unit to both plates' resistors); drawn later as wiring.} 360 2556 0 0 0.20 0.20 {}
 T {---- bit 2 (MSB): 4 unit cells in parallel ----} -600 2686 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 2766 0 0 {name=CP2 model=cap_cmim w=12.10e-6 l=12.10e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} -400 2736 0 0 {name=l73 lab=LP}
@@ -212,6 +220,10 @@ C {lab_pin.sym} -380 3896 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} -420 3866 0 0 {name=l107 lab=B2}
 C {lab_pin.sym} -380 3866 0 0 {name=l108 lab=VSS}
 T {MNH2: the inverter's NMOS (see MPH2).} -340 3826 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 300 3866 0 0 {name=CH2 model=cap_cmim w=6e-6 l=6e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 300 3836 0 0 {name=lch2a lab=H2}
+C {lab_pin.sym} 300 3896 0 0 {name=lch2b lab=VSS}
+T {CH2: estimated wire load of the H2 line (~60 fF a unit: it runs across the unit to both plates' resistors); drawn later as wiring.} 360 3826 0 0 0.20 0.20 {}
 T {---- fixed tank cap ----} -600 3956 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 4036 0 0 {name=CFP model=cap_cmim w=32.14e-6 l=32.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 4006 0 0 {name=l109 lab=LP}
