@@ -8,7 +8,7 @@
 *  1. detector driven by a 2.44 GHz differential source through 125 ohm per side (R_diff/2), source raised by
 *     |1 + 125*Y_in| so the node amplitude sits at the target; two amplitudes, 0.98 and 1.02 x the range's
 *     threshold target, one 30 ns transient each. PK settles with tau = C*n*U_T/I_sink ~15 ns, so each run starts
-*     with PK set (.ic) to its expected value REF + 0.42*(A - A_th) (REF from the operating point); mean PK - REF
+*     with PK set (.ic) to its expected value REF + 0.34*(A - A_th) (REF from the operating point); mean PK - REF
 *     over the last 10 periods (25.9-30 ns), node amplitude from the RMS of LP - LN over the same periods. PK and REF carry the comparator's input
 *     capacitance in reset (54 fF each, AC at 0.45 V, tt), the state just before a decision;
 *  2. the comparator (its own instance; the detector carries its input C) with DC inputs at that range's REF level
@@ -105,9 +105,9 @@ foreach rr 0 1
 * ---- 1. detector at two amplitudes, 0.98 and 1.02 x the target
   foreach kk 0.98 1.02
     let ak = $kk*$ath*$corr
-    let pki = $ref0 + 0.42*($kk - 1)*$ath
+    let pki = $ref0 + 0.34*($kk - 1)*$ath
     if $rr eq 1
-      let pki = $ref1 + 0.42*($kk - 1)*$ath
+      let pki = $ref1 + 0.34*($kk - 1)*$ath
     end
     set ak = "$&ak"
     set pki = "$&pki"

@@ -10,8 +10,8 @@ T {REF (replica node), TH (~0.3 V), TL (= TH/2) taps for tailref (gates only), V
 T {PK = V0 + k_d*A/2 - Vgs(follower peak conduction); REF = tap - Vgs(replica at the same current density),} -600 -334 0 0 0.25 0.25 {}
 T {tap - V0 = k_d*A_th/2, so PK > REF exactly when A > A_th and Vgs with its temperature term cancels.} -600 -312 0 0 0.25 0.25 {}
 T {RANGE scales the replica sink with the followers' peak-to-average conduction (8.3 high, 6.5 low).} -600 -290 0 0 0.25 0.25 {}
-T {Taps (R4-R6) first set at tt for thresholds 826.4 / 513 mV; open: the follower gate DC drifts (tau ~ RG*(CC+Cin)),} -600 -268 0 0 0.25 0.25 {}
-T {so the threshold reads 822 / 507 mV after 80 ns of drive (detector_pk) and 832 / 515 mV in 30 ns runs (offset).} -600 -246 0 0 0.25 0.25 {}
+T {Taps (R4-R6) set at tt for thresholds 826.4 / 513 mV; read settled (detector_pk, 290-300 ns: 830.0 / 511.2 mV at tt),} -600 -268 0 0 0.25 0.25 {}
+T {the offset deck's 30 ns runs from a preset PK read 831.4 / 513.7 mV (doc/failures.md: the preset leaves a slow offset).} -600 -246 0 0 0.25 0.25 {}
 C {iopin.sym} -560 -184 0 0 {name=p1 lab=LP}
 C {iopin.sym} -560 -164 0 0 {name=p2 lab=LN}
 C {ipin.sym} -560 -144 0 0 {name=p3 lab=VREF}
@@ -63,11 +63,17 @@ C {sg13g2_pr/rppd.sym} -400 676 0 0 {name=RGP w=0.5e-6 l=34.74e-6 model=rppd bod
 C {lab_pin.sym} -400 646 0 0 {name=l17 lab=GP}
 C {lab_pin.sym} -400 706 0 0 {name=l18 lab=V0}
 T {RGP 18 kohm (l 34.74 um): gate bias from V0; tau = RG*(CC + C_in) = 18k*3.2 pF = 58 ns, settled within a trial (300 ns);} -340 616 0 0 0.2 0.2 {}
-T {the swinging gate's ~40 nA DC lifts GP only ~0.7 mV above V0; loss k^2/RG = 0.046 mS per node.} -340 632 0 0 0.2 0.2 {}
+T {loss k^2/RG = 0.046 mS per node.} -340 632 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 676 0 0 {name=RGN w=0.5e-6 l=34.74e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 646 0 0 {name=l19 lab=GN}
 C {lab_pin.sym} 300 706 0 0 {name=l20 lab=V0}
 T {RGN: as RGP.} 360 616 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 676 0 0 {name=CV0 model=cap_cmim w=30e-6 l=30e-6 m=22 spiceprefix=X}
+C {lab_pin.sym} 2400 646 0 0 {name=lcv0a lab=V0}
+C {lab_pin.sym} 2400 706 0 0 {name=lcv0b lab=VSS}
+T {CV0 29.7 pF (22 units of 30 x 30 um) on the V0 tap: the charge the follower gates give up when the amplitude moves} 2460 616 0 0 0.2 0.2 {}
+T {goes here, not into the string (Thevenin ~27 kohm, which made tau ~200 ns); the gates then settle through RG/2 into 2 CC,} 2460 632 0 0 0.2 0.2 {}
+T {tau ~52 ns, and V0 moves 1/6 as much (detector_pk: threshold within 0.1 % of its 1 us value at 300 ns).} 2460 648 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 676 0 0 {name=MFP l=0.75u w=5u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 646 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 980 676 0 0 {name=l22 lab=GP}
