@@ -172,19 +172,26 @@
 - Fix: the codes run in Gray order (one bit a step), 80 ns a slot and 160 ns after the MSB switches. Run: cal_high at
   tt: every slot steady, largest drift +0.88 % (CAP 6, after the MSB step, before the longer slot was added).
 
-## detector, detector_pk, tt: the threshold settles with the V0 tap, tau about 200 ns, not 60 ns (open)
+## detector, detector_pk, tt: the threshold settled with the V0 tap, tau about 200 ns, not 60 ns
 - Bench: detector_pk at tt with RG 18 kohm (was 100 kohm): the follower gates' own tau is RG*(CC + C_in) = 58 ns,
   but PK - REF at 0.98 x the high threshold still moved -4.30, -5.32, -6.07, -6.80, -7.25 mV at 100, 200, 300, 500,
-  1000 ns (an exploratory 1 us run), and V0 0.8033 -> 0.8006 V.
-- Cause: the common mode of the two follower gates settles through RG/2 and the V0 tap of the VREF string
+  1000 ns (an exploratory 1 us run), and V0 0.8033 -> 0.8006 V. In cal_high at tt the search kept code 8 at 0.845 V
+  right after the trial at code 16 (1.12 V): the threshold there sat about 2 % above its settled value.
+- Cause: the common mode of the two follower gates settled through RG/2 and the V0 tap of the VREF string
   (Thevenin about 27 kohm) into 2 x CC (5.8 pF): tau = (9k + 27k) x 5.8 pF, about 200 ns. The charge that the gates'
-  nonlinear capacitance gives up when the amplitude changes shifts V0, and the threshold with it (about 8 mV of
-  amplitude, 1 %, from rest to steady). The string's impedance is bound by VREF's 12 uA.
-- Tried: a unity-gain lv OTA buffering V0 for the gate bias resistors (exploratory): its systematic offset moved
+  nonlinear capacitance gives up when the amplitude changes shifted V0, and the threshold with it. The string's
+  impedance is bound by VREF's 12 uA.
+- Tried first: a unity-gain lv OTA buffering V0 for the gate bias resistors (exploratory): its systematic offset moved
   -7.7 / -2.5 / +3.0 mV at slow / tt / fast even with its loads on VDD (on VDDL the input pair ran out of headroom at
-  slow, -13 to -60 mV), i.e. about 2.8 % of spread in the threshold (2 x 10.7 mV / k_d): worse than the drift it removes. Not adopted.
-- State: RG 18 kohm; detector_pk reads the threshold at 290-300 ns (827.7 / 510.2 mV at tt, 2.7 and 3.1 mV below
-  its 1 us values of 830.4 / 513.3 mV). Open: a V0 node of lower impedance without a new offset term.
+  slow, -13 to -60 mV): about 2.8 % of spread in the threshold (2 x 10.7 mV / k_d), worse than the drift. Not adopted.
+- Fix: CV0, 29.7 pF (22 cmim units) on V0, takes that charge: the gates settle with tau about 52 ns and V0 moves a
+  sixth as much. Run: the same exploratory 1 us deck: PK - REF -6.16, -6.84, -6.95, -7.14 mV at 100, 200, 300,
+  1000 ns; detector_pk at tt: 830.0 / 511.2 mV (read at 290-300 ns).
+- Still open: the offset deck's 30 ns runs start with PK preset (.ic), and the preset leaves an offset that outlasts
+  the run (detector_pk with the same .ic: 832.0 / 512.5 mV): the offset deck reads 831.4 / 513.7 mV, 1.4 / 2.5 mV
+  above detector_pk. Without the preset the runs need 300 ns to settle (4 x the deck's CPU time; exploratory runs of
+  90 and 120 ns still read 826.7 / 510.9 and 827.7 / 511.9 mV). The offset rows judge sigma, which a common shift
+  leaves alone.
 
 ## capbank, cal_high and cal_low run A, slow: the MSB did not switch on within a run-A slot (review C1)
 - Bench: cal_high at slow, run A (tail code 16): CAP 0-7 read 2.432, 2.443, 2.437, 2.345, 2.437, 2.261, 2.257,
