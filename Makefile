@@ -24,8 +24,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 tcltests:
 	tclsh tests/all.tcl
 
+# The configurations run at the same time (each uses the cores it finds), each into its own log, printed in turn;
+# any that does not end in PASS or OPEN fails the target.
 signoff: all
-	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+	@mkdir -p build; pids=""; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); signoff run $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; done; \
+	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "==== signoff run $$c"; cat build/signoff-$$n.log; done; \
+	exit $$rc
 
 test: tcltests signoff
 
