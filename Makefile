@@ -60,7 +60,7 @@ cal: all
 # ---- the drawn core: GDS from layout/core.tcl (Magic, batch) and the LVS netlist of its schematic ---------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_LEAVES := build/netlist/pair.spice build/netlist/gbias.spice build/netlist/tail.spice
-WIRE_LOADS := pair/XCWP pair/XCWN
+WIRE_LOADS := pair/XCWP pair/XCWN tail/XCWG
 
 .PHONY: layout
 all: layout

@@ -1,71 +1,136 @@
 # core.tcl: the drawn core of Timbrel (cell `core`, spice/core.spice): the cross-coupled hv pair with Cc, Rb and
-# Ctail (xschem/pair.sch), the gate bias (xschem/gbias.sch) and the lv tail DAC (xschem/tail.sch), placed from the
-# kit's Magic device generators (libs.tech/magic) and wired by hand.
+# Ctail (xschem/pair.sch), the gate bias (xschem/gbias.sch) and the lv tail DAC with its replica loop, gate-line
+# driver and EN-rise pull-up (xschem/tail.sch), placed from the kit's Magic device generators (libs.tech/magic) and
+# wired by hand.
 # Run in batch by `make layout`:  magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 #   layout/core.tcl   with OUT (the GDS to write) in the environment; writes build/gds/core.gds and nothing else.
-# Every size and count is in the parameter block below; the pair's fingers and the DAC row come from loops over it.
-# The pair's estimated wire loads (CWP, CWN in pair.sch) are wiring, not devices: they are not drawn here, and the
-# LVS netlist drops them (scripts/core_lvs.tcl).
-# Floorplan, bottom to top: row 0 gate bias, Ctail, CV; row A the DAC row, its switches and the TAIL bus; row B CC2,
-# the pair quad with its north band and the two Rb, CC1.
+# Every size and count is in the parameter block below; the pair's devices, the DAC row, the tail row and the cap
+# arrays come from loops over it. The estimated wire loads (CWP, CWN in pair.sch, CWG in tail.sch) are wiring, not
+# devices: they are not drawn here, and the LVS netlist drops them (scripts/core_lvs.tcl).
+#
+# Floorplan, top to bottom:
+#   row B    CC2 (3 x 3 units) | RB2 | the pair quad, 40 two-finger devices A B B A with dummies | RB1 | CC1 (3 x 3)
+#            above the quad, between the Rb: the gate bias (replica, range switches, resistor rows, CV 2 x 2)
+#   TAIL bus (metal2 + metal3) over the DAC row, with Ctail (2 units a side) at both of its ends
+#   row A    the DAC row (48 units by weight about the centre, MR at the west end), its gate rails above it
+#   row C    the tail row: bit switches, the line driver (M6 with M6R, M6D), the replica amplifier, the pull-up;
+#            gate rails above it (pins D*, EN, ENB), source/drain rails below it
+#   row D    the tail's resistor rows (RLS1/RLS2 matched between dummies, RF, RF2, RX, RNT) and CF2, CN, CF
+# Wiring: each device terminal goes straight (metal2) to its net's metal3 rail in a band beside its row; a net that
+# has rails in several bands is joined by one vertical metal4 link; the cap plates are reached from TopMetal2.
 
 # ================================================================================================================
-# Parameters (um). Sizes follow the schematics as they stand; the reasons for them are beside the devices there.
+# Parameters (um). Sizes follow the schematics; the reasons for them are beside the devices there.
 # ================================================================================================================
 array set P {
-    pair_w 10.0   pair_l 0.45  pair_nf 20
-    pair_dum_nf 2
-    pair_gap 2.0  pair_dum_gap 1.2
-    cc_w 65.8     ct_w 57.7    cv_w 36.5
+    pair_w 10.0   pair_l 0.45  pair_nf 2    pair_m 10
+    pair_dum_nf 2 pair_dpitch 2.6  pair_qgap 1.4  pair_dum_gap 1.0
+    cc_w 17.92    cc_l 26.74   cc_nx 3  cc_ny 3
+    ct_w 19.18    ct_l 21.70   ct_nx 2  ct_ny 2
+    cv_w 15.40    cv_l 21.70   cv_nx 2  cv_ny 2
+    cf2_w 20.44   cf2_l 21.70  cf2_nx 3 cf2_ny 2
+    cn_w 12.88    cn_l 24.22   cn_nx 2  cn_ny 1
+    cf_w 4.06     cf_l 7.84    cf_nx 2  cf_ny 1
+    cap_gap 0.6
     rb_w 0.5      rb_l 26.97
     unit_w 2.5    unit_l 0.5   unit_nf 4   unit_gap 0.6
     ped 17        bits 5       dac_dum 1
-    md_w 2.5      md_l 0.5
+    mr_w 2.5      mr_l 0.5
     rep_w 10.0    rep_l 0.45
     swp_w 1.0     swp_l 0.45
     res_w 0.5
     rf_l 41.57 r1_l 3.62 r2_l 11.40 r3_l 62.00 rv_l 19.19
-    res_pitch 2.4
+    rls_l 280.0   rt_l 100.0   rx_w 1.0  rx_l 77.0   rnt_l 95.0
+    res_pitch 2.4 res_stagger 1.2
     rail_h 0.5    rail_pitch 0.9
+    dev_gap 0.8   well_gap 2.0
 }
-# Tail switches (xschem/tail.sch): name type w l drain gate source. The pmos bodies are VDDL (their well).
-# A gate-line driver or more switches go in as more lines here: each terminal is tapped to its net's rail.
-set SWITCHES {
-    MEN    n 4.0 0.13 IREF EN   GE
-    MENPD  n 1.0 0.13 GE   ENB  VSS
-    MSN0   n 1.0 0.13 GE   D0   GB0
-    MPD0   n 1.0 0.13 GB0  D0B  VSS
-    MSN1   n 1.0 0.13 GE   D1   GB1
-    MPD1   n 1.0 0.13 GB1  D1B  VSS
-    MSN2   n 1.0 0.13 GE   D2   GB2
-    MPD2   n 1.0 0.13 GB2  D2B  VSS
-    MSN3   n 1.0 0.13 GE   D3   GB3
-    MPD3   n 1.0 0.13 GB3  D3B  VSS
-    MSN4   n 1.0 0.13 GE   D4   GB4
-    MPD4   n 1.0 0.13 GB4  D4B  VSS
-    MENP   p 4.0 0.13 GE   ENB  IREF
-    MSP0   p 2.0 0.13 GB0  D0B  GE
-    MSP1   p 2.0 0.13 GB1  D1B  GE
-    MSP2   p 2.0 0.13 GB2  D2B  GE
-    MSP3   p 2.0 0.13 GB3  D3B  GE
-    MSP4   p 2.0 0.13 GB4  D4B  GE
+# Tail row (xschem/tail.sch), west to east: type name w l nf drain gate source. w is the finger width; a device
+# drawn as two cells (M5, M6, M6D of m = 12) is two lines of nf 6. "|" starts a new group: nmos groups sit on a
+# substrate tie strip, pmos groups in one NWell on VDDL with its n-tap strip.
+#   switches: each bit's pull-down and nmos pass device together, then the pmos halves of the TGs in their well;
+#   driver: M6D | M6 | M6R | M6 | M6D, so the replica diode M6R sits at the centroid of the line diode M6 and both
+#           see the same neighbours (the dummy diode M6D on the outsides); M5 | M5R | M5 likewise for the PMOS;
+#   amplifier: MN1 beside MN2, MP3 beside MP4, MLS1 beside MLS2 (matched pairs side by side, same orientation);
+#   pull-up: MIN, MIN2, MIP, MIP2, MBS, MB.
+set TAILROW {
+    n MPD0  1.0  0.13 1  GB0 D0B VSS
+    n MSN0  4.0  0.13 1  GE  D0  GB0
+    n MPD1  1.0  0.13 1  GB1 D1B VSS
+    n MSN1  8.0  0.13 1  GE  D1  GB1
+    n MPD2  1.0  0.13 1  GB2 D2B VSS
+    n MSN2  8.0  0.13 2  GE  D2  GB2
+    n MPD3  2.0  0.13 1  GB3 D3B VSS
+    n MSN3  8.0  0.13 4  GE  D3  GB3
+    n MPD4  2.0  0.13 1  GB4 D4B VSS
+    n MSN4  8.0  0.13 8  GE  D4  GB4
+    n MENPD 2.0  0.13 1  GE  ENB VSS
+    |
+    p MSP0  4.0  0.13 1  GE  D0B GB0
+    p MSP1  8.0  0.13 1  GE  D1B GB1
+    p MSP2  8.0  0.13 2  GE  D2B GB2
+    p MSP3  8.0  0.13 4  GE  D3B GB3
+    p MSP4  8.0  0.13 8  GE  D4B GB4
+    |
+    n M6DW  1.0  2.0  6  DD  DD  VSS
+    n M6W   1.0  2.0  6  GE  GE  VSS
+    n M6R   1.0  2.0  1  GM  GM  VSS
+    n M6E   1.0  2.0  6  GE  GE  VSS
+    n M6DE  1.0  2.0  6  DD  DD  VSS
+    n MN1   2.0  2.0  1  NM  XRS NS
+    n MN2   2.0  2.0  1  N1  XS  NS
+    n MIN   2.5  0.5  1  K   GE  VSS
+    n MIN2  1.0  0.13 1  KB  K   VSS
+    |
+    p M5W   6.0  2.0  6  D5  N1  VDDL
+    p M5R   6.0  2.0  1  D5R N1  VDDL
+    p M5E   6.0  2.0  6  D5  N1  VDDL
+    p MSAR  1.33 0.13 1  GM  VSS D5R
+    p MSA   8.0  0.13 2  GE  ENB D5
+    p MSB   8.0  0.13 2  DD  EN  D5
+    p MP3   2.0  2.0  1  NM  NM  VDDL
+    p MP4   2.0  2.0  1  N1  NM  VDDL
+    p MLS1  3.0  0.5  1  VSS XR  XRS
+    p MLS2  3.0  0.5  1  VSS IREF XS
+    p MIP   0.3  4.0  1  K   GE  VDDL
+    p MIP2  2.0  0.13 1  KB  K   VDDL
+    p MBS   8.0  0.13 1  VB2 ENB VDDL
+    p MB    8.0  0.13 1  GE  KB  VB2
 }
-# Gate-bias resistors (xschem/gbias.sch), west to east in one row with a dummy at each end: name length bottom top.
-set GRES {
-    DUMW  r3_l VSS  VSS
-    R1    r1_l VDD  TAPL
-    R2    r2_l TAPL TAPH
-    R3    r3_l TAPH REP
-    RF    rf_l VDD  REP
-    RV    rv_l VBS  VB
-    DUME  r3_l VSS  VSS
+# Tail resistor rows (row D), top to bottom: each row west to east, name length width net net. RLS1 and RLS2 set
+# the two level shifters' currents: side by side between dummy rows. Dummies have both heads on VSS.
+set TAILRES {
+    {DT1 rls_l res_w VSS VSS}
+    {RLS1 rls_l res_w VDDL XRS}
+    {RLS2 rls_l res_w VDDL XS}
+    {DT2 rls_l res_w VSS VSS}
+    {RF rt_l res_w TAIL XR  RF2 rt_l res_w TAIL XR2  RX rx_l rx_w IREF XR2}
+    {RNT rnt_l res_w NS VSS}
+}
+# Gate-bias resistor rows (xschem/gbias.sch), top to bottom, as above: the string R1, R2, R3 (the divider that
+# sets alpha) in rows of its own between dummy rows, RF and RV below.
+set GBRES {
+    {DG1 r3_l res_w VSS VSS}
+    {R3 r3_l res_w TAPH REP}
+    {R1 r1_l res_w VDD TAPL  R2 r2_l res_w TAPL TAPH}
+    {DG2 r3_l res_w VSS VSS}
+    {RF rf_l res_w VDD REP  RV rv_l res_w VBS VB}
 }
 
-foreach k {pair_nf unit_nf ped bits dac_dum} {
+foreach k {pair_nf pair_m unit_nf ped bits dac_dum cc_nx cc_ny ct_nx ct_ny cv_nx cv_ny cf2_nx cf2_ny cn_nx cn_ny cf_nx cf_ny} {
     if {![string is integer -strict $P($k)] || $P($k) < 1} { error "parameter $k must be a positive count, not '$P($k)'" }
 }
-if {[llength $SWITCHES] % 7} { error "SWITCHES: seven fields a device" }
-if {[llength $GRES] % 4} { error "GRES: four fields a resistor" }
+# Unit cmims (Ctail is ct_nx x ct_ny units at each end of the TAIL bus): each side at most 30 um (Magic's TopMetal1
+# width without slots, Slt.c) and on the TopVia1 grid, 1.26 m + 1.54 um: Magic reads a GDS plate's contacts back as
+# the via array grown by 0.36 um, which covers the whole TopMetal1 plate only on this grid (else MIM.e).
+foreach c {cc ct cv cf2 cn cf} {
+    foreach d {w l} {
+        set v $P(${c}_$d)
+        set m [expr {($v - 1.54) / 1.26}]
+        if {$v > 30.0 || abs($m - round($m)) > 1e-6} { error "${c}_$d = $v um: a unit cmim side must be 1.26 m + 1.54 um and at most 30 um" }
+    }
+}
+if {$P(pair_nf) != 2} { error "pair_nf: the pair's devices are two-finger devices (shared drain in the middle)" }
 
 # ================================================================================================================
 # Helpers
@@ -89,6 +154,8 @@ proc dev {gen args} {
         set ::DEVCELL($key) $cell
         # Read the port labels now: findlabel stops finding them once later generators have run.
         load $cell
+        select top cell
+        set ::BBOX($cell) [box values]
         foreach name {D0 S1 D S G R1 R2 C1 C2} {
             box 0 0 0 0
             if {![catch {findlabel $name}]} {
@@ -117,6 +184,7 @@ proc place {cell x y name {orient 0}} {
     if {[string match rppd_* $cell]} {
         select cell $name
         lappend ::RPPD [box values]
+        puts "core.tcl rppd: $name at [box values]"
     }
     select clear
 }
@@ -136,11 +204,22 @@ proc gatevia {x yg {dir 1}} {
     V 1 [expr {$x - 0.15}] [expr {$yg - $dir * 0.03}] [expr {$x + 0.15}] [expr {$yg + $dir * 0.27}]
 }
 # TopVia2 landing: via6 area 2 x 2 um with TopMetal1 and TopMetal2 0.5 um around. Cap top plates are reached from
-# TopMetal2 through one of these inside the plate, so no other TopMetal1 comes near a MIM edge (MIM.e).
+# TopMetal2 through one of these at each unit's centre, so no added TopMetal1 comes near a MIM edge (MIM.e).
 proc tv2 {x y} {
     M 6 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
     M 7 [expr {$x - 1.5}] [expr {$y - 1.5}] [expr {$x + 1.5}] [expr {$y + 1.5}]
     V 6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+}
+# Drop from TopMetal2 at (x, y) down to metal4 (a link) or, with lo 3, onto a metal3 rail under it: pads grow
+# with the level so that every via keeps its enclosure; the metal4 pad is booked against the links.
+proc drop {x y {lo 4}} {
+    tv2 $x $y
+    V 5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    M 5 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+    V 4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    M 4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    book4 [expr {$x - 0.5}] [expr {$x + 0.5}] [expr {$y - 0.5}] [expr {$y + 0.5}] drop
+    if {$lo == 3} { V 3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
 }
 # Substrate and well ties: contact strip with its implant (0.07 around) and metal1.
 proc ptap {x1 y1 x2 y2 {hv 0}} {
@@ -156,7 +235,8 @@ proc ntap {x1 y1 x2 y2 {hv 0}} {
     M 1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
 }
 # Rail bands: one metal3 rail per net; tap draws a metal2 stub from a terminal (x, y) to its net's rail with a via2
-# there. band_draw then paints each rail over the span of its taps. No routing: each terminal goes straight to its rail.
+# there. band_draw then paints each rail over the span of its taps and links. No routing: each terminal goes
+# straight to its rail.
 proc band {name y0 dir nets} {
     set i 0
     foreach n $nets {
@@ -166,22 +246,83 @@ proc band {name y0 dir nets} {
     }
 }
 proc rail {name net} { return [dict get $::BAND($name) $net] }
+proc bandspan {name} {
+    set ys {}
+    dict for {n yy} $::BAND($name) { lappend ys {*}$yy }
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+# Every stub is checked against the stubs of other nets drawn so far (metal2 space 0.21 um, M2.b): a slip in a
+# placement is an error here, not a short for LVS to find.
+set STUBS {}
 proc tap {name net x y {w 0.2}} {
     if {![dict exists $::BAND($name) $net]} { error "band $name has no rail $net" }
     lassign [rail $name $net] r1 r2
-    M 2 [expr {$x - $w/2}] $y [expr {$x + $w/2}] [expr {$y < $r1 ? $r2 : $r1}]
+    set ye [expr {$y < $r1 ? $r2 : $r1}]
+    set sx1 [expr {$x - $w/2}]; set sx2 [expr {$x + $w/2}]
+    set sy1 [expr {min($y, $ye)}]; set sy2 [expr {max($y, $ye)}]
+    foreach st $::STUBS {
+        lassign $st ox1 ox2 oy1 oy2 onet
+        if {$onet eq $net} continue
+        if {$sx1 < $ox2 + 0.21 && $sx2 > $ox1 - 0.21 && $sy1 < $oy2 + 0.21 && $sy2 > $oy1 - 0.21} {
+            error "stub of $net at x [g $x] (band $name, y [g $sy1] .. [g $sy2]) meets the stub of $onet at x [g $ox1] .. [g $ox2] (y [g $oy1] .. [g $oy2])"
+        }
+    }
+    lappend ::STUBS [list $sx1 $sx2 $sy1 $sy2 $net]
+    M 2 [expr {$x - $w/2}] $y [expr {$x + $w/2}] $ye
     V 2 [expr {$x - $w/2}] $r1 [expr {$x + $w/2}] $r2
     lappend ::SPAN($name,$net) [expr {$x - $w/2}] [expr {$x + $w/2}]
 }
-proc band_draw {name {extend {}}} {
+proc band_draw {name} {
     dict for {net yy} $::BAND($name) {
         if {![info exists ::SPAN($name,$net)]} continue
         set xs $::SPAN($name,$net)
-        if {[dict exists $extend $net]} { lappend xs {*}[dict get $extend $net] }
         lassign $yy y1 y2
-        M 3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y2
-        set ::RAILX($name,$net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]; set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        M 3 $x1 $y1 $x2 $y2
+        set ::RAILX($name,$net) [list $x1 $x2]
     }
+}
+# Metal4 bookings (links, drop pads, straps): x1 x2 y1 y2 what. free4 finds the x nearest to a wish at which a
+# 0.4 um line from y1 to y2 keeps 0.5 um from every booking whose y range it meets.
+set M4 {}
+proc book4 {x1 x2 y1 y2 what} { lappend ::M4 [list $x1 $x2 $y1 $y2 $what] }
+proc free4 {xw y1 y2} {
+    for {set k 0} {$k < 2000} {incr k} {
+        foreach s {1 -1} {
+            set x [expr {$xw + $s * $k * 0.1}]
+            set ok 1
+            foreach b $::M4 {
+                lassign $b bx1 bx2 by1 by2
+                if {$by2 < $y1 - 0.5 || $by1 > $y2 + 0.5} continue
+                if {$x + 0.2 + 0.5 > $bx1 && $x - 0.2 - 0.5 < $bx2} { set ok 0; break }
+            }
+            if {$ok} { return $x }
+        }
+    }
+    error "no free metal4 column near $xw for y $y1 .. $y2"
+}
+# Link: one vertical metal4 line joining a net's rails in the given bands, with a via3 on each rail; the rails are
+# extended to it. Its x is the mean of the net's taps, moved to the nearest free column.
+proc link {net bands {xw ""}} {
+    set ys {}; set xs {}
+    foreach b $bands {
+        lappend ys {*}[rail $b $net]
+        if {[info exists ::SPAN($b,$net)]} { lappend xs {*}$::SPAN($b,$net) }
+    }
+    if {$xw eq ""} {
+        if {![llength $xs]} { error "link $net: no taps in $bands" }
+        set xw [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    }
+    set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
+    set x [free4 $xw $y1 $y2]
+    M 4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    book4 [expr {$x - 0.2}] [expr {$x + 0.2}] $y1 $y2 "link $net"
+    foreach b $bands {
+        lassign [rail $b $net] r1 r2
+        V 3 [expr {$x - 0.2}] $r1 [expr {$x + 0.2}] $r2
+        lappend ::SPAN($b,$net) [expr {$x - 0.2}] [expr {$x + 0.2}]
+    }
+    return $x
 }
 # Port label on a metal at a point.
 set PORTS {}
@@ -194,6 +335,150 @@ proc pin {name layer x y} {
     select clear
     lappend ::PORTS $name
 }
+# Label a port on the west end of its rail in a band.
+proc railpin {band net} {
+    lassign [rail $band $net] y1 y2
+    pin $net metal3 [expr {[lindex $::RAILX($band,$net) 0] + 0.2}] [expr {($y1 + $y2) / 2.0}]
+}
+
+# Cap array: nx x ny unit cmims, lower-left corner at (x0, y0), pitch one unit cell plus cap_gap (TopMetal1 plates
+# 1.6 + gap apart, TM1.b), the gaps filled with metal5 so the bottom plates are one piece. Returns the units'
+# centres and the array's outline {x1 y1 x2 y2}.
+proc caparray {name cell nx ny x0 y0} {
+    lassign [capsize $cell 1 1] cw ch
+    set px [expr {$cw + $::P(cap_gap)}]
+    set py [expr {$ch + $::P(cap_gap)}]
+    set cs {}
+    for {set j 0} {$j < $ny} {incr j} {
+        for {set i 0} {$i < $nx} {incr i} {
+            set cx [expr {$x0 + $cw / 2.0 + $i * $px}]
+            set cy [expr {$y0 + $ch / 2.0 + $j * $py}]
+            place $cell $cx $cy ${name}_$i$j
+            lappend cs [list $cx $cy]
+        }
+    }
+    set x2 [expr {$x0 + $nx * $px - $::P(cap_gap)}]
+    set y2 [expr {$y0 + $ny * $py - $::P(cap_gap)}]
+    M 5 $x0 $y0 $x2 $y2
+    return [list $cs [list $x0 $y0 $x2 $y2]]
+}
+# An array's outline, width and height, from its unit cell.
+proc capsize {cell nx ny} {
+    lassign $::BBOX($cell) bx1 by1 bx2 by2
+    return [list [expr {$nx * ($bx2 - $bx1 + $::P(cap_gap)) - $::P(cap_gap)}] [expr {$ny * ($by2 - $by1 + $::P(cap_gap)) - $::P(cap_gap)}]]
+}
+# TopMetal2 over an array's top plates: a landing at each unit's centre, a strap down each column and one across
+# the middle row.
+proc capmesh {cs} {
+    set cols {}; set rows {}
+    foreach c $cs {
+        lassign $c x y
+        dict lappend cols $x $y
+        dict lappend rows $y $x
+    }
+    dict for {x ys} $cols {
+        if {[llength $ys] > 1} {
+            M 7 [expr {$x - 1.5}] [tcl::mathfunc::min {*}$ys] [expr {$x + 1.5}] [tcl::mathfunc::max {*}$ys]
+        }
+    }
+    set ysorted [lsort -real [dict keys $rows]]
+    set ym [lindex $ysorted [expr {[llength $ysorted] / 2}]]
+    set xs [dict get $rows $ym]
+    if {[llength $xs] > 1} {
+        M 7 [tcl::mathfunc::min {*}$xs] [expr {$ym - 1.5}] [tcl::mathfunc::max {*}$xs] [expr {$ym + 1.5}]
+    }
+    return $ym
+}
+# Resistor rows, horizontal, heads up to a band above: rows top to bottom from ytop, pitch res_pitch, each row's
+# start moved east by res_stagger from the row above so no head stub crosses another head. Returns the rows' x extent.
+proc resrows {band rows x0 ytop} {
+    set xe $x0
+    set k 0
+    set heads {}
+    foreach row $rows {
+        set rowheads {}
+        set y [expr {$ytop - $k * $::P(res_pitch)}]
+        set x [expr {$x0 + $k * $::P(res_stagger)}]
+        foreach {name lk wk n1 n2} $row {
+            set L $::P($lk); set W $::P($wk)
+            set cell [dev rppd w $W l $L bar 0 guard 0]
+            lassign [lab $cell R1] - h
+            set cx [expr {$x + 0.6 + $h}]
+            place $cell $cx $y ${band}_$name 90
+            # Turned by 90: heads at cx -+ h. A head's stub goes up past the rows above: no head of theirs there.
+            foreach xh [list [expr {$cx - $h}] [expr {$cx + $h}]] {
+                foreach xo $heads {
+                    if {abs($xh - $xo) < 0.8} { error "resistor rows: $name's head at [g $xh] is under a head at [g $xo]" }
+                }
+            }
+            tap $band $n1 [expr {$cx - $h}] $y 0.3
+            tap $band $n2 [expr {$cx + $h}] $y 0.3
+            lappend rowheads [expr {$cx - $h}] [expr {$cx + $h}]
+            set x [expr {$cx + $h + 2.6}]
+        }
+        set xe [expr {max($xe, $x)}]
+        lappend heads {*}$rowheads
+        incr k
+    }
+    return [list $x0 $xe]
+}
+
+# Place a row of MOS devices from a table (type name w l nf d g s, "|" between groups): diffusion tops at ytop, gates
+# tapped up to band gb, sources and drains down to band sb. Returns per-group {type x1 x2 ybottom}.
+proc mosrow {table x0 ytop gb sb} {
+    set groups {}
+    set cur {}
+    foreach line [split [string trim $table] \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {$line eq "|"} { lappend groups $cur; set cur {}; continue }
+        if {[llength $line] != 8} { error "tail row: eight fields a device: '$line'" }
+        lappend cur $line
+    }
+    lappend groups $cur
+    set x $x0
+    set out {}
+    set first 1
+    foreach grp $groups {
+        set type [lindex $grp 0 0]
+        if {!$first} { set x [expr {$x + $::P(well_gap)}] }
+        set first 0
+        set gx1 $x; set ybot $ytop
+        foreach d $grp {
+            lassign $d t name w l nf dn gn sn
+            if {$t ne $type} { error "tail row: $name is $t in a group of $type" }
+            set gen [expr {$t eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+            set cell [dev $gen w $w l $l nf $nf m 1 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 100 viadrn 100 guard 0]
+            set geo [mosgeo $cell $nf]
+            set ncol [dict get $geo ncol]
+            set span [expr {($ncol - 1) * [dict get $geo pitch]}]
+            set dw [expr {$span + 0.30}]
+            set ox [expr {$x + 0.15 - [dict get $geo x0]}]
+            set oy [expr {$ytop - $w / 2.0 - [dict get $geo yc]}]
+            place $cell $ox $oy $name
+            set yc [expr {$oy + [dict get $geo yc]}]
+            set yg [expr {$oy + [dict get $geo yg]}]
+            for {set c 0} {$c < $ncol} {incr c} {
+                tap $sb [expr {$c % 2 ? $sn : $dn}] [colx $geo $ox $c] $yc
+                # a narrow device's contact metal is under Metal1's minimum area (M1.d): pad it downwards
+                if {$w < 0.5} { M 1 [expr {[colx $geo $ox $c] - 0.15}] [expr {$yc - 0.3}] [expr {[colx $geo $ox $c] + 0.15}] [expr {$yc + 0.1}] }
+            }
+            if {$nf == 1} {
+                set xg [expr {([colx $geo $ox 0] + [colx $geo $ox 1]) / 2.0}]
+            } else {
+                set xg [colx $geo $ox [midsrc $ncol]]
+            }
+            gatevia $xg $yg
+            tap $gb $gn $xg [expr {$yg - 0.03}] 0.3
+            puts "core.tcl tail row: $name at x [g $x] .. [g [expr {$x + $dw}]], gate via at ([g $xg], [g $yg])"
+            set ybot [expr {min($ybot, $ytop - $w)}]
+            set x [expr {$x + $dw + $::P(dev_gap)}]
+            dict set ::TROW $name [list $xg $yg]
+        }
+        lappend out [list $type $gx1 [expr {$x - $::P(dev_gap)}] $ybot]
+    }
+    return $out
+}
 
 # ================================================================================================================
 # Start
@@ -205,29 +490,33 @@ load core
 box 0 0 0 0
 
 # ---- device cells ------------------------------------------------------------------------------------------------
-# MOS: one gate bar on top (topc, conn_gates), no bottom contact, drains on metal2 (viadrn); sources on metal1 only
-# in the DAC and switches where they go south, on metal2 in the pair where they cross the substrate tie strip.
+# MOS: one gate bar on top (topc, conn_gates), no bottom contact. Pair: each device of two fingers has its own
+# gate bar and contact (the kit's hv model puts its rgo in every device), drain in the middle on metal2, sources on
+# metal2 (they cross the substrate tie strip to the TAIL bus). DAC units: drains on metal2, sources on metal1.
 set C(pair)  [dev sg13_hv_nmos w $P(pair_w) l $P(pair_l) nf $P(pair_nf) m 1 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 100 viadrn 100 guard 0]
 set C(pdum)  [dev sg13_hv_nmos w $P(pair_w) l $P(pair_l) nf $P(pair_dum_nf) m 1 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 guard 0]
 set C(unit)  [dev sg13_lv_nmos w $P(unit_w) l $P(unit_l) nf $P(unit_nf) m 1 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 100 guard 0]
 set C(udum)  [dev sg13_lv_nmos w $P(unit_w) l $P(unit_l) nf $P(unit_nf) m 1 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 guard 0]
-set C(md)    [dev sg13_lv_nmos w $P(md_w) l $P(md_l) nf 1 m 1 topc 1 botc 0 viagate 0 viasrc 0 viadrn 100 guard 0]
+set C(mr)    [dev sg13_lv_nmos w $P(mr_w) l $P(mr_l) nf 1 m 1 topc 1 botc 0 viagate 0 viasrc 0 viadrn 100 guard 0]
 set C(rep)   [dev sg13_hv_nmos w $P(rep_w) l $P(rep_l) nf 1 m 1 topc 1 botc 0 viagate 0 viasrc 100 viadrn 100 guard 0]
 set C(swp)   [dev sg13_hv_pmos w $P(swp_w) l $P(swp_l) nf 1 m 1 topc 1 botc 0 viagate 0 viasrc 100 viadrn 100 guard 0]
-set C(cc)    [dev cap_cmim w $P(cc_w) l $P(cc_w) wmax 80 lmax 80]
-set C(ct)    [dev cap_cmim w $P(ct_w) l $P(ct_w) wmax 80 lmax 80]
-set C(cv)    [dev cap_cmim w $P(cv_w) l $P(cv_w) wmax 80 lmax 80]
-set C(rb)    [dev rppd w $P(rb_w) l $P(rb_l) bar 0 guard 0]
-foreach {name type w l d gn s} $SWITCHES {
-    set C(sw,$name) [dev [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}] w $w l $l nf 1 m 1 topc 1 botc 0 viagate 0 viasrc 100 viadrn 100 guard 0]
+# Each unit cmim cell carries its own TopVia2 landing at its centre (TopMetal1 and TopMetal2 pads and the via,
+# painted into the generator's cell): the cell above draws no TopMetal1 over a cap and joins the units on TopMetal2.
+foreach c {cc ct cv cf2 cn cf} {
+    set C($c) [dev cap_cmim w $P(${c}_w) l $P(${c}_l)]
+    if {![info exists CAPTV($C($c))]} {
+        load $C($c)
+        tv2 0 0
+        load core
+        set CAPTV($C($c)) 1
+    }
 }
-foreach {name lk b t} $GRES { set C(res,$name) [dev rppd w $P(res_w) l $P($lk) bar 0 guard 0] }
+set C(rb)    [dev rppd w $P(rb_w) l $P(rb_l) bar 0 guard 0]
 
 set G(pair) [mosgeo $C(pair) $P(pair_nf)]
 set G(pdum) [mosgeo $C(pdum) $P(pair_dum_nf)]
 set G(unit) [mosgeo $C(unit) $P(unit_nf)]
-set G(udum) [mosgeo $C(udum) $P(unit_nf)]
-set G(md)   [mosgeo $C(md) 1]
+set G(mr)   [mosgeo $C(mr) 1]
 
 # ================================================================================================================
 # Row A: the DAC row. One row of unit devices; each bit's units are spread symmetrically about the row's centre
@@ -264,7 +553,7 @@ for {set i 0} {$i < $npairs} {incr i} {
     lappend order $best
     dict incr placed $best
 }
-# Row, west to east: dummy(s), MD, leftover filler pairs, mirrored half, centre, half, fillers, dummy(s).
+# Row, west to east: dummy(s), leftover filler pairs, mirrored half, centre, half, fillers, dummy(s).
 set eastHalf $order
 set westHalf [lreverse $order]
 set row {}
@@ -274,6 +563,10 @@ lappend row {*}$westHalf $centre {*}$eastHalf
 foreach n $leftover { lappend row DUM }
 for {set i 0} {$i < $P(dac_dum)} {incr i} { lappend row DUM }
 set nrow [llength $row]
+# The row must hold each group's count: a slip in the assignment is an error here, not a wrong DAC.
+dict for {n c} $groups {
+    if {[llength [lsearch -all -exact $row $n]] != $c} { error "DAC row holds [llength [lsearch -all -exact $row $n]] units of $n, not $c" }
+}
 puts "core.tcl row: DAC row west to east: $row"
 set ucol [dict get $G(unit) ncol]
 set uspan [expr {($ucol - 1) * [dict get $G(unit) pitch]}]      ;# first to last column
@@ -281,17 +574,17 @@ set udiff [expr {$uspan + 0.30}]                                 ;# diffusion wi
 set upitch [expr {$udiff + $P(unit_gap)}]
 set rowx0 [expr {-($nrow - 1) * $upitch / 2.0}]                  ;# centre of the first unit; row centred on x = 0
 
-# Vertical stack of row A (y): VSS rail with its tie strip, unit diffusions, gate rails, TAIL bus.
+# Vertical stack of row A (y): VSS rail with its tie strip, unit diffusions, gate rails (band ug), TAIL bus.
 set yA 0.0
 set vss_y1 $yA; set vss_y2 [expr {$yA + 3.0}]
 set udiff_y1 [expr {$vss_y2 + 0.8}]
 set uoy [expr {$udiff_y1 + $P(unit_w) / 2.0 - [dict get $G(unit) yc]}]
 set uyg [expr {$uoy + [dict get $G(unit) yg]}]
-band dac [expr {$uyg + 0.9}] 1 {GE GB4 GB3 GB2 GB1 GB0 IREF VSS}
-set tail_y1 [expr {$uyg + 0.9 + 8 * $P(rail_pitch) + 0.6}]
+set ugnets {GE GB4 GB3 GB2 GB1 GB0 GM IREF}
+band ug [expr {$uyg + 0.9}] 1 $ugnets
+set tail_y1 [expr {$uyg + 0.9 + [llength $ugnets] * $P(rail_pitch) + 0.6}]
 set tail_y2 [expr {$tail_y1 + 4.0}]
 
-set units {}
 for {set i 0} {$i < $nrow} {incr i} {
     set n [lindex $row $i]
     set ox [expr {$rowx0 + $i * $upitch}]
@@ -302,7 +595,6 @@ for {set i 0} {$i < $nrow} {incr i} {
         continue
     }
     place $C(unit) $ox $uoy u$i
-    lappend units $i $n
     for {set c 0} {$c < $ucol} {incr c} {
         set x [colx $G(unit) $ox $c]
         if {$c % 2} {
@@ -317,114 +609,77 @@ for {set i 0} {$i < $nrow} {incr i} {
     # Gate: via on the gate bar above the middle source column, metal2 stub to its gate line.
     set xs [colx $G(unit) $ox [midsrc $ucol]]
     gatevia $xs $uyg
-    tap dac $n $xs [expr {$uyg - 0.03}] 0.3
+    tap ug $n $xs [expr {$uyg - 0.03}] 0.3
 }
 set dac_x1 [expr {$rowx0 - $udiff / 2}]
 set dac_x2 [expr {$rowx0 + ($nrow - 1) * $upitch + $udiff / 2}]
 
-# MD, the mirror diode (one unit finger), beside the row's west end on the unit rows' line: same orientation,
-# same gate length, same surroundings on its east side.
-set mdx [expr {$dac_x1 - 1.6}]
-place $C(md) $mdx [expr {$udiff_y1 + $P(md_w) / 2.0 - [dict get $G(md) yc]}] md
-set mdoy [expr {$udiff_y1 + $P(md_w) / 2.0 - [dict get $G(md) yc]}]
-set mdyg [expr {$mdoy + [dict get $G(md) yg]}]
-set xd [colx $G(md) $mdx 0]; set xs [colx $G(md) $mdx 1]
+# MR, the reference device (one unit finger), beside the row's west end on the unit rows' line: same orientation,
+# same gate length, same surroundings on its east side, so I_unit = 4 x IREF holds against a gradient near the row.
+# Drain up to IREF, gate (via east of the drain's stub, on the gate pad) up to GM, source down to the VSS rail.
+set mrx [expr {$dac_x1 - 1.6}]
+set mroy [expr {$udiff_y1 + $P(mr_w) / 2.0 - [dict get $G(mr) yc]}]
+place $C(mr) $mrx $mroy MR
+set mryg [expr {$mroy + [dict get $G(mr) yg]}]
+set xd [colx $G(mr) $mrx 0]; set xs [colx $G(mr) $mrx 1]
 M 1 [expr {$xs - 0.15}] [expr {$vss_y2 - 0.1}] [expr {$xs + 0.15}] [expr {$udiff_y1 + 0.3}]
-gatevia [expr {$mdx}] $mdyg
-M 2 [expr {$xd - 0.1}] [expr {$mdyg - 0.03}] [expr {$mdx + 0.15}] [expr {$mdyg + 0.27}]   ;# gate to drain
-tap dac IREF $xd [expr {$mdoy + [dict get $G(md) yc]}]
+tap ug IREF $xd [expr {$mroy + [dict get $G(mr) yc]}]
+gatevia [expr {$mrx + 0.14}] $mryg
+tap ug GM [expr {$mrx + 0.14}] [expr {$mryg - 0.03}] 0.3
+set rowA_x1 [expr {$mrx - 2.0}]
 
-# ---- switches, west of the DAC row, north of the rails: drains and sources tap the rails below, gates the pin
-# rails above. nmos first, then the pmos in one NWell on VDDL.
-set sw_y1 [expr {$uyg + 0.9 + 8 * $P(rail_pitch) + 1.6}]          ;# diffusion bottom
-set swx [expr {$mdx - 3.0}]
-set swgeo {}
-set sw_pmos_x1 {}; set sw_pmos_x2 {}
-set maxtop $sw_y1
-# Widths first, so that the block ends 3 um west of MD; pmos after a 2 um gap, in one NWell.
-set swgap 0.8
-set wsum 0.0
-set seenp 0
-foreach {name type w l d gn s} $SWITCHES {
-    set geo [mosgeo $C(sw,$name) 1]
-    dict set swgeo $name $geo
-    if {$type eq "p" && !$seenp} { set wsum [expr {$wsum + 2.0}]; set seenp 1 }
-    set wsum [expr {$wsum + [dict get $geo pitch] + 0.30 + $swgap}]
-}
-set x [expr {$swx - $wsum}]
-set seenp 0
-set sw_x1 $x
-foreach {name type w l d gn s} $SWITCHES {
-    set geo [dict get $swgeo $name]
-    if {$type eq "p" && !$seenp} { set x [expr {$x + 2.0}]; set seenp 1 }
-    set dw [expr {[dict get $geo pitch] + 0.30}]
-    set ox [expr {$x + $dw / 2.0 - ([dict get $geo x0] + [dict get $geo pitch] / 2.0)}]
-    set oy [expr {$sw_y1 + $w / 2.0 - [dict get $geo yc]}]
-    place $C(sw,$name) $ox $oy sw_$name
-    set yc [expr {$oy + [dict get $geo yc]}]
-    set yg [expr {$oy + [dict get $geo yg]}]
-    # Drain and source south to their rails, gate north to its pin rail.
-    tap dac $d [colx $geo $ox 0] $yc
-    tap dac $s [colx $geo $ox 1] $yc
-    set xg [expr {([colx $geo $ox 0] + [colx $geo $ox 1]) / 2.0}]
-    gatevia $xg $yg
-    lappend swgates $gn $xg [expr {$yg - 0.03}]
-    if {$type eq "p"} { lappend sw_pmos_x1 [expr {$x - 0.0}]; lappend sw_pmos_x2 [expr {$x + $dw}] }
-    set maxtop [expr {max($maxtop, $sw_y1 + $w)}]
-    set x [expr {$x + $dw + $swgap}]
-}
-set sw_x2 $x
-# Ties beside the switches: a substrate strip north of the nmos (to the VSS rail below, at the block's west end),
-# an n-tap strip inside the pmos NWell (to VDDL, above).
-set tie_y1 [expr {$maxtop + 1.2}]
-set nm_x2 [expr {[tcl::mathfunc::min {*}$sw_pmos_x1] - 2.0}]
-set pm_x1 [expr {[tcl::mathfunc::min {*}$sw_pmos_x1]}]
-set pm_x2 [expr {[tcl::mathfunc::max {*}$sw_pmos_x2]}]
-ptap [expr {$sw_x1 - 1.5}] $tie_y1 $nm_x2 [expr {$tie_y1 + 0.3}]
-M 1 [expr {$sw_x1 - 1.5}] [expr {$tie_y1}] [expr {$sw_x1 - 1.0}] [expr {$tie_y1 + 0.3}]
-V 1 [expr {$sw_x1 - 1.55}] $tie_y1 [expr {$sw_x1 - 1.05}] [expr {$tie_y1 + 0.3}]
-tap dac VSS [expr {$sw_x1 - 1.3}] [expr {$tie_y1 + 0.15}] 0.3
-R nwell [expr {$pm_x1 - 0.6}] [expr {$sw_y1 - 0.6}] [expr {$pm_x2 + 1.8}] [expr {$tie_y1 + 1.6}]
-ntap [expr {$pm_x1}] $tie_y1 [expr {$pm_x2 + 1.2}] [expr {$tie_y1 + 1.0}]
-band pins [expr {$tie_y1 + 2.4}] 1 {VDDL EN ENB D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B}
-V 1 [expr {$pm_x2 + 0.75}] [expr {$tie_y1 + 0.35}] [expr {$pm_x2 + 1.05}] [expr {$tie_y1 + 0.65}]
-tap pins VDDL [expr {$pm_x2 + 0.9}] [expr {$tie_y1 + 0.35}] 0.3
-foreach {gn xg yg} $swgates { tap pins $gn $xg $yg 0.3 }
-# The rails' VSS joins the VSS rail of the row at the block's west end; the TAIL bus spans the units.
-set vssx [expr {$sw_x1 - 2.6}]
-M 2 [expr {$vssx - 0.2}] [expr {$vss_y1 + 0.5}] [expr {$vssx + 0.2}] [lindex [rail dac VSS] 1]
-V 1 [expr {$vssx - 0.2}] [expr {$vss_y1 + 0.5}] [expr {$vssx + 0.2}] [expr {$vss_y2 - 0.5}]
-V 2 [expr {$vssx - 0.2}] {*}[list [lindex [rail dac VSS] 0]] [expr {$vssx + 0.2}] [lindex [rail dac VSS] 1]
-band_draw dac [dict create VSS [list [expr {$vssx - 0.2}]]]
-band_draw pins
-# VSS rail (metal1) with its substrate tie strip, under the units, MD and the switches (LU.b: every N+ of row A is
-# within 20 um of it).
-set vss_xw [expr {$vssx - 1.0}]
-M 1 $vss_xw $vss_y1 [expr {$dac_x2 + 1.0}] $vss_y2
-ptap [expr {$vss_xw + 0.3}] [expr {$vss_y1 + 1.35}] [expr {$dac_x2 + 0.7}] [expr {$vss_y1 + 1.65}]
-# TAIL bus: metal2 and metal3 joined by a via2 field, 4 um tall, over the whole row (wide metal: the pair's and the
-# DAC's current, ~8 mA at full scale).
+# VSS rail (metal1) with its substrate tie strip under the units and MR (LU.b: every N+ of row A is within 20 um of
+# it), and the TAIL bus: metal2 and metal3 joined by a via2 field, 4 um tall (the pair's and the DAC's current, ~8 mA
+# at full scale), both out to the Ctail units at the row's ends.
+set ct_cell $C(ct)
+lassign [capsize $ct_cell $P(ct_nx) $P(ct_ny)] ct_aw ct_ah
+set ctx1 [expr {$dac_x2 + 3.5}]                      ;# east Ctail array, west edge (the west one mirrors it)
+set ctx2 [expr {$ctx1 + $ct_aw}]
+M 1 [expr {-$ctx1 + 1.0}] $vss_y1 [expr {$ctx1 - 1.0}] $vss_y2
+ptap [expr {$rowA_x1 + 0.3}] [expr {$vss_y1 + 1.35}] [expr {$dac_x2 + 0.7}] [expr {$vss_y1 + 1.65}]
+M 2 [expr {-$ctx1 + 3.0}] $tail_y1 [expr {$ctx1 - 3.0}] $tail_y2
+M 3 [expr {-$ctx1 + 3.0}] $tail_y1 [expr {$ctx1 - 3.0}] $tail_y2
 V 2 $dac_x1 $tail_y1 $dac_x2 $tail_y2
-foreach n {VDDL EN ENB D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B} {
-    lassign [rail pins $n] y1 y2
-    pin $n metal3 [expr {[lindex $::RAILX(pins,$n) 0] + 0.2}] [expr {($y1 + $y2) / 2.0}]
+pin VSS metal1 [expr {-$ctx1 + 1.2}] [expr {($vss_y1 + $vss_y2) / 2.0}]
+
+# ---- Ctail: 2 units at each end of the TAIL bus, stacked below it, mirror images, so the 2 f0 current of the tail
+# node has the same short path to either half; top plates by TopMetal2 straight up to a drop on the bus, bottom
+# plates (one metal5 piece a side) by a metal5 tab onto the VSS rail's end.
+set ct_y2 [expr {$tail_y1 - 1.5}]
+set ct_y1 [expr {$ct_y2 - $ct_ah}]
+foreach sx {-1 1} {
+    set x0 [expr {$sx > 0 ? $ctx1 : -$ctx2}]
+    lassign [caparray CT[expr {$sx > 0 ? "E" : "W"}] $ct_cell $P(ct_nx) $P(ct_ny) $x0 $ct_y1] cs obox
+    set ym [capmesh $cs]
+    set xs [lmap c $cs {lindex $c 0}]
+    set cx [expr {$sx > 0 ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
+    set ytb [expr {($tail_y1 + $tail_y2) / 2.0}]
+    M 7 [expr {$cx - 1.5}] $ym [expr {$cx + 1.5}] $ytb
+    set xb [expr {$sx * ($ctx1 - 4.5)}]
+    M 7 [expr {min($cx, $xb) - 1.5}] [expr {$ytb - 1.5}] [expr {max($cx, $xb) + 1.5}] [expr {$ytb + 1.5}]
+    drop $xb $ytb 3
+    # bottom plate tab west (east) of the column onto the VSS rail, its via stack 1.3 um outside the plate
+    set xt [expr {$sx * ($ctx1 - 1.3)}]
+    M 5 [expr {$sx > 0 ? $xt - 0.5 : $xt + 0.5}] [expr {$vss_y1 + 0.3}] [expr {$sx > 0 ? $ctx1 + 1.0 : -$ctx1 - 1.0}] [expr {$vss_y2 - 0.3}]
+    stack 1 5 [expr {$xt - 0.3}] [expr {$vss_y1 + 0.5}] [expr {$xt + 0.3}] [expr {$vss_y2 - 0.5}]
+    M 4 [expr {$xt - 0.5}] [expr {$vss_y1 + 0.4}] [expr {$xt + 0.5}] [expr {$vss_y2 - 0.4}]
+    book4 [expr {$xt - 0.5}] [expr {$xt + 0.5}] $vss_y1 $vss_y2 "ctail vss"
 }
-lassign [rail dac IREF] y1 y2
-pin IREF metal3 [expr {[lindex $::RAILX(dac,IREF) 0] + 0.2}] [expr {($y1 + $y2) / 2.0}]
-pin VSS metal1 [expr {$vss_xw + 0.2}] [expr {($vss_y1 + $vss_y2) / 2.0}]
 
 # ================================================================================================================
-# Row B: the pair as a common-centroid quad A B B A (M1A M2A M2B M1B) in one row, with a dummy at each end, so that a
-# gradient along the row cancels between M1 and M2 and every half sees the same neighbours. Drains go north to
-# their collectors, sources south across the substrate tie strip to the TAIL bus; the gate bars end in tabs at both
-# ends of every half, so both nets' gates are fed alike.
+# Row B: the pair as a common-centroid quad A B B A (M1A M2A M2B M1B), each quarter pair_m separate devices of two
+# fingers, with a dummy at each end, so that a gradient along the row cancels between M1 and M2 and every quarter
+# sees the same neighbours. Each device: drain (middle column) north to its quarter's collector, sources south
+# across the substrate tie strip to the TAIL bus, its own gate contact on the outer column away from the quad's
+# centre (mirror images about x = 0) up to its gate rail.
 # ================================================================================================================
 set quad {M1A A M2A B M2B B M1B A}
-if {[llength $quad] != 8 || [lsort [lmap {n s} $quad {set s}]] ne {A A B B}} { error "the quad must be four halves, two A, two B" }
+if {[llength $quad] != 8 || [lsort [lmap {n s} $quad {set s}]] ne {A A B B}} { error "the quad must be four quarters, two A, two B" }
 set pcol [dict get $G(pair) ncol]
 set pspan [expr {($pcol - 1) * [dict get $G(pair) pitch]}]
 set pdiff [expr {$pspan + 0.30}]
-set ppitch [expr {$pdiff + $P(pair_gap)}]
+set qw [expr {($P(pair_m) - 1) * $P(pair_dpitch) + $pdiff}]      ;# a quarter's width, diffusion to diffusion
+set qpitch [expr {$qw + $P(pair_qgap)}]
 set dcol [dict get $G(pdum) ncol]
 set ddiff [expr {($dcol - 1) * [dict get $G(pdum) pitch] + 0.30}]
 set ptie_y1 [expr {$tail_y2 + 1.0}]
@@ -436,33 +691,39 @@ band pair [expr {$pyg + 0.9}] 1 {G1 G2}
 set col_y1 [expr {$pyg + 2.7}]; set col_y2 [expr {$col_y1 + 3.0}]       ;# drain collectors (metal3)
 set br_y1 [expr {$col_y2 + 1.0}]; set br_y2 [expr {$br_y1 + 3.0}]      ;# LP bridge (metal4)
 set k 0
-set xs_all {}
+set ndev 0
 foreach {name side} $quad {
-    set ox [expr {($k - 1.5) * $ppitch}]
-    place $C(pair) $ox $poy $name
+    set qx1 [expr {($k - 2) * $qpitch + $P(pair_qgap) / 2.0}]       ;# quarter's west diffusion edge
     set net [expr {$side eq "A" ? "G1" : "G2"}]
-    set c0 [colx $G(pair) $ox 0]; set cN [colx $G(pair) $ox [expr {$pcol - 1}]]
-    for {set c 0} {$c < $pcol} {incr c} {
-        set x [colx $G(pair) $ox $c]
-        if {$c % 2} {
-            M 2 [expr {$x - 0.1}] [expr {$tail_y2 - 0.5}] [expr {$x + 0.1}] $pyc
-        } else {
-            M 2 [expr {$x - 0.1}] $pyc [expr {$x + 0.1}] $col_y2
-            V 2 [expr {$x - 0.1}] [expr {$col_y1 + 0.2}] [expr {$x + 0.1}] [expr {$col_y2 - 0.2}]
+    set dxs {}
+    for {set j 0} {$j < $P(pair_m)} {incr j} {
+        set xc [expr {$qx1 + $pdiff / 2.0 + $j * $P(pair_dpitch)}]
+        set ox [expr {$xc - [dict get $G(pair) x0] - $pspan / 2.0}]
+        place $C(pair) $ox $poy ${name}_$j
+        incr ndev
+        for {set c 0} {$c < $pcol} {incr c} {
+            set x [colx $G(pair) $ox $c]
+            if {$c % 2 == 0} {
+                M 2 [expr {$x - 0.1}] [expr {$tail_y2 - 0.5}] [expr {$x + 0.1}] $pyc
+            } else {
+                M 2 [expr {$x - 0.1}] $pyc [expr {$x + 0.1}] $col_y2
+                V 2 [expr {$x - 0.1}] [expr {$col_y1 + 0.2}] [expr {$x + 0.1}] [expr {$col_y2 - 0.2}]
+                lappend dxs $x
+            }
         }
+        # Gate contact on the outer column away from x = 0.
+        set cg [expr {$xc < 0 ? 0 : $pcol - 1}]
+        set xg [colx $G(pair) $ox $cg]
+        gatevia $xg $pyg
+        tap pair $net $xg [expr {$pyg - 0.03}] 0.3
     }
-    # Gate tabs at both ends: metal1 past the end drain, via, metal2 stub to the gate rail.
-    M 1 [expr {$c0 - 0.65}] [expr {$pyg - 0.08}] $c0 [expr {$pyg + 0.08}]
-    M 1 $cN [expr {$pyg - 0.08}] [expr {$cN + 0.65}] [expr {$pyg + 0.08}]
-    gatevia [expr {$c0 - 0.5}] $pyg
-    gatevia [expr {$cN + 0.5}] $pyg
-    tap pair $net [expr {$c0 - 0.5}] [expr {$pyg - 0.03}] 0.3
-    tap pair $net [expr {$cN + 0.5}] [expr {$pyg - 0.03}] 0.3
-    set PX($name) [list $c0 $cN $ox]
+    set PX($name) [list [tcl::mathfunc::min {*}$dxs] [tcl::mathfunc::max {*}$dxs] [expr {$qx1 + $qw / 2.0}]]
     incr k
 }
+if {$ndev != 4 * $P(pair_m)} { error "the pair has $ndev devices, not [expr {4 * $P(pair_m)}]" }
+puts "core.tcl pair: $ndev devices of $P(pair_nf) fingers, each with its own gate contact"
 # Dummies: all terminals on VSS through a metal1 sheet down to the tie strip.
-set qx2 [expr {1.5 * $ppitch + $pdiff / 2.0}]
+set qx2 [expr {2 * $qpitch - $P(pair_qgap) / 2.0}]
 set dumx [expr {$qx2 + $P(pair_dum_gap) + $ddiff / 2.0}]
 foreach {nm sx} [list pdumW -1 pdumE 1] {
     set ox [expr {$sx * $dumx - ([dict get $G(pdum) x0] + ($dcol - 1) * [dict get $G(pdum) pitch] / 2.0)}]
@@ -471,7 +732,7 @@ foreach {nm sx} [list pdumW -1 pdumE 1] {
 }
 set qxe [expr {$dumx + $ddiff / 2.0}]
 # Substrate tie strip under the quad (LU.b: the quad's N+ is within 11 um of it), joined to VSS below by two
-# metal2 straps past the quad's ends, mirror images.
+# metal4 straps past the quad's ends, mirror images.
 ptap [expr {-$qxe}] $ptie_y1 $qxe [expr {$ptie_y1 + 0.5}] 1
 # Drain collectors and the LP bridge.
 lassign $PX(M1A) a1 a1e a1x; lassign $PX(M2A) b1 - -; lassign $PX(M2B) - b2e -; lassign $PX(M1B) a2 a2e a2x
@@ -483,30 +744,35 @@ foreach xa [list $a1x $a2x] {
     V 3 [expr {$xa - 1.3}] [expr {$br_y1 + 0.2}] [expr {$xa + 1.3}] [expr {$br_y2 - 0.2}]
 }
 M 4 [expr {$a1x - 1.5}] $br_y1 [expr {$a2x + 1.5}] $br_y2
+book4 [expr {$a1x - 1.5}] [expr {$a2x + 1.5}] $br_y1 $br_y2 "LP bridge"
 # LP and LN leave the quad as mirror images: metal5 straps at -dx (LP, from the bridge) and +dx (LN, from the B
-# collector), then TopMetal1 straps west to CC2's top plate (LP) and east to CC1's (LN).
+# collector), then TopMetal2 straps west to CC2's plates (LP) and east to CC1's (LN).
 set dx 6.0
 set tm_y1 [expr {$br_y2 + 1.0}]; set tm_y2 [expr {$tm_y1 + 4.0}]
 stack 3 5 [expr {$dx - 1.5}] [expr {$col_y1 + 0.2}] [expr {$dx + 1.5}] [expr {$col_y2 - 0.2}]
+M 4 [expr {$dx - 1.5}] [expr {$col_y1 + 0.2}] [expr {$dx + 1.5}] [expr {$col_y2 - 0.2}]
 M 5 [expr {$dx - 1.5}] [expr {$col_y1 + 0.2}] [expr {$dx + 1.5}] $tm_y2
 V 4 [expr {-$dx - 1.5}] [expr {$br_y1 + 0.2}] [expr {-$dx + 1.5}] [expr {$br_y2 - 0.2}]
 M 5 [expr {-$dx - 1.5}] [expr {$br_y1 + 0.2}] [expr {-$dx + 1.5}] $tm_y2
 foreach sx {-1 1} {
     V 5 [expr {$sx * $dx - 1.0}] [expr {$tm_y1 + 0.5}] [expr {$sx * $dx + 1.0}] [expr {$tm_y2 - 0.5}]
 }
-# Gate rails: mirror images of each other, each over the whole quad; G1 leaves east to CC1, G2 west to CC2.
+# Gate rails: each over the whole quad; G1 leaves east to CC1, G2 west to CC2.
 set xge [expr {$qxe + 2.0}]
-band_draw pair [dict create G1 [list [expr {-$xge + 2.0}] $xge] G2 [list [expr {-$xge}] [expr {$xge - 2.0}]]]
+lappend SPAN(pair,G1) [expr {-$xge + 2.0}] $xge
+lappend SPAN(pair,G2) [expr {-$xge}] [expr {$xge - 2.0}]
+band_draw pair
 # Rb beside the exits, vertical, their G ends at the rails' height, VB at the top.
 set rbx [expr {$xge + 1.6}]
 lassign [lab $C(rb) R2] - rb_yb
 lassign [lab $C(rb) R1] - rb_yt
-set cc_half [expr {$P(cc_w) / 2.0 + 0.6}]
-set ccx [expr {$rbx + 4.0 + $cc_half}]
+lassign [capsize $C(cc) $P(cc_nx) $P(cc_ny)] cc_aw cc_ah
+set ccx1 [expr {$rbx + 4.0}]                          ;# CC1's west edge; CC2 mirrors it
 set cc_y1 [expr {$tail_y2 + 2.0}]
-set ccy [expr {$cc_y1 + $cc_half}]
-place $C(cc) $ccx $ccy CC1
-place $C(cc) [expr {-$ccx}] $ccy CC2
+lassign [caparray CC1 $C(cc) $P(cc_nx) $P(cc_ny) $ccx1 $cc_y1] cs1 ob1
+lassign [caparray CC2 $C(cc) $P(cc_nx) $P(cc_ny) [expr {-$ccx1 - $cc_aw}] $cc_y1] cs2 ob2
+capmesh $cs1
+capmesh $cs2
 # Both Rb at the same height (their G ends at G1's rail height), so that VB meets them alike.
 lassign [rail pair G1] y1 y2
 set roy [expr {($y1 + $y2) / 2.0 - $rb_yb}]
@@ -516,158 +782,254 @@ foreach {sx net rname} {1 G1 RB1 -1 G2 RB2} {
     set ym [expr {($y1 + $y2) / 2.0}]
     set xe [expr {$sx * $xge}]
     stack 3 5 [expr {$xe - 0.6}] $y1 [expr {$xe + 0.6}] $y2
-    # metal5 from the rail's end over Rb's G end to the cap's bottom plate.
-    M 5 [expr {$xe - $sx * 0.6}] [expr {$ym - 1.0}] [expr {$sx * ($ccx - $cc_half + 1.0)}] [expr {$ym + 1.0}]
+    # metal5 from the rail's end over Rb's G end onto the array's bottom plate.
+    M 5 [expr {$xe - $sx * 0.6}] [expr {$ym - 1.0}] [expr {$sx * ($ccx1 + 1.0)}] [expr {$ym + 1.0}]
     set rx [expr {$sx * $rbx}]
     place $C(rb) $rx $roy $rname
     set yr [expr {$roy + $rb_yb}]
     stack 2 5 [expr {$rx - 0.3}] [expr {$yr - 0.3}] [expr {$rx + 0.3}] [expr {$yr + 0.3}]
-    stack 2 4 [expr {$rx - 0.3}] [expr {$vb_y - 0.3}] [expr {$rx + 0.3}] [expr {$vb_y + 0.3}]
+    V 2 [expr {$rx - 0.3}] [expr {$vb_y - 0.3}] [expr {$rx + 0.3}] [expr {$vb_y + 0.3}]
 }
-# VB rail (metal4) across the top between both Rb.
-M 4 [expr {-$rbx - 2.5}] [expr {$vb_y - 0.5}] [expr {$rbx + 0.3}] [expr {$vb_y + 0.5}]
-set vbx [expr {-$rbx - 2.0}]
-# TopMetal2 straps to the caps' top plates (LP west to CC2, LN east to CC1), landing inside each plate.
-set ccin [expr {$ccx - $P(cc_w) / 2.0 + 0.2}]
+# VB rail (metal3) across the top between both Rb.
+band rb [expr {$vb_y - 0.25}] 1 {VB}
+lappend SPAN(rb,VB) [expr {-$rbx - 0.3}] [expr {$rbx + 0.3}]
+# TopMetal2 straps from the exits to the arrays' meshes (LP west to CC2, LN east to CC1), on the arrays' west
+# (east) column.
 set tmy [expr {($tm_y1 + $tm_y2) / 2.0}]
-foreach sx {-1 1} {
+foreach sx {-1 1} cs [list $cs2 $cs1] {
     M 6 [expr {$sx * $dx - 1.5}] $tm_y1 [expr {$sx * $dx + 1.5}] $tm_y2
     tv2 [expr {$sx * $dx}] $tmy
-    tv2 [expr {$sx * ($ccin + 6.0)}] $tmy
-    M 7 [expr {$sx * $dx}] [expr {$tmy - 1.5}] [expr {$sx * ($ccin + 6.0)}] [expr {$tmy + 1.5}]
+    set xs [lmap c $cs {lindex $c 0}]
+    set xin [expr {$sx > 0 ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
+    M 7 [expr {$sx * $dx}] [expr {$tmy - 1.5}] $xin [expr {$tmy + 1.5}]
 }
-pin LN metal7 [expr {$ccin + 6.0}] $tmy
-pin LP metal7 [expr {-$ccin - 6.0}] $tmy
+pin LN metal7 [expr {$dx + 3.0}] $tmy
+pin LP metal7 [expr {-$dx - 3.0}] $tmy
 # VSS straps from the tie strip down to the row's VSS rail past the quad's ends (metal4 over the TAIL bus, the
-# gate rails and the units), mirror images.
+# gate rails and the units), mirror images; they go on up to the gate bias block's VSS rail.
+set vssx [expr {$qxe + 0.8}]
 foreach sx {-1 1} {
-    set xv [expr {$sx * ($qxe + 0.8)}]
+    set xv [expr {$sx * $vssx}]
     M 1 [expr {min($xv - 0.4, $sx * $qxe)}] $ptie_y1 [expr {max($xv + 0.4, $sx * $qxe)}] [expr {$ptie_y1 + 0.5}]
     stack 1 4 [expr {$xv - 0.4}] $ptie_y1 [expr {$xv + 0.4}] [expr {$ptie_y1 + 0.5}]
-    M 4 [expr {$xv - 0.4}] [expr {$vss_y1 + 0.5}] [expr {$xv + 0.4}] [expr {$ptie_y1 + 0.5}]
     stack 1 4 [expr {$xv - 0.4}] [expr {$vss_y1 + 0.5}] [expr {$xv + 0.4}] [expr {$vss_y2 - 0.5}]
 }
 
 # ================================================================================================================
-# Row 0: the gate bias (west), CV under the VB strap, Ctail under the DAC row's centre (its top plate straight up
-# to the TAIL bus, its bottom plate straight up to the VSS rail: the shortest loop for the 2 f0 current).
+# Gate bias, above the quad between the Rb: its replica MR (one pair finger as a diode) near the pair's centre, so
+# it tracks the pair's local threshold; the range switches MSH/MSL in one NWell on VDD; the band; the resistor
+# rows; CV (2 x 2 units) east of them. VB joins the Rb's VB rail by a link.
 # ================================================================================================================
-band gb -1.5 -1 {VSS VDD TAPL TAPH REP VBS VB}
-set gb_bot [lindex [rail gb VB] 0]
-set res_top [expr {$gb_bot - 1.0}]
-set cv_half [expr {$P(cv_w) / 2.0 + 0.6}]
-set cvx $vbx
-set cvy [expr {$res_top - 5.8 - $cv_half}]
-place $C(cv) $cvx $cvy CV
-# Resistors, west of CV: one row, tops aligned under the band, the string R1-R2-R3 together between dummies (equal
-# neighbours for the divider's ratio, alpha), then RF and RV.
-set nres [expr {[llength $GRES] / 4}]
-set devx [expr {$cvx - $cv_half - 2.0}]            ;# east end of the bias devices
-set rx [expr {$devx - 12.0 - ($nres - 1) * $P(res_pitch)}]
-foreach {name lk bnet tnet} $GRES {
-    set cell $C(res,$name)
-    lassign [lab $cell R1] - yt
-    lassign [lab $cell R2] - yb
-    set oy [expr {$res_top - $yt}]
-    place $cell $rx $oy $name
-    tap gb $tnet $rx $res_top
-    set ybot [expr {$oy + $yb}]
-    M 2 [expr {$rx - 0.18}] [expr {$ybot - 0.18}] [expr {$rx + 0.9}] [expr {$ybot + 0.18}]
-    tap gb $bnet [expr {$rx + 0.8}] $ybot
-    set rx [expr {$rx + $P(res_pitch)}]
-}
-# MR, the replica (one pair finger as a diode): gate to drain on metal1, drain and source north to the band.
+set gb_r_top [expr {$vb_y + 2.5}]                         ;# top resistor row's centre
+set gbnets {VB VBS REP TAPH TAPL VDD VSS}
+set gb_y0 [expr {$gb_r_top + 1.6}]
+band gb $gb_y0 1 $gbnets
+lassign [bandspan gb] - gb_top
+set gbx0 [expr {-$rbx + 4.0}]
+set rr [resrows gb $GBRES $gbx0 $gb_r_top]
+set gb_res_x2 [lindex $rr 1]
+# devices above the band: S/D down to it, gates up to the range rails.
+set gdev_y1 [expr {$gb_top + 1.4}]                        ;# diffusion bottoms
 set grep [mosgeo $C(rep) 1]
-set mrx [expr {$devx - 9.0}]
-set mroy [expr {$res_top - 1.0 - 0.5 - [dict get $grep yg]}]
-place $C(rep) $mrx $mroy MR
-set xd [colx $grep $mrx 0]; set xs [colx $grep $mrx 1]
-set yg [expr {$mroy + [dict get $grep yg]}]; set yc [expr {$mroy + [dict get $grep yc]}]
-M 1 [expr {$xd - 0.15}] [expr {$yg - 0.35}] $mrx [expr {$yg + 0.08}]
+# between R2 and RF's east heads: no resistor head stub comes up under these devices
+set mrhx [expr {$gbx0 + 24.0}]
+set mrhoy [expr {$gdev_y1 + $P(rep_w) / 2.0 - [dict get $grep yc]}]
+place $C(rep) $mrhx $mrhoy MRH
+set xd [colx $grep $mrhx 0]; set xs [colx $grep $mrhx 1]
+set yg [expr {$mrhoy + [dict get $grep yg]}]; set yc [expr {$mrhoy + [dict get $grep yc]}]
+# diode: gate bar to drain on metal1
+M 1 [expr {$xd - 0.15}] [expr {$yg - 0.35}] $mrhx [expr {$yg + 0.08}]
 tap gb REP $xd $yc
 tap gb VSS $xs $yc
-# Substrate tie beside MR.
-set t1 [expr {$mrx + 1.6}]
-ptap $t1 [expr {$yc - 4.0}] [expr {$t1 + 0.3}] [expr {$yc + 4.0}] 1
-V 1 [expr {$t1 - 0.05}] [expr {$yc + 3.4}] [expr {$t1 + 0.35}] [expr {$yc + 3.9}]
-tap gb VSS [expr {$t1 + 0.15}] [expr {$yc + 3.4}] 0.4
-# Range switches MSH, MSL (hv pmos, well on VDD), turned over so that the gates face south to the RH/RL pins and
-# the drains and sources go north to the band.
+# substrate tie beside MR
+set t1 [expr {$mrhx + 2.0}]
+ptap $t1 $gdev_y1 [expr {$t1 + 0.3}] [expr {$gdev_y1 + $P(rep_w)}] 1
+V 1 [expr {$t1 - 0.05}] [expr {$gdev_y1 + 0.2}] [expr {$t1 + 0.35}] [expr {$gdev_y1 + 0.7}]
+tap gb VSS [expr {$t1 + 0.15}] [expr {$gdev_y1 + 0.2}] 0.4
+# MSH, MSL: gates up to RL, RH
 set gsw [mosgeo $C(swp) 1]
 set k 0
+band rng [expr {$gdev_y1 + $P(swp_w) + 2.0}] 1 {RL RH}
 foreach {name gnet snet} {MSH RL TAPH MSL RH TAPL} {
-    set ox [expr {$devx - 4.5 + $k * 3.0}]
-    set oy [expr {$res_top - 3.0 + [dict get $gsw yc]}]
-    place $C(swp) $ox $oy $name 180
-    # Turned over: columns and gate mirror through the origin.
-    set xdd [expr {$ox - [dict get $gsw x0]}]; set xss [expr {$xdd - [dict get $gsw pitch]}]
-    set yc [expr {$oy - [dict get $gsw yc]}]; set yg [expr {$oy - [dict get $gsw yg]}]
+    set ox [expr {$mrhx + 6.0 + $k * 3.0}]
+    set oy [expr {$gdev_y1 + $P(swp_w) / 2.0 - [dict get $gsw yc]}]
+    place $C(swp) $ox $oy $name
+    set xdd [colx $gsw $ox 0]; set xss [colx $gsw $ox 1]
+    set yc [expr {$oy + [dict get $gsw yc]}]; set yg [expr {$oy + [dict get $gsw yg]}]
     tap gb VBS $xdd $yc
     tap gb $snet $xss $yc
-    gatevia [expr {($xdd + $xss) / 2.0}] $yg -1
-    lappend msg $gnet [expr {($xdd + $xss) / 2.0}] [expr {$yg + 0.03}]
-    set sw_yc $yc; set sw_yg $yg
+    set xg [expr {($xdd + $xss) / 2.0}]
+    gatevia $xg $yg
+    tap rng $gnet $xg [expr {$yg - 0.03}] 0.3
     incr k
 }
-# NWell over both switches with its n-tap strip between them, tied to VDD.
-set nwx1 [expr {$devx - 4.5 - 1.6}]; set nwx2 [expr {$devx - 1.5 + 1.6}]
-R nwell $nwx1 [expr {$sw_yg - 1.2}] $nwx2 [expr {$sw_yc + 1.6}]
-set ntx [expr {$devx - 3.0}]
-ntap [expr {$ntx - 0.5}] [expr {$sw_yc - 0.8}] [expr {$ntx + 0.5}] [expr {$sw_yc + 0.7}] 1
-V 1 [expr {$ntx - 0.15}] [expr {$sw_yc + 0.2}] [expr {$ntx + 0.15}] [expr {$sw_yc + 0.6}]
-tap gb VDD $ntx [expr {$sw_yc + 0.2}] 0.3
-band rng [expr {$sw_yg - 1.6}] -1 {RH RL}
-foreach {gn xg yg} $msg { tap rng $gn $xg $yg 0.3 }
-# CV: top plate (VB) by a TopMetal1 tab to a via stack under the band, which the VB strap (metal4) from Rb lands
-# on; bottom plate (VSS) by a metal5 tab north to the VSS rail.
-set cvtop [expr {$cvy + $P(cv_w) / 2.0 - 0.2}]
-set sty1 [expr {$res_top - 3.7}]; set sty2 [expr {$res_top - 0.7}]
-tv2 $vbx [expr {$cvtop - 4.0}]
-tv2 $vbx [expr {($sty1 + $sty2) / 2.0}]
-M 7 [expr {$vbx - 1.5}] [expr {$cvtop - 4.0}] [expr {$vbx + 1.5}] [expr {($sty1 + $sty2) / 2.0}]
-M 6 [expr {$vbx - 1.5}] [expr {$sty1 - 0.4}] [expr {$vbx + 1.5}] [expr {$sty2 + 0.4}]
-M 5 [expr {$vbx - 1.5}] $sty1 [expr {$vbx + 1.5}] $sty2
-V 5 [expr {$vbx - 1.0}] [expr {$sty1 + 0.1}] [expr {$vbx + 1.0}] [expr {$sty2 - 0.1}]
-stack 2 5 [expr {$vbx - 1.0}] [expr {$sty1 + 0.1}] [expr {$vbx + 1.0}] [expr {$sty2 - 0.1}]
-M 4 [expr {$vbx - 0.5}] [expr {$sty1 + 0.1}] [expr {$vbx + 0.5}] [expr {$vb_y + 0.5}]
-tap gb VB [expr {$vbx - 0.8}] [expr {$sty2 - 0.1}] 0.3
-set cvvx [expr {$cvx + $cv_half - 4.0}]
-M 5 [expr {$cvvx - 1.5}] [expr {$cvy + $cv_half - 1.0}] [expr {$cvvx + 1.5}] [expr {$vss_y2 - 0.5}]
-stack 1 5 [expr {$cvvx - 1.5}] [expr {$vss_y1 + 0.5}] [expr {$cvvx + 1.5}] [expr {$vss_y2 - 0.5}]
-# Ctail.
-set ct_half [expr {$P(ct_w) / 2.0 + 0.6}]
-set ctx [expr {$cvx + $cv_half + 2.5 + $ct_half}]
-set cty [expr {$vss_y1 - 1.5 - $ct_half}]
-place $C(ct) $ctx $cty CT
-set cttop [expr {$cty + $P(ct_w) / 2.0 - 0.2}]
-foreach xx [list [expr {$ctx - 2.0}] [expr {$ctx + 2.0}]] {
-    tv2 $xx [expr {$cttop - 4.0}]
-    tv2 $xx [expr {($tail_y1 + $tail_y2) / 2.0}]
+# NWell over both switches with an hv n-tap strip east of them, tied to VDD.
+set nwx1 [expr {$mrhx + 6.0 - 1.6}]; set nwx2 [expr {$mrhx + 9.0 + 3.2}]
+R nwell $nwx1 [expr {$gdev_y1 - 1.0}] $nwx2 [expr {$gdev_y1 + $P(swp_w) + 1.2}]
+set ntx [expr {$mrhx + 9.0 + 2.0}]
+ntap [expr {$ntx - 0.3}] [expr {$gdev_y1 - 0.2}] [expr {$ntx + 0.3}] [expr {$gdev_y1 + $P(swp_w) + 0.2}] 1
+V 1 [expr {$ntx - 0.15}] [expr {$gdev_y1 - 0.1}] [expr {$ntx + 0.15}] [expr {$gdev_y1 + 0.3}]
+tap gb VDD $ntx [expr {$gdev_y1 - 0.1}] 0.3
+# CV east of the resistor rows: top plate (VB) by its mesh and a drop onto the band's VB rail, bottom plate (VSS)
+# by a metal5 tab and via stack onto the band's VSS rail west of the array.
+set cvx1 [expr {max($gb_res_x2, $mrhx + 16.0) + 3.0}]
+set cvy1 [expr {$gb_r_top - 1.0}]
+lassign [caparray CV $C(cv) $P(cv_nx) $P(cv_ny) $cvx1 $cvy1] csv obv
+set ymv [capmesh $csv]
+lassign [rail gb VB] y1 y2
+set xvb [expr {$cvx1 - 3.0}]
+M 7 [expr {$xvb - 1.5}] $ymv [expr {[lindex $csv 0 0] + 1.5}] [expr {$ymv + 3.0}]
+M 7 [expr {$xvb - 1.5}] [expr {($y1 + $y2) / 2.0}] [expr {$xvb + 1.5}] [expr {$ymv + 3.0}]
+drop $xvb [expr {($y1 + $y2) / 2.0}] 3
+lappend SPAN(gb,VB) [expr {$xvb - 0.3}] [expr {$xvb + 0.3}]
+lassign [rail gb VSS] y1 y2
+set xcv [expr {$cvx1 - 1.4}]
+M 5 [expr {$xcv - 0.5}] [expr {$y1 - 0.2}] [expr {$cvx1 + 1.0}] [expr {$y2 + 0.2}]
+stack 3 5 [expr {$xcv - 0.3}] $y1 [expr {$xcv + 0.3}] $y2
+M 4 [expr {$xcv - 0.5}] [expr {$y1 - 0.2}] [expr {$xcv + 0.5}] [expr {$y2 + 0.2}]
+book4 [expr {$xcv - 0.5}] [expr {$xcv + 0.5}] [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] "cv vss"
+lappend SPAN(gb,VSS) [expr {$xcv - 0.3}] [expr {$xcv + 0.3}]
+# gate bias VSS down to the quad's tie strip: one metal4 line a side over the dummies, mirror images, with a via
+# stack onto the strip; the pair's VSS straps below the strip take it on to the row's VSS rail.
+foreach sx {-1 1} {
+    set xv [expr {$sx * $vssx}]
+    M 4 [expr {$xv - 0.4}] [expr {$vss_y1 + 0.5}] [expr {$xv + 0.4}] [expr {$ptie_y1 + 0.5}]
+    book4 [expr {$xv - 0.4}] [expr {$xv + 0.4}] $vss_y1 [expr {$ptie_y1 + 0.5}] "pair vss strap"
+    set xl [expr {$sx * ($qxe - 1.2)}]
+    lassign [rail gb VSS] y1 y2
+    M 4 [expr {$xl - 0.2}] $ptie_y1 [expr {$xl + 0.2}] $y2
+    stack 1 4 [expr {$xl - 0.2}] $ptie_y1 [expr {$xl + 0.2}] [expr {$ptie_y1 + 0.5}]
+    V 3 [expr {$xl - 0.2}] $y1 [expr {$xl + 0.2}] $y2
+    book4 [expr {$xl - 0.2}] [expr {$xl + 0.2}] $ptie_y1 $y2 "gb vss"
+    lappend SPAN(gb,VSS) [expr {$xl - 0.2}] [expr {$xl + 0.2}]
 }
-M 7 [expr {$ctx - 3.5}] [expr {$cttop - 5.5}] [expr {$ctx + 3.5}] [expr {($tail_y1 + $tail_y2) / 2.0 + 1.5}]
-M 6 [expr {$ctx - 3.5}] [expr {$tail_y1 - 0.3}] [expr {$ctx + 3.5}] [expr {$tail_y2 + 0.3}]
-M 5 [expr {$ctx - 3.5}] [expr {$tail_y1 + 0.3}] [expr {$ctx + 3.5}] [expr {$tail_y2 - 0.3}]
-stack 3 5 [expr {$ctx - 3.0}] [expr {$tail_y1 + 0.4}] [expr {$ctx + 3.0}] [expr {$tail_y2 - 0.4}]
-V 5 [expr {$ctx - 3.0}] [expr {$tail_y1 + 0.5}] [expr {$ctx + 3.0}] [expr {$tail_y2 - 0.5}]
-foreach xx [list [expr {$ctx - 20.0}] [expr {$ctx + 20.0}]] {
-    M 5 [expr {$xx - 3.0}] [expr {$cty + $ct_half - 1.0}] [expr {$xx + 3.0}] [expr {$vss_y2 - 0.5}]
-    stack 1 5 [expr {$xx - 3.0}] [expr {$vss_y1 + 0.5}] [expr {$xx + 3.0}] [expr {$vss_y2 - 0.5}]
-}
-# The band's VSS joins the VSS rail above at its east end.
-band_draw gb [dict create VB [list [expr {$vbx + 0.3}]]]
+link VB {rb gb}
+band_draw rb
+band_draw gb
 band_draw rng
-set xv [expr {[lindex $::RAILX(gb,VSS) 1] + 0.5}]
-M 3 [lindex $::RAILX(gb,VSS) 1] {*}[list [lindex [rail gb VSS] 0]] [expr {$xv + 0.4}] [lindex [rail gb VSS] 1]
-stack 1 3 [expr {$xv - 0.4}] [lindex [rail gb VSS] 0] [expr {$xv + 0.4}] [lindex [rail gb VSS] 1]
-M 1 [expr {$xv - 0.4}] [lindex [rail gb VSS] 0] [expr {$xv + 0.4}] [expr {$vss_y1 + 0.5}]
-foreach n {VDD} {
-    lassign [rail gb $n] y1 y2
-    pin $n metal3 [expr {[lindex $::RAILX(gb,$n) 0] + 0.2}] [expr {($y1 + $y2) / 2.0}]
+railpin gb VDD
+railpin rng RH
+railpin rng RL
+
+# ================================================================================================================
+# Row C: the tail row below the DAC row: gates up to band tg (under the VSS rail), sources and drains down to band
+# ts. The line driver M6 taps GE straight into the rail that runs under every unit: the shortest gate-line wiring.
+# ================================================================================================================
+set tgnets {GE GM IREF VSS EN ENB D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B DD N1 NM XR XRS XS K KB}
+band tg [expr {$vss_y1 - 1.0}] -1 $tgnets
+lassign [bandspan tg] tg_bot -
+# Diffusion tops: the highest gate via keeps 0.6 um below the band.
+set maxbar 0.0
+foreach line [split [string trim $TAILROW] \n] {
+    set line [string trim $line]
+    if {$line eq "|" || $line eq ""} continue
+    lassign $line t name w l nf
+    set gen [expr {$t eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set cell [dev $gen w $w l $l nf $nf m 1 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 100 viadrn 100 guard 0]
+    set geo [mosgeo $cell $nf]
+    set maxbar [expr {max($maxbar, [dict get $geo yg] - [dict get $geo yc] - $w / 2.0)}]
 }
-foreach n {RH RL} {
-    lassign [rail rng $n] y1 y2
-    pin $n metal3 [expr {[lindex $::RAILX(rng,$n) 0] + 0.2}] [expr {($y1 + $y2) / 2.0}]
+set tr_top [expr {$tg_bot - 0.6 - 0.27 - $maxbar}]
+set tsnets {GE GB4 GB3 GB2 GB1 GB0 GM VSS VDDL D5 DD D5R NM N1 NS XRS XS K KB VB2}
+# first pass to find the row's depth: ties 1 um under the deepest diffusion, band 1 um under the ties
+set deep 0.0
+foreach line [split [string trim $TAILROW] \n] {
+    set line [string trim $line]
+    if {$line eq "|" || $line eq ""} continue
+    set deep [expr {max($deep, [lindex $line 2])}]
 }
+set tie_y2 [expr {$tr_top - $deep - 1.0}]
+set tie_y1 [expr {$tie_y2 - 0.3}]
+band ts [expr {$tie_y1 - 1.2}] -1 $tsnets
+set trx0 [expr {-$ctx1 + 3.0}]
+set grps [mosrow $TAILROW $trx0 $tr_top tg ts]
+set tr_x2 [lindex $grps end 2]
+puts "core.tcl tail row: x [g $trx0] .. [g $tr_x2], diffusion tops at [g $tr_top]"
+if {$tr_x2 > $ctx1 - 1.0} { error "the tail row ([g $tr_x2]) runs into the east Ctail column ([g $ctx1])" }
+# Ties under each group: a substrate strip under the nmos, an n-tap strip under the pmos inside their NWell; each
+# joined to its rail (VSS, VDDL) at the group's west end.
+foreach gr $grps {
+    lassign $gr type x1 x2 ybot
+    if {$type eq "n"} {
+        ptap [expr {$x1 - 0.6}] $tie_y1 [expr {$x2 + 0.3}] $tie_y2
+        V 1 [expr {$x1 - 0.6}] $tie_y1 [expr {$x1 - 0.3}] $tie_y2
+        tap ts VSS [expr {$x1 - 0.45}] [expr {($tie_y1 + $tie_y2) / 2.0}] 0.3
+    } else {
+        R nwell [expr {$x1 - 1.2}] [expr {$tie_y1 - 0.6}] [expr {$x2 + 1.0}] [expr {$tr_top + 1.0}]
+        ntap [expr {$x1 - 0.6}] $tie_y1 [expr {$x2 + 0.3}] $tie_y2
+        V 1 [expr {$x1 - 0.6}] $tie_y1 [expr {$x1 - 0.3}] $tie_y2
+        tap ts VDDL [expr {$x1 - 0.45}] [expr {($tie_y1 + $tie_y2) / 2.0}] 0.3
+    }
+}
+
+# ================================================================================================================
+# Row D: the tail's resistor rows (heads up to band rs) and CF2, CN, CF under them.
+# ================================================================================================================
+lassign [bandspan ts] ts_bot -
+set rsnets {VDDL XRS XS TAIL XR XR2 IREF NS N1 VSS}
+band rs [expr {$ts_bot - 1.0}] -1 $rsnets
+lassign [bandspan rs] rs_bot -
+set res_top [expr {$rs_bot - 1.0}]
+set rsx0 [expr {-$ctx2 + 2.0}]
+set rr [resrows rs $TAILRES $rsx0 $res_top]
+set res_bot [expr {$res_top - ([llength $TAILRES] - 1) * $P(res_pitch) - 1.0}]
+# caps below the rows, west to east: CF2 (2 x 2, XR2), CN (N1 over VDDL), CF (XR); each top plate by TopMetal2 up
+# over the rows to a drop onto its rail, each bottom plate by metal5 to a via stack on the VSS or VDDL rail.
+set capy2 [expr {$res_bot - 2.0}]
+set capx [expr {$rsx0 + 4.0}]
+set caplist [list CF2 cf2 XR2 VSS CN cn N1 VDDL CF cf XR VSS]
+foreach {nm c top bot} $caplist {
+    set cell $C($c)
+    lassign [capsize $cell $P(${c}_nx) $P(${c}_ny)] aw ah
+    lassign [caparray $nm $cell $P(${c}_nx) $P(${c}_ny) $capx [expr {$capy2 - $ah}]] cs ob
+    set ym [capmesh $cs]
+    # top plate: TopMetal2 up from the unit nearest the array's west edge
+    set xt [lindex $cs 0 0]
+    lassign [rail rs $top] y1 y2
+    set yt [expr {($y1 + $y2) / 2.0}]
+    M 7 [expr {$xt - 1.5}] $ym [expr {$xt + 1.5}] $yt
+    drop $xt $yt 3
+    lappend SPAN(rs,$top) [expr {$xt - 0.3}] [expr {$xt + 0.3}]
+    # bottom plate: metal5 tab up the array's east edge past the rows to the band, via stack onto its rail
+    lassign $ob ax1 ay1 ax2 ay2
+    set xb [expr {$ax2 + 1.5}]
+    lassign [rail rs $bot] y1 y2
+    M 5 [expr {$ax2 - 1.0}] [expr {$ay2 - 3.0}] [expr {$xb + 0.5}] [expr {$ay2 - 1.0}]
+    M 5 [expr {$xb - 0.5}] [expr {$ay2 - 3.0}] [expr {$xb + 0.5}] $y2
+    stack 3 5 [expr {$xb - 0.3}] $y1 [expr {$xb + 0.3}] $y2
+    M 4 [expr {$xb - 0.5}] [expr {$y1 - 0.2}] [expr {$xb + 0.5}] [expr {$y2 + 0.2}]
+    book4 [expr {$xb - 0.5}] [expr {$xb + 0.5}] [expr {$y1 - 0.2}] [expr {$y2 + 0.2}] "$nm bottom"
+    lappend SPAN(rs,$bot) [expr {$xb - 0.3}] [expr {$xb + 0.3}]
+    set capx [expr {$ax2 + 5.0}]
+}
+
+# ================================================================================================================
+# Links between the bands, then the rails, then the pins.
+# ================================================================================================================
+# The TAIL bus is a band of one rail for the link to RF, RF2.
+set ::BAND(tb) [dict create TAIL [list $tail_y1 $tail_y2]]
+# The row's VSS rail (metal1) as a band of one rail: the VSS link gets a via stack down to it.
+set ::BAND(va) [dict create VSS [list [expr {$vss_y1 + 0.6}] [expr {$vss_y2 - 0.6}]]]
+set nets_bands {}
+foreach b {ug tg ts rs tb va} {
+    dict for {n yy} $BAND($b) {
+        if {[info exists SPAN($b,$n)] || $b in {tb va}} { dict lappend nets_bands $n $b }
+    }
+}
+dict for {n bs} $nets_bands {
+    if {[llength $bs] > 1} {
+        set x [link $n $bs]
+        puts "core.tcl link: $n at x [g $x] joins $bs"
+        if {"va" in $bs} {
+            lassign [rail va VSS] y1 y2
+            stack 1 3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        }
+    }
+}
+foreach b {ug tg ts rs} { band_draw $b }
+foreach n {EN ENB D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B} { railpin tg $n }
+railpin ts VDDL
+railpin ug IREF
 
 # ================================================================================================================
 # EXTBlock (111/0) over every rppd: Magic does not write it, and without it the resistor is no device. The marks

@@ -54,7 +54,7 @@ C {sg13g2_pr/rppd.sym} 1200 100 0 0 {name=RV w=0.5e-6 l=19.19e-6 model=rppd body
 C {lab_pin.sym} 1200 70 0 0 {name=l21 lab=VBS}
 C {lab_pin.sym} 1200 130 0 0 {name=l22 lab=VB}
 T {RC low-pass on VB, 10 kohm (l 19.19 um) and CV 2 pF (20 ns): filters the divider noise and the 2 f0 current that the Rb return.} 1240 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CV model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CV model=cap_cmim w=15.40e-6 l=21.70e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l23 lab=VB}
 C {lab_pin.sym} 1200 330 0 0 {name=l24 lab=VSS}
-T {CV 2 pF (36.5 x 36.5 um).} 1240 280 0 0 0.2 0.2 {}
+T {CV 2 pF as m = 4 units of 15.40 x 21.70 um (2 x 2 array): one 36.5 um plate is over Magic's 30 um TopMetal1 limit (Slt.c); units on the TopVia1 grid (1.26 m + 1.54 um, so Magic reads the plate's contacts back over the whole TopMetal1 plate, MIM.e); kit cmim model 2.017 pF against 2.004 pF.} 1240 280 0 0 0.2 0.2 {}

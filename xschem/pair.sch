@@ -43,14 +43,14 @@ C {lab_pin.sym} -420 300 0 0 {name=l14 lab=G2}
 C {lab_pin.sym} -380 330 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} -380 300 0 0 {name=l16 lab=VSS}
 T {W 200 um as m = 10 devices of 2 fingers of 10 um (shared drain), L 0.45 um: half of one pair device (ABBA quad), own mismatch draw} -340 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CC1 model=cap_cmim w=65.8e-6 l=65.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CC1 model=cap_cmim w=17.92e-6 l=26.74e-6 m=9 spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l17 lab=LN}
 C {lab_pin.sym} 600 -270 0 0 {name=l18 lab=G1}
-T {Cc 6.5 pF (65.8 x 65.8 um, 1.5 fF/um2) >= 9 x gate C (0.62 pF + routing): coupling k about 0.9. Top plate on LN.} 640 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=CC2 model=cap_cmim w=65.8e-6 l=65.8e-6 m=1 spiceprefix=X}
+T {Cc 6.5 pF >= 9 x gate C (0.62 pF + routing): coupling k about 0.9. Top plate on LN. m = 9 units of 17.92 x 26.74 um (3 x 3 array): one 65.8 um plate is over the 30 um TopMetal1 width that Magic allows without slots (Slt.c); units on the TopVia1 grid (1.26 m + 1.54 um, so Magic reads the plate's contacts back over the whole TopMetal1 plate, MIM.e); kit cmim model (area + perimeter) 6.501 pF against 6.505 pF.} 640 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=CC2 model=cap_cmim w=17.92e-6 l=26.74e-6 m=9 spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 0 {name=l19 lab=LP}
 C {lab_pin.sym} 600 -70 0 0 {name=l20 lab=G2}
-T {Cc 6.5 pF, as CC1, top plate on LP.} 640 -120 0 0 0.2 0.2 {}
+T {Cc 6.5 pF, as CC1 (m = 9 units of 17.92 x 26.74 um), top plate on LP.} 640 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=RB1 w=0.5e-6 l=26.97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 70 0 0 {name=l21 lab=VB}
 C {lab_pin.sym} 600 130 0 0 {name=l22 lab=G1}
@@ -59,10 +59,10 @@ C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=RB2 w=0.5e-6 l=26.97e-6 model=rppd body
 C {lab_pin.sym} 600 270 0 0 {name=l23 lab=VB}
 C {lab_pin.sym} 600 330 0 0 {name=l24 lab=G2}
 T {Rb 14 kohm, as RB1.} 640 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=CT model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -300 0 0 {name=CT model=cap_cmim w=19.18e-6 l=21.70e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1400 -330 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} 1400 -270 0 0 {name=l26 lab=VSS}
-T {Ctail 5 pF = 2.4 x C_diff (2.1 pF): holds TAIL over the cycle (6.5 ohm at 2 f0); tau_tail = Ctail/(2 g_m) = 0.13 ns < tau_env = 2 R_diff C_diff = 1.05 ns (squegging limit).} 1440 -320 0 0 0.2 0.2 {}
+T {Ctail 5 pF = 2.4 x C_diff (2.1 pF): holds TAIL over the cycle (6.5 ohm at 2 f0); tau_tail = Ctail/(2 g_m) = 0.13 ns < tau_env = 2 R_diff C_diff = 1.05 ns (squegging limit). m = 8 units of 19.18 x 21.70 um (2 x 2 at each end of the TAIL bus): one 57.7 um plate is over Magic's 30 um TopMetal1 limit (Slt.c); units on the TopVia1 grid (1.26 m + 1.54 um, so Magic reads the plate's contacts back over the whole TopMetal1 plate, MIM.e); kit cmim model 5.021 pF against 5.003 pF.} 1440 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=CWP model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -130 0 0 {name=l27 lab=LP}
 C {lab_pin.sym} 1400 -70 0 0 {name=l28 lab=VSS}

@@ -45,18 +45,18 @@ C {sg13g2_pr/rppd.sym} -400 80 0 0 {name=RF2 w=0.5e-6 l=100e-6 model=rppd body=V
 C {lab_pin.sym} -400 50 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} -400 110 0 0 {name=l8 lab=XR2}
 T {RF2 51 kohm: DC path of XR2 to TAIL.} -340 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 190 0 0 {name=CF2 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 190 0 0 {name=CF2 model=cap_cmim w=20.44e-6 l=21.70e-6 m=6 spiceprefix=X}
 C {lab_pin.sym} -400 160 0 0 {name=l9 lab=XR2}
 C {lab_pin.sym} -400 220 0 0 {name=l10 lab=VSS}
-T {CF2 4 pF (51.6 um square): AC ground of RX; the RX-CF2 zero (2 MHz) sits 3x below the loop crossover (5-7 MHz): PM 68-82 deg.} -340 170 0 0 0.2 0.2 {}
+T {CF2 4 pF as m = 6 units of 20.44 x 21.70 um (3 x 2 array; one 51.6 um plate is over Magic's 30 um TopMetal1 limit, Slt.c; units on the TopVia1 grid (1.26 m + 1.54 um, so Magic reads the plate's contacts back over the whole TopMetal1 plate, MIM.e); kit cmim model 4.012 pF against 4.002 pF): AC ground of RX; the RX-CF2 zero (2 MHz) sits 3x below the loop crossover (5-7 MHz): PM 68-82 deg.} -340 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 300 0 0 {name=RF w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 270 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} -400 330 0 0 {name=l12 lab=XR}
 T {RF 51 kohm, CF: tail-node low-pass, 5 ns: the 4.9 GHz ripple at TAIL reaches XR 150 x smaller; no DC current.} -340 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 410 0 0 {name=CF model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 410 0 0 {name=CF model=cap_cmim w=4.06e-6 l=7.84e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} -400 380 0 0 {name=l13 lab=XR}
 C {lab_pin.sym} -400 440 0 0 {name=l14 lab=VSS}
-T {CF 96 fF (8 um square).} -340 390 0 0 0.2 0.2 {}
+T {CF 97 fF as m = 2 units of 4.06 x 7.84 um on the TopVia1 grid (1.26 m + 1.54 um, so Magic reads the plate contacts back over the whole TopMetal1 plate, MIM.e); kit cmim model 97.4 fF against 97.3 fF for one 8 um plate.} -340 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 520 0 0 {name=RLS1 w=0.5e-6 l=280e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 490 0 0 {name=l15 lab=VDDL}
 C {lab_pin.sym} -400 550 0 0 {name=l16 lab=XRS}
@@ -102,10 +102,10 @@ C {lab_pin.sym} -380 1430 0 0 {name=l41 lab=N1}
 C {lab_pin.sym} -420 1400 0 0 {name=l42 lab=NM}
 C {lab_pin.sym} -380 1370 0 0 {name=l43 lab=VDDL}
 C {lab_pin.sym} -380 1400 0 0 {name=l44 lab=VDDL}
-C {sg13g2_pr/cap_cmim.sym} -400 1510 0 0 {name=CN model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 1510 0 0 {name=CN model=cap_cmim w=12.88e-6 l=24.22e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} -400 1480 0 0 {name=l45 lab=N1}
 C {lab_pin.sym} -400 1540 0 0 {name=l46 lab=VDDL}
-T {CN 0.94 pF (25 um square) to VDDL, with the M5 gates (2.2 pF): dominant pole at N1; loop crossover 3-7 MHz, PM >= 68 deg (both ranges, tt/slow/fast).} -340 1490 0 0 0.2 0.2 {}
+T {CN 0.94 pF (m = 2 units of 12.88 x 24.22 um on the TopVia1 grid, 1.26 m + 1.54 um, so Magic reads the plate's contacts back over the whole TopMetal1 plate, MIM.e; kit cmim model 0.9418 pF against 0.9415 pF for one 25 um plate) to VDDL, with the M5 gates (2.2 pF): dominant pole at N1; loop crossover 3-7 MHz, PM >= 68 deg (both ranges, tt/slow/fast).} -340 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 1620 0 0 {name=M5R l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 1650 0 0 {name=l47 lab=D5R}
 C {lab_pin.sym} -420 1620 0 0 {name=l48 lab=N1}
