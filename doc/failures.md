@@ -202,3 +202,36 @@
   swing and the switching times. Run: capbank_c at tt / slow / fast and the four crossings: Q 27 / 19 / 35 (>= 22.5
   at the crossings), monotonic, t_on_ns <= 9.6; cal_high at slow, run A: 2.437, 2.424, 2.379, 2.339, 2.298, 2.262,
   2.225, 2.190 GHz; cal_low at slow_cold_fastpass (crossings.toml), run A at code 31: CAP 1-7 2.572 ... 2.353 GHz.
+
+## core layout, make magic-drc: every unit cmim read back with MIM.e on all four edges
+- Step: `make magic-drc` on the first cap-array version of layout/core.tcl (units 21.9, 28.82, 18.225 and 25.775 um
+  square, CN 25 um, CF 8 um): 128 x "MiM cap spacing to unrelated metal6 < 0.6um (MIM.e)", four for each of the 32
+  units; the kit's KLayout deck found none.
+- Cause: Magic's GDS reader rebuilds a plate's contact (mimcc) as the TopVia1 cuts grown by 0.36 um. The generator
+  puts the cuts on a 1.26 um grid about the plate's centre with a 0.36 um border, so the rebuilt contact reaches the
+  TopMetal1 plate's edge only for a side of 1.26 m + 1.54 um; off that grid a ring of the plate reads as TopMetal1 not
+  joined to the MIM within 0.6 um of it. The first version's MIM.e beside Ctail (57.7 um) and CV (36.5 um) had the same
+  cause; Cc (65.8 um) happened to be on the grid. A scan of bare cmim cells (18.0-19.0 and 21.6-22.2 um in 0.05 um
+  steps, GDS written and read back) passed only at 21.70 um.
+- Fix: unit sides on the grid: CC1/CC2 9 x 17.92 x 26.74 um, CT 8 x 19.18 x 21.70, CV 4 x 15.40 x 21.70, CF2
+  6 x 20.44 x 21.70, CN 2 x 12.88 x 24.22, CF 2 x 4.06 x 7.84 um (totals within 0.64 % of the single plates by the kit's
+  cmim model, doc/layout.md); the layout script refuses a unit off the grid or over 30 um. Run: `make magic-drc`:
+  magic_drc_errors = 0.
+
+## core layout, LVS: the gate bias's REP on VDD
+- Step: `signoff run signoff/core.toml --only drc,lvs` on the new layout: "rppd: 12 in the layout, 13 in the
+  schematic", "port VDD also has 1 sg13_hv_nmos gate, 1 sg13_hv_nmos source/drain".
+- Cause: two slips. The tail's RF and the gate bias's RF had the same instance name, so one resistor's EXTBlock mark
+  (found by name) covered the other; and the gate bias replica's drain stub (REP) ran beside RF's VDD head stub in the
+  same band and touched it.
+- Fix: resistor instances named by their band (rs_RF, gb_RF); the replica and the range switches moved between R2's
+  and RF's heads; `tap` now refuses a stub within 0.21 um of another net's stub (it named the second slip at once).
+  Run: `signoff run signoff/core.toml --only drc,lvs,pex`: lvs match.
+
+## core layout, KLayout drc: M1.d at MIP, NW.e at the tail row's n-taps
+- Step: `signoff run signoff/core.toml --only drc` on the new layout: 2 x M1.d (Metal1 area under 0.09 um²) at MIP's
+  contacts and 2 x NW.e (NWell enclosure of the n-tap 0.23 um against 0.24) at the pmos groups' east ends.
+- Cause: MIP is 0.3 um wide, so the generator's contact metal is under the minimum area; the NWell ended 0.3 um past
+  the n-tap strip, whose implant overhangs it by 0.07 um.
+- Fix: Metal1 pads on the contacts of devices under 0.5 um wide; NWell 1.0 um past each pmos group. Run: drc 0 in
+  both decks.
