@@ -11,7 +11,7 @@
 # Floorplan, top to bottom:
 #   row B    CC2 (3 x 3 units) | RB2 | the pair quad, 40 two-finger devices A B B A with dummies | RB1 | CC1 (3 x 3)
 #            above the quad, between the Rb: the gate bias (replica, range switches, resistor rows, CV 2 x 2)
-#   TAIL bus (metal2 + metal3) over the DAC row, with Ctail (2 units a side) at both of its ends
+#   TAIL bus (metal2 + metal3) over the DAC row, with Ctail (2 x 2 units a side) at both of its ends
 #   row A    the DAC row (48 units by weight about the centre, MR at the west end), its gate rails above it
 #   row C    the tail row: bit switches, the line driver (M6 with M6R, M6D), the replica amplifier, the pull-up;
 #            gate rails above it (pins D*, EN, ENB), source/drain rails below it

@@ -3,7 +3,7 @@
 # with the estimated wire loads removed, as they are wiring, not devices, once the core is drawn.
 # Usage: tclsh scripts/core_lvs.tcl OUT CORE.spice LEAF.spice... -- CELL/INSTANCE...
 #   e.g. tclsh scripts/core_lvs.tcl build/netlist/core_lvs.spice spice/core.spice build/netlist/pair.spice \
-#        build/netlist/gbias.spice build/netlist/tail.spice -- pair/XCWP pair/XCWN
+#        build/netlist/gbias.spice build/netlist/tail.spice -- pair/XCWP pair/XCWN tail/XCWG
 # Fails (non-zero exit) on a missing file, a leaf without its .subckt, or a listed wire load that is not found.
 proc fail {msg} { puts stderr "core_lvs.tcl: $msg"; exit 1 }
 

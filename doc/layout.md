@@ -143,7 +143,8 @@ bench's 30 minutes.
 signoff ends this run in **SIGNOFF OPEN**, not PASS: drc, lvs, pex, lock and the planted fault pass, but the spec check
 files the row as "met on the schematic" (figure spec.core_fullscale.schematic = 1.5384) because the bench's other
 cells (tailref, capbank, detector, comparator, vddl, vdddl, dbuf) have no layout, although the architecture keeps
-them schematics in this row. The row stands in signoff/pending with a `tool:` reason.
+them schematics in this row. The row stands in signoff/pending with a `tool:` reason; a second whole run with that row
+in place gave the same figures and SIGNOFF OPEN (1 310 s of wall time).
 
 ## Two kit rules measured by our own script
 
@@ -160,7 +161,8 @@ them schematics in this row. The row stands in signoff/pending with a `tool:` re
 
 ## The layout picture
 
-scripts/layout_png.py stays a KLayout script: Magic's `plot pnm` runs in batch (magic -dnull, 28 s for this cell)
-and ImageMagick's `convert` turns its PNM into a PNG, but a Magic without a display loads no display styles, and the
-kit's plot section gives colours only to contacts and NWell, so the picture shows the vias and little else (tried on
-build/gds/core.gds of 0575c7d). Magic with a display would need an X server, which this machine has not.
+scripts/layout_png.py stays a KLayout script. Magic's `plot pnm` does run in batch (magic -dnull, 28 s for this
+cell) and ImageMagick's `convert` turns its PNM into a PNG, but the picture it gave of build/gds/core.gds (0575c7d)
+shows the via cuts and almost nothing else: the kit's pnm plot style takes its layer colours from the display styles
+("default"), which a Magic started without a display does not load. A Magic with a display needs an X server, and
+this machine has none (no Xvfb).
