@@ -61,21 +61,24 @@ The script checks both limits on every unit. Totals from the kit's cmim model (a
 | CN | 25 um square | 2 x 12.88 x 24.22 um | 0.9415 / 0.9418 pF (+0.03 %) |
 | CF | 8 um square | 2 x 4.06 x 7.84 um | 97.3 / 97.4 fF (+0.12 %) |
 
-CN and CF were under 30 um but off the grid (MIM.e). The deck (one current source into each cap, C = 1/(2 pi f |Z|)):
+CN and CF were under 30 um but off the grid (MIM.e). The deck that was run (`ngspice -b`, PDK_ROOT and PDK set; one
+current source into each cap, C = 1/(2 pi f |Z|); here with the lines of the other ten caps left out):
 
 ```
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+* cmim arrays on the TopVia1 grid against the single plates they replace
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 I1 0 a1 dc 0 ac 1
 XC1 a1 0 cap_cmim w=65.8e-6 l=65.8e-6 m=1
 I2 0 a2 dc 0 ac 1
 XC2 a2 0 cap_cmim w=17.92e-6 l=26.74e-6 m=9
-* ... one pair of lines for each cap of the table
 .control
 ac lin 1 1e6 1e6
-let c1 = 1/(2*pi*1e6*mag(v(a1)))
-let c2 = 1/(2*pi*1e6*mag(v(a2)))
-print c1 c2
+foreach n 1 2
+  let c = 1e12/(2*3.14159265358979*1e6*mag(v(a$n)))
+  print c
+end
 .endc
+.end
 ```
 
 ### The kit's and Magic's traps met
@@ -90,9 +93,11 @@ print c1 c2
 - A 0.3 um wide lv device (MIP) has contact metal under Metal1's minimum area (M1.d): the script pads it.
 - Magic exits 0 after a script error, so `make layout` fails on an "Error" line or a missing "wrote" line in its log.
 - Magic's extraction gives one device per finger: build/extracted/core.spice (`signoff extract signoff/core.toml
-  core`) has the pair as 80 instances of one 10/0.45 um finger (40 on LP and G1, 40 on LN and G2), every one with 1.9 um² of drain area on LP or LN (half of a shared middle diffusion) and 3.4 um² of
-  source area on TAIL: 40 two-finger devices with shared drains, each drawn with its own gate contact. No instance
-  there has more than one finger, so the extracted pair carries the model's rgo once per finger, not once per 20.
+  core`) has the pair as 80 instances of one 10/0.45 um finger (40 on LP and G1, 40 on LN and G2), every one with
+  1.9 um² of drain area on LP or LN (half of a shared middle diffusion) and 3.4 um² of source area on TAIL: the 40
+  two-finger devices with shared drains, each drawn with its own gate contact. No extracted instance has more than
+  one finger, so no 20-finger device brings the gate loss back; the extracted pair has the model's rgo in each of its
+  80 fingers, half the rgo loss of the schematic's 40 devices of ng = 2.
 
 ## Figures (extracted layout)
 
@@ -127,17 +132,17 @@ collectors).
 From `signoff run signoff/core.toml -j 3` (2026-12-25, layout/core.tcl of 0575c7d); bench `core`
 (benches/core.tcl), figures from build/signoff/core/report.json:
 
-| corner | fullscale_ratio | A_high (V) | f_high (GHz), CAP | R_diff high (ohm) | A_low (V) | f_low (GHz), CAP | R_diff low (ohm) | bank step (MHz) |
+| corner | fullscale_ratio | A_high (V) | f_high (GHz), CAP | R_diff high (ohm) | A_low (V) | f_low (GHz), CAP | R_diff low (ohm) | bank step high / low (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.671 | 1.376 | 2.4131, 4 | 273.2 | 0.835 | 2.4298, 4 | 276.7 | 41.9 |
-| slow | 1.538 | 1.319 | 2.4427, 2 | 280.6 | 0.769 | 2.4495, 2 | 282.6 | 47.7 |
-| fast | 1.796 | 1.437 | 2.4367, 5 | 281.2 | 0.922 | 2.4262, 6 | 277.8 | 38.0 |
+| tt | 1.671 | 1.376 | 2.4131, 4 | 273.2 | 0.835 | 2.4298, 4 | 276.7 | 41.9 / 41.9 |
+| slow | 1.538 | 1.319 | 2.4427, 2 | 280.6 | 0.769 | 2.4495, 2 | 282.6 | 47.7 / 47.7 |
+| fast | 1.796 | 1.437 | 2.4367, 5 | 281.2 | 0.922 | 2.4262, 6 | 277.8 | 38.0 / 37.9 |
 
 At every corner the core's frequency lies within one bank step of 2.44 GHz and A/target is at least 1.54 (the low
 range at slow sets the row). At each corner and range the first transient ran 58-85 MHz below the .ac resonance of
 its code (2.3728-2.4018 GHz), so the bench moved CAP once and ran again: 8 simulations a corner, 19.7 / 18.8 / 16.9
-CPU-minutes at tt / slow / fast (the extracted core has one instance per finger, about 390 MOS instances against
-about 70 in the schematic), 1 194 s of wall time for the whole run with its three corners in parallel, inside the
+CPU-minutes at tt / slow / fast (the extracted core has one instance per finger, 385 MOS instances against 50 in
+the schematics, where m multiplies one instance), 1 194 s of wall time for the whole run with its three corners in parallel, inside the
 bench's 30 minutes.
 
 signoff ends this run in **SIGNOFF OPEN**, not PASS: drc, lvs, pex, lock and the planted fault pass, but the spec check
