@@ -52,7 +52,7 @@ proc common {title params {en0 0}} {
     global header netlist root dut_line range
     return [join [list "Timbrel $title" \
         ".include $header" ".include $netlist" \
-        ".include $root/spice/core.spice" ".include $root/spice/timbrel.spice" \
+        ".include $root/spice/timbrel.spice" \
         ".include $root/benches/include/tank.spice" \
         ".param range=$range en0=$en0 ten=20n $params" \
         ".include $root/benches/include/sources.spice" \
@@ -135,25 +135,27 @@ puts "cap = $bestcap"
 # ---- run B: the calibration transient with the search logic ----------------------------------------------
 set logic_vlogic [expr {0.82 * $vddd}]   ;# VDDDL unloaded (xschem/vdddl.sch)
 set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-set top [dev::read_subckts [join [list [slurp $netlist] [slurp $root/spice/core.spice] [slurp $root/spice/timbrel.spice] \
+set top [dev::read_subckts [join [list [slurp $netlist] [slurp $root/spice/timbrel.spice] \
     [slurp $stdcells] [slurp $root/benches/include/logic_cells.spice]] \n] ip]
 # Every MOS device of the IP, and the representative logic cells on their rail; not the bench's buffer loads.
 set devices [concat [dev::devices $top $dut_line] [dev::devices $top "XREP CLKL CMP ENL VDDDL 0 logic_cells"]]
 if {[llength $devices] < 20} { die "only [llength $devices] MOS devices found below XDUT: the netlist is not the circuit" }
 set pairs [dev::node_pairs $devices]
 
-# The pair devices: one on each side, by drain (LP, LN), for V_DS/V_ov.
+# The pair devices: one on each side, an hv NMOS of the core with its drain on the tank node (LP, LN) and its source on
+# the core's tail node, for V_DS/V_ov (the schematic's xpair devices, or their fingers in the extracted core).
 set pairdev {}
 foreach side {lp ln} {
     foreach d $devices {
         lassign $d name model r n
-        if {[string match xdut.xcore.xpair.* $name] && $model eq "sg13_hv_nmos" && [lindex $n 0] eq $side} {
+        if {[string match xdut.xcore.* $name] && $model eq "sg13_hv_nmos" && [lindex $n 0] eq $side \
+                && [lindex $n 2] eq "xdut.xcore.tail"} {
             lappend pairdev [list $name {*}[lrange $n 0 2]]
             break
         }
     }
 }
-if {[llength $pairdev] != 2} { die "no pair device with its drain on each tank node under xdut.xcore.xpair" }
+if {[llength $pairdev] != 2} { die "no hv NMOS of the core with its drain on each tank node and its source on its tail" }
 
 set nodes [dict create lp 1 ln 1 done 1 code0 1 code1 1 code2 1 code3 1 code4 1]
 foreach p $pairs { foreach n $p { if {$n ne "0"} { dict set nodes $n 1 } } }
@@ -229,13 +231,17 @@ set pvdd [meas::mean_power $t [list [lrepeat $n $vdd]] [list [dict get $wb isup]
 set itail [expr {-[meas::mean_power $t [list [lrepeat $n 1.0]] [list [dict get $wb ict]] $t0 $t1]}]
 if {$itail <= 0} { die "run B: the tank's centre-tap current reads [format %.4g $itail] A, not a tail current" }
 
-# V_T of a lone pair finger (max-gm extrapolation at V_DS = 50 mV, V_SB = mean tail voltage in the window).
-set pairtext [slurp $netlist]
-if {![regexp -nocase -line {^\.subckt\s+pair\s.*$} $pairtext]} { die "$netlist has no .subckt pair" }
-regexp -nocase {\.subckt\s+pair\s(.*?)\.ends} $pairtext -> pairbody
-if {![regexp -nocase -line {^x\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_hv_nmos\s+(.*)$} $pairbody -> fingerparams]} {
-    die "the pair has no sg13_hv_nmos device"
+# V_T of a lone pair finger (max-gm extrapolation at V_DS = 50 mV, V_SB = mean tail voltage in the window): one finger
+# of the LP-side pair device found above, W/ng by L.
+set pp [dev::instance_params $top $dut_line [lindex $pairdev 0 0]]
+foreach k {w l} { if {![dict exists $pp $k]} { die "pair device [lindex $pairdev 0 0] has no $k" } }
+set ngf [expr {[dict exists $pp ng] ? [dict get $pp ng] : 1}]
+regsub {u$} [dict get $pp w] e-6 wv
+regsub {u$} [dict get $pp l] e-6 lv
+if {![string is double -strict $wv] || ![string is double -strict $lv] || ![string is integer -strict $ngf]} {
+    die "pair device [lindex $pairdev 0 0]: w [dict get $pp w], l [dict get $pp l], ng $ngf not read"
 }
+set fingerparams "w=[expr {$wv / $ngf}] l=$lv ng=1 m=1"
 lassign [meas::window $t $t0 $t1] a b
 set vs_sum 0.0
 foreach x [lrange [dict get $wb ps0] $a $b] { set vs_sum [expr {$vs_sum + $x}] }
@@ -305,7 +311,7 @@ puts "t90_ns = [format %.2f [expr {[meas::t90 $t $vd 20e-9 $final] * 1e9}]]"
 # The tank's inductors are ideal here and the nodes are held by a noiseless 1 ohm sense resistor, so the output
 # density is the IP's device noise current alone (S_i = S_v / R^2); the bench's buffer loads are left out.
 set deckN [join [list "Timbrel noise at the balanced bias, code $code" ".include $header" ".include $netlist" \
-    ".include $root/spice/core.spice" ".include $root/spice/timbrel.spice" \
+    ".include $root/spice/timbrel.spice" \
     ".param range=$range en0=1 ten=1u" ".include $root/benches/include/sources.spice" \
     [static_cap $bestcap] [static_code $code] \
     "LHP VDD LP 1n" "LHN VDD LN 1n" "RSENSE LP LN 1 noisy=0" $dut_line \

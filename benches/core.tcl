@@ -1,17 +1,18 @@
 # core.tcl: the drawn core's full scale on the IP's own tank (row core_fullscale of signoff/core.toml).
 # A signoff command bench: it runs in the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST (the
-# core, extracted from its layout, and the schematics of the other blocks) and the corner's parameters set, writes its decks into
+# core, extracted from its layout) and the corner's parameters set, writes its decks into
 # SIGNOFF_DIR and prints only figures, `name = value`, on standard output. Any failed simulation or measure exits
 # non-zero.
 #
 # The whole analog top (timbrel: the core with its tail reference, the cap bank with its fixed cmim, the detector, the
 # comparator, rails and input buffers), the tank inductor model and the buffer-input loads, with the tail code held
-# at 27 (4 LSB below full scale), in each range:
+# at 27 (4 LSB below full scale), in each range. The blocks around the core are its load here: their schematic
+# netlists come from the build (build/netlist, `make netlists`), the core from SIGNOFF_NETLIST.
 #   cap     the cap-bank code whose resonance is nearest 2.44 GHz: an .ac of the whole top with the tail off, CAP 0..7,
 #           the frequency where the tank's susceptance crosses zero (the large swing runs above the small-signal
 #           resonance, so the code is moved by the transient's own frequency error in bank steps, once, if needed)
-#   tran    CAP set, EN at 20 ns, the 2.1 fC kick 20 ns later, 300 ns: a_RANGE_v, the mean differential peak over
-#           250-300 ns, read only once steady (drift within 1 %), and f_RANGE_ghz over the same window
+#   tran    CAP set, EN at 20 ns, the 2.1 fC kick 20 ns later, 220 ns: a_RANGE_v, the mean differential peak over
+#           170-220 ns, read only once steady (drift within 1 %), and f_RANGE_ghz over the same window
 #   rdiff   an .ac with the tail off at that frequency: rdiff_RANGE_ohm, the loaded tank's differential resistance
 # fullscale_ratio = min(a_high/0.8 V, a_low/0.5 V). The bench fails when a range's frequency lies more than one bank
 # step (the mean step of the .ac's resonances about the chosen code) from 2.44 GHz: on the inductor alone the core
@@ -30,19 +31,28 @@ env_or_die SIGNOFF_VDD
 env_or_die SIGNOFF_VDDD
 env_or_die SIGNOFF_VREF
 
+# The core's load: the other blocks of the top, as schematics.
+set load_cells {tailref capbank detector comparator vddl vdddl vddlc dbuf}
+set load_incs {}
+foreach c $load_cells {
+    set p [file join $root build netlist $c.spice]
+    if {![file readable $p]} { die "$p: no netlist of the load block $c (make netlists)" }
+    lappend load_incs ".include $p"
+}
+
 set f0 2.44e9
 set code 27
 set tstep 5p
 set tmax 10e-12
-set tstop 300e-9
+set tstop 220e-9
 
 set dut_line "XDUT VDD 0 VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL timbrel"
 
 # The deck's common part: models, cells, the top, the tank, sources (EN high from en0), static code 27, the loads.
 proc common {title range en0} {
-    global header netlist root dut_line code
+    global header netlist root dut_line code load_incs
     return [join [list "Timbrel core full scale: $title" \
-        ".include $header" ".include $netlist" ".include $root/spice/timbrel.spice" \
+        ".include $header" ".include $netlist" {*}$load_incs ".include $root/spice/timbrel.spice" \
         ".include $root/benches/include/tank.spice" \
         ".param range=$range en0=$en0 ten=20n" \
         ".include $root/benches/include/sources.spice" \
@@ -70,7 +80,7 @@ proc resonances {range} {
     return $out
 }
 
-# Transient at code 27 and CAP cap: {steady mean peak (V), frequency (Hz)} over 250-300 ns.
+# Transient at code 27 and CAP cap: {steady mean peak (V), frequency (Hz)} over 170-220 ns.
 proc transient {range cap} {
     global dir tstep tstop tmax
     set name [expr {$range ? "high" : "low"}]
@@ -82,7 +92,7 @@ proc transient {range cap} {
     set w [meas::read_wrdata [file join $dir tran_${name}_c$cap.dat]]
     set t [dict get $w time]
     set vd [dict get $w vd]
-    set t0 250e-9
+    set t0 [expr {$tstop - 50e-9}]
     set t1 [expr {$tstop - 1e-12}]
     if {[catch {meas::steady $t $vd $t0 $t1 [expr {0.5 * $target}] 1.0} st]} { die "range $name at code 27, CAP $cap: $st" }
     return [list [lindex $st 0] [meas::frequency $t $vd $t0 $t1]]

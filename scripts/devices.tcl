@@ -107,6 +107,27 @@ proc dev::devices {subs instance} {
     return [flatten $subs $model [lindex $w 0] $top]
 }
 
+# The parameters (name=value words, lower case) of the device at `path` (as dev::devices names it, e.g.
+# xdut.xcore.xpair.xm1a) below the top instance line `instance`: a dict. Fails on a path that does not exist.
+proc dev::instance_params {subs instance path} {
+    set w [regexp -all -inline {\S+} [string tolower $instance]]
+    set sub [lindex [split_instance $w] 1]
+    set parts [split [string tolower $path] .]
+    if {[lindex $parts 0] ne [lindex $w 0] || [llength $parts] < 2} { fail "$path is not below [lindex $w 0]" }
+    foreach inst [lrange $parts 1 end] {
+        if {![dict exists $subs $sub]} { fail "subcircuit $sub is not defined" }
+        set found {}
+        foreach line [dict get $subs $sub lines] { if {[lindex $line 0] eq $inst} { set found $line; break } }
+        if {$found eq {}} { fail "$path: no instance $inst in $sub" }
+        set sub [lindex [split_instance $found] 1]
+    }
+    set params [dict create]
+    foreach x $found {
+        if {[regexp {^([a-z_0-9]+)=(.+)$} $x -> k v]} { dict set params $k $v }
+    }
+    return $params
+}
+
 # Unique unordered node pairs of the devices' terminals (nodes that differ), each {a b}.
 proc dev::node_pairs {devices} {
     set seen [dict create]

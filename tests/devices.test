@@ -37,4 +37,17 @@ test ports {an instance with the wrong node count fails} -body {
 test unclosed {a .subckt with no .ends fails} -body {
     dev::read_subckts ".subckt a b c\nxm1 b c c c sg13_lv_nmos"
 } -returnCodes error -match glob -result {*no .ends*}
+test params-known {the parameters of a device two levels down} -body {
+    set p [dev::instance_params $subs "xdut vdd out 0 mid" xdut.xl1.xm1]
+    list [dict get $p w] [dict get $p l] [dict get $p ng]
+} -result {1u 0.13u 1}
+test params-continued {parameters on a continuation line} -body {
+    dict get [dev::instance_params $subs "xdut vdd out 0 mid" xdut.xm2] w
+} -result 2u
+test params-missing {a path that names no instance fails} -body {
+    dev::instance_params $subs "xdut vdd out 0 mid" xdut.xl1.xm9
+} -returnCodes error -match glob -result {*no instance xm9 in leaf*}
+test params-other-top {a path below another top instance fails} -body {
+    dev::instance_params $subs "xdut vdd out 0 mid" xref.xm2
+} -returnCodes error -match glob -result {*is not below xdut*}
 cleanupTests

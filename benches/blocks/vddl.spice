@@ -1,10 +1,15 @@
-* vddl_load: local lv rail VDDL, value and drop at its load (block vddl)
-* Figures: vddl_nl_v (no load), vddl_v (60 uA DC load), vddl_ratio (vddl_v/VDD pin), vddl_drop_mv (no load - loaded),
-*          i_stand_ua (divider standing current, no load), dip_mv (VDDL dip from a 100 fC burst in 1 ns on top of the load).
-* Load assumed: 60 uA DC (tailref OTA and IREF mirror) plus switching charge; a comparator decision is ~60 fC.
+* vddl_load: the local lv rails VDDL (block vddl) and VDDLC (block vddlc), value and drop at their loads
+* Figures, VDDL: vddl_nl_v (no load), vddl_v (100 uA DC load: the tail's line driver and replica loop, the tail
+*          reference and the detector's sinks, as drawn from VDDL in cal_low at tt), vddl_ratio (vddl_v/VDD pin),
+*          vddl_drop_mv (no load - loaded), i_stand_ua (both dividers' standing current from the VDD pin, no
+*          load), dip_mv (VDDL dip from a 100 fC burst in 1 ns on top of the load: a code step's switch charge).
+*          VDDLC: vddlc_nl_v; dipc_mv (the dip from a clock edge's 0.35 pC in 1 ns: the clock dbuf's outputs
+*          and the comparator), recc_mv (how far VDDLC still sits below its no-load value 45 ns after that edge, when
+*          the next edge comes).
 
 * ---- include ------------------------------------------------------------------
 .include build/netlist/vddl.spice
+.include build/netlist/vddlc.spice
 .include benches/include/sources.spice
 
 * ---- options ------------------------------------------------------------------
@@ -12,43 +17,55 @@
 
 * ---- parameters ---------------------------------------------------------------
 * ten, en0, range: unused here but read by sources.spice; tstop: transient end.
-.param ten=1u en0=0 range=1 tstop=60n
+.param ten=1u en0=0 range=1 tstop=100n
 
 * ---- sources ------------------------------------------------------------------
-* DC load 60 uA from 20 ns (200 ps edge); a 100 fC burst (100 uA for 1 ns) at 40 ns.
-ILOAD VDDL 0 PULSE(0 60u 20n 200p 200p 1 2)
+* VDDL: DC load 100 uA from 20 ns (200 ps edge); a 100 fC burst (100 uA for 1 ns) at 40 ns.
+ILOAD VDDL 0 PULSE(0 100u 20n 200p 200p 1 2)
 IBURST VDDL 0 PULSE(0 100u 40n 100p 100p 0.9n 1)
+* VDDLC: a clock edge's charge, 0.35 pC (350 uA for 1 ns), at 40 ns.
+IEDGE VDDLC 0 PULSE(0 350u 40n 100p 100p 0.9n 1)
 
 * ---- DUT ----------------------------------------------------------------------
 XDUT VDD VDDL 0 vddl
+XDUTC VDD VDDLC 0 vddlc
 
 * ---- measures -----------------------------------------------------------------
-* (in control, after tran) no-load value and standing current over 15-19 ns; loaded value over 35-39 ns;
-* dip: minimum over 40-45 ns.
+* (in control, after tran) no-load values and the standing current over 15-19 ns; loaded value over 35-39 ns; dips:
+* minimum over 40-45 ns.
 
 * ---- saves --------------------------------------------------------------------
-.save v(VDDL) v(VDD) i(VSUP)
+.save v(VDDL) v(VDDLC) v(VDD) i(VSUP)
 
 * ---- control ------------------------------------------------------------------
 .control
 set num_threads=1
-tran 20p 60n
+tran 20p 100n
 meas tran vnl AVG v(VDDL) FROM=15n TO=19n
 meas tran vld AVG v(VDDL) FROM=35n TO=39n
 meas tran vpin AVG v(VDD) FROM=35n TO=39n
 meas tran vmin MIN v(VDDL) FROM=40n TO=45n
 meas tran idiv AVG i(VSUP) FROM=15n TO=19n
+meas tran vcnl AVG v(VDDLC) FROM=15n TO=19n
+meas tran vcmin MIN v(VDDLC) FROM=40n TO=45n
+meas tran vc85 FIND v(VDDLC) AT=85n
 let vddl_nl_v = vnl
 let vddl_v = vld
 let vddl_ratio = vld/vpin
 let vddl_drop_mv = (vnl - vld)*1000
-let i_stand_ua = -idiv*1e6
 let dip_mv = (vld - vmin)*1000
+let vddlc_nl_v = vcnl
+let dipc_mv = (vcnl - vcmin)*1000
+let recc_mv = (vcnl - vc85)*1000
+let i_stand_ua = -idiv*1e6
 echo "vddl_nl_v = $&vddl_nl_v"
 echo "vddl_v = $&vddl_v"
 echo "vddl_ratio = $&vddl_ratio"
 echo "vddl_drop_mv = $&vddl_drop_mv"
 echo "i_stand_ua = $&i_stand_ua"
 echo "dip_mv = $&dip_mv"
+echo "vddlc_nl_v = $&vddlc_nl_v"
+echo "dipc_mv = $&dipc_mv"
+echo "recc_mv = $&recc_mv"
 .endc
 .end

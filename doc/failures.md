@@ -242,3 +242,46 @@
   the n-tap strip, whose implant overhangs it by 0.07 um.
 - Fix: Metal1 pads on the contacts of devices under 0.5 um wide; NWell 1.0 um past each pmos group. Run: drc 0 in
   both decks.
+
+## dbuf, lv stress at ss/-40 C/1.32 V: a lightly loaded output kicked 0.17-0.28 V beyond the rails (review C4)
+- Bench: cal_low at slow_cold_hv (the first circuit): `vmax_lv_v` 1.382 V, set by the tail DAC's switch, gate to bulk;
+  tail_settle at slow_cold_hv with the new tail: 1.384 V at its EN steering switch (EN, a dbuf Y output, 0.17 V below
+  VSS); an exploratory deck of one dbuf into 5 fF at ss/-40 C/1.32 V: Y -0.277 / +0.181 V beyond VSS / VDDL.
+- Cause: the dbuf was sized for the old cap bank's 1.3 pF MSB gate; into a few fF of lv gates its second stage's
+  gate-drain capacitance kicks the output past the rails before the turning-on device can hold it.
+- Fix: 200 fF on Y and 100 fF on YB inside dbuf (the second stage kept for the clock's fast edges). Run: dbuf_edge at
+  tt / slow / slow_cold_hv: y_beyond_mv 30 / 30 / 25, yb_beyond_mv 33 / 24 / 39 into 20 fF; the case kept as row
+  `stress_lv_low_cold_hv` of signoff/crossings.toml.
+
+## timbrel, cal_low, tt: the clock's edges rippled the envelope 3.1 % through VDDL
+- Bench: cal_low at tt after the dbuf load caps: env_pp_pct 3.12 (0.5 before); the envelope dipped 2 % at each edge of
+  the 10 MHz clock and recovered over about 40 ns (exploratory run of run C with VDDL, GE and the tail current saved:
+  VDDL dipped 14 mV at each edge, GE 1.3 mV, the tail current 2.3 %).
+- Cause: the clock dbuf (now with its output caps) and the comparator drew about 0.35 pC from VDDL at each edge; the
+  tail's line driver and replica loop sit on the same rail.
+- Fix: vddlc, a rail of its own for the comparator and its clock dbuf (40 uA divider, 10.8 pF). Run: the same
+  exploratory deck: VDDL flat, envelope 0.93 % peak to peak (0.92 % with an ideal VDDL); cal_low at tt: env_pp_pct
+  0.42.
+
+## capbank, cal_low run B, tt: "timestep too small" at a node with no capacitance of its own
+- Bench: cal_low at tt (signoff sim): ngspice stopped run B at 752 ns, "trouble with node xdut.xcap.h0".
+- Cause: H0, the bias line of the LSB's plates, joins an hv inverter's drains and two 40 kohm resistors only: its
+  few fF of junction capacitance let the step control collapse when the bits' gates moved.
+- Fix: CHn, the H line's estimated wire load (about 60 fF a unit cell, it runs across the unit to both resistors).
+  Run: cal_low at tt: code 13, 0.521 V.
+
+## vddl, cal_low, tt: the rail drops 29 mV at its load (design target 20 mV)
+- Bench: vddl_load at tt with the load the circuit draws (100 uA: the tail's line driver and replica loop, the tail
+  reference, the detector's sinks): vddl_drop_mv 29.3, VDDL 0.896 x VDD.
+- Cause: the divider was sized for 60 uA; the tail's driver added about 100 uA.
+- State: open (no row is at stake: the lv circuits are checked at slow with the rail as it is, and VDDL falls with VDD,
+  so the stress rows gain). A stiffer divider costs 0.2 mW of standing power for each 100 ohm of R_th.
+
+## comparator, comparator_dec, slow: decisions 16 ns at the high range's common mode, 50 ns at 0.47 V
+- Bench: comparator_dec at slow, at fixed common modes 0.15, 0.3, 0.47 V: 9.4, 10.3 and 49.8 ns (setup margin -0.7 ns
+  at 0.47 V); at 0.47 V and with slower clock edges the decision even came out reversed.
+- Cause: the lv PMOS input pair sees V_SG = VDDL - V_CM, 0.52 V at 0.47 V at slow, near its threshold at -40 C; but
+  the detector's REF sits at 0.29 / 0.40 V (low / high range) at slow, not 0.47 V.
+- Fix: the bench tests the comparator at the detector's own REF in each range at the corner (and 0.15 V). Run:
+  comparator_dec at slow / tt / fast: decisions right, 16.1 / 4.9 / 2.7 ns, setup margin 33.5 / 44.9 / 47.2 ns.
+  Open: 33.5 ns at slow is under the 45 ns design target (no row is at stake; the search samples 50 ns after the edge).
