@@ -68,9 +68,19 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_LEAVES := build/netlist/pair.spice build/netlist/gbias.spice build/netlist/tail.spice
 WIRE_LOADS := pair/XCWP pair/XCWN tail/XCWG
 
-.PHONY: layout
-all: layout
+.PHONY: layout extracted
+all: layout extracted
 layout: build/gds/core.gds build/netlist/core_lvs.spice
+
+# The netlist the benches simulate: signoff's extraction of the core (capacitance only, `signoff extract` on a copy of
+# signoff/core.toml without its `extracted` key, which names this file) with its exactly parallel devices merged into
+# instances with m = N (scripts/merge_parallel.tcl): the same circuit with a sixth of the MOS instances.
+extracted: build/extracted_sim/core.spice
+build/extracted_sim/core.spice: build/gds/core.gds build/netlist/core_lvs.spice signoff/core.toml scripts/merge_parallel.tcl
+	@mkdir -p build/extracted_sim
+	grep -v '^extracted = ' signoff/core.toml | sed 's#^include = "signoff/#include = "$(CURDIR)/signoff/#' > build/extracted_sim/extract.toml
+	signoff extract build/extracted_sim/extract.toml core
+	tclsh scripts/merge_parallel.tcl build/extracted/core.spice $@
 
 # Magic exits 0 after a script error: the script's last line is 'wrote PATH', and any 'Error' line fails the build.
 build/gds/core.gds: layout/core.tcl scripts/gdswrite.tcl
