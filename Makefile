@@ -33,7 +33,8 @@ signoff: all
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "==== signoff run $$c"; cat build/signoff-$$n.log; done; \
 	exit $$rc
 
-test: tcltests signoff
+# The drawn core also meets two kit rules by our own measure (make rules) and Magic's full rule set (make magic-drc).
+test: tcltests rules magic-drc signoff
 
 # ---- search logic: Icarus benches, and its d_cosim library (Verilator) with the cosim deck's check ----------
 COSIM_SO := build/cosim/timbrel_cal_cosim.so
@@ -107,8 +108,9 @@ rules: build/gds/core.gds
 # Magic's own full rule set on the core's GDS (the drc check of signoff/core.toml runs the kit's KLayout deck).
 .PHONY: magic-drc
 magic-drc: build/gds/core.gds
-	GDS=build/gds/core.gds TOP=core magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic_drc.tcl </dev/null 2>&1 | \
-	    grep '^magic_drc' ; exit $${PIPESTATUS[0]}
+	GDS=build/gds/core.gds TOP=core magic -dnull -noconsole -rcfile $(MAGICRC) scripts/magic_drc.tcl </dev/null \
+	    > build/gds/magic_drc.log 2>&1; rc=$$?; grep '^magic_drc' build/gds/magic_drc.log; \
+	    [ $$rc -eq 0 ] && grep -q '^magic_drc_errors = 0$$' build/gds/magic_drc.log
 
 # ---- outside CI: the crossings (doc/crossings.md) and mismatch on the whole circuit (doc/mc.md) -----------------
 # Each block's shortest bench and both cal benches once at each of the four crossings of signoff/crossings.toml,

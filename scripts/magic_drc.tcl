@@ -1,9 +1,14 @@
 # magic_drc.tcl: Magic's full rule set (drc(full)) on a GDS; prints each rule's count and one place, and the total.
-# Run in Magic batch by `make magic-drc`: GDS and TOP in the environment. Exits 1 when Magic finds any error.
+# Run in Magic batch by `make magic-drc`: GDS and TOP in the environment. Exits 1 when Magic finds any error, 2 when
+# there is nothing to check (no GDS, no such cell, an empty cell); the make target also wants the closing count line.
+if {![info exists env(GDS)] || ![file readable $env(GDS)]} { puts "magic_drc: no GDS to check"; exit 2 }
 gds readonly true
 gds read $env(GDS)
+if {[lsearch -exact [cellname list allcells] $env(TOP)] < 0} { puts "magic_drc: no cell $env(TOP) in $env(GDS)"; exit 2 }
 load $env(TOP)
 select top cell
+set bb [box values]
+if {[lindex $bb 2] <= [lindex $bb 0] || [lindex $bb 3] <= [lindex $bb 1]} { puts "magic_drc: $env(TOP) is empty"; exit 2 }
 drc style drc(full)
 drc on
 drc check
