@@ -4,7 +4,8 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set script [file join $here .. scripts merge_parallel.tcl]
 set cases [file join $here cases merge]
-set tmp [file join [tcltest::temporaryDirectory] merge_out.spice]
+file mkdir [file join $here .. build tests]
+set tmp [file join $here .. build tests merge_out_[pid].spice]
 proc merged {in} {
     exec tclsh $::script $in $::tmp
     set f [open $::tmp]; set t [read $f]; close $f
@@ -38,4 +39,5 @@ test merge-twocells {a netlist of two subcircuits fails} -body {
 test merge-missing {a missing netlist fails} -body {
     exec tclsh $script [file join $cases no_such.spice] $tmp
 } -returnCodes error -match glob -result {*no_such.spice*}
+file delete -force $tmp
 cleanupTests
