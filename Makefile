@@ -24,11 +24,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 tcltests:
 	tclsh tests/all.tcl
 
-# The configurations run at the same time (each uses the cores it finds), each into its own log, printed in turn;
-# any that does not end in PASS or OPEN fails the target.
+# The configurations run at the same time, each into its own log, printed in turn; any that does not end in PASS or
+# OPEN fails the target. The cores are shared out so that no run waits for a core: core and crossings have one long
+# bench run each (the core bench at three corners in turn, cal_low at one crossing), timbrel gets the rest.
+NCORES := $(shell nproc)
+JOBS_core := 1
+JOBS_crossings := 1
+JOBS_timbrel := $(shell n=$$(( $(NCORES) - 2 )); [ $$n -lt 1 ] && n=1; echo $$n)
 signoff: all
 	@mkdir -p build; pids=""; \
-	for c in $(CONFIGS); do n=$$(basename $$c .toml); signoff run $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; done; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); case $$n in core) j=$(JOBS_core);; \
+	    crossings) j=$(JOBS_crossings);; timbrel) j=$(JOBS_timbrel);; *) j=1;; esac; \
+	    signoff run -j $$j $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; done; \
 	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "==== signoff run $$c"; cat build/signoff-$$n.log; done; \
 	exit $$rc

@@ -97,7 +97,7 @@ for {set b 0} {$b < 3} {incr b} {
             set level $want
         }
     }
-    lappend capsrc "VCAP$b CAP${b}_s 0 PWL($pwl)\nRCAP$b CAP${b}_s CAP$b 500"
+    lappend capsrc "VCAP$b CAP${b}_s 0 PWL($pwl)\nRCAP$b CAP${b}_s CAP$b 500\nCCAP$b CAP$b 0 100f"
 }
 set tstopA [slot_end 7]
 

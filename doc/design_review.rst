@@ -172,7 +172,9 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - critical
      - cause: dbuf outputs with light loads were kicked 0.2-0.28 V beyond the rails by the second stage's gate-drain
        coupling (an lv gate at VDDL + 0.17 V); dbuf now carries 200 fF on Y and 100 fF on YB (+-0.03 V); the case kept
-       as a row at that crossing
+       as a row at that crossing. With the comparator on VDDLC the crossing showed a second case, 1.38 V across the
+       NOR latch's MLP2 (its series node LA lifted above the rail while floating): a 15 fF gate capacitor on LA and on
+       LB (doc/failures.md)
      - ``stress_lv_low_cold_hv`` (signoff/crossings.toml) [CI]; ``dbuf_edge`` (y_beyond_mv, yb_beyond_mv) at every
        corner and [X]
      - shown

@@ -9,7 +9,8 @@
 *   EN RANGE CAP0..2 CLK   logic pins (0..VDDD), each through a dbuf
 *   CODE0..4          the search logic's code (CODE4 = MSB), each through a dbuf
 *   CMP               comparator decision (0..VDDLC), 1 = amplitude above the threshold, to the logic
-*   ENL RANGEL CAPL0..2 CLKL   the buffered pins (0..VDDL) that feed the search logic, so no lv gate sees VDDD
+*   ENL RANGEL CAPL0..2 CLKL   the buffered pins (0..VDDL; CLKL 0..VDDLC) that feed the search logic, so no lv gate
+*                     sees VDDD
 *
 * Every digital signal that enters an analog block comes through a dbuf on VDDL (hv inverter pair).
 .subckt timbrel VDD VSS VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK

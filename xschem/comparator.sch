@@ -149,3 +149,16 @@ C {lab_pin.sym} -420 1270 0 0 {name=l82 lab=CMP}
 C {lab_pin.sym} -380 1300 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} -380 1270 0 0 {name=l84 lab=VSS}
 T {MLN4: CMP pulls QB low.} -340 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1270 0 0 {name=MCA l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1240 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 280 1270 0 0 {name=l86 lab=LA}
+C {lab_pin.sym} 320 1300 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 320 1270 0 0 {name=l88 lab=VSS}
+T {MCA 1/1 gate cap (~15 fF) on LA: when OA rises with MLP1 and MLP2 off, LA's gate-drain coupling kicked it} 360 1210 0 0 0.2 0.2 {}
+T {0.17 V above VDDLC (MLP2 at 1.37 V, ss/-40 C/1.32 V); with MCA the kick is 0.03 V; more C slows the latch at slow.} 360 1226 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1270 0 0 {name=MCB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1240 0 0 {name=l89 lab=VSS}
+C {lab_pin.sym} 980 1270 0 0 {name=l90 lab=LB}
+C {lab_pin.sym} 1020 1300 0 0 {name=l91 lab=VSS}
+C {lab_pin.sym} 1020 1270 0 0 {name=l92 lab=VSS}
+T {MCB: the same on LB (MLP4 1.41 V without it).} 1060 1210 0 0 0.2 0.2 {}

@@ -284,4 +284,18 @@
   the detector's REF sits at 0.29 / 0.40 V (low / high range) at slow, not 0.47 V.
 - Fix: the bench tests the comparator at the detector's own REF in each range at the corner (and 0.15 V). Run:
   comparator_dec at slow / tt / fast: decisions right, 16.1 / 4.9 / 2.7 ns, setup margin 33.5 / 44.9 / 47.2 ns.
-  Open: 33.5 ns at slow is under the 45 ns design target (no row is at stake; the search samples 50 ns after the edge).
+  Open: at slow the margin is under the 45 ns design target, and fell to 30.7 ns once the comparator moved to VDDLC
+  (30.5 ns with MCA and MCB; comparator_dec at slow); no row is at stake: the logic samples CMP 50 ns after the
+  decision edge, and the decisions come out right at every corner and crossing.
+
+## comparator, lv stress at ss/-40 C/1.32 V: the NOR latch's series node kicked 0.17 V above VDDLC
+- Bench: `make crossings` with the drawn core extracted: cal_high and cal_low at slow_cold_hv, `vmax_lv_v` 1.379 /
+  1.380 V, set by the comparator's MLP2, drain to source (the row `stress_lv_low_cold_hv` missed); an exploratory copy
+  of comparator_dec at slow_cold_hv with the latch's inner nodes saved: LA rose to 1.37 V (VDDLC 1.206 V) at each
+  decision and held there until the next reset, LB to 1.41 V.
+- Cause: LA (between MLP1 and MLP2) floats whenever both are off; when OA rises with it floating, MLP1's gate-drain
+  capacitance lifts LA beyond the rail (a p+ node in the rail's n-well: nothing clamps it until 0.6 V). The dbuf fix
+  and vddlc had been checked at that crossing on the tail bench only.
+- Fix: MCA and MCB, a 1/1 lv gate capacitor (about 15 fF) on LA and LB. Run: the exploratory deck: |CMP - LA| 1.23 V,
+  |QB - LB| 1.25 V at slow_cold_hv; comparator_dec at slow: setup margin 30.5 ns (30.7 without them); cal benches at
+  the crossings (doc/crossings.md) and the row in CI.
