@@ -69,8 +69,8 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - NOR latch; reset while CLK is high, decision on its falling edge; CMP = 1 when PK > REF
      - ``comparator_dec`` at tt, slow, fast (polarity at the detector's own common modes at each corner, decision time,
        setup margin); ``function_tt`` [CI]
-     - shown: decisions right at every corner; the setup margin is 33.5 ns at slow (design target 45 ns, see
-       doc/failures.md)
+     - shown: decisions right at every corner and crossing; the setup margin is 30.5 ns at slow (design target
+       45 ns, see doc/failures.md)
    * - R7
      - Detector matching against the tank budget (0.08 pF planned, 150 um2 a follower needed)
      - major
@@ -181,11 +181,12 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
    * - C5
      - The detector's threshold drifts through a trial (follower gates relaxed with tau about 320 ns)
      - major
-     - the gate bias resistors 18 kohm (tau 58 ns for the gates); the threshold read settled in ``detector_pk``; the
-       low range's reference ratio in the window budget (tailref's ``iref_ratio``)
+     - the gate bias resistors 18 kohm and CV0, 29.7 pF on the V0 tap (tau about 52 ns); the threshold read settled
+       in ``detector_pk``; the low range's reference ratio in the window budget (tailref's ``iref_ratio``)
      - ``detector_pk`` and ``offset`` at tt
-     - partly: the gates' common mode still settles through the V0 tap with tau about 200 ns (doc/failures.md), and the
-       two benches read the threshold about 3 mV apart
+     - partly: with CV0 (29.7 pF on V0) the gates settle with tau about 52 ns; the offset deck's preset (.ic) leaves
+       its threshold 1.4 / 2.5 mV above ``detector_pk``'s (doc/failures.md); the low range's reference ratio is
+       0.506-0.528, not 0.5, and counted in the window as a quantisation term
    * - C6
      - The review table was not in the specification's form and the documentation was in two folders
      - minor

@@ -32,7 +32,12 @@
 - Cause: the one-stage OTA's systematic offset follows its output level (PG 0.57 V high, 0.37 V low): V(FB) is
   3.4 mV below TH in the high range and 1.8 mV above TL in the low range.
 - Fix tried: OTA load 1/4 um, mirror 8/2 um: loop gain 29.3 dB, PM 87.5 deg, ratio still 0.515
-  (IREF 44.9 / 23.2 uA). Open: a cascoded load or a second stage is needed for the exact half.
+  (IREF 44.9 / 23.2 uA). Then a second stage (xschem/tailref.sch): the ratio 0.504-0.520 at the four crossings
+  (tailref in doc/crossings.md), not yet the exact half.
+- Counted instead: the ratio scales only the low range's LSB (the threshold comes from the detector's taps, not from
+  IREF), so a ratio of 0.52 makes the low range's amplitude step per code about 4 % larger (about 17.5 mV instead of
+  17 mV at 0.5 V); the calibrated amplitude lies between the threshold and one step above it, well inside the window
+  (0.44-0.56 V). Open: the exact half, for an LSB that does not move with the corner.
 
 ## tailref bench, tt: first run read IREF with the tail diode at 77 mV
 - Bench: benches/tailref.spice, first run: IREF 40.2 uA flowed with the tail's gate line at 77 mV.
@@ -299,3 +304,11 @@
 - Fix: MCA and MCB, a 1/1 lv gate capacitor (about 15 fF) on LA and LB. Run: the exploratory deck: |CMP - LA| 1.23 V,
   |QB - LB| 1.25 V at slow_cold_hv; comparator_dec at slow: setup margin 30.5 ns (30.7 without them); cal benches at
   the crossings (doc/crossings.md) and the row in CI.
+
+## cal_low at slow_cold_hv: "timestep too small" at the RANGE pin
+- Bench: `make crossings` after the comparator's gate capacitors: cal_low at slow_cold_hv stopped in run B at 752 ns,
+  "trouble with node range" (the run before them had passed there).
+- Cause: the benches drove each logic pin through 500 ohm into nothing but a dbuf's gates: a node with a
+  femtosecond time constant, where the step control collapses when a nearby edge moves the solution.
+- Fix: 100 fF on EN, RANGE, CLK and each CAP pin in the benches, the wire of a logic line on the die (500 ohm x
+  100 fF = 50 ps, inside the 200 ps edges). Run: `make crossings` (doc/crossings.md) and the CI corners.
