@@ -48,14 +48,18 @@ close $f
 
 set dut_line "XDUT VDD 0 VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL timbrel"
 
+# The logic pins' line wire on the die, 100 fF each (CAP's with its sources): without it a pin node holds only a
+# dbuf's gates, and run B's step control collapsed there (cal_low at slow_cold_hv, doc/failures.md).
+set pin_wire "CEN EN 0 100f\nCRANGE RANGE 0 100f\nCCLK CLK 0 100f"
+
 proc common {title params {en0 0}} {
-    global header netlist root dut_line range
+    global header netlist root dut_line range pin_wire
     return [join [list "Timbrel $title" \
         ".include $header" ".include $netlist" \
         ".include $root/spice/timbrel.spice" \
         ".include $root/benches/include/tank.spice" \
         ".param range=$range en0=$en0 ten=20n $params" \
-        ".include $root/benches/include/sources.spice" \
+        ".include $root/benches/include/sources.spice" $pin_wire \
         "XTANK VDD LP LN tank_l" $dut_line \
         "* The transients run at ngspice's default reltol (1e-3), the step held to tmax = $::tmax s (41 points a" \
         "* period): 2x faster than 1e-4 (doc/failures.md, run B time-out)." \
@@ -312,7 +316,7 @@ puts "t90_ns = [format %.2f [expr {[meas::t90 $t $vd 20e-9 $final] * 1e9}]]"
 # density is the IP's device noise current alone (S_i = S_v / R^2); the bench's buffer loads are left out.
 set deckN [join [list "Timbrel noise at the balanced bias, code $code" ".include $header" ".include $netlist" \
     ".include $root/spice/timbrel.spice" \
-    ".param range=$range en0=1 ten=1u" ".include $root/benches/include/sources.spice" \
+    ".param range=$range en0=1 ten=1u" ".include $root/benches/include/sources.spice" $pin_wire \
     [static_cap $bestcap] [static_code $code] \
     "LHP VDD LP 1n" "LHN VDD LN 1n" "RSENSE LP LN 1 noisy=0" $dut_line \
     "* .noise needs an input source with an AC value; this one drives nothing, only onoise is read." \

@@ -166,7 +166,8 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
        ``vtail_bal_v``)
      - ``startup_high``, ``startup_low``, ``fullscale_low``, ``freq_low`` at slow [CI]; ``tank_g`` at every corner
        and [X]
-     - shown
+     - shown; at [X] slow_cold_fastpass the high range's balanced tail node (0.12 V) sits under the DAC units'
+       V_DSsat (0.19 V), and the search still lands in the window there (code 6, 0.850 V, t90 24 ns)
    * - C4
      - lv stress at ss/-40 C/1.32 V: the low range's ``vmax_lv_v`` read 1.382 V, at the tail DAC's switch
      - critical
@@ -199,7 +200,8 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - a replica loop holds the reference device at the tail node's V_DS and a scaled diode drives the gate line; an
        EN-rise pull-up; wide bit switches
      - ``tail_settle`` at tt, slow, fast and [X] (current 20 ns after EN and after each code step); ``startup_*`` [CI]
-     - shown
+     - partly: within 5 % at tt, slow and fast; at [X] 5.05 % after EN and 16 % after the step 31 -> 0 at
+       slow_cold_fastpass, 7.9 % at fast_hot_slowpass (doc/failures.md); start-up within its rows everywhere
    * - R16
      - The code table was not rebuilt from the measured eta and R_diff
      - critical

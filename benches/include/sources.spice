@@ -4,8 +4,7 @@
 *   ten    time at which EN rises (s)          range  RANGE level, 1 = high range (0.8 V target)
 *   en0    EN before ten (0; 1 holds EN high from the start, for operating points)
 * CAP[2:0] and CODE[4:0] have sources of their own in each bench (static, stepped, or the logic's).
-* Logic inputs swing 0..vddd with 200 ps edges through 500 ohm (the driver's output resistance) into 100 fF (the
-* line's wire on the die); without it a pin node holds only a dbuf's gates and the step control can collapse there.
+* Logic inputs swing 0..vddd with 200 ps edges through 500 ohm (the driver's output resistance).
 
 * ---- supplies through their source impedance --------------------------------
 VSUP  vdd_s  0 {vdd}
@@ -23,8 +22,3 @@ RRANGE range_s RANGE 500
 * 10 MHz calibration clock, 50 % duty, first rising edge at 50 ns.
 VCLK   clk_s 0 PULSE(0 {vddd} 50n 200p 200p 49.8n 100n)
 RCLK   clk_s CLK 500
-
-* ---- the logic lines' wire capacitance -----------------------------------------
-CEN    EN    0 100f
-CRANGE RANGE 0 100f
-CCLK   CLK   0 100f

@@ -310,5 +310,26 @@
   "trouble with node range" (the run before them had passed there).
 - Cause: the benches drove each logic pin through 500 ohm into nothing but a dbuf's gates: a node with a
   femtosecond time constant, where the step control collapses when a nearby edge moves the solution.
-- Fix: 100 fF on EN, RANGE, CLK and each CAP pin in the benches, the wire of a logic line on the die (500 ohm x
+- Fix: 100 fF on EN, RANGE, CLK and each CAP pin in the cal bench, the wire of a logic line on the die (500 ohm x
   100 fF = 50 ps, inside the 200 ps edges). Run: `make crossings` (doc/crossings.md) and the CI corners.
+
+## tail, tail_settle at the crossings: 16 % left 20 ns after the step 31 -> 0 at ss/-40 C/1.08 V, bcs passives
+- Bench: `make crossings` (doc/crossings.md): settle_step_max_pct 16.1 / 2.3 / 4.5 / 7.9 at slow_cold_fastpass /
+  slow_cold_hv / fast_hot_lv / fast_hot_slowpass, worst at the step 31 -> 0 in the low range; settle_en_pct 5.05 at
+  slow_cold_fastpass (design target 5 % for both, met at tt, slow and fast).
+- Likely cause (not analysed by a run of its own): the bench holds the tail node at 0.2 V, and with bcs passives IREF
+  is 20 % larger than at slow, so the DAC units' V_DSsat rises to 0.19 V (tail_dac at that crossing): the units sit
+  at the edge of saturation and the line driver must move the gate line further on each step.
+- State: open. No row is at stake there: both cal benches calibrate at every crossing within their rows, t90 at
+  most 29 ns (doc/crossings.md); the search's trial lasts 300 ns.
+
+## offset, tt: sample 13 stopped with "timestep too small" once the pins carried 100 fF
+- Bench: `make test` on a clean clone: the offset deck's sample 13 stopped at the start of a comparator transient
+  ("trouble with node vdd"), so both offset rows had 29 values of 30 and failed.
+- Cause: not analysed; the wire capacitance had gone into benches/include/sources.spice, which every bench shares,
+  and changed the offset deck's step sequence, which the cal benches did not need.
+- Fix: the 100 fF pin wires are part of the cal bench only (benches/cal.tcl), where run B needed them; the offset
+  deck is as it was. Run: `signoff sim signoff/timbrel.toml offset --corner tt --samples 30`: 30 of 30 ran, sigma
+  3.75 / 4.58 mV (high / low).
+- Open: the offset grew from 3.05 / 3.79 mV (the first circuit) to 3.75 / 4.58 mV; the changes since (CV0 on the
+  detector's V0 tap, the comparator on VDDLC with MCA and MCB) are not yet separated by runs of their own.
