@@ -69,7 +69,7 @@ CAL_DIR := build/signoff/timbrel.sim.cal_high/spec/cal_high/tt
 cal: all
 	signoff sim signoff/timbrel.toml cal_high --corner tt
 	tclsh scripts/plot_cal.tcl $(CAL_DIR)/envelope.dat doc/cal_high_tt.png \
-	    "Timbrel high-range calibration, tt, schematic (signoff sim cal_high --corner tt)"
+	    "Timbrel high-range calibration, tt, extracted core (signoff sim cal_high --corner tt)"
 
 # ---- the drawn core: GDS from layout/core.tcl (Magic, batch) and the LVS netlist of its schematic ---------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

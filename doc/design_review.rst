@@ -155,7 +155,8 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - ``tank_g`` prints every load's conductance at f0 and the pair's with the tail on; the pair as m = 10 devices of
        two fingers (the kit model's fixed gate resistance a device); the cal benches print eta and the tail current
      - ``tank_g`` at tt: pair 0.124 mS with the tail off (was 0.54); ``power_high`` and ``eta`` [CI]
-     - shown
+     - shown: 5.23 mW at tt on the extracted core (plan 5.0 mW), eta 0.82 / 0.76 (high / low) and R_diff 277 ohm
+       at tt [CI]
    * - C3
      - Tail headroom and start-up at slow: 290 / 360 ns, the low range did not oscillate at code 16; the envelope
        read before it settled made the search overshoot

@@ -333,3 +333,12 @@
   3.75 / 4.58 mV (high / low).
 - Open: the offset grew from 3.05 / 3.79 mV (the first circuit) to 3.75 / 4.58 mV; the changes since (CV0 on the
   detector's V0 tap, the comparator on VDDLC with MCA and MCB) are not yet separated by runs of their own.
+
+## timbrel, cal benches on the extracted core: run B about 3.5 x slower than on the schematic
+- Bench: cal_high at tt with the core's extraction in place of its schematic (exploratory run of run B): about
+  3.5 x the schematic's time.
+- Cause: signoff's extraction is flat, one MOS instance for each drawn finger (385 against the schematic's m = N
+  devices), each with its own model evaluation.
+- Fix: scripts/merge_parallel.tcl merges devices whose four terminals and parameters are equal into one with m = N
+  (385 into 66; tests/merge.test), `make extracted`. Run: cal_high at tt alone: 21.5 CPU-minutes (16.3 on the
+  schematic in the first circuit's CI); still over the 8 CPU-minute budget (README, Run time).
