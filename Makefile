@@ -137,9 +137,11 @@ crossings: $(CROSS_BENCHES:%=build/crossings/%.done)
 	tclsh scripts/crossings.tcl report build/crossings/all.toml doc/crossings.md $(CROSS_BENCHES)
 
 # Both cal benches at tt over 8 fixed seeds with mismatch on the whole circuit.
+# MC_JOBS: runs of one bench at a time (signoff -j); the samples and their seeds do not depend on it.
 MC_SAMPLES := 8
+MC_JOBS ?= 4
 build/mc/%.done: all
-	tclsh scripts/mc.tcl run $* $(MC_SAMPLES) 4
+	tclsh scripts/mc.tcl run $* $(MC_SAMPLES) $(MC_JOBS)
 	touch $@
 mc: build/mc/cal_high.done build/mc/cal_low.done
 	tclsh scripts/mc.tcl report doc/mc.md $(MC_SAMPLES) cal_high cal_low

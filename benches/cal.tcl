@@ -62,7 +62,8 @@ proc common {title params {en0 0}} {
         ".include $root/benches/include/sources.spice" $pin_wire \
         "XTANK VDD LP LN tank_l" $dut_line \
         "* The transients run at ngspice's default reltol (1e-3), the step held to tmax = $::tmax s (41 points a" \
-        "* period): 2x faster than 1e-4 (doc/failures.md, run B time-out)." \
+        "* period): 2x faster than 1e-4 (doc/failures.md, run B time-out). A run whose step control collapses at" \
+        "* 1e-3 runs again at 1e-4 (run_deck, scripts/bench.tcl)." \
         ".options reltol=1e-3"] \n]
 }
 

@@ -26,24 +26,54 @@ proc static_cap {cap} {
     return [join $out \n]
 }
 
-# Run ngspice on a deck in the bench's folder; fail on any error line of its log.
-proc run_deck {name text} {
+# The first error line of an ngspice log, or "" if it has none.
+proc ngspice_error {text} {
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small|doAnalyses: |no such vector|no such command|Undefined parameter|Unable to open|Unable to find definition|Too (few|many) parameters|failed!|failed to load|is not a valid} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# 1 if a log's first error is a collapse of the transient's step control ("Timestep too small"): the run may be
+# repeated at a tighter tolerance (what follows in the log, the aborted analysis and its measures, comes of it).
+# A log whose first error is anything else (a missing model, a parse error, a vector) gives 0, a clean log 0.
+proc step_collapsed {text} {
+    return [regexp {Timestep too small} [ngspice_error $text]]
+}
+
+proc run_once {name text} {
     global dir
     set deck [file join $dir $name.sp]
     set f [open $deck w]; puts $f "$text\n.end"; close $f
     set log [file join $dir $name.log]
-    set t0 [clock milliseconds]
     if {[catch {exec ngspice -b $deck > $log 2>@1} err]} {
-        # ngspice's exit code is not reliable; the log decides below.
+        # ngspice's exit code is not reliable; the log decides.
     }
-    set text [slurp $log]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small|doAnalyses: |no such vector|no such command|Undefined parameter|Unable to open|Unable to find definition|Too (few|many) parameters|failed!|failed to load|is not a valid} $line]} {
-            die "$name: ngspice: [string trim $line] (see $log)"
-        }
+    return [slurp $log]
+}
+
+# Run ngspice on a deck in the bench's folder; fail on any error line of its log. A deck at reltol 1e-3 whose step
+# control collapses ("Timestep too small") runs once more at 1e-4, the kit benches' own tolerance: a tighter run of
+# the same circuit, at about twice the time (the cal benches' mismatch samples collapsed at a clock edge at 1e-3,
+# doc/failures.md). The first log is kept as NAME.reltol1e-3.log, and the bench says so on stderr.
+proc run_deck {name text} {
+    global dir
+    set log [file join $dir $name.log]
+    set t0 [clock milliseconds]
+    set out [run_once $name $text]
+    set loose ".options reltol=1e-3"
+    if {[step_collapsed $out] && [string first $loose $text] >= 0} {
+        file rename -force $log [file join $dir $name.reltol1e-3.log]
+        puts stderr "$::bench_name: $name: [ngspice_error $out] at reltol 1e-3; run again at reltol 1e-4"
+        set text [string map [list $loose ".options reltol=1e-4"] $text]
+        set out [run_once $name $text]
     }
+    set e [ngspice_error $out]
+    if {$e ne ""} { die "$name: ngspice: $e (see $log)" }
     puts stderr "$::bench_name: $name took [expr {([clock milliseconds] - $t0) / 1000.0}] s"
-    return $text
+    return $out
 }
 
 # Values that a deck echoed as "tag value ..." lines, tag first: a dict tag -> rest of line. Fails if one is absent.
