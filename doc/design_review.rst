@@ -75,7 +75,8 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - Detector matching against the tank budget (0.08 pF planned, 150 um2 a follower needed)
      - major
      - followers and replica 150 um2 each; coupling caps >= 9 x the input C
-     - ``offset_high``, ``offset_low`` (30 seeds, tt) [CI]; ``detector_pk`` at tt (cin_pf, gin_ms)
+     - ``offset_high``, ``offset_low`` (30 seeds, tt) [CI]; ``detector_pk`` at tt (cin_pf, gin_ms); the calibrated
+       amplitude with mismatch on the whole circuit, 8 seeds a range [MC]
      - shown
    * - R8
      - Replica cancellation holds in one range only (peak-to-average conduction differs by range)

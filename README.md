@@ -5,9 +5,11 @@ on an off-core 2 nH tank, with a 3-bit cap bank for coarse frequency. A start-up
 replica-cancelled peak detector and a clocked comparator) sets the tail current so that the differential peak
 amplitude is 0.8 V (RANGE = 1) or 0.5 V (RANGE = 0), within 7 mW at typical.
 
-**State: first cut, schematic only.** Every analog block is transistors on the kit, the search logic runs in the
-whole-circuit transient, and the main function is met at typical (`function_tt`). The corners are not closed, the
-core is not drawn, and the behavioural model is not built: what misses or is missing stands in `signoff/pending`.
+**State: transistor level over corners, core drawn.** Every analog block is transistors on the kit and the search
+logic runs in the whole-circuit transient. The core (pair, Cc, Rb, Ctail, gate bias, tail DAC) is drawn, passes DRC
+and LVS, and its extracted netlist (capacitance only) stands in the calibration benches. Every row of the
+specification that is built is met at tt, slow and fast and at the four crossings; the behavioural model is not
+built, so its two rows stand in `signoff/pending` and the whole IP's verdict is SIGNOFF OPEN.
 
 ```
                           VDD (centre tap)                      VREF --rppd string--+-- taps: detector, tailref
@@ -20,49 +22,58 @@ core is not drawn, and the behavioural model is not built: what misses or is mis
                           |                                                   |
                         TAIL --- Ctail                                        | dbuf
                           |                                                   v
-                 tail DAC: lv mirror, pedestal + 5 binary bits <--- IREF <-- tailref (OTA V-to-I; RANGE halves)
-                          |
-                         VSS     core = pair + Ctail + gbias + tail DAC       VDDL = 0.92 VDD (vddl), analog lv rail
-                                                                              VDDDL = 0.82 VDDD (vdddl), logic rail
+                 tail DAC: lv mirror, pedestal + 5 binary bits, gate-line driver <--- IREF <-- tailref
+                          |                                             (OTA V-to-I; RANGE halves)
+                         VSS
+   core (drawn) = pair + Cc, Rb + Ctail + gbias + tail DAC     VDDL = 0.92 VDD (vddl), analog lv rail
+                                                               VDDLC (vddlc), the comparator's own lv rail
+                                                               VDDDL = 0.82 VDDD (vdddl), logic rail
 ```
 
 ## Results
 
-Every figure below is from the **schematic** (xschem leaves netlisted by the build, hand SPICE above them, the search
-logic as its Verilator build in d_cosim); no layout or extraction exists yet, and the model is not built. All come
-from one run, **[CI]**: `.ci/run` on a clean clone of commit df03b2f, whose circuit and benches stand unchanged
-(2026-12-25, `make test`, i.e. `signoff run signoff/timbrel.toml` at tt, slow and fast, 1001 s of wall time). The
-plot comes from `make cal` on the same circuit. `signoff/pending` lists what the run does not meet.
+Sources: **extracted** - the drawn core extracted from its layout (capacitance only, `make extracted`) with the other
+blocks as schematics (xschem leaves netlisted by the build, hand SPICE above them) and the search logic as its
+Verilator build in d_cosim; **schematic** - every block a schematic. The cal benches (every row below but the offset,
+tail reference and logic rows) and `core_fullscale` simulate the extracted core; the offset deck and `tailref` hold
+no part of the core and are schematic.
+
+Runs: **[CI]** `.ci/run` on a clean clone of commit 10f4465 (2026-12-25; `make test`, i.e. the Tcl tests and
+`signoff run` on signoff/timbrel.toml, signoff/core.toml and signoff/crossings.toml, at tt, slow and fast, 30
+offset seeds at tt; 1 717 s of wall time); **[X]** `make crossings` (doc/crossings.md); **[MC]** `make mc`
+(doc/mc.md). `signoff/pending` lists what is not built.
 
 | row | limit | tt | slow | fast | source | run | state |
 |---|---|---|---|---|---|---|---|
-| `function_tt` | 0.72–0.88 V (tt only) | 0.826 | — | — | schematic | [CI] | met |
-| `fullscale_high` | ≤ 27 LSB | 10 | 16 | 6 | schematic | [CI] | met |
-| `fullscale_low` | ≤ 27 LSB | 17 | **31** | 12 | schematic | [CI] | missed at slow |
-| `amp_high` | 0.72–0.88 V | 0.826 | 0.825 | 0.814 | schematic | [CI] | met |
-| `amp_low` | 0.44–0.56 V | 0.524 | 0.455 | 0.506 | schematic | [CI] | met |
-| `offset_high` | σ ≤ 5 mV (30 seeds, tt) | 3.05 | — | — | schematic | [CI] | met |
-| `offset_low` | σ ≤ 5 mV (30 seeds, tt) | 3.79 | — | — | schematic | [CI] | met |
-| `startup_high` | ≤ 150 ns | 31.5 | **290.0** | 31.7 | schematic | [CI] | missed at slow |
-| `startup_low` | ≤ 150 ns | 43.4 | **359.8** | 42.1 | schematic | [CI] | missed at slow |
-| `freq_high` | ≤ 2 % | 0.75 | 1.83 | 0.66 | schematic | [CI] | met |
-| `freq_low` | ≤ 2 % | 0.21 | **6.22** | 0.13 | schematic | [CI] | missed at slow |
-| `power_high` | ≤ 7 mW (tt only) | 6.25 | (5.52) | (7.10) | schematic | [CI] | met |
-| `stress_hv_high` | ≤ 3.3 V | 1.699 | 1.575 | 1.894 | schematic | [CI] | met |
-| `stress_hv_low` | ≤ 3.3 V | 1.529 | 1.308 | 1.621 | schematic | [CI] | met |
-| `stress_lv_high` | ≤ 1.32 V | 1.222 | 1.164 | 1.299 | schematic | [CI] | met |
-| `stress_lv_low` | ≤ 1.32 V | 1.224 | 1.163 | 1.298 | schematic | [CI] | met |
-| `triode_high` | ≥ 0.5 | 1.21 | 1.40 | 1.08 | schematic | [CI] | met |
-| `triode_low` | ≥ 0.5 | 2.27 | 3.19 | 1.95 | schematic | [CI] | met |
-| `squegging_high` | ≤ 5 % | 0.40 | 1.99 | 0.50 | schematic | [CI] | met |
-| `squegging_low` | ≤ 5 % | 0.54 | 4.06 | 0.63 | schematic | [CI] | met |
-| `tailref_high` | ≥ 60° | 87.5 | 90.1 | 86.5 | schematic | [CI] | met |
-| `tailref_low` | ≥ 60° | 87.7 | 88.2 | 90.5 | schematic | [CI] | met |
-| `pn_high (stretch, estimate)` | ≤ −118 dBc/Hz | −122.1 | −123.1 | −121.3 | schematic | [CI] | met |
-| `pn_low (stretch, estimate)` | ≤ −113 dBc/Hz | −118.9 | −119.0 | −118.1 | schematic | [CI] | met |
-| `ode_high` | ≤ 0 dB | −14.9 | −14.5 | −15.4 | schematic | [CI] | met |
-| `ode_low` | ≤ 0 dB | −16.4 | −17.6 | −17.2 | schematic | [CI] | met |
-| `model_high, model_low` | ≤ 8 % | — | — | — | — | — | not built |
+| `function_tt` | 0.72–0.88 V (tt only) | 0.841 | — | — | extracted | [CI] | met |
+| `fullscale_high` | ≤ 27 LSB | 7 | 9 | 6 | extracted | [CI] | met |
+| `fullscale_low` | ≤ 27 LSB | 13 | 15 | 10 | extracted | [CI] | met |
+| `amp_high` | 0.72–0.88 V | 0.841 | 0.830 | 0.859 | extracted | [CI] | met |
+| `amp_low` | 0.44–0.56 V | 0.513 | 0.510 | 0.514 | extracted | [CI] | met |
+| `offset_high` | σ ≤ 5 mV (30 seeds, tt) | 3.75 | — | — | schematic | [CI] | met |
+| `offset_low` | σ ≤ 5 mV (30 seeds, tt) | 4.58 | — | — | schematic | [CI] | met |
+| `startup_high` | ≤ 150 ns | 19.3 | 24.5 | 16.2 | extracted | [CI] | met |
+| `startup_low` | ≤ 150 ns | 18.7 | 30.2 | 17.7 | extracted | [CI] | met |
+| `freq_high` | ≤ 2 % | 0.19 | 0.57 | 0.21 | extracted | [CI] | met |
+| `freq_low` | ≤ 2 % | 0.92 | 0.08 | 0.95 | extracted | [CI] | met |
+| `power_high` | ≤ 7 mW (tt only) | 5.23 | (4.36) | (6.19) | extracted | [CI] | met |
+| `stress_hv_high` | ≤ 3.3 V | 1.796 | 1.641 | 1.948 | extracted | [CI] | met |
+| `stress_hv_low` | ≤ 3.3 V | 1.550 | 1.384 | 1.758 | extracted | [CI] | met |
+| `stress_lv_high` | ≤ 1.32 V | 1.171 | 1.080 | 1.255 | extracted | [CI] | met |
+| `stress_lv_low` | ≤ 1.32 V | 1.170 | 1.112 | 1.250 | extracted | [CI] | met |
+| `triode_high` | ≥ 0.5 | 1.22 | 1.52 | 1.01 | extracted | [CI] | met |
+| `triode_low` | ≥ 0.5 | 2.59 | 3.45 | 2.11 | extracted | [CI] | met |
+| `squegging_high` | ≤ 5 % | 0.31 | 0.18 | 0.40 | extracted | [CI] | met |
+| `squegging_low` | ≤ 5 % | 0.57 | 0.47 | 0.89 | extracted | [CI] | met |
+| `tailref_high` | ≥ 60° | 82.3 | 83.1 | 80.9 | schematic | [CI] | met |
+| `tailref_low` | ≥ 60° | 86.8 | 87.6 | 90.5 | schematic | [CI] | met |
+| `pn_high` | ≤ −118 dBc/Hz (stretch, estimate) | −124.3 | −125.0 | −123.9 | extracted | [CI] | met |
+| `pn_low` | ≤ −113 dBc/Hz (stretch, estimate) | −120.8 | −121.6 | −120.2 | extracted | [CI] | met |
+| `ode_high` | ≤ 0 dB | −11.8 | −11.4 | −12.2 | extracted | [CI] | met |
+| `ode_low` | ≤ 0 dB | −13.8 | −13.2 | −14.4 | extracted | [CI] | met |
+| `stress_lv_low_cold_hv` (signoff/crossings.toml) | ≤ 1.32 V at ss, 1.32 V, −40 °C, wcs | 1.301 at slow_cold_hv | — | — | extracted | [CI] | met |
+| `core_fullscale` (signoff/core.toml) | ≥ 1.0 (A at tail code 27 / target, worse range) | 1.676 | 1.546 | 1.794 | extracted | [CI] | met |
+| `model_high`, `model_low` | ≤ 8 % | — | — | — | — | — | not built |
 | `logic_bench` | 0 failures | 0 | — | — | logic (Icarus) | [CI], no corners | met |
 | `logic_reset` | 0 unknown | 0 | — | — | logic (Icarus) | [CI], no corners | met |
 | `flow_routed` | 0 violations | 0 | — | — | logic (stock flow) | [CI], the flow's corners | met |
@@ -70,16 +81,78 @@ plot comes from `make cal` on the same circuit. `signoff/pending` lists what the
 | `flow_hold` | ≥ 0 ns (worst of slow, fast) | 0.339 | — | — | logic (stock flow) | [CI], the flow's corners | met |
 
 Each row's figure in the unit of its limit. Power is a row at tt only; the bracketed corner values are printed for
-information. The misses at slow are open and stand in `signoff/pending`.
+information. Stretch rows (phase noise) gate nothing; the phase noise is a Leeson estimate from .noise device
+densities at the balanced bias (ngspice has no periodic noise analysis), and says so.
 
-Offset rows: 30 fixed seeds at tt (σ; mean threshold 831.6 mV high, 513.8 mV low, from the samples' logs) [CI].
-Stretch rows (phase noise) gate nothing; the phase noise is a Leeson estimate from .noise device densities at the
-balanced bias (ngspice has no periodic noise analysis), and says so.
+Verdicts of [CI]: `signoff run signoff/core.toml` ends in **SIGNOFF PASS** (DRC 0 in the kit's KLayout deck, LVS
+match, extraction, `core_fullscale` met at tt, slow and fast on the extracted netlist, the planted layout fault
+caught by LVS); `signoff/crossings.toml` ends in **SIGNOFF PASS**; `signoff/timbrel.toml` ends in **SIGNOFF OPEN**:
+29 of its 31 rows met, both planted faults caught, and the two model rows not built. `make test` also ran the Tcl
+tests (134 passed), our own script of two kit rules on the core's GDS (LU.b 11.03 µm against 20 µm, no wide-metal
+spacing violation; doc/layout.md) and Magic's full rule set on it (0 errors).
+
+The core bench (`core`, extracted core at tail code 27 on the IP's own tank) in [CI]:
+
+| corner | ratio high / low | A high / low (V) | f high / low (GHz) at CAP | R_diff high / low (Ω) |
+|---|---|---|---|---|
+| tt | 1.722 / 1.676 | 1.377 / 0.838 | 2.414 (4) / 2.430 (4) | 273 / 277 |
+| slow | 1.654 / 1.546 | 1.323 / 0.773 | 2.443 (2) / 2.450 (2) | 281 / 283 |
+| fast | 1.794 / 1.840 | 1.435 / 0.920 | 2.438 (5) / 2.427 (6) | 281 / 278 |
+
+Offset rows: σ of 30 fixed seeds at tt, mean threshold 831.3 mV (high) and 513.9 mV (low) from the samples' logs.
+
+### Crossings
+
+`make crossings` [X] ran each block's shortest bench and both cal benches once at the four crossings of the
+architecture (doc/crossings.md names the commit and each run). The cal benches there (extracted core):
+
+| range | crossing | CAP | code | amplitude (V) | t90 (ns) | f error (%) | power (mW) | hv stress (V) | lv stress (V) | triode ratio | envelope p-p (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| high | slow_cold_fastpass | 6 | 6 | 0.850 | 23.7 | 0.59 | 4.75 | 1.697 | 1.080 | 1.45 | 0.35 |
+| high | slow_cold_hv | 2 | 7 | 0.814 | 15.6 | 0.81 | 5.27 | 1.940 | 1.301 | 1.94 | 0.36 |
+| high | fast_hot_lv | 5 | 5 | 0.819 | 23.5 | 1.01 | 4.77 | 1.668 | 1.028 | 0.90 | 0.21 |
+| high | fast_hot_slowpass | 2 | 9 | 0.806 | 15.5 | 0.08 | 5.55 | 1.888 | 1.256 | 1.16 | 0.31 |
+| low | slow_cold_fastpass | 6 | 11 | 0.534 | 29.0 | 0.06 | 3.39 | 1.451 | 1.103 | 3.20 | 0.52 |
+| low | slow_cold_hv | 2 | 15 | 0.530 | 13.9 | 0.18 | 3.88 | 1.658 | 1.301 | 3.61 | 0.66 |
+| low | fast_hot_lv | 5 | 10 | 0.504 | 25.8 | 0.39 | 3.40 | 1.460 | 1.028 | 1.94 | 0.37 |
+| low | fast_hot_slowpass | 2 | 16 | 0.509 | 13.6 | 0.77 | 4.07 | 1.690 | 1.247 | 2.13 | 0.80 |
+
+t90: enable to 90 % of the final envelope at the calibrated code; triode ratio: the pair's least V_DS / (V_GS − V_T)
+while it conducts (rows ≥ 0.5); envelope: peak-to-peak variation of the envelope over the last 200 ns (squegging
+rows ≤ 5 %).
+
+Two cases broke a row or a run there and were mended (doc/failures.md): the lv stress at ss / 1.32 V / −40 °C (first a lightly
+loaded dbuf output, then the comparator latch's series nodes), now the row `stress_lv_low_cold_hv` of
+signoff/crossings.toml, checked in CI; and cal_low at slow_cold_hv stopping with "timestep too small" at the RANGE
+pin, mended by the pins' wire capacitance in the cal bench. Design targets still open there, with no row at stake:
+the tail's settling after a code step (16.1 % left 20 ns after the step 31 → 0 at slow_cold_fastpass, 7.9 % at
+fast_hot_slowpass, target 5 %), the VDDL drop at its load (26–32 mV against a 20 mV target) and the comparator's
+decision margin at slow.
+
+### Mismatch
+
+`make mc` [MC] ran both cal benches at tt over seeds 1 to 8 with the kit's mismatch models on every device of the
+whole circuit (the core extracted), outside CI; doc/mc.md gives each sample, misses included.
+
+- High range: all eight samples calibrated inside their rows' limits: codes 5–8 (7 without mismatch), amplitude
+  0.813–0.855 V (window 0.72–0.88 V), t90 13.6–16.9 ns, frequency error at most 0.24 %, envelope ripple at most
+  0.40 %, power 5.09–5.30 mW. These samples ran before the repeat at reltol 1e-4 was added to the bench's deck runs;
+  none of them needed it.
+- Low range: one sample of eight calibrated, seven are misses. The first run stopped in run B in all
+  eight samples (a step-control collapse at reltol 1e-3 at the clock edge of 752 ns, doc/failures.md); the bench
+  now repeats such a run at reltol 1e-4. In the second run (`make build/mc/cal_low.done MC_JOBS=8`, beside the
+  [CI] run, at the lowest priority) every sample collapsed at 1e-3 again and was repeated; sample 8 calibrated to
+  code 13 (13 without mismatch), 0.535 V (window 0.44–0.56 V), t90 15.2 ns, frequency error 1.44 %, 3.62 mW, and
+  samples 1 to 7 passed the bench's 60 minutes in the repeat (their run A alone took 30 minutes behind CI) and gave
+  no figure. The run on idle cores is still to be made.
+
+The 30-seed offset rows (CI) cover the detector and comparator alone; [MC] covers the whole loop, with 8 seeds a
+range a spread, not a sigma.
 
 ![High-range calibration at typical: envelope and tail code](doc/cal_high_tt.png)
 
-*Envelope (cycle peaks of LP − LN) and tail code during the high-range search at tt, schematic: `make cal` (cal_high,
-tt; the same figures as [CI]'s cal_high at tt).*
+*Envelope (cycle peaks of LP − LN) and tail code during the high-range search at tt, extracted core: `make cal`
+(cal_high, tt) at commit bdc469f.*
 
 ## Pins
 
@@ -94,36 +167,52 @@ tt; the same figures as [CI]'s cal_high at tt).*
 | CAP[2:0] | in | CMOS | cap-bank code, 7 = most capacitance; set before EN rises (a change restarts the search) |
 | CLK | in | CMOS | 10 MHz calibration clock; three cycles a trial |
 | CODE[4:0], DONE | out | 0..VDDDL | calibrated tail code (CODE4 = MSB); DONE high once the LSB trial has ended |
-| CMP | out | 0..VDDL | comparator decision (1 = amplitude above threshold), observation only |
+| CMP | out | 0..VDDLC | comparator decision (1 = amplitude above threshold), observation only |
 
-## Key parameters (schematic)
+The benches drive each logic pin through 500 Ω with 200 ps edges; the cal benches add 100 fF on EN, RANGE, CLK and
+each CAP pin, the wire of a logic line on the die.
+
+## Key parameters
+
+All figures from [CI] (extracted core in the cal benches) unless the source column says otherwise.
 
 | parameter | slow | tt | fast | unit | source |
 |---|---|---|---|---|---|
 | supply VDD = VDDD | 1.08 | 1.2 | 1.32 | V | specification |
 | temperature | −40 | 27 | 85 | °C | specification |
-| oscillation frequency at the chosen cap code, high range | 2.395 | 2.422 | 2.456 | GHz | cal_high [CI] |
-| cap-bank span, codes 0..7 at tail code 16, high range | — | 2.549 … 2.272 | 2.604 … 2.348 | GHz | cal_high run A [CI] |
-| amplitude after calibration, high / low | 0.825 / 0.455 | 0.826 / 0.524 | 0.814 / 0.506 | V | cal_high, cal_low |
-| calibrated tail code, high / low | 16 / 31 | 10 / 17 | 6 / 12 | LSB | cal_high, cal_low |
-| supply power after calibration, high / low (VDD + VDDD + VREF) | 5.52 / 3.97 | 6.25 / 4.38 | 7.10 / 5.22 | mW | cal_high, cal_low |
-| VDD current after calibration, high range (tail, bias, rails, detector) | 4.98 | 5.06 | 5.20 | mA | cal_high (power_vdd_mw / VDD) |
-| phase-noise estimate at 1 MHz, high / low | −123.1 / −119.0 | −122.1 / −118.9 | −121.3 / −118.1 | dBc/Hz | cal_high, cal_low (Leeson, .noise) |
+| oscillation frequency after calibration, high range | 2.454 | 2.435 | 2.435 | GHz | cal_high |
+| oscillation frequency after calibration, low range | 2.438 | 2.418 | 2.417 | GHz | cal_low |
+| cap code chosen by run A (nearest 2.44 GHz) | 2 | 4 | 6 | — | cal_high, cal_low |
+| amplitude after calibration, high / low | 0.830 / 0.510 | 0.841 / 0.513 | 0.859 / 0.514 | V | cal_high, cal_low |
+| calibrated tail code, high / low | 9 / 15 | 7 / 13 | 6 / 10 | LSB | cal_high, cal_low |
+| tail current after calibration, high / low | 3.46 / 2.29 | 3.68 / 2.45 | 3.88 / 2.57 | mA | cal_high, cal_low |
+| efficiency η = A / (I_tail · R_diff), high / low | 0.85 / 0.79 | 0.82 / 0.76 | 0.80 / 0.72 | — | cal_high, cal_low |
+| tank's differential resistance at the chosen code, R_diff | 283 | 277 | 279 | Ω | cal_high |
+| supply power after calibration, high / low (VDD + VDDD + VREF) | 4.36 / 3.04 | 5.23 / 3.70 | 6.19 / 4.40 | mW | cal_high, cal_low |
+| phase-noise estimate at 1 MHz, high / low | −125.0 / −121.6 | −124.3 / −120.8 | −123.9 / −120.2 | dBc/Hz | cal_high, cal_low (Leeson, .noise) |
 | search time, EN to DONE | 1.63 | 1.63 | 1.63 | µs | cal_high (done_ns − 20 ns) |
-| tail reference IREF, high / low | 40.5 / 20.7 | 44.9 / 23.2 | 50.1 / 26.5 | µA | tailref [CI] |
-| pair (per side, two halves of an ABBA quad) | | W/L 400 / 0.45 | | µm | xschem/pair.sch |
+| tail reference IREF, high / low (ratio) | 32.4 / 16.3 (0.505) | 35.5 / 18.0 (0.506) | 39.2 / 20.8 (0.530) | µA | tailref, schematic |
+| pair (per side: two quarters of an ABBA quad, 10 devices of 2 × 10 / 0.45 µm each) | | W/L 400 / 0.45 | | µm | xschem/pair.sch, layout/core.tcl |
 | local rails VDDL / VDDDL | 0.99 / 0.89 | 1.10 / 0.98 | 1.21 / 1.08 | V | 0.92 VDD / 0.82 VDDD, unloaded |
-| area | | not drawn | | | |
+| core area | | 314.54 × 232.01 = 72 976 | | µm × µm = µm² | layout/core.tcl (drawn) |
+
+![The drawn core](doc/core_layout.png)
+
+*The drawn core, 314.54 × 232.01 µm, from build/gds/core.gds as layout/core.tcl draws it: `make layout-png`
+(KLayout, kit layer colours). Top: Cc arrays beside the pair's ABBA quad, the gate bias between the Rb above it;
+middle: the TAIL bus with Ctail at both ends and the DAC row; bottom: the tail row and the resistor rows. Placement
+and the extracted figures: doc/layout.md.*
 
 ## Views
 
 | view | state |
 |---|---|
-| schematic (xschem leaves: pair, gbias, tailref, tail, capbank, detector, comparator, vddl, vdddl, dbuf) | first cut |
-| hand SPICE above them (spice/core.spice, spice/timbrel.spice) | first cut |
-| schematic simulation, tt / slow / fast | run; every built row met at tt and fast, four missed at slow (`signoff/pending`) |
-| layout (Magic Tcl, core) | not drawn |
-| DRC, LVS, extraction, extracted simulation | not run (no layout) |
+| schematic (xschem leaves: pair, gbias, tailref, tail, capbank, detector, comparator, vddl, vddlc, vdddl, dbuf) | built |
+| hand SPICE above them (spice/core.spice, spice/timbrel.spice) | built |
+| schematic and extracted simulation, tt / slow / fast, and the four crossings | run; every built row met |
+| layout of the core (Magic Tcl, layout/core.tcl) | drawn; DRC 0 (KLayout deck and Magic), LVS match |
+| extraction (capacitance only) and extracted simulation | run (`core_fullscale`, the cal benches) |
+| other blocks' layout | not drawn (schematics in every bench) |
 | behavioural model (Verilog-A, OpenVAF) | not built |
 | logic `timbrel_cal` (SystemVerilog), self-checking bench, reset test | built, passing |
 | logic in the analog transient (Verilator build in d_cosim) | built |
@@ -132,33 +221,43 @@ tt; the same figures as [CI]'s cal_high at tt).*
 ## Commands
 
     make cal     # the high-range calibration at typical (cal_high, tt) and doc/cal_high_tt.png
-    make test    # the Tcl tests of the measurement code, then `signoff run` on each configuration in signoff/
+    make test    # the Tcl tests, our own kit-rule script and Magic DRC, then `signoff run` on each configuration
+
+Outside CI: `make -j2 crossings` (doc/crossings.md, about 45 minutes), `make mc MC_JOBS=9` (doc/mc.md, more than an
+hour: cal_low's samples repeat run B at reltol 1e-4),
+`make layout-png` (doc/core_layout.png).
 
 Needed tools: `signoff` (the project's sign-off; `signoff help`), ngspice 45 with the IHP SG13G2 kit under
-$PDK_ROOT, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts ($FLOW_HOME), tclsh with tcllib, gnuplot.
-`.ci/run` installs the Debian packages and runs `make test`. The last line of `signoff run` is the verdict: only
-**SIGNOFF PASS** is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN at best.
+$PDK_ROOT, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts ($FLOW_HOME), Magic, Netgen, KLayout,
+tclsh with tcllib, gnuplot. `.ci/run` installs the Debian packages and runs `make test`. The last line of
+`signoff run` is the verdict: only **SIGNOFF PASS** is signed off. While rows stand in `signoff/pending` the verdict
+is SIGNOFF OPEN at best.
 
 ## Run time
 
-Measured in [CI] on this machine, one ngspice thread a run: each run's wall time, taken as its CPU time.
+Measured in [CI] on this machine (8 cores), one ngspice thread a run: each run's wall time from the bench's own log
+(`cal.tcl: RUN took N s`). CI runs its three configurations at the same time, and eight mismatch runs of cal_low
+(`make mc`) shared the machine at the lowest priority, so more runs than cores were under way: each figure is a wall
+time, at least the run's CPU time. No run of [CI] needed the repeat at reltol 1e-4 (scripts/bench.tcl).
 
-| bench | CPU-minutes at tt | budget | note |
-|---|---|---|---|
-| cal_high | 16.3 | 8 | run A 1.8, run B 12.8, run C 1.7, noise and V_T < 0.1 |
-| cal_low | 13.9 | 8 | run A 1.7, run B 10.4, run C 1.8; at slow run A runs twice (code 16, then 31) |
-| offset | 6.5 (30 samples, 0.22 each) | 9 (0.3 a sample) | |
-| tailref | < 0.1 | — | |
-| logic, flow | < 0.1, 1.7 | — | no corners |
+| bench | tt | slow | fast | budget | note |
+|---|---|---|---|---|---|
+| cal_high, minutes | 27.2 | 27.8 | 27.4 | 8 CPU-minutes | tt: run A 5.9, run B 19.2, run C 2.1, noise, loss and V_T < 0.1 |
+| cal_low, minutes | 22.3 | 24.1 | 21.6 | 8 CPU-minutes | tt: run A 5.4, run B 14.8, run C 2.1 |
+| offset, seconds a sample | 14 | — | — | 18 CPU-seconds (0.3 minute) | 30 samples at tt |
+| tailref, logic, flow | < 0.1, < 0.1, 1.4 minutes | | | — | logic and flow at no analog corner |
 
-The cal benches are twice over their budget: run B (2.1 µs of the whole circuit with the logic) dominates; see
-`doc/failures.md`. CI's wall time on 8 cores: 1001 s (16.7 minutes) for `make test` in [CI], of which the spec
-check took 984 s; `.ci/run` prints it as "CI wall time".
+The cal benches run at more than three times their budget: run B (2.1 µs of the whole circuit with the logic, the core
+extracted) dominates; cal_high at tt run by itself took 21.5 CPU-minutes (doc/failures.md).
+**CI's wall time: 1 717 s (28.6 minutes)** for `make test` in [CI], most of it the three sign-off configurations in
+parallel (timbrel's spec check 1 679 s); `.ci/run` prints it as "CI wall time".
 
 ## Files
 
-`xschem/` leaf schematics, `spice/` hand SPICE above them, `rtl/` the search logic, `benches/` the benches (decks
-and the Tcl command bench `cal.tcl`) and their includes, `scripts/` the measurement code (Tcl) and the netlister,
-`tests/` tcltest tests, their cases and the planted faults, `flow/` the stock flow's script and constraints,
-`signoff/` the configuration, the locked limits and the pending list, `doc/` the review table (`review.md`) and
-the design failures (`failures.md`).
+`xschem/` leaf schematics, `spice/` hand SPICE above them, `layout/` the core's Magic script, `rtl/` the search
+logic, `benches/` the benches (decks, the Tcl command benches `cal.tcl` and `core.tcl`, the block benches) and their
+includes, `scripts/` the measurement code, the netlister, the layout helpers and the kit-rule script (Tcl; the
+layout picture is a KLayout script), `tests/` tcltest tests, their cases and the planted faults, `flow/` the stock
+flow's script and constraints, `signoff/` the configurations, the locked limits and the pending list, `doc/` the
+review table (`design_review.rst`), the design failures (`failures.md`), the drawn core (`layout.md`), the crossings
+(`crossings.md`), the mismatch samples (`mc.md`) and the plots.

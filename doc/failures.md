@@ -342,3 +342,26 @@
 - Fix: scripts/merge_parallel.tcl merges devices whose four terminals and parameters are equal into one with m = N
   (385 into 66; tests/merge.test), `make extracted`. Run: cal_high at tt alone: 21.5 CPU-minutes (16.3 on the
   schematic in the first circuit's CI); still over the 8 CPU-minute budget (README, Run time).
+
+## cal_low, make mc: every mismatch sample stopped in run B at the clock edge of 752 ns
+- Bench: `make mc` (cal_low at tt, seeds 1 to 8, the kit's mismatch models on the whole circuit, the core
+  extracted): all eight samples stopped in run B with "Timestep too small" at 752.27-752.34 ns, each with another
+  node named (a resistor body of the extracted core, the tank's centre-tap branch, a cap-bank gate, RANGEL). The
+  same deck without mismatch ran through (tt here, and tt, slow and fast in CI), and so did cal_high's eight samples.
+- What was run: sample 1's run B to 0.8 us as it stood, and copies with one change each. The collapse comes at the
+  third trial's clock edge, while the comparator decides (PK - REF -25 mV there: no near-balance) and the search's
+  transistor-level flop switches. With the kit's MOS models without mismatch (the passives' with it) the copy ran
+  through; without the core's 17 floating nets (rppd bodies, which the extraction ties to ground through 1e15 ohm)
+  it still stopped; with 1 Gohm on them samples 1, 3 and 5 ran through and sample 2 stopped; at reltol 1e-4 in place
+  of 1e-3 sample 1 ran through.
+- Cause: not found in full. A collapse of the step control at run B's loose tolerance (1e-3, chosen for run B's
+  time), set off by the MOS mismatch at that edge; no waveform up to it shows a circuit fault.
+- Fix: run_deck (scripts/bench.tcl) runs a deck at reltol 1e-3 whose first error is that collapse once more at 1e-4,
+  and keeps the first log (tests/bench.test). Runs whose step control holds, CI's among them, are unchanged.
+  Run: cal_low's eight samples again (`make build/mc/cal_low.done MC_JOBS=8`, doc/mc.md), beside a CI run at the
+  lowest priority: every sample collapsed at 1e-3 at the same edge and was repeated at 1e-4. Sample 8 calibrated
+  (code 13, 0.535 V; run B 43 minutes with the repeat); samples 1 to 7 passed the bench's 60 minutes in the repeat
+  (their run A took 30 minutes behind CI) and gave no figure. signoff's summary line for the set says 8 of 8 runs
+  failed; sample 8's own log holds every figure, and doc/mc.md reads each sample's log.
+- Open: the cause of the collapse; cal_low's samples on idle cores; run B at 1e-4 takes about 2.5 x its time at
+  1e-3, so a repeated cal run comes near the bench's 60 minutes when the machine is shared.

@@ -145,11 +145,18 @@ CPU-minutes at tt / slow / fast (the extracted core has one instance per finger,
 the schematics, where m multiplies one instance), 1 194 s of wall time for the whole run with its three corners in parallel, inside the
 bench's 30 minutes.
 
-signoff ends this run in **SIGNOFF OPEN**, not PASS: drc, lvs, pex, lock and the planted fault pass, but the spec check
+signoff ended that run in **SIGNOFF OPEN**, not PASS: drc, lvs, pex, lock and the planted fault pass, but the spec check
 files the row as "met on the schematic" (figure spec.core_fullscale.schematic = 1.5384) because the bench's other
 cells (tailref, capbank, detector, comparator, vddl, vdddl, dbuf) have no layout, although the architecture keeps
-them schematics in this row. The row stands in signoff/pending with a `tool:` reason; a second whole run with that row
+them schematics in this row. The row stood in signoff/pending with a `tool:` reason; a second whole run with that row
 in place gave the same figures and SIGNOFF OPEN (1 310 s of wall time).
+
+Since then signoff/core.toml names the netlist its benches simulate (`extracted = "build/extracted_sim/core.spice"`:
+signoff's own extraction with its exactly parallel devices merged, `make extracted`), and the bench takes its load
+from the build's netlists; the row is judged on the extracted core and no longer pending. The README's [CI] run
+(`.ci/run` on a clean clone of 10f4465) ends signoff/core.toml in SIGNOFF PASS with core_fullscale
+1.676 / 1.546 / 1.794 at tt / slow / fast (the same CAP codes, frequencies within 1 MHz and R_diff within 0.5 ohm of
+the table above).
 
 ## Two kit rules measured by our own script
 
