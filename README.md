@@ -143,8 +143,13 @@ whole circuit (the core extracted), outside CI; doc/mc.md gives each sample, mis
   now repeats such a run at reltol 1e-4. In the second run (`make build/mc/cal_low.done MC_JOBS=8`, beside the
   [CI] run, at the lowest priority) every sample collapsed at 1e-3 again and was repeated; sample 8 calibrated to
   code 13 (13 without mismatch), 0.535 V (window 0.44–0.56 V), t90 15.2 ns, frequency error 1.44 %, 3.62 mW, and
-  samples 1 to 7 passed the bench's 60 minutes in the repeat (their run A alone took 30 minutes behind CI) and gave
-  no figure. The run on idle cores is still to be made.
+  samples 1 to 7 ran past the bench's 60-minute limit in the repeat (their run A alone took 30 minutes behind CI) and gave
+  no figure. A third run of seeds 1 to 3 alone (`signoff sim signoff/timbrel.toml cal_low --corner tt --samples 3
+  -j 4 --out build/mc/run.cal_low.b`, one other run beside it): each sample collapsed at 1e-3, was repeated and
+  calibrated: codes 11 / 10 / 12, 0.508 / 0.518 / 0.510 V, t90 16.8 / 17.4 / 13.4 ns, frequency error at most
+  0.38 %, 3.63–3.68 mW (run B 42–44 minutes with the repeat; figures from each sample's log). signoff counts every
+  run that was repeated as failed, because the bench prints its first attempt's collapse: these low-range samples are
+  not signed off, and the cause of the collapse stays open.
 
 The 30-seed offset rows (CI) cover the detector and comparator alone; [MC] covers the whole loop, with 8 seeds a
 range a spread, not a sigma.

@@ -360,8 +360,13 @@
   and keeps the first log (tests/bench.test). Runs whose step control holds, CI's among them, are unchanged.
   Run: cal_low's eight samples again (`make build/mc/cal_low.done MC_JOBS=8`, doc/mc.md), beside a CI run at the
   lowest priority: every sample collapsed at 1e-3 at the same edge and was repeated at 1e-4. Sample 8 calibrated
-  (code 13, 0.535 V; run B 43 minutes with the repeat); samples 1 to 7 passed the bench's 60 minutes in the repeat
+  (code 13, 0.535 V; run B 43 minutes with the repeat); samples 1 to 7 ran past the bench's 60-minute limit in the repeat
   (their run A took 30 minutes behind CI) and gave no figure. signoff's summary line for the set says 8 of 8 runs
-  failed; sample 8's own log holds every figure, and doc/mc.md reads each sample's log.
-- Open: the cause of the collapse; cal_low's samples on idle cores; run B at 1e-4 takes about 2.5 x its time at
-  1e-3, so a repeated cal run comes near the bench's 60 minutes when the machine is shared.
+  failed; sample 8's own log holds every figure, and doc/mc.md reads each sample's log. A third run of seeds 1 to 3
+  alone (`signoff sim signoff/timbrel.toml cal_low --corner tt --samples 3 -j 4 --out build/mc/run.cal_low.b`): each
+  collapsed at 1e-3 and calibrated in the repeat (codes 11 / 10 / 12, 0.508 / 0.518 / 0.510 V, run B 42-44 minutes);
+  signoff's summary again says 3 of 3 failed, quoting the bench's line on the collapse. signoff fails a run whose
+  command printed that line even when the repeat ran through, so a repeated run is no signed-off run.
+- Open: the cause of the collapse, which the repeat does not remove (signoff still fails those runs); cal_low's
+  samples 4 to 7; run B at 1e-4 takes about 2.5 x its time at 1e-3, so a repeated cal run comes near the bench's 60
+  minutes when the machine is shared.
