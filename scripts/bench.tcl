@@ -56,8 +56,10 @@ proc run_once {name text} {
 
 # Run ngspice on a deck in the bench's folder; fail on any error line of its log. A deck at reltol 1e-3 whose step
 # control collapses ("Timestep too small") runs once more at 1e-4, the kit benches' own tolerance: a tighter run of
-# the same circuit, at about twice the time (the cal benches' mismatch samples collapsed at a clock edge at 1e-3,
-# doc/failures.md). The first log is kept as NAME.reltol1e-3.log, and the bench says so on stderr.
+# the same circuit, at about 2.5 x the time (the cal benches' mismatch samples collapsed at a clock edge at 1e-3,
+# doc/failures.md). The first log is kept as NAME.reltol1e-3.log, and the bench says so on stderr; signoff counts a
+# run that printed that line as failed, so the repeat gives figures, not a signed-off run. The collapse's cause is
+# open.
 proc run_deck {name text} {
     global dir
     set log [file join $dir $name.log]
