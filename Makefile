@@ -25,12 +25,13 @@ tcltests:
 	tclsh tests/all.tcl
 
 # The configurations run at the same time, each into its own log, printed in turn; any that does not end in PASS or
-# OPEN fails the target. The cores are shared out so that no run waits for a core: core and crossings have one long
-# bench run each (the core bench at three corners in turn, cal_low at one crossing), timbrel gets the rest.
+# OPEN fails the target. core and crossings have one run at a time each (the core bench at three corners in turn,
+# cal_low at one crossing) and end within about 15 minutes; timbrel, with about 200 CPU-minutes of benches, takes one
+# run a core less one, so it shares a core with them while they last.
 NCORES := $(shell nproc)
 JOBS_core := 1
 JOBS_crossings := 1
-JOBS_timbrel := $(shell n=$$(( $(NCORES) - 2 )); [ $$n -lt 1 ] && n=1; echo $$n)
+JOBS_timbrel := $(shell n=$$(( $(NCORES) - 1 )); [ $$n -lt 1 ] && n=1; echo $$n)
 signoff: all
 	@mkdir -p build; pids=""; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); case $$n in core) j=$(JOBS_core);; \
@@ -63,6 +64,38 @@ $(COSIM_SO): rtl/timbrel_cal.sv rtl/timbrel_cal_cosim.sv
 	cd build/cosim && ngspice vlnggen -- -sv --top-module timbrel_cal_cosim timbrel_cal_cosim.v \
 	    ../../rtl/timbrel_cal.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+# ---- the behavioural model: OpenVAF compiles model/*.va into build/model/*.osdi (loaded by pre_osdi) ------------
+# --target_cpu generic: OpenVAF's default is the build host's own CPU, which another machine may not run.
+MODEL_OSDI := build/model/timbrel_gm.osdi build/model/timbrel_thr.osdi
+
+.PHONY: model
+all: model
+model: $(MODEL_OSDI)
+
+# The old library goes first, so a failed compile leaves none; an error code or no library fails the target.
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	rm -f $@
+	openvaf --target_cpu generic -o $@ $< > build/model/$*.log 2>&1 || \
+	    { cat build/model/$*.log; echo "model: openvaf failed on $< (build/model/$*.log)"; exit 1; }
+	@test -s $@ || { cat build/model/$*.log; echo "model: openvaf wrote no $@ (build/model/$*.log)"; exit 1; }
+
+# ---- the model bench at the three corners (make model-runs), and from its runs the model's amplitude table for the
+# logic's bench (make model-table) ----------------------------------------------------------------------------------
+MODEL_RUNS := build/signoff/timbrel.sim.model/spec/model
+.PHONY: model-runs model-table
+model-runs: all
+	signoff sim signoff/timbrel.toml model -j 3
+model-table:
+	tclsh scripts/model_table.tcl tt=$(MODEL_RUNS)/tt slow=$(MODEL_RUNS)/slow fast=$(MODEL_RUNS)/fast \
+	    tests/cases/logic/model_amp.txt
+
+# ---- the datasheet from the last sign-off run of signoff/timbrel.toml: doc/datasheet.md and its two plots ----------
+DATASHEET_RUN ?= $(error set DATASHEET_RUN to the run's name, e.g. DATASHEET_RUN="[CI] .ci/run on a clean clone of COMMIT (DATE)")
+.PHONY: datasheet
+datasheet:
+	tclsh scripts/datasheet.tcl build/signoff/timbrel "$(DATASHEET_RUN)"
 
 # ---- the high-range calibration at typical, and its plot (envelope and code steps) --------------------------
 CAL_DIR := build/signoff/timbrel.sim.cal_high/spec/cal_high/tt

@@ -1,71 +1,21 @@
-# cal.tcl RANGE: the calibration bench of one range (high or low), whole circuit on transistors with the search logic.
-# A signoff command bench: it runs in the project's root with SIGNOFF_DIR, SIGNOFF_HEADER (models, corner, seed),
-# SIGNOFF_NETLIST (the leaf cells) and the corner's parameters set, writes its decks into SIGNOFF_DIR and prints
-# only figures, `name = value`, on standard output. Any failed simulation or measure exits non-zero.
-#
-#   run A  CODE forced to 16, CAP 0 before EN, EN, kick, then CAP in Gray order: each slot's frequency, read only
-#          over its last 25 ns and only once the envelope there is steady (mean peak above half the target, drift
-#          within 1 %); an unsteady slot fails the bench. The nearest code is kept.
-#   run B  CAP set, EN rises, kick, the search logic runs: code; over 200 ns from DONE + 100 ns: amp_v, power_mw,
-#          env_pp_pct, vds_vov_min, freq_err_pct, itail_ma (the tank's centre-tap current); over the whole run:
-#          vmax_hv_v, vmax_lv_v (device and terminals named).
-#   run C  the calibrated code forced, EN, kick: t90_ns from EN.
-#   noise  .noise at the balanced bias of the calibrated code (device densities into a noiseless sense resistor) and an
-#          .ac of the tank's loss: pn_dbc (Leeson estimate, labelled so) and ode_db; rdiff_ohm and
-#          eta = amp_v/(itail x rdiff); an .ac with the tail on at the calibrated code's balanced operating point:
-#          gm_ratio (the pair's negative conductance against the loaded tank) and vtail_bal_v.
+# cal.tcl high|low: the calibration bench of one range, whole circuit on transistors with the search logic.
 
 set root [pwd]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts devices.tcl]
 set bench_name cal.tcl
 source [file join $root scripts bench.tcl]
+source [file join $root scripts caldeck.tcl]
 
 if {[llength $argv] != 1 || [lindex $argv 0] ni {high low}} { die "usage: cal.tcl high|low" }
 set range_name [lindex $argv 0]
 set range [expr {$range_name eq "high" ? 1 : 0}]
-set dir     [env_or_die SIGNOFF_DIR]
-set header  [env_or_die SIGNOFF_HEADER]
-set netlist [env_or_die SIGNOFF_NETLIST]
-set vdd     [env_or_die SIGNOFF_VDD]
-set vddd    [env_or_die SIGNOFF_VDDD]
-set vref    [env_or_die SIGNOFF_VREF]
+signoff_env
 set temp_k  [expr {[env_or_die SIGNOFF_TEMP] + 273.15}]
 
 set f0 2.44e9
 set fm 1e6
 set q_inductor 10.0
-set tstep 5p
-set tmax 10e-12
-
-# ---- deck assembly ---------------------------------------------------------------------------------------
-
-# The logic's d_cosim include names its library under $ROOT; put the project's path in.
-set logic_inc [file join $dir logic.spice]
-set f [open $logic_inc w]
-puts $f [string map [list {$ROOT} $root] [slurp [file join $root benches include logic.spice]]]
-close $f
-
-set dut_line "XDUT VDD 0 VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL timbrel"
-
-# The logic pins' line wire on the die, 100 fF each (CAP's with its sources): without it a pin node holds only a
-# dbuf's gates, and run B's step control collapsed there (cal_low at slow_cold_hv, doc/failures.md).
-set pin_wire "CEN EN 0 100f\nCRANGE RANGE 0 100f\nCCLK CLK 0 100f"
-
-proc common {title params {en0 0}} {
-    global header netlist root dut_line range pin_wire
-    return [join [list "Timbrel $title" \
-        ".include $header" ".include $netlist" \
-        ".include $root/spice/timbrel.spice" \
-        ".include $root/benches/include/tank.spice" \
-        ".param range=$range en0=$en0 ten=20n $params" \
-        ".include $root/benches/include/sources.spice" $pin_wire \
-        "XTANK VDD LP LN tank_l" $dut_line \
-        "* The transients run at ngspice's default reltol (1e-3), the step held to tmax = $::tmax s (41 points a" \
-        "* period): 2x faster than 1e-4 (doc/failures.md, run B time-out). A run whose step control collapses at" \
-        "* 1e-3 runs again at 1e-4 (run_deck, scripts/bench.tcl)." \
-        ".options reltol=1e-3"] \n]
-}
 
 # ---- run A: frequency of each CAP code at a forced code of 16 --------------------------------------------
 # The codes run in Gray order (0 1 3 2 6 7 5 4), so that each step switches one bit of the bank and the envelope
@@ -108,7 +58,7 @@ set tstopA [slot_end 7]
 
 set deck [join [list [common "run A: CAP sweep at code $runa_code" ""] [join $capsrc \n] [static_code $runa_code] \
     ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
-    ".save v(lp) v(ln)" ".control" "tran $tstep $tstopA 0 $tmax" "let vd = v(lp) - v(ln)" \
+    ".save v(lp) v(ln)" ".control" {*}$tran_vars "tran $tstep $tstopA 0 $tmax" "let vd = v(lp) - v(ln)" \
     [wrdata_cmds runA.dat vd] ".endc"] \n]
 run_deck runA $deck
 set w [meas::read_wrdata [file join $dir runA.dat]]
@@ -180,37 +130,16 @@ foreach p $pairdev {
     lappend pv "let pd$k = v($d)" "let pg$k = v($g)" "let ps$k = v($s)"
     incr k
 }
-set tstopB 2.1e-6
-set deckB [join [list [common "run B: calibration, $range_name range" "vlogic=$logic_vlogic"] \
-    [static_cap $bestcap] ".include $dir/logic.spice" \
-    ".include $stdcells" ".include $root/benches/include/logic_cells.spice" \
-    "XREP CLKL CMP ENL VDDDL 0 logic_cells" \
-    "XLOGIC CLKL ENL RANGEL CAPL0 CAPL1 CAPL2 CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE cal_logic vlogic=$logic_vlogic" \
-    ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
-    ".save $saves i(vsup) i(vsupd) i(vsref) i(v.xtank.vct)" \
-    ".control" "tran $tstep $tstopB 0 $tmax" \
-    "meas tran tdone when v(done)=[expr {$logic_vlogic / 2}] rise=1" \
-    "meas tran c0 find v(code0) at=[expr {$tstopB - 1e-9}]" "meas tran c1 find v(code1) at=[expr {$tstopB - 1e-9}]" \
-    "meas tran c2 find v(code2) at=[expr {$tstopB - 1e-9}]" "meas tran c3 find v(code3) at=[expr {$tstopB - 1e-9}]" \
-    "meas tran c4 find v(code4) at=[expr {$tstopB - 1e-9}]" \
-    "echo \"done_at \$&tdone\"" "echo \"codebits \$&c0 \$&c1 \$&c2 \$&c3 \$&c4\"" \
-    {*}$stress_cmds \
+set deckB [search_deck "run B: calibration, $range_name range" $bestcap $logic_vlogic \
+    "$saves i(vsup) i(vsupd) i(vsref) i(v.xtank.vct)" [list {*}[search_measures $logic_vlogic] {*}$stress_cmds \
     "let vd = v(lp) - v(ln)" "let isup = i(vsup)" "let isupd = i(vsupd)" "let isref = i(vsref)" \
     "let ict = i(v.xtank.vct)" {*}$pv \
     "let codev = (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3) + 16 * v(code4)) / $logic_vlogic" \
-    [wrdata_cmds runB.dat "vd isup isupd isref ict pd0 pg0 ps0 pd1 pg1 ps1 codev"] ".endc"] \n]
+    [wrdata_cmds runB.dat "vd isup isupd isref ict pd0 pg0 ps0 pd1 pg1 ps1 codev"]]]
 set logB [run_deck runB $deckB]
-set e [echoed $logB {done_at codebits}]
-set tdone [dict get $e done_at]
-set code 0
-set b 0
-foreach v [dict get $e codebits] {
-    if {$v > 0.7 * $logic_vlogic} { incr code [expr {1 << $b}] } elseif {$v > 0.3 * $logic_vlogic} { die "CODE$b sits at $v V, no logic level" }
-    incr b
-}
+lassign [search_result $logB $logic_vlogic] code tdone
 set t0 [expr {$tdone + 100e-9}]
 set t1 [expr {$tdone + 300e-9}]
-if {$t1 > $tstopB} { die "DONE at $tdone s leaves no 200 ns window before $tstopB s" }
 
 # Stress maxima: one line a node pair, each read back.
 set maxima [dict create]
@@ -300,16 +229,16 @@ foreach r {hv lv} {
 }
 
 # ---- run C: start-up at the calibrated code ----------------------------------------------------------------
-set tstopC 400e-9
+set tstopC 250e-9
 set deckC [join [list [common "run C: start-up at code $code" ""] [static_cap $bestcap] [static_code $code] \
     ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
-    ".save v(lp) v(ln)" ".control" "tran $tstep $tstopC 0 $tmax" "let vd = v(lp) - v(ln)" \
+    ".save v(lp) v(ln)" ".control" {*}$tran_vars "tran $tstep $tstopC 0 $tmax" "let vd = v(lp) - v(ln)" \
     [wrdata_cmds runC.dat vd] ".endc"] \n]
 run_deck runC $deckC
 set wc [meas::read_wrdata [file join $dir runC.dat]]
 set t [dict get $wc time]
 set vd [dict get $wc vd]
-set final [lindex [meas::envelope $t $vd 300e-9 $tstopC] 0]
+set final [lindex [meas::envelope $t $vd 200e-9 $tstopC] 0]
 puts "t90_ns = [format %.2f [expr {[meas::t90 $t $vd 20e-9 $final] * 1e9}]]"
 
 # ---- noise: device densities at the balanced bias, tank loss from an .ac with the tail off -----------------

@@ -1,21 +1,4 @@
-* offset: detector + comparator threshold, referred to differential amplitude, one mismatch sample (rows offset_high,
-* offset_low: signoff runs 30 fixed seeds and takes sigma).
-* Figures: thr_high_mv, thr_low_mv  differential peak amplitude at LP - LN (mV) at which CMP flips, high and low range
-*          (targets 1.033*0.8 V = 826 mV and 1.026*0.5 V = 513 mV);
-*          vos_high_mv, vos_low_mv    the comparator's own input offset (PK - REF at which CMP flips) at each range's
-*                                     common mode; slope_high, slope_low  d(PK - REF)/dA of the detector.
-* Method, both ranges in one deck, one sample:
-*  1. detector driven by a 2.44 GHz differential source through 125 ohm per side (R_diff/2), source raised by
-*     |1 + 125*Y_in| so the node amplitude sits at the target; two amplitudes, 0.98 and 1.02 x the range's
-*     threshold target, one 30 ns transient each. PK settles with tau = C*n*U_T/I_sink ~15 ns, so each run starts
-*     with PK set (.ic) to its expected value REF + 0.34*(A - A_th) (REF from the operating point); mean PK - REF
-*     over the last 10 periods (25.9-30 ns), node amplitude from the RMS of LP - LN over the same periods. PK and REF carry the comparator's input
-*     capacitance in reset (54 fF each, AC at 0.45 V, tt), the state just before a decision;
-*  2. the comparator (its own instance; the detector carries its input C) with DC inputs at that range's REF level
-*     through 10 kohm into 1 pF, clocked through a dbuf from a pin source (500 ohm, 200 ps edges): reset while
-*     CLK is high, decision on the falling edge at 3 ns, read at 12 ns; binary search on PK - REF over +-6.4 mV
-*     in 7 steps (0.1 mV);
-*  3. threshold: A = A1 + (vos - D1)/slope, slope = (D2 - D1)/(A2 - A1).
+* offset: detector and comparator threshold in amplitude, one mismatch sample
 
 * ---- include ------------------------------------------------------------------
 .include build/netlist/detector.spice
@@ -63,7 +46,7 @@ XRAIL VDD VDDL 0 vddl
 XRAILC VDD VDDLC 0 vddlc
 XRNG RANGE RH RL VDDL 0 dbuf
 XDET LP LN VREF RH RL PK REF TH TL VDD VDDL 0 detector
-* the comparator's input capacitance in reset, as the detector's load
+* the comparator's input capacitance in reset (AC at 0.45 V, tt), as the detector's load: the state before a decision
 CLPK PK 0 54f
 CLREF REF 0 54f
 XCKO CKO CKC CKCB VDDLC 0 dbuf
@@ -103,6 +86,8 @@ foreach rr 0 1
   let vrg = $rr*$vdl
   set vrg = "$&vrg"
 * ---- 1. detector at two amplitudes, 0.98 and 1.02 x the target
+* Drive raised by |1 + 125 Y_in|, 30 ns a run: PK settles with ~15 ns, so it starts (.ic) at REF + 0.34 (A - A_th);
+* mean PK - REF and the RMS of LP - LN over the last 10 periods (25.9-30 ns).
   foreach kk 0.98 1.02
     let ak = $kk*$ath*$corr
     let pki = $ref0 + 0.34*($kk - 1)*$ath
@@ -135,7 +120,8 @@ foreach rr 0 1
   end
   let slope = ($d2 - $d1)/($am2 - $am1)
   set slope = "$&slope"
-* ---- 2. comparator offset by binary search (detector idle)
+* ---- 2. comparator offset by binary search (detector idle): PK - REF over +-6.4 mV in 7 steps (0.1 mV) about
+* that range's REF, reset while CLK is high, decision on its fall at 3 ns, read at 12 ns
   alter VKA dc = 0
   set lo = -6.4e-3
   set hi = 6.4e-3
@@ -162,6 +148,8 @@ foreach rr 0 1
   if abs(vos) gt 6.3e-3
     echo "Error: range $rr: the comparator did not flip inside +-6.4 mV (search ended at $&vos V)"
   end
+  * threshold: the amplitude at LP - LN at which CMP flips (targets 826 and 513 mV); vos: the comparator's own
+  * offset; slope: d(PK - REF)/dA of the detector
   let thr = 1000*($am1 + (vos - $d1)/$slope)
   let vosm = 1000*vos
   let slp = $slope

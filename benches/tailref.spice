@@ -1,12 +1,4 @@
-* tailref: loop gain and phase margin of the tail reference V-to-I, both ranges in one deck; IREF of each range.
-* Two tailref instances, XRH in the high range (tap TH) and XRL in the low range (tap TL), each loaded by a tail
-* (its reference device on IREF), taps from an rppd string on VREF through its 1 kohm source. The loop is broken at the
-* OTA output, between OTAO and PG, by Middlebrook's double injection (Tian's form): run 1 injects a voltage in series
-* (T_v = -v(OTAO)/v(PG)), run 2 a current into PG (T_i = -i_y/i_x); T = (T_v T_i - 1)/(T_v + T_i + 2).
-* Prints: pm_high_deg, pm_low_deg (180 deg + phase of T where |T| = 1), fc_high_mhz, fc_low_mhz (unity-gain
-* frequency), t0_high_db, t0_low_db (loop gain at 1 kHz), iref_high_ua, iref_low_ua (DC current into each tail's reference
-* device, the operating point), iref_ratio (iref_low / iref_high; the specification's exact half) and iref_ratio_err_pct
-* (|iref_ratio / 0.5 - 1| x 100).
+* tailref: loop gain and phase margin of the tail reference, both ranges; IREF of each range
 
 * ---- include ------------------------------------------------------------------
 .include ../build/netlist/tailref.spice
@@ -40,6 +32,8 @@ RTLH tail_s TAILH 1
 RTLL tail_s TAILL 1
 
 * ---- DUT ----------------------------------------------------------------------
+* Each range's tailref loaded by a tail (its reference device on IREF). The loop is broken between OTAO and PG by
+* Middlebrook's double injection (Tian's form): T = (T_v T_i - 1)/(T_v + T_i + 2).
 * high range: loop break between OTAO (y) and PG (x); VINJ: v(PG) = v(OTAO) + vinj; IINJ into PG
 XRH TH TL HI LO OTAOH PGH IREFHO VDDL 0 tailref
 VINJH PGH OTAOH DC 0 AC {av}
@@ -61,6 +55,7 @@ XTL TAILL IREFL HI LO LO LO LO LO LO HI HI HI HI HI VDDL 0 tail
 * ---- control ------------------------------------------------------------------
 .control
 set num_threads=1
+* IREF: DC current into each tail's reference device; iref_ratio: low over high, the specification's exact half
 op
 let iref_high_ua = i(virh)*1e6
 let iref_low_ua = i(virl)*1e6
@@ -70,11 +65,11 @@ let iref_ratio = iref_low_ua/iref_high_ua
 let iref_ratio_err_pct = abs(iref_ratio/0.5 - 1)*100
 echo "iref_ratio = $&iref_ratio"
 echo "iref_ratio_err_pct = $&iref_ratio_err_pct"
-* run 1: voltage injection
+* run 1: voltage injection, T_v = -v(OTAO)/v(PG)
 ac dec 40 1k 10g
 let tvh = -v(otaoh)/v(pgh)
 let tvl = -v(otaol)/v(pgl)
-* run 2: current injection
+* run 2: current injection, T_i = -i_y/i_x
 alterparam av=0
 alterparam ai=1
 reset
@@ -89,6 +84,7 @@ let th_db = db(th)
 let tl_db = db(tl)
 let th_ph = 180*cph(th)/pi
 let tl_ph = 180*cph(tl)/pi
+* unity-gain frequency, phase margin (180 deg + phase of T there), loop gain at 1 kHz
 meas ac fch when th_db=0 fall=1
 meas ac fcl when tl_db=0 fall=1
 meas ac phh find th_ph at=fch

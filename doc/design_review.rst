@@ -119,10 +119,11 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
    * - R14
      - The model row's 8 % is spent by the window's own terms
      - major
-     - the model bench is to take its threshold from a zero-mismatch detector run of its own; thresholds placed +3.3 % /
-       +2.6 % above the targets
-     - ``model_high``, ``model_low``
-     - open: the model is not built (signoff/pending)
+     - the model bench takes its threshold per corner and range from the offset deck at zero mismatch, run in the same
+       bench (detector and comparator); thresholds placed +3.3 % / +2.6 % above the targets; the model's imax is the
+       line through the two driven codes that bracket the tank's need at that threshold
+     - ``model_high``, ``model_low`` at tt, slow and fast [CI]; ``make model-runs`` (README, The behavioural model)
+     - shown
    * - S1
      - The search can miss an enable (no reset; a stopped clock), leaving DONE high with a stale code
      - major

@@ -1,9 +1,9 @@
-# Timbrel search logic (rtl/timbrel_cal.sv) through the stock OpenROAD flow, platform ihp-sg13g2.
-# Run by flow/run.tcl, which sets TIMBREL_ROOT (the project root) and WORK_HOME (the run folder).
+# Timbrel search logic through the stock OpenROAD flow, platform ihp-sg13g2.
 export DESIGN_NAME     = timbrel_cal
 export DESIGN_NICKNAME = timbrel_cal
 export PLATFORM        = ihp-sg13g2
 
+# TIMBREL_ROOT (the project root) and WORK_HOME: set by flow/run.tcl
 export VERILOG_FILES = $(TIMBREL_ROOT)/rtl/timbrel_cal.sv
 export SDC_FILE      = $(TIMBREL_ROOT)/flow/constraint.sdc
 

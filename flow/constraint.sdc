@@ -1,4 +1,4 @@
-# Timbrel search logic (timbrel_cal): timing constraints for the stock OpenROAD flow, times in ns.
+# Timing constraints of the search logic (timbrel_cal), times in ns.
 current_design timbrel_cal
 
 # 10 MHz calibration clock.

@@ -1,13 +1,4 @@
-# Timbrel search logic (rtl/timbrel_cal.sv) through the kit's stock OpenROAD flow ($FLOW_HOME, ihp-sg13g2):
-# synthesis, floorplan, placement, clock tree, routing, fill and the final report, at 10 MHz with slow (1.08 V,
-# 125 C) and fast (1.32 V, -40 C) corners and a 5 % derate (flow/config.mk, flow/constraint.sdc). Then prints
-#   violations = N        detailed-route DRC errors + antenna-violating nets + max slew, cap and fanout
-#                         violations at the final report
-#   setup_slack_ns = X    worst setup slack, worst of the slow and fast corners (final, extracted parasitics)
-#   hold_slack_ns = Y     worst hold slack, likewise
-# Runs in $SIGNOFF_DIR if set, else build/flow, from a clean folder. Exits non-zero when a tool is missing, the
-# flow fails, or a report can't be read.
-# Usage: tclsh flow/run.tcl        Tests of the report parsing: tclsh flow/run.test
+# The search logic through the kit's stock OpenROAD flow; prints violations, setup and hold slack.
 
 namespace eval flowrun {
     variable platform ihp-sg13g2
@@ -26,8 +17,7 @@ proc flowrun::slurp {path} {
     return $text
 }
 
-# One numeric metric from the flow's flat JSON metrics text; errors when absent or not a number. A key that the
-# flow wrote twice (a step that reports before and after a repair) reads as JSON does: the last one.
+# One numeric metric from the flow's JSON text; a key written twice (before and after a repair) reads the last one.
 proc flowrun::metric {text key} {
     set hits [regexp -all -inline "\"[string map {: \\:} $key]\"\\s*:\\s*(\[^,\}\\s\]+)" $text]
     if {[llength $hits] == 0} {
@@ -40,8 +30,7 @@ proc flowrun::metric {text key} {
     return $value
 }
 
-# Parse the corner-slack report written by flow/slack.tcl; returns a dict {setup X hold Y}, each the worst
-# (smallest) over the corners. Every expected corner must appear exactly once with finite numbers.
+# The worst setup and hold slack over the corners from flow/slack.tcl's report; each corner exactly once.
 proc flowrun::parse_corner_slack {text corners} {
     set setup {}
     set hold {}
@@ -66,8 +55,7 @@ proc flowrun::parse_corner_slack {text corners} {
     return [dict create setup [tcl::mathfunc::min {*}$setup] hold [tcl::mathfunc::min {*}$hold]]
 }
 
-# Violations from the route and final metrics: DRC errors after the last route iteration, antenna-violating
-# nets, and max slew, cap and fanout violations at the final report.
+# Violations: route DRC errors, antenna-violating nets, and max slew, cap and fanout at the final report.
 proc flowrun::count_violations {route_json final_json} {
     set n [metric $route_json detailedroute__route__drc_errors]
     incr n [metric $route_json detailedroute__antenna__violating__nets]
@@ -77,12 +65,14 @@ proc flowrun::count_violations {route_json final_json} {
     return $n
 }
 
+# Stop when a tool is not on PATH.
 proc flowrun::need {tool} {
     if {[auto_execok $tool] eq ""} {
         error "$tool not found on PATH"
     }
 }
 
+# Run the flow from a clean folder ($SIGNOFF_DIR, else build/flow) and print its figures.
 proc flowrun::main {root} {
     variable platform
     variable design

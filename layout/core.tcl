@@ -1,23 +1,4 @@
-# core.tcl: the drawn core of Timbrel (cell `core`, spice/core.spice): the cross-coupled hv pair with Cc, Rb and
-# Ctail (xschem/pair.sch), the gate bias (xschem/gbias.sch) and the lv tail DAC with its replica loop, gate-line
-# driver and EN-rise pull-up (xschem/tail.sch), placed from the kit's Magic device generators (libs.tech/magic) and
-# wired by hand.
-# Run in batch by `make layout`:  magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-#   layout/core.tcl   with OUT (the GDS to write) in the environment; writes build/gds/core.gds and nothing else.
-# Every size and count is in the parameter block below; the pair's devices, the DAC row, the tail row and the cap
-# arrays come from loops over it. The estimated wire loads (CWP, CWN in pair.sch, CWG in tail.sch) are wiring, not
-# devices: they are not drawn here, and the LVS netlist drops them (scripts/core_lvs.tcl).
-#
-# Floorplan, top to bottom:
-#   row B    CC2 (3 x 3 units) | RB2 | the pair quad, 40 two-finger devices A B B A with dummies | RB1 | CC1 (3 x 3)
-#            above the quad, between the Rb: the gate bias (replica, range switches, resistor rows, CV 2 x 2)
-#   TAIL bus (metal2 + metal3) over the DAC row, with Ctail (2 x 2 units a side) at both of its ends
-#   row A    the DAC row (48 units by weight about the centre, MR at the west end), its gate rails above it
-#   row C    the tail row: bit switches, the line driver (M6 with M6R, M6D), the replica amplifier, the pull-up;
-#            gate rails above it (pins D*, EN, ENB), source/drain rails below it
-#   row D    the tail's resistor rows (RLS1/RLS2 matched between dummies, RF, RF2, RX, RNT) and CF2, CN, CF
-# Wiring: each device terminal goes straight (metal2) to its net's metal3 rail in a band beside its row; a net that
-# has rails in several bands is joined by one vertical metal4 link; the cap plates are reached from TopMetal2.
+# core.tcl: the drawn core (pair, gate bias, tail DAC) from the kit's Magic generators
 
 # ================================================================================================================
 # Parameters (um). Sizes follow the schematics; the reasons for them are beside the devices there.
@@ -135,15 +116,20 @@ if {$P(pair_nf) != 2} { error "pair_nf: the pair's devices are two-finger device
 # ================================================================================================================
 # Helpers
 # ================================================================================================================
+# A coordinate in um on the 5 nm grid, as text.
 proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+# Set the box over a rectangle in um, corners in any order.
 proc bx {x1 y1 x2 y2} {
     box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
 }
-# R: paint one rectangle of a layer. V: a via area from metal n to n+1 (cuts are filled in on output).
+# Paint one rectangle of a layer.
 proc R {type x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $type }
+# Paint a via area from metal n to n+1 (cuts are filled in on output).
 proc V {n x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint via$n }
+# Paint via areas from metal lo up to metal hi.
 proc stack {lo hi x1 y1 x2 y2} { for {set n $lo} {$n < $hi} {incr n} { V $n $x1 $y1 $x2 $y2 } }
 set METAL {0 - 1 metal1 2 metal2 3 metal3 4 metal4 5 metal5 6 metal6 7 metal7}
+# Paint one rectangle of metal n.
 proc M {n x1 y1 x2 y2} { R [dict get $::METAL $n] $x1 $y1 $x2 $y2 }
 
 # Device cells from the kit's generators, one cell per parameter set.
@@ -198,6 +184,7 @@ proc mosgeo {cell nf} {
 }
 # Source column nearest the middle of a multi-finger device.
 proc midsrc {ncol} { set c [expr {$ncol / 2}]; return [expr {$c % 2 ? $c : $c - 1}] }
+# x of column i of a device placed at ox.
 proc colx {geo ox i} { return [expr {$ox + [dict get $geo x0] + $i * [dict get $geo pitch]}] }
 # Gate via over a gate bar or pad: via1 pad 0.3 x 0.3, 0.22 above the diffusion's metal2 (M2.b), on the bar's m1.
 proc gatevia {x yg {dir 1}} {
@@ -221,22 +208,21 @@ proc drop {x y {lo 4}} {
     book4 [expr {$x - 0.5}] [expr {$x + 0.5}] [expr {$y - 0.5}] [expr {$y + 0.5}] drop
     if {$lo == 3} { V 3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
 }
-# Substrate and well ties: contact strip with its implant (0.07 around) and metal1.
+# Substrate tie: contact strip with its implant (0.07 around) and metal1.
 proc ptap {x1 y1 x2 y2 {hv 0}} {
     set c [expr {$hv ? "hvpsc" : "psc"}]; set d [expr {$hv ? "hvpsd" : "psd"}]
     R $d [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
     R $c $x1 $y1 $x2 $y2
     M 1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
 }
+# Well tie, as ptap.
 proc ntap {x1 y1 x2 y2 {hv 0}} {
     set c [expr {$hv ? "hvnsc" : "nsc"}]; set d [expr {$hv ? "hvnsd" : "nsd"}]
     R $d [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
     R $c $x1 $y1 $x2 $y2
     M 1 [expr {$x1 - 0.05}] $y1 [expr {$x2 + 0.05}] $y2
 }
-# Rail bands: one metal3 rail per net; tap draws a metal2 stub from a terminal (x, y) to its net's rail with a via2
-# there. band_draw then paints each rail over the span of its taps and links. No routing: each terminal goes
-# straight to its rail.
+# Define a band of metal3 rails, one per net, from y0 in direction dir; each terminal goes straight to its rail.
 proc band {name y0 dir nets} {
     set i 0
     foreach n $nets {
@@ -245,7 +231,9 @@ proc band {name y0 dir nets} {
         incr i
     }
 }
+# A net's rail in a band: its y1 and y2.
 proc rail {name net} { return [dict get $::BAND($name) $net] }
+# A band's y extent.
 proc bandspan {name} {
     set ys {}
     dict for {n yy} $::BAND($name) { lappend ys {*}$yy }
@@ -254,6 +242,7 @@ proc bandspan {name} {
 # Every stub is checked against the stubs of other nets drawn so far (metal2 space 0.21 um, M2.b): a slip in a
 # placement is an error here, not a short for LVS to find.
 set STUBS {}
+# Draw a metal2 stub from a terminal (x, y) to its net's rail in a band, with a via2 on the rail.
 proc tap {name net x y {w 0.2}} {
     if {![dict exists $::BAND($name) $net]} { error "band $name has no rail $net" }
     lassign [rail $name $net] r1 r2
@@ -272,6 +261,7 @@ proc tap {name net x y {w 0.2}} {
     V 2 [expr {$x - $w/2}] $r1 [expr {$x + $w/2}] $r2
     lappend ::SPAN($name,$net) [expr {$x - $w/2}] [expr {$x + $w/2}]
 }
+# Paint each rail of a band over the span of its taps and links.
 proc band_draw {name} {
     dict for {net yy} $::BAND($name) {
         if {![info exists ::SPAN($name,$net)]} continue
@@ -282,10 +272,11 @@ proc band_draw {name} {
         set ::RAILX($name,$net) [list $x1 $x2]
     }
 }
-# Metal4 bookings (links, drop pads, straps): x1 x2 y1 y2 what. free4 finds the x nearest to a wish at which a
-# 0.4 um line from y1 to y2 keeps 0.5 um from every booking whose y range it meets.
+# Metal4 bookings (links, drop pads, straps): x1 x2 y1 y2 what.
 set M4 {}
+# Book a metal4 area.
 proc book4 {x1 x2 y1 y2 what} { lappend ::M4 [list $x1 $x2 $y1 $y2 $what] }
+# The x nearest to xw at which a 0.4 um line from y1 to y2 keeps 0.5 um from every booking whose y range it meets.
 proc free4 {xw y1 y2} {
     for {set k 0} {$k < 2000} {incr k} {
         foreach s {1 -1} {
@@ -324,9 +315,10 @@ proc link {net bands {xw ""}} {
     }
     return $x
 }
-# Port label on a metal at a point.
+# The ports, and the rppd outlines for the EXTBlock marks.
 set PORTS {}
 set RPPD {}
+# Port label on a metal at a point.
 proc pin {name layer x y} {
     bx $x $y $x $y
     label $name c $layer
@@ -490,6 +482,7 @@ load core
 box 0 0 0 0
 
 # ---- device cells ------------------------------------------------------------------------------------------------
+# Not drawn: the estimated wire loads (CWP, CWN, CWG), which the LVS netlist drops (scripts/core_lvs.tcl).
 # MOS: one gate bar on top (topc, conn_gates), no bottom contact. Pair: each device of two fingers has its own
 # gate bar and contact (the kit's hv model puts its rgo in every device), drain in the middle on metal2, sources on
 # metal2 (they cross the substrate tie strip to the TAIL bus). DAC units: drains on metal2, sources on metal1.
@@ -1038,6 +1031,7 @@ railpin ug IREF
 # (Rppd.d).
 # ================================================================================================================
 source [file join [file dirname [file normalize [info script]]] .. scripts gdswrite.tcl]
+# OUT: the GDS to write (make layout)
 if {[info exists env(OUT)]} { set out $env(OUT) } else { set out build/gds/core.gds }
 file mkdir [file dirname $out]
 set marks {}

@@ -1,35 +1,8 @@
-// timbrel_cal: Timbrel's amplitude-calibration search (successive approximation over the 5-bit tail code).
-//
-// Ports
-//   clk      10 MHz calibration clock (100 ns period, 50 % duty).
-//   en       EN pin. Low: the search is held in reset ASYNCHRONOUSLY (CODE = 16, DONE = 0, synchronisers
-//            cleared), whatever the clock does. Only the release is synchronised (two flops), so a search
-//            starts at the second rising CLK edge after EN rises.
-//   range_i  RANGE pin, cap_i[2:0] CAP pins: asynchronous, each through two flops. The logic does not use
-//            their values, only their changes: a change while EN is high restarts the search.
-//   cmp      comparator output, 1 when the amplitude is above the threshold. The comparator decides on the
-//            falling CLK edge and holds its decision while CLK is high; it is settled >= 45 ns before the
-//            rising edge that samples it, so it needs no synchroniser.
-//   code     CODE[4:0], the tail code (trial or result). Flop outputs (MSB through one inverter).
-//   done     DONE, high once the LSB trial has been decided; a flop output.
-//
-// In cycle terms (E = a rising CLK edge):
-//   EN low            : CODE = 16 (the first trial, so the tail turns on with gain), DONE = 0.
-//   EN rises          : the release passes two flops; the search state leaves reset after the second E.
-//   each trial        : the code holds for three E. At the first and second E it waits; at the third E (the
-//                       code has held 300 ns; the comparator decided at the falling edge before it, 250 ns
-//                       after the code moved) it reads CMP, clears the bit under trial if CMP = 1, and sets the
-//                       next bit. Trials run MSB first: bit 4, 3, 2, 1, 0 (5 trials, 15 E).
-//   after the LSB trial: CODE holds the result, DONE = 1. The result is the largest code whose amplitude is
-//                       not above the threshold (amplitude rising with code).
-//   RANGE or CAP moves while EN is high (searching or done): the first E after the move samples it into the
-//                       first synchroniser stage; at the next E the two stages differ and the search restarts
-//                       (CODE 16, DONE 0), so DONE is low within two cycles of the move.
-//   From EN rising to DONE: 2 + 15 E, at most 1.7 us at 10 MHz.
-//
-// Every flop of the search resets to 0 (reset-only flops); CODE's MSB is kept inverted (code_x_q) so that the
-// all-zero state is the rest state with CODE = 16. A two-state simulator that starts its flops at 0 therefore
-// starts at rest too.
+// timbrel_cal: successive-approximation search for the tail code (amplitude calibration).
+// Each trial holds CODE for three rising CLK edges and reads CMP at the third, clearing the bit under trial when
+// CMP = 1 (amplitude above the threshold); trials run MSB first, so DONE rises 2 + 15 edges after EN rises
+// (1.7 us at 10 MHz). EN low resets the search asynchronously to CODE = 16, DONE = 0; EN's release, RANGE and
+// CAP each pass two flops, and a change of RANGE or CAP restarts the search.
 
 `timescale 1ns / 1ps
 
@@ -38,7 +11,7 @@ module timbrel_cal (
     input  logic       en,
     input  logic       range_i,
     input  logic [2:0] cap_i,
-    input  logic       cmp,
+    input  logic       cmp,    // settled >= 45 ns before the edge that reads it: no synchroniser
     output logic [4:0] code,
     output logic       done
 );
@@ -49,7 +22,7 @@ module timbrel_cal (
   } state_t;
 
   localparam logic [4:0] CODE_FIRST = 5'd16;  // first trial, and CODE while EN is low
-  localparam logic [1:0] HOLD_LAST  = 2'd2;   // hold count at the third rising edge of a trial
+  localparam logic [1:0] HOLD_LAST  = 2'd2;   // CMP read at the third edge: decided 250 ns after the code moved
   localparam logic [2:0] STEP_LAST  = 3'd4;   // trial number of the LSB trial
 
   // ---- EN: asynchronous assertion, synchronised release (two flops) ----
@@ -69,9 +42,8 @@ module timbrel_cal (
   assign rst_n = en_s2_q;
 
   // ---- RANGE and CAP: two flops; a restart when the stages differ ----
-  // The first stage has a whole cycle (100 ns) to settle before the restart logic and the second stage read it.
-  // Both are cleared by EN itself, so they have caught up with RANGE and CAP by the time the search leaves reset
-  // (two edges later): the pin levels set while EN was low cause no restart.
+  // Stage 1 settles for a whole cycle before it is read. Both stages clear with EN and catch up with the pins
+  // before the search leaves reset, so pin levels set while EN was low cause no restart.
   logic [3:0] rc_s1_q, rc_s2_q;
   logic       restart;
 
@@ -91,7 +63,7 @@ module timbrel_cal (
   state_t     state_q, state_d;
   logic [1:0] hold_q, hold_d;      // rising edges since CODE moved, 0..2: CMP is read at HOLD_LAST
   logic [2:0] step_q, step_d;      // trial number 0..4; trial k tries bit 4-k
-  logic [4:0] code_x_q, code_x_d;  // CODE with its MSB inverted (rest state all zero)
+  logic [4:0] code_x_q, code_x_d;  // CODE with its MSB inverted: the all-zero reset state is CODE = 16
   logic [4:0] code_now, trial_bit, kept;
 
   always_comb begin

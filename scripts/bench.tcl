@@ -6,6 +6,13 @@ proc env_or_die {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { die "$name is not set: run this bench through signoff" }
     return $::env($name)
 }
+# The run's folder, models and cells, and the corner's supplies from signoff's environment, as globals.
+proc signoff_env {} {
+    foreach {var name} {dir SIGNOFF_DIR header SIGNOFF_HEADER netlist SIGNOFF_NETLIST vdd SIGNOFF_VDD vddd SIGNOFF_VDDD
+            vref SIGNOFF_VREF} {
+        set ::$var [env_or_die $name]
+    }
+}
 proc slurp {path} {
     if {[catch {open $path} f]} { die "$path: $f" }
     set t [read $f]; close $f; return $t
@@ -29,7 +36,7 @@ proc static_cap {cap} {
 # The first error line of an ngspice log, or "" if it has none.
 proc ngspice_error {text} {
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|interrupted due to error|Timestep too small|doAnalyses: |no such vector|no such command|Undefined parameter|Unable to open|Unable to find definition|Too (few|many) parameters|failed!|failed to load|is not a valid} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|simulation\(s\) aborted|interrupted due to error|Timestep too small|doAnalyses: |no such vector|no such command|Undefined parameter|Unable to open|Unable to find definition|Too (few|many) parameters|failed!|failed to load|is not a valid} $line]} {
             return [string trim $line]
         }
     }
@@ -43,15 +50,19 @@ proc step_collapsed {text} {
     return [regexp {Timestep too small} [ngspice_error $text]]
 }
 
+# Run ngspice once on a deck written to the bench's folder: standard output to NAME.log, standard error to NAME.err
+# (kept apart, so that a note on one stream cannot split a line echoed on the other); returns the log, then the
+# error stream's text.
 proc run_once {name text} {
     global dir
     set deck [file join $dir $name.sp]
     set f [open $deck w]; puts $f "$text\n.end"; close $f
     set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} err]} {
+    set err [file join $dir $name.err]
+    if {[catch {exec ngspice -b $deck > $log 2> $err} msg]} {
         # ngspice's exit code is not reliable; the log decides.
     }
-    return [slurp $log]
+    return "[slurp $log]\n[slurp $err]"
 }
 
 # Run ngspice on a deck in the bench's folder; fail on any error line of its log. A deck at reltol 1e-3 whose step
@@ -68,6 +79,7 @@ proc run_deck {name text} {
     set loose ".options reltol=1e-3"
     if {[step_collapsed $out] && [string first $loose $text] >= 0} {
         file rename -force $log [file join $dir $name.reltol1e-3.log]
+        file rename -force [file join $dir $name.err] [file join $dir $name.reltol1e-3.err]
         puts stderr "$::bench_name: $name: [ngspice_error $out] at reltol 1e-3; run again at reltol 1e-4"
         set text [string map [list $loose ".options reltol=1e-4"] $text]
         set out [run_once $name $text]

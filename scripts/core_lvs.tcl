@@ -1,10 +1,6 @@
 #!/usr/bin/env tclsh
-# Writes the LVS netlist of the drawn core: the leaf netlists (build/netlist) and spice/core.spice in one file,
-# with the estimated wire loads removed, as they are wiring, not devices, once the core is drawn.
-# Usage: tclsh scripts/core_lvs.tcl OUT CORE.spice LEAF.spice... -- CELL/INSTANCE...
-#   e.g. tclsh scripts/core_lvs.tcl build/netlist/core_lvs.spice spice/core.spice build/netlist/pair.spice \
-#        build/netlist/gbias.spice build/netlist/tail.spice -- pair/XCWP pair/XCWN tail/XCWG
-# Fails (non-zero exit) on a missing file, a leaf without its .subckt, or a listed wire load that is not found.
+# Writes the drawn core's LVS netlist, less the estimated wire loads (drawn as wiring).
+# Stop with a message and a non-zero exit.
 proc fail {msg} { puts stderr "core_lvs.tcl: $msg"; exit 1 }
 
 set sep [lsearch -exact $argv --]

@@ -1,13 +1,10 @@
 #!/usr/bin/env tclsh
-# Benches once at the crossings, outside CI (`make crossings`), and their table doc/crossings.md.
-#   tclsh scripts/crossings.tcl run CONFIG BENCH JOBS     BENCH at the four crossing corners of CONFIG, JOBS of them at
-#                                                        once (one signoff sim); its output into build/crossings/
-#   tclsh scripts/crossings.tcl report CONFIG OUT BENCH...  the table of those runs, written to OUT
-# CONFIG is build/crossings/all.toml: signoff/crossings.toml with the specification's rows included too, so that
-# signoff judges every row whose bench runs there. A run that fails or prints nothing is a failure in the table.
+# Benches once at the crossings, outside CI (make crossings), and their table doc/crossings.md.
 
+# Stop with a message and a non-zero exit.
 proc die {msg} { puts stderr "crossings.tcl: $msg"; exit 1 }
 source [file join [file dirname [info script]] runs.tcl]
+# A whole file, or stop naming it.
 proc slurp {path} {
     if {[catch {open $path} f]} { die "$path: $f" }
     set t [read $f]; close $f; return $t
@@ -30,6 +27,7 @@ set config [lindex $argv 1]
 if {![file readable $config]} { die "$config: no such configuration" }
 file mkdir $outdir
 
+# run: BENCH at the four crossings, JOBS at once, in one signoff sim; output into build/crossings/
 if {$mode eq "run"} {
     lassign [lrange $argv 2 3] bench jobs
     if {![string is integer -strict $jobs] || $jobs < 1} { die "run: job count '$jobs' is not a positive integer" }
@@ -48,6 +46,7 @@ if {$mode eq "run"} {
 }
 if {$mode ne "report"} { die "unknown mode '$mode'" }
 
+# report: the table of those runs; a run that failed or printed nothing counts as a failure
 set outfile [lindex $argv 2]
 set benches [lrange $argv 3 end]
 if {[llength $benches] == 0} { die "report: no bench named" }

@@ -1,6 +1,4 @@
-# Timbrel device list: flattens SPICE netlists below one top instance and names every kit MOS device with its four
-# terminal nodes as ngspice names them (xdut.xcore.n1), for the stress figures vmax_hv_v and vmax_lv_v.
-# Tests: tests/devices.test (tcltest).
+# Kit MOS devices below one instance, with their ngspice node names, for the stress figures.
 
 namespace eval dev {
     # Kit MOS devices judged by the stress rows, by rating.
@@ -10,6 +8,7 @@ namespace eval dev {
     variable passive {rppd rhigh rsil cap_cmim cap_rfcmim dantenna dpantenna}
 }
 
+# Fail with an error that names the input.
 proc dev::fail {msg} { return -code error -errorcode {DEV} "devices: $msg" }
 
 # Subcircuits of SPICE text: dict name -> {ports {..} lines {{word ..} ..}}, names and nodes in lower case.

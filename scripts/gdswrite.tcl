@@ -1,9 +1,4 @@
-# gdswrite.tcl: a small GDSII writer in plain Tcl: boxes as BOUNDARY elements, cell references as SREF (with an
-# angle and x reflection), one library. Units: 1 nm database unit, coordinates given in um.
-# Used by layout/core.tcl (the EXTBlock marks that Magic does not write) and by tests/rules.test (drawn cases).
-#   gdsw::write PATH CELLS      CELLS: a list of {NAME ELEMENTS}, top cell last; ELEMENTS: a list of
-#                               {box LAYER DATATYPE X1 Y1 X2 Y2}, {poly LAYER DATATYPE X1 Y1 X2 Y2 ...} (closed here)
-#                               or {sref CELL X Y ?ANGLE? ?REFLECT?}
+# gdswrite.tcl: a small GDSII writer in plain Tcl, 1 nm database unit, coordinates in um.
 namespace eval gdsw {}
 
 # One record: 2-byte length, record type, data type, payload (padded to an even length).
@@ -11,7 +6,9 @@ proc gdsw::rec {type dtype {payload ""}} {
     if {[string length $payload] % 2} { append payload \x00 }
     return [binary format SccA* [expr {4 + [string length $payload]}] $type $dtype $payload]
 }
+# 16-bit integers.
 proc gdsw::i2 {args} { return [binary format S* $args] }
+# 32-bit integers.
 proc gdsw::i4 {args} { return [binary format I* $args] }
 # 8-byte excess-64 base-16 real.
 proc gdsw::real8 {v} {
@@ -26,7 +23,10 @@ proc gdsw::real8 {v} {
     for {set i 6} {$i >= 0} {incr i -1} { append b [binary format c [expr {($m >> (8 * $i)) & 0xff}]] }
     return $b
 }
+# um to database units.
 proc gdsw::nm {um} { return [expr {int(round($um * 1000.0))}] }
+# Write one library: cells as {NAME ELEMENTS}, top cell last; elements {box LAYER DATATYPE X1 Y1 X2 Y2},
+# {poly LAYER DATATYPE X1 Y1 ...} (closed here) or {sref CELL X Y ?ANGLE? ?REFLECT?}.
 proc gdsw::write {path cells} {
     # A fixed date, so that the same input gives the same file.
     set date [gdsw::i2 2000 1 1 0 0 0 2000 1 1 0 0 0]

@@ -1,6 +1,4 @@
-# magic_drc.tcl: Magic's full rule set (drc(full)) on a GDS; prints each rule's count and one place, and the total.
-# Run in Magic batch by `make magic-drc`: GDS and TOP in the environment. Exits 1 when Magic finds any error, 2 when
-# there is nothing to check (no GDS, no such cell, an empty cell); the make target also wants the closing count line.
+# magic_drc.tcl: Magic's full rule set on a GDS; exit 1 on errors, 2 on nothing to check.
 if {![info exists env(GDS)] || ![file readable $env(GDS)]} { puts "magic_drc: no GDS to check"; exit 2 }
 gds readonly true
 gds read $env(GDS)

@@ -1,12 +1,10 @@
 #!/usr/bin/env tclsh
-# Mismatch on the whole circuit, outside CI (`make mc`): a cal bench at tt over fixed seeds, and their record.
-#   tclsh scripts/mc.tcl run BENCH N JOBS       signoff sim signoff/timbrel.toml BENCH --corner tt --samples N -j JOBS;
-#                                               each sample's log is kept in build/mc/BENCH.sample_K.log
-#   tclsh scripts/mc.tcl report OUT N BENCH...  the table of every sample's code and amplitude, written to OUT
-# A sample whose bench failed, or whose log lacks a figure, is a row marked failed: misses are recorded, not dropped.
+# Mismatch on the whole circuit at tt over fixed seeds, and its record (make mc).
 
+# Stop with a message and a non-zero exit.
 proc die {msg} { puts stderr "mc.tcl: $msg"; exit 1 }
 source [file join [file dirname [info script]] runs.tcl]
+# A whole file, or stop naming it.
 proc slurp {path} {
     if {[catch {open $path} f]} { die "$path: $f" }
     set t [read $f]; close $f; return $t
@@ -19,6 +17,7 @@ set window {cal_high {0.72 0.88} cal_low {0.44 0.56}}
 if {[llength $argv] < 3} { die "usage: mc.tcl run BENCH N JOBS | report OUT N BENCH..." }
 set mode [lindex $argv 0]
 file mkdir $outdir
+# run: N samples of BENCH, each sample's log kept as build/mc/BENCH.sample_K.log
 if {$mode eq "run"} {
     lassign [lrange $argv 1 3] bench n jobs
     if {![string is integer -strict $n] || $n < 1} { die "sample count '$n' is not a positive integer" }
@@ -40,6 +39,7 @@ if {$mode eq "run"} {
     exit 0
 }
 if {$mode ne "report"} { die "unknown mode '$mode'" }
+# report: every sample a row; one whose bench failed or whose log lacks a figure is marked failed, not dropped
 lassign [lrange $argv 1 2] outfile n
 set benches [lrange $argv 3 end]
 if {[llength $benches] == 0} { die "report: no bench named" }

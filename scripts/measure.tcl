@@ -1,7 +1,4 @@
-# Timbrel measurement procedures: the figures that the calibration benches print, computed from ngspice's
-# waveform text (wrdata) and from the device list of the netlist. Each procedure checks its inputs and raises an
-# error naming what is wrong; a bench that catches none exits non-zero, so nothing unmeasured passes.
-# Tests: tests/measure.test (tcltest).
+# Timbrel measurement procedures: the calibration benches' figures from ngspice's waveform text (wrdata).
 
 namespace eval meas {
     namespace export *
@@ -11,8 +8,7 @@ namespace eval meas {
 # Fail with a message that names the procedure's input.
 proc meas::fail {msg} { return -code error -errorcode {MEAS} "measure: $msg" }
 
-# Read an ngspice wrdata file written with wr_singlescale and wr_vecnames: a header line of names, then rows of
-# numbers. Returns a dict name -> list of values (the first column is the scale, usually "time").
+# An ngspice wrdata file (wr_singlescale, wr_vecnames) as a dict name -> values, the scale first.
 proc meas::read_wrdata {path} {
     if {![file readable $path]} { fail "$path: no such waveform file" }
     set f [open $path]
@@ -89,8 +85,69 @@ proc meas::freq_err_pct {f f0} {
     return [expr {abs($f - $f0) / $f0 * 100.0}]
 }
 
-# Peak amplitude of each whole cycle of a differential signal v over [t0, t1]: (max - min)/2 between successive
-# rising crossings of zero. Returns a list of {time_of_cycle_end peak}.
+# Fundamental of v at frequency f over [t0, t1] (a whole number of periods), trapezoidal over the samples: {a b} with
+# v ~ a sin(2 pi f t) + b cos(2 pi f t). Fails unless the window holds a whole number of periods (to 1e-6) and at least
+# 8 samples a period.
+proc meas::fundamental {t v f t0 t1} {
+    if {$f <= 0} { fail "fundamental: frequency $f is not positive" }
+    set np [expr {($t1 - $t0) * $f}]
+    if {$np < 1 || abs($np - round($np)) > 1e-6 * $np} { fail "fundamental: $t0..$t1 is not a whole number of periods of $f Hz" }
+    lassign [window $t $t0 $t1] a b
+    if {$b - $a + 1 < 8 * round($np)} { fail "fundamental: fewer than 8 samples a period in $t0..$t1" }
+    set w [expr {2 * acos(-1) * $f}]
+    set sa 0.0; set sb 0.0
+    for {set i $a} {$i < $b} {incr i} {
+        set ta [lindex $t $i]; set tb [lindex $t [expr {$i + 1}]]
+        set va [lindex $v $i]; set vb [lindex $v [expr {$i + 1}]]
+        set h [expr {($tb - $ta) / 2.0}]
+        set sa [expr {$sa + $h * ($va * sin($w * $ta) + $vb * sin($w * $tb))}]
+        set sb [expr {$sb + $h * ($va * cos($w * $ta) + $vb * cos($w * $tb))}]
+    }
+    set span [expr {[lindex $t $b] - [lindex $t $a]}]
+    return [list [expr {2.0 * $sa / $span}] [expr {2.0 * $sb / $span}]]
+}
+
+# Index i of the two neighbours ys(i), ys(i+1) of a rising list that bracket level; 0 below the first, the last pair
+# above the last. Fails on a list that does not rise or holds fewer than two numbers.
+proc meas::bracket {ys level} {
+    if {[llength $ys] < 2} { fail "bracket: fewer than two values" }
+    foreach y [concat $ys [list $level]] { if {![string is double -strict $y]} { fail "bracket: '$y' is not a number" } }
+    for {set i 1} {$i < [llength $ys]} {incr i} {
+        if {[lindex $ys $i] <= [lindex $ys [expr {$i - 1}]]} { fail "bracket: the values do not rise at index $i" }
+    }
+    for {set i 0} {$i < [llength $ys] - 2} {incr i} {
+        if {$level <= [lindex $ys [expr {$i + 1}]]} { return $i }
+    }
+    return [expr {[llength $ys] - 2}]
+}
+
+# Least-squares line through points {x y ...}: {intercept slope largest_residual}; needs two distinct x.
+proc meas::line_fit {points} {
+    set n [expr {[llength $points] / 2}]
+    if {$n < 2 || [llength $points] % 2} { fail "line_fit: need pairs x y, at least two" }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach {x y} $points {
+        foreach z [list $x $y] { if {![string is double -strict $z]} { fail "line_fit: '$z' is not a number" } }
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set d [expr {$n * $sxx - $sx * $sx}]
+    if {$d <= 0} { fail "line_fit: all x equal" }
+    set k [expr {($n * $sxy - $sx * $sy) / $d}]
+    set c [expr {($sy - $k * $sx) / $n}]
+    set r 0.0
+    foreach {x y} $points { set e [expr {abs($y - $c - $k * $x)}]; if {$e > $r} { set r $e } }
+    return [list $c $k $r]
+}
+
+# Magnitude of the error of x against a reference r, in percent of r: either sign reads positive.
+proc meas::err_pct {x r} {
+    foreach z [list $x $r] { if {![string is double -strict $z]} { fail "err_pct: '$z' is not a number" } }
+    if {$r <= 0} { fail "err_pct: reference $r is not positive" }
+    return [expr {abs($x - $r) / $r * 100.0}]
+}
+
+# Peak of each whole cycle of v over [t0, t1], (max - min)/2 between rising zero crossings: {cycle end, peak} each.
 proc meas::cycle_peaks {t v t0 t1} {
     set c [crossings $t $v 0.0 rise $t0 $t1]
     if {[llength $c] < 2} { fail "fewer than 2 rising zero crossings in $t0..$t1: no whole cycle" }
@@ -195,8 +252,7 @@ proc meas::vt_maxgm {vg id vds} {
     return [expr {[lindex $vg $best] - [lindex $id $best] / $gmax - $vds / 2.0}]
 }
 
-# Least VDS/(VGS - VT) over [t0, t1] while VGS > VT, over several devices. devices: list of {name vd vg vs}.
-# Returns {value device}: the worst (smallest) device and its figure.
+# Least VDS/(VGS - VT) while VGS > VT over [t0, t1] and devices {name vd vg vs}: {value, worst device}.
 proc meas::vds_vov_min {t devices vt t0 t1} {
     lassign [window $t $t0 $t1] a b
     set worst 1e300; set who ""

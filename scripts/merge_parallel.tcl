@@ -1,11 +1,6 @@
 #!/usr/bin/env tclsh
-# Merges exactly parallel kit MOS devices of an extracted netlist into one instance with m = N, for simulation speed.
-# Usage: tclsh scripts/merge_parallel.tcl IN.spice OUT.spice
-# Two devices merge only when they are the same model with the same gate and bulk nets, the same pair of source/drain
-# nets (in either order) and the same parameters, the source and drain ones (as/ad, ps/pd) taken in the same order as
-# their nets: an instance with m = N is then the same circuit in ngspice (the kit's subcircuits pass m on as the
-# model's mult). Nothing else changes: every other line is copied as it is. Fails on a file it cannot read, a line it
-# cannot parse, or a netlist without exactly one .subckt.
+# Merges exactly parallel MOS devices of an extracted netlist into instances with m = N.
+# Stop with a message and a non-zero exit.
 proc fail {msg} { puts stderr "merge_parallel.tcl: $msg"; exit 1 }
 
 set mos {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
@@ -24,7 +19,8 @@ proc parse_mos {line} {
     return [list [lindex $w 0] [lrange $w 1 4] $model $params]
 }
 
-# The device's key: model, gate, bulk, source/drain nets in a fixed order, parameters in that order (m left out).
+# The device's key: model, gate, bulk, source/drain nets in a fixed order, parameters in that order (as/ad, ps/pd
+# with their nets), m left out. Equal keys merge into m = N: the same circuit, as the kit passes m on as mult.
 proc key_of {dev} {
     lassign $dev name nodes model params
     lassign $nodes d g s b
@@ -43,6 +39,7 @@ proc key_of {dev} {
     return [list $model $d $g $s $b [lsort -index 0 [lmap {k v} [concat {*}[dict get $p]] {list $k $v}]]]
 }
 
+# A device's m, 1 when absent.
 proc mult_of {dev} {
     foreach kv [lindex $dev 3] { if {[lindex $kv 0] eq "m"} { return [lindex $kv 1] } }
     return 1

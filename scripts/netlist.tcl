@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
-# Netlists one xschem leaf schematic into build/netlist/NAME.spice, with the top cell as a real .subckt.
-# Usage: tclsh scripts/netlist.tcl xschem/NAME.sch build/netlist
-# Fails (non-zero exit) when xschem fails or writes no .subckt for the cell.
+# Netlists one xschem leaf schematic into OUTDIR/NAME.spice, with the top cell as a real .subckt.
+# Stop with a message and a non-zero exit.
 proc fail {msg} { puts stderr "netlist.tcl: $msg"; exit 1 }
 
 if {[llength $argv] != 2} { fail "usage: netlist.tcl SCHEMATIC OUTDIR" }

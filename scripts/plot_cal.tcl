@@ -1,5 +1,5 @@
-# Plots the calibration run's envelope and code steps (envelope.dat of benches/cal.tcl) into a PNG with gnuplot.
-# Usage: tclsh scripts/plot_cal.tcl ENVELOPE.DAT OUT.PNG TITLE
+# Plots the calibration run's envelope and code steps into a PNG (gnuplot).
+# Stop with a message and a non-zero exit.
 proc die {msg} { puts stderr "plot_cal.tcl: $msg"; exit 1 }
 if {[llength $argv] != 3} { die "usage: plot_cal.tcl ENVELOPE.DAT OUT.PNG TITLE" }
 lassign $argv data png title

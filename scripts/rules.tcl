@@ -1,30 +1,12 @@
 #!/usr/bin/env tclsh
-# rules.tcl: measures two kit rules on a GDS of our own: the latch-up tie distance (LU.b) and the wide-metal
-# spacing of Metal1-Metal5 and TopMetal2. A small GDSII reader in plain Tcl (binary scan) flattens SREF and AREF
-# with their transforms; boundaries, boxes and paths are taken on the layers below.
-# Usage: tclsh scripts/rules.tcl FILE.gds ?-only lub|metal?
-# Prints "name = value" figures; exits 1 on any violation, 2 on an input or measurement it cannot make (missing or
-# garbled file, unknown record, non-Manhattan shape, nothing to measure).
-#
-# Layers: $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp (the *.drawing sources).
-# Rules: $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/docs/main_rules.md:
-#   LU.b   7.2.  Max. space from any portion of N+Activ inside PWell to an pSD-PWell tie: 20 um
-#   M1.e   5.16. Min. space of Metal1 lines if at least one line is wider than 0.3 um and the parallel run is more
-#                than 1.0 um: 0.22 um
-#   M1.f   5.16. ... wider than 10.0 um and the parallel run is more than 10.0 um: 0.6 um
-#   Mn.e   5.17. (M2.e ... M5.e) ... wider than 0.39 um and the parallel run is more than 1.0 um: 0.24 um
-#   Mn.f   5.17. (M2.f ... M5.f) ... wider than 10.0 um and the parallel run is more than 10.0 um: 0.6 um
-#   TM2.bR 5.25. Min. space of TopMetal2 lines if at least one line is wider than 5.0 um and the parallel run is
-#                more than 50.0 um: 5 um (a recommended rule)
-# "A line wider than W" is the part of the shape that a square of side W + 1 nm fits in (the shape opened by that
-# square); the space is measured between a wide part's edge and a facing metal edge, over their common run, with no
-# metal between them. N+ Activ is Activ not under pSD and not in NWell; a tie is Activ under pSD, not in NWell.
-# The LU.b figure is sampled: a 0.25 um grid over each N+ area, refined to 0.01 um round the worst sample.
+# rules.tcl: the LU.b tie distance and the wide-metal spacing, measured on a GDS.
 
 namespace eval rules {
+    # drawing layers of the kit's sg13g2.lyp
     variable LAYERS {Activ {1 0} pSD {14 0} NWell {31 0} Metal1 {8 0} Metal2 {10 0} Metal3 {30 0}
                      Metal4 {50 0} Metal5 {67 0} TopMetal2 {134 0}}
-    # name layer width run space
+    # name layer width run space: the least space from a line wider than width, over a parallel run longer than run
+    # (main_rules.md 5.16, 5.17 and 5.25; TM2.bR is a recommended rule)
     variable WIDE {
         M1.e   Metal1 0.3  1.0  0.22   M1.f   Metal1 10.0 10.0 0.6
         M2.e   Metal2 0.39 1.0  0.24   M2.f   Metal2 10.0 10.0 0.6
@@ -33,13 +15,16 @@ namespace eval rules {
         M5.e   Metal5 0.39 1.0  0.24   M5.f   Metal5 10.0 10.0 0.6
         TM2.bR TopMetal2 5.0 50.0 5.0
     }
+    # LU.b (main_rules.md 7.2): N+ Activ inside PWell at most 20 um from a pSD-PWell tie
     variable LUB_MAX 20.0
     variable EPS 1e-6
 }
 
+# Stop on an input or measurement that cannot be made (exit 2; a violation exits 1).
 proc rules::fail {msg} { puts stderr "rules.tcl: $msg"; exit 2 }
 
 # ---- GDSII reader ------------------------------------------------------------------------------------------------
+# An 8-byte excess-64 base-16 real.
 proc rules::real8 {bytes} {
     binary scan $bytes cu b0
     set m 0
@@ -115,14 +100,17 @@ proc rules::readgds {path} {
     if {$dbu eq "" || $dbu <= 0} { error "$path: no UNITS record" }
     return [dict create dbu $dbu cells $cells]
 }
+# A signed 16-bit integer.
 proc rules::s16 {b} { binary scan $b S v; return $v }
 
 # ---- flattening: transforms are {a b c d tx ty}: x' = a x + b y + tx, y' = c x + d y + ty ------------------------
+# The transform p after q.
 proc rules::compose {p q} {
     lassign $p a b c d e f; lassign $q A B C D E F
     return [list [expr {$a*$A + $b*$C}] [expr {$a*$B + $b*$D}] [expr {$c*$A + $d*$C}] [expr {$c*$B + $d*$D}] \
                  [expr {$a*$E + $b*$F + $e}] [expr {$c*$E + $d*$F + $f}]]
 }
+# The transform of a reference at (x, y): reflection, magnification, angle.
 proc rules::reftrans {el x y} {
     set r [expr {[dict get $el strans] & 0x8000 ? -1.0 : 1.0}]
     set m [dict get $el mag]
@@ -130,6 +118,7 @@ proc rules::reftrans {el x y} {
     set co [expr {round(cos($t) * 1e12) / 1e12}]; set si [expr {round(sin($t) * 1e12) / 1e12}]
     return [list [expr {$m*$co}] [expr {-$m*$si*$r}] [expr {$m*$si}] [expr {$m*$co*$r}] $x $y]
 }
+# A point through a transform.
 proc rules::apply {tr x y} {
     lassign $tr a b c d e f
     return [list [expr {$a*$x + $b*$y + $e}] [expr {$c*$x + $d*$y + $f}]]
@@ -149,6 +138,7 @@ proc rules::flatten {gds} {
     rules::walk $cells [lindex $tops 0] [list $s 0 0 $s 0 0] out 0
     return $out
 }
+# Add a cell's shapes under transform tr to the flat layer dict, references recursively.
 proc rules::walk {cells name tr outVar depth} {
     upvar 1 $outVar out
     if {$depth > 50} { error "reference loop through $name" }
@@ -192,6 +182,7 @@ proc rules::walk {cells name tr outVar depth} {
         }
     }
 }
+# Round to 1e-5 um, so that equal coordinates compare equal.
 proc rules::r5 {v} { return [expr {round($v * 1e5) / 1e5}] }
 # A Manhattan polygon (closed point list, um) as rectangles by horizontal slabs (even-odd rule).
 proc rules::polyrects {pts} {
@@ -239,10 +230,12 @@ proc rules::pathrects {pts w ends} {
 }
 
 # ---- rectangle sets ----------------------------------------------------------------------------------------------
+# Whether two rectangles share area.
 proc rules::overlap {a b} {
     lassign $a ax1 ay1 ax2 ay2; lassign $b bx1 by1 bx2 by2
     return [expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}]
 }
+# Rectangle a less rectangle b, as rectangles.
 proc rules::minus {a b} {
     if {![rules::overlap $a $b]} { return [list $a] }
     lassign $a x1 y1 x2 y2; lassign $b bx1 by1 bx2 by2
@@ -253,6 +246,7 @@ proc rules::minus {a b} {
     if {$bx2 < $x2} { lappend out [list $bx2 $y1 $x2 $y2] }
     return $out
 }
+# Rectangle set as less rectangle set bs.
 proc rules::subtract {as bs} {
     set out {}
     foreach a $as {
@@ -268,6 +262,7 @@ proc rules::subtract {as bs} {
     }
     return $out
 }
+# Pairwise intersections of two rectangle sets.
 proc rules::intersect {as bs} {
     set out {}
     foreach a $as {
@@ -280,6 +275,7 @@ proc rules::intersect {as bs} {
     }
     return $out
 }
+# A layer's rectangles by name, none when absent.
 proc rules::layer {flat name} {
     variable LAYERS
     set k [join [dict get $LAYERS $name] /]
@@ -287,6 +283,7 @@ proc rules::layer {flat name} {
 }
 
 # ---- LU.b --------------------------------------------------------------------------------------------------------
+# Distance from a point to the nearest tie.
 proc rules::dist {px py ties} {
     set best 1e30
     foreach t $ties {
@@ -298,13 +295,15 @@ proc rules::dist {px py ties} {
     }
     return [expr {sqrt($best)}]
 }
+# Points from a to b at most step apart, both ends included.
 proc rules::samples {a b step} {
     set n [expr {max(1, int(ceil(($b - $a) / $step)))}]
     set out {}
     for {set i 0} {$i <= $n} {incr i} { lappend out [expr {$a + ($b - $a) * $i / double($n)}] }
     return $out
 }
-# Returns {distance x y area} of the worst N+ point.
+# The worst N+ point as its distance, x, y and N+ area. N+: Activ not under pSD, not in NWell; a tie: Activ under
+# pSD, not in NWell. Sampled on a 0.25 um grid over each N+ area, refined to 0.01 um round the worst sample.
 proc rules::lub {flat} {
     set act [rules::layer $flat Activ]; set psd [rules::layer $flat pSD]; set nw [rules::layer $flat NWell]
     set nplus [rules::subtract [rules::subtract $act $psd] $nw]
@@ -334,6 +333,7 @@ proc rules::lub {flat} {
 }
 
 # ---- wide-metal spacing ------------------------------------------------------------------------------------------
+# Union of intervals, sorted.
 proc rules::mergeiv {ivs} {
     set ivs [lsort -real -index 0 $ivs]
     set out {}
@@ -345,6 +345,7 @@ proc rules::mergeiv {ivs} {
     }
     return $out
 }
+# Intervals as less intervals bs.
 proc rules::subiv {as bs} {
     set out {}
     foreach a $as {
@@ -364,6 +365,7 @@ proc rules::subiv {as bs} {
     }
     return $out
 }
+# Pairwise intersections of two interval sets.
 proc rules::andiv {as bs} {
     set out {}
     foreach a $as { lassign $a a1 a2; foreach b $bs { lassign $b b1 b2
@@ -434,6 +436,7 @@ proc rules::opening {slabs h} {
     }
     return $out
 }
+# Rectangles mirrored about x = y.
 proc rules::transpose {rects} { return [lmap r $rects {lassign $r a b c d; list $b $a $d $c}] }
 # Bucket index of rectangles for the "no metal between" test.
 proc rules::index {rects} {
@@ -446,6 +449,7 @@ proc rules::index {rects} {
     }
     return $idx
 }
+# Whether no indexed rectangle meets the box.
 proc rules::empty {idx box} {
     lassign $box x1 y1 x2 y2
     for {set i [expr {int(floor($x1/10.0))}]} {$i <= int(floor($x2/10.0))} {incr i} {
@@ -456,8 +460,9 @@ proc rules::empty {idx box} {
     }
     return 1
 }
-# One rule on one layer: returns {violations worst_margin where} (worst_margin "" when no wide edge faces metal
-# over a long enough run within space + 1 um).
+# One rule on one layer: violations, worst margin ("" when no wide edge faces metal within space + 1 um) and where.
+# A wide part is what a square of side w + 1 nm fits in; the space runs from its edge to a facing metal edge over
+# their common run, with no metal between.
 proc rules::wide {rects w run space} {
     set h [expr {($w + 0.001) / 2.0}]
     set nviol 0; set worst ""; set where ""
@@ -504,6 +509,7 @@ proc rules::wide {rects w run space} {
     }
     return [list $nviol $worst $where]
 }
+# Index of the first sorted value not below v.
 proc rules::lower {xs v} {
     set lo 0; set hi [llength $xs]
     while {$lo < $hi} { set mid [expr {($lo + $hi) / 2}]; if {[lindex $xs $mid] < $v - 1e-9} { set lo [expr {$mid + 1}] } else { set hi $mid } }
@@ -511,6 +517,7 @@ proc rules::lower {xs v} {
 }
 
 # ---- main --------------------------------------------------------------------------------------------------------
+# Print the figures "name = value"; exit 1 on any violation.
 proc rules::main {argv} {
     variable WIDE; variable LUB_MAX
     set only ""

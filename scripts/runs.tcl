@@ -1,8 +1,6 @@
-# Reading signoff's bench runs for the records kept outside CI (scripts/crossings.tcl, scripts/mc.tcl).
-# Tests: tests/runs.test.
+# Reading signoff's bench runs for the records kept outside CI (crossings, mc).
 
-# Figures "name = value" that a bench printed in one run's log (one per line, a number after " = "); lines of any
-# other form (ngspice's own measure lines, comments) are not figures. A dict name -> value.
+# The figures "name = number" of one run's log, a line each, as a dict; other lines are not figures.
 proc figures_of {text} {
     set d [dict create]
     foreach line [split $text \n] {
@@ -11,10 +9,8 @@ proc figures_of {text} {
     return $d
 }
 
-# One run of BENCH at CORNER from signoff's output (text) and the run's own log (log, "" when there is none):
-# {ok FIGURES ROWS} or {error REASON {}}. The run failed when signoff's summary line for it reports a failure
-# (a command's exit, an ngspice error), when it has no summary line, or when its log holds no figure. ROWS are
-# signoff's row lines that name this corner.
+# One run of BENCH at CORNER from signoff's output and its own log: {ok FIGURES ROWS} or {error REASON {}}; failed
+# when its summary line reports a failure or is missing, or its log holds no figure. ROWS: signoff's rows at CORNER.
 proc parse_run {text log bench corner} {
     set found 0
     set rows {}

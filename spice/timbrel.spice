@@ -1,18 +1,12 @@
-* timbrel: the analog top of the Timbrel 2.44 GHz Class-C LC oscillator core (IHP SG13G2).
-* Benches add the tank inductor, the buffer-input loads, the sources and the search logic.
-*
-* Ports (levels):
-*   VDD VSS           analog supply 1.08..1.32 V; the inductor's centre tap is at VDD
-*   VDDD              logic supply (= VDD); VDDDL its local rail (~0.82 VDDD, block vdddl) for the search logic's cells
-*   VREF              1.2 V reference, loaded by the detector's one rppd string (<= 12 uA) and MOS gates only
-*   LP LN             tank nodes (VDD +- A/2): inductor, buffer inputs
-*   EN RANGE CAP0..2 CLK   logic pins (0..VDDD), each through a dbuf
-*   CODE0..4          the search logic's code (CODE4 = MSB), each through a dbuf
-*   CMP               comparator decision (0..VDDLC), 1 = amplitude above the threshold, to the logic
-*   ENL RANGEL CAPL0..2 CLKL   the buffered pins (0..VDDL; CLKL 0..VDDLC) that feed the search logic, so no lv gate
-*                     sees VDDD
-*
-* Every digital signal that enters an analog block comes through a dbuf on VDDL (hv inverter pair).
+* timbrel: the analog top; benches add the inductor, loads, sources and logic
+* VDD VSS            analog supply 1.08-1.32 V, inductor centre tap at VDD
+* VDDD VDDDL         logic supply (= VDD); the logic's local rail, ~0.82 VDDD
+* VREF               1.2 V reference into the detector's string (<= 12 uA)
+* LP LN              tank nodes, VDD +- A/2
+* EN RANGE CAP0..2 CLK         logic pins, 0..VDDD
+* CODE0..4           the logic's code (CODE4 MSB)
+* CMP                comparator out, 0..VDDLC; 1: amplitude above the threshold
+* ENL RANGEL CAPL0..2 CLKL     buffered pins to the logic, 0..VDDL (CLKL 0..VDDLC)
 .subckt timbrel VDD VSS VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK
 + CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL
 
@@ -47,9 +41,33 @@ XCAP  LP LN CAPL0 CAPL1 CAPL2 B0B B1B B2B VDD VSS capbank
 XDET  LP LN VREF RANGEL RNGB PK REF TH TL VDD VDDL VSS detector
 XCMP  CLKL PK REF CMP VDDLC VSS comparator
 
-* ---- estimated wiring of the tank nets (extraction replaces it): 0.2 pF per node -----------------
-* LP/LN run from the pair to the cap bank, the detector and the pins: about 400 um of wide Metal5
-* each at ~0.5 fF/um. cmim 1.5 fF/um2: 11.5 x 11.5 um = 0.2 pF.
+* ---- estimated wiring of the tank nets (extraction replaces it) --------------------------------
+* 0.2 pF per node: ~400 um of wide Metal5 from the pair to the bank, detector and pins at ~0.5 fF/um
 XCWP LP VSS cap_cmim w=11.5e-6 l=11.5e-6 m=1
 XCWN LN VSS cap_cmim w=11.5e-6 l=11.5e-6 m=1
+
+* ---- estimated wiring of the buffered control lines from the buffer row to their blocks ------------
+* 30 fF each: ~150 um of minimum-width Metal2/3 at ~0.2 fF/um; a cmim of 4.47 x 4.47 um at 1.5 fF/um2
+XCWENL ENL VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWENB ENB VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWRANGEL RANGEL VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWRNGB RNGB VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWCAPL0 CAPL0 VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWCAPL1 CAPL1 VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWCAPL2 CAPL2 VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWB0B B0B VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWB1B B1B VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWB2B B2B VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWCLKL CLKL VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWCLKB CLKB VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWD0 D0 VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWD1 D1 VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWD2 D2 VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWD3 D3 VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWD4 D4 VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWD0B D0B VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWD1B D1B VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWD2B D2B VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWD3B D3B VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWD4B D4B VSS cap_cmim w=4.47e-6 l=4.47e-6 m=1
 .ends timbrel

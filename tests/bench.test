@@ -12,6 +12,9 @@ test error-first {the first error line of a log, whichever kind comes first} -bo
     list [string match *Timestep* [ngspice_error [case collapse.log]]] \
         [string match *definition* [ngspice_error [case model_then_collapse.log]]]
 } -result {1 1}
+test error-line {an ngspice "Error:" line is an error; a word containing "error" in a name is not} -body {
+    list [ngspice_error "op\nError: &it: no such variable.\ndone"] [ngspice_error "errors_total = 0\nmy_error_node 1"]
+} -result {{Error: &it: no such variable.} {}}
 test error-clean {a clean log has no error} -body { ngspice_error [case clean.log] } -result {}
 test collapse-yes {a log whose first error is the step collapse, followed by its consequences} -body {
     step_collapsed [case collapse.log]
@@ -67,6 +70,16 @@ test repeat-other-error {an error that is no collapse fails without a repeat} -b
     fresh
     catch {run_deck runD "* broken deck\n"} msg
     list [string match *unknown* $msg] [llength [split [string trim [slurp [file join $dir calls]]] \n]]
+} -result {1 1}
+
+test streams-apart {a note on standard error does not split a line echoed on standard output} -body {
+    fresh
+    set f [open [file join $bin ngspice] w]
+    puts $f {#!/bin/sh
+printf 'itail7' ; echo 'Note: Starting dynamic gmin stepping' >&2 ; echo ' -0.0038'}
+    close $f
+    set out [run_deck runE "* deck\n"]
+    list [regexp -line {^itail7 -0.0038$} $out] [string match *Note:* [slurp [file join $dir runE.err]]]
 } -result {1 1}
 
 file delete -force $bin [file join [tcltest::temporaryDirectory] bench_test_run]

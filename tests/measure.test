@@ -167,4 +167,67 @@ test steady-dc {a flat line has no cycle} -body {
     meas::steady {0 1e-9 2e-9 3e-9} {0.5 0.5 0.5 0.5} 0 3e-9 0.4 1.0
 } -returnCodes error -match glob -result {measure: *}
 
+# ---- fundamental and line fit ----
+proc wave {a b f t0 t1 dt} {
+    set t {}; set v {}
+    for {set x $t0} {$x <= $t1 + $dt / 2} {set x [expr {$x + $dt}]} {
+        set w [expr {2 * acos(-1) * $f * $x}]
+        lappend t $x; lappend v [expr {$a * sin($w) + $b * cos($w) + 0.3}]
+    }
+    return [list $t $v]
+}
+test fundamental-sine {0.4 sin + 0.1 cos over 24 periods reads {0.4 0.1}; the offset 0.3 does not enter} -body {
+    lassign [wave 0.4 0.1 2.44e9 0 12e-9 1e-12] t v
+    lassign [meas::fundamental $t $v 2.44e9 [expr {12e-9 - 24 / 2.44e9}] 12e-9] a b
+    list [near $a 0.4 1e-4] [near $b 0.1 1e-4]
+} -result {1 1}
+test fundamental-sign {a current lagging by a quarter period (-cos) reads b negative, a zero} -body {
+    lassign [wave 0 -0.2 2.44e9 0 12e-9 1e-12] t v
+    lassign [meas::fundamental $t $v 2.44e9 [expr {12e-9 - 20 / 2.44e9}] 12e-9] a b
+    list [near $a 0 1e-4] [near $b -0.2 1e-4]
+} -result {1 1}
+test fundamental-harmonic {a second harmonic of 0.5 adds nothing to the fundamental} -body {
+    lassign [wave 0.5 0 4.88e9 0 12e-9 1e-12] t v
+    lassign [meas::fundamental $t $v 2.44e9 [expr {12e-9 - 24 / 2.44e9}] 12e-9] a b
+    list [near $a 0 1e-4] [near $b 0 1e-4]
+} -result {1 1}
+test fundamental-partial {a window of 23.5 periods fails} -body {
+    lassign [wave 0.4 0 2.44e9 0 12e-9 1e-12] t v
+    meas::fundamental $t $v 2.44e9 [expr {12e-9 - 23.5 / 2.44e9}] 12e-9
+} -returnCodes error -match glob -result {*not a whole number of periods*}
+test fundamental-coarse {four samples a period fail} -body {
+    lassign [wave 0.4 0 2.44e9 0 12e-9 1.0246e-10] t v
+    meas::fundamental $t $v 2.44e9 [expr {[lindex $t end] - 10 / 2.44e9}] [lindex $t end]
+} -returnCodes error -match glob -result {*fewer than 8 samples*}
+test line-fit {points on y = 2 + 0.5 x with one 0.1 off read {2 0.5} within the fit and the residual near 0.1} -body {
+    lassign [meas::line_fit {0 2 1 2.5 2 3.1 3 3.5 4 4}] c k r
+    list [near $c 2.02 0.03] [near $k 0.5 0.02] [expr {$r > 0.05 && $r < 0.1}]
+} -result {1 1 1}
+test line-fit-falling {a falling line reads a negative slope} -body {
+    lassign [meas::line_fit {31 1 0 32}] c k r
+    list [near $c 32 1e-9] [near $k -1 1e-9] [near $r 0 1e-9]
+} -result {1 1 1}
+test line-fit-garbled {a word among the points fails} -body {
+    meas::line_fit {0 1 x 2}
+} -returnCodes error -match glob -result {*'x' is not a number*}
+test line-fit-one-x {points at one x fail} -body {
+    meas::line_fit {1 1 1 2}
+} -returnCodes error -match glob -result {*all x equal*}
+
+test err-pct-both-signs {0.84 against 0.80 and 0.76 against 0.80 both read 5 %} -body {
+    list [near [meas::err_pct 0.84 0.80] 5.0 1e-9] [near [meas::err_pct 0.76 0.80] 5.0 1e-9]
+} -result {1 1}
+test err-pct-reference {the reference is the second argument: 0.80 against 0.84 reads 4.76 %, not 5 %} -body {
+    near [meas::err_pct 0.80 0.84] 4.7619 1e-4
+} -result 1
+test err-pct-garbled {a word fails} -body { meas::err_pct 0.8 x } -returnCodes error -match glob -result {*'x' is not a number*}
+test err-pct-zero {a zero reference fails} -body { meas::err_pct 0.8 0 } -returnCodes error -match glob -result {*not positive*}
+
+test bracket-inside {3.5 lies between the second and third of 1 2 4 8} -body { meas::bracket {1 2 4 8} 3.5 } -result 1
+test bracket-edges {below the first: pair 0; above the last: the last pair; on a point: the pair below it} -body {
+    list [meas::bracket {1 2 4 8} 0.5] [meas::bracket {1 2 4 8} 9] [meas::bracket {1 2 4 8} 4]
+} -result {0 2 1}
+test bracket-falling {a list that does not rise fails} -body { meas::bracket {1 3 2} 2.5 } -returnCodes error -match glob -result {*do not rise*}
+test bracket-garbled {a word fails} -body { meas::bracket {1 x 3} 2 } -returnCodes error -match glob -result {*'x' is not a number*}
+
 cleanupTests

@@ -4,15 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {capbank: 3-bit binary differential switched cmim bank plus the fixed tank cmim.} -600 -400 0 0 0.25 0.25 {}
-T {Ports: LP, LN (tank nodes, VDD +- A/2), B0..B2 (bit inputs, 0..VDDL from dbuf Y; B2 MSB), B0B..B2B (inverse, dbuf YB), VDD, VSS. Code 7 = most capacitance.} -600 -378 0 0 0.20 0.20 {}
-T {Bit N is 2^N copies of one unit cell (each of its devices has m = 2^N times the unit's), so the weights are binary by construction at every corner.} -600 -360 0 0 0.20 0.20 {}
-T {Unit: Cb from LP and from LN to the bottom plates PA, PB; one hv NMOS across the plates (differential: it sees A/2 each side, Ron/2 per node);} -600 -342 0 0 0.20 0.20 {}
-T {two small hv NMOS pull-downs that hold the plates at VSS when on; rppd from each plate to H, which is VDD when the bit is off (plates at VDD: junctions} -600 -324 0 0 0.20 0.20 {}
-T {reversed, switch VGS <= 0 while a plate swings to VDD + A/2) and VSS when on. Gate G from an hv inverter on VDD (input BnB): VGS = VDD when on, not VDDL.} -600 -306 0 0 0.20 0.20 {}
-T {H from an hv inverter on VDD (input Bn). Inputs are 0..VDDL: an hv PMOS with its gate at VDDL and source at VDD is off (VGS = -0.08 VDD).} -600 -288 0 0 0.20 0.20 {}
-T {No lv device touches LP, LN or the plates; no hv device sees more than VDD + A/2 across two terminals (capbank_c vhv_max_v 1.66 V at 1.0 V, limit 3.3 V).} -600 -270 0 0 0.20 0.20 {}
-T {capbank_c, tt / slow / fast: dC per node 0.142 / 0.159 / 0.124 pF a unit (full 0.99 / 1.12 / 0.87 pF); Q of every bit 27 / 19 / 35; off loss 0.062 / 0.066 / 0.059 mS differential.} -600 -252 0 0 0.20 0.20 {}
+T {capbank: 3-bit binary switched cmim bank and the fixed tank cmim} -600 -400 0 0 0.25 0.25 {}
 C {iopin.sym} -560 -194 0 0 {name=p1 lab=LP}
 C {iopin.sym} -560 -174 0 0 {name=p2 lab=LN}
 C {ipin.sym} -560 -154 0 0 {name=p3 lab=B0}
@@ -23,12 +15,12 @@ C {ipin.sym} -560 -74 0 0 {name=p7 lab=B1B}
 C {ipin.sym} -560 -54 0 0 {name=p8 lab=B2B}
 C {iopin.sym} -560 -34 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -560 -14 0 0 {name=p10 lab=VSS}
-T {---- bit 0 (LSB): 1 unit cell ----} -600 126 0 0 0.25 0.25 {}
+T {---- bit 0 (LSB): 1 unit cell; bit N is 2^N units (m), binary at every corner ----} -600 126 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 206 0 0 {name=CP0 model=cap_cmim w=12.10e-6 l=12.10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 176 0 0 {name=l1 lab=LP}
 C {lab_pin.sym} -400 236 0 0 {name=l2 lab=PA0}
-T {CP0 0.222 pF (12.10 um square): the unit's top plate on LP. Switched dC per node = Cb^2/(Cb + Cp) = 0.142 pF at tt, Cp ~0.12 pF per plate} -340 166 0 0 0.20 0.20 {}
-T {(the switch's reversed junction and overlap, 0.42 fF/um x 275 um, and the pull-down); off part Cb Cp/(Cb + Cp) ~0.08 pF a unit, 0.56 pF for the bank.} -340 182 0 0 0.20 0.20 {}
+T {CP0 0.222 pF (12.10 um square): dC per node Cb^2/(Cb + Cp) = 0.142 pF at tt, Cp ~0.12 pF per plate (switch junction and overlap, pull-down);} -340 166 0 0 0.20 0.20 {}
+T {off part Cb Cp/(Cb + Cp) ~0.08 pF a unit, 0.56 pF for the bank.} -340 182 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} -400 316 0 0 {name=CN0 model=cap_cmim w=12.10e-6 l=12.10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 286 0 0 {name=l3 lab=LN}
 C {lab_pin.sym} -400 346 0 0 {name=l4 lab=PB0}
@@ -38,19 +30,17 @@ C {lab_pin.sym} -380 396 0 0 {name=l5 lab=PA0}
 C {lab_pin.sym} -380 456 0 0 {name=l6 lab=PB0}
 C {lab_pin.sym} -420 426 0 0 {name=l7 lab=G0}
 C {lab_pin.sym} -380 426 0 0 {name=l8 lab=VSS}
-T {MS0 275 um/0.45 hv as 11 x 25 um, 5 fingers of 5 um (shared diffusions: 0.42 fF/um off, against 0.58 with one finger). Gate at VDD: Ron = 16 ohm at tt} -340 386 0 0 0.20 0.20 {}
-T {(4.4 kohm*um/W), 21 ohm at slow (1.08 V, -40 C; a gate at VDDL would give 29 ohm). Each node sees Cb with Ron/2: G_on = (w0 Cb)^2 Ron/2 = 93 uS a unit at tt,} -340 402 0 0 0.20 0.20 {}
-T {143 uS at slow; Q = w0 dC/(G_on - G_off) = 27 tt, 19 slow (capbank_c q_bN; G_off ~12 uS is the bias loss the bit drops when on). W set by Q >= 20 at tt with} -340 418 0 0 0.20 0.20 {}
-T {~35 % left for wiring and contacts: more W buys little, as Cp grows with W (Q tends to 2/(w0 r c) ~ 70 only as W grows without bound) and every fF of Cp} -340 434 0 0 0.20 0.20 {}
-T {comes out of the fixed cmim.} -340 450 0 0 0.20 0.20 {}
+T {MS0 275/0.45 um hv, 11 x 25 um of 5 fingers (shared diffusions: 0.42 fF/um off, against 0.58). Across the plates: A/2 each side, Ron/2 per node.} -340 386 0 0 0.20 0.20 {}
+T {Gate at VDD: Ron 16 ohm tt, 21 ohm slow (29 at VDDL). G_on = (w0 Cb)^2 Ron/2 = 93 uS a unit tt, 143 slow: Q 27 tt, 19 slow (capbank_c q_bN).} -340 402 0 0 0.20 0.20 {}
+T {W set by Q >= 20 at tt with 35 % left for wiring: more W adds Cp, which comes out of the fixed cmim, for little Q.} -340 418 0 0 0.20 0.20 {}
+T {hv: no device of the bank sees more than VDD + A/2 (capbank_c vhv_max_v 1.66 V, limit 3.3 V); no lv device touches LP, LN or a plate.} -340 434 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 556 0 0 {name=MDA0 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 526 0 0 {name=l9 lab=PA0}
 C {lab_pin.sym} -380 586 0 0 {name=l10 lab=VSS}
 C {lab_pin.sym} -420 556 0 0 {name=l11 lab=G0}
 C {lab_pin.sym} -380 556 0 0 {name=l12 lab=VSS}
-T {MDA0 8/0.45 hv, 2 fingers: with MDB0, holds the plates at VSS when on, against junction leakage and the channel charge} -340 516 0 0 0.20 0.20 {}
-T {(capbank_c: plates within +-20 mV at 1.0 V swing, slow), and discharges Cb + Cp (~0.34 pF a unit) from VDD in ~4 ns at slow once G is up} -340 532 0 0 0.20 0.20 {}
-T {(t_on_ns 9.6 from the CAP pin); its drain adds 3.5 fF, 3 % of Cp.} -340 548 0 0 0.20 0.20 {}
+T {MDA0 8/0.45 um hv, 2 fingers: with MDB0 holds the plates at VSS when on, against junction leakage and channel charge (+-20 mV at slow);} -340 516 0 0 0.20 0.20 {}
+T {discharges Cb + Cp (~0.34 pF) from VDD in ~4 ns at slow (t_on_ns 9.6 from the CAP pin); its drain adds 3.5 fF, 3 % of Cp.} -340 532 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 666 0 0 {name=MDB0 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 636 0 0 {name=l13 lab=PB0}
 C {lab_pin.sym} -380 696 0 0 {name=l14 lab=VSS}
@@ -60,9 +50,9 @@ T {MDB0: as MDA0 on the LN plate.} -340 626 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} -400 776 0 0 {name=RA0 w=0.5e-6 l=77.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 746 0 0 {name=l17 lab=PA0}
 C {lab_pin.sym} -400 806 0 0 {name=l18 lab=H0}
-T {RA0 40 kohm (rppd 0.5 x 77.6 um): off, holds the plate at H = VDD. Its loss per node is (Cb/(Cb + Cp))^2/R = 10 uS a unit, 0.04 mS differential for the bank} -340 736 0 0 0.20 0.20 {}
-T {(g_off_ms 0.062 with the junctions, limit 0.1). It releases the plate with tau = (R + 2 R_H)(Cb + Cp) ~19 ns at slow (t_plate_ns 57 to 0.9 VDD): the switch is off} -340 752 0 0 0.20 0.20 {}
-T {as soon as G falls, and a plate at 0.35 V instead of VDD adds ~5 fF a unit (< 0.05 LSB), so a reading 20 ns after a step (cal run A) is not disturbed.} -340 768 0 0 0.20 0.20 {}
+T {RA0 40 kohm (rppd 0.5 x 77.6 um): off, holds the plate at H = VDD: junctions reversed, switch VGS <= 0 while the plate swings to VDD + A/2.} -340 736 0 0 0.20 0.20 {}
+T {Loss per node (Cb/(Cb + Cp))^2/R = 10 uS a unit, 0.04 mS differential for the bank (g_off_ms 0.062 with the junctions, limit 0.1).} -340 752 0 0 0.20 0.20 {}
+T {Releases the plate with tau (R + 2 R_H)(Cb + Cp) ~19 ns at slow; a plate at 0.35 V adds < 0.05 LSB, so a reading 20 ns after a step holds.} -340 768 0 0 0.20 0.20 {}
 C {sg13g2_pr/rppd.sym} -400 886 0 0 {name=RB0 w=0.5e-6 l=77.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 856 0 0 {name=l19 lab=PB0}
 C {lab_pin.sym} -400 916 0 0 {name=l20 lab=H0}
@@ -72,9 +62,9 @@ C {lab_pin.sym} -380 966 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} -380 1026 0 0 {name=l22 lab=G0}
 C {lab_pin.sym} -420 996 0 0 {name=l23 lab=B0B}
 C {lab_pin.sym} -380 996 0 0 {name=l24 lab=VDD}
-T {MPG0/MNG0 20/10 um /0.45 hv: inverter on VDD from B0B (dbuf YB), output G0. Drives the unit's gate load (~0.63 pF: 275 um x 2.2 fF/um and the pull-downs)} -340 956 0 0 0.20 0.20 {}
-T {to VDD in ~3 ns at slow; a few ns are enough, as the bank is set before EN and static during calibration (t_on_ns 9.6, t_off_ns 12.6 at slow, CAP pin to the switch).} -340 972 0 0 0.20 0.20 {}
-T {Input ~0.07 pF a unit on YB. Its input from BnB, not from H, leaves no loop through the plates and RA/RB (a G from H latched at slow).} -340 988 0 0 0.20 0.20 {}
+T {MPG0/MNG0 20/10 um /0.45 hv: inverter on VDD from B0B, so G0 = VDD when on, not VDDL; off from a 0..VDDL input (VGS = -0.08 VDD).} -340 956 0 0 0.20 0.20 {}
+T {Drives ~0.63 pF of gates to VDD in ~3 ns at slow: enough, as the bank is set before EN (t_on_ns 9.6, t_off_ns 12.6 at slow). Input ~0.07 pF a unit.} -340 972 0 0 0.20 0.20 {}
+T {Input from B0B, not from H0: no loop through the plates and RA/RB (a G from H latched at slow).} -340 988 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 1106 0 0 {name=MNG0 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1076 0 0 {name=l25 lab=G0}
 C {lab_pin.sym} -380 1136 0 0 {name=l26 lab=VSS}
@@ -86,8 +76,8 @@ C {lab_pin.sym} -380 1186 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} -380 1246 0 0 {name=l30 lab=H0}
 C {lab_pin.sym} -420 1216 0 0 {name=l31 lab=B0}
 C {lab_pin.sym} -380 1216 0 0 {name=l32 lab=VDD}
-T {MPH0/MNH0 10/2 um /0.45 hv: inverter on VDD from B0 (dbuf Y), output H0 = VDD when off, VSS when on. The PMOS (R_H ~5 kohm at slow) sources the} -340 1176 0 0 0.20 0.20 {}
-T {plates' charging current through RA0/RB0 (20 kohm for the pair); the NMOS only holds H0 at VSS, as the pull-downs discharge the plates.} -340 1192 0 0 0.20 0.20 {}
+T {MPH0/MNH0 10/2 um /0.45 hv: inverter on VDD from B0, H0 = VDD when off. The PMOS (R_H ~5 kohm at slow) charges the plates through RA0/RB0;} -340 1176 0 0 0.20 0.20 {}
+T {the NMOS only holds H0 at VSS, as the pull-downs discharge the plates.} -340 1192 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 1326 0 0 {name=MNH0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1296 0 0 {name=l33 lab=H0}
 C {lab_pin.sym} -380 1356 0 0 {name=l34 lab=VSS}
@@ -97,7 +87,7 @@ T {MNH0: the inverter's NMOS (see MPH0).} -340 1286 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1326 0 0 {name=CH0 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1296 0 0 {name=lch0a lab=H0}
 C {lab_pin.sym} 300 1356 0 0 {name=lch0b lab=VSS}
-T {CH0: estimated wire load of the H0 line (~60 fF a unit: it runs across the unit to both plates' resistors); drawn later as wiring.} 360 1286 0 0 0.20 0.20 {}
+T {CH0: estimated wire load of H0, ~60 fF a unit (it runs across the unit to both plates' resistors).} 360 1286 0 0 0.20 0.20 {}
 T {---- bit 1 (middle): 2 unit cells in parallel ----} -600 1416 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 1496 0 0 {name=CP1 model=cap_cmim w=12.10e-6 l=12.10e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} -400 1466 0 0 {name=l37 lab=LP}
@@ -160,7 +150,7 @@ T {MNH1: the inverter's NMOS (see MPH1).} -340 2556 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 300 2596 0 0 {name=CH1 model=cap_cmim w=6e-6 l=6e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 300 2566 0 0 {name=lch1a lab=H1}
 C {lab_pin.sym} 300 2626 0 0 {name=lch1b lab=VSS}
-T {CH1: estimated wire load of the H1 line (~60 fF a unit: it runs across the unit to both plates' resistors); drawn later as wiring.} 360 2556 0 0 0.20 0.20 {}
+T {CH1: estimated wire load of H1, ~60 fF a unit (it runs across the unit to both plates' resistors).} 360 2556 0 0 0.20 0.20 {}
 T {---- bit 2 (MSB): 4 unit cells in parallel ----} -600 2686 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 2766 0 0 {name=CP2 model=cap_cmim w=12.10e-6 l=12.10e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} -400 2736 0 0 {name=l73 lab=LP}
@@ -223,16 +213,13 @@ T {MNH2: the inverter's NMOS (see MPH2).} -340 3826 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 300 3866 0 0 {name=CH2 model=cap_cmim w=6e-6 l=6e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 300 3836 0 0 {name=lch2a lab=H2}
 C {lab_pin.sym} 300 3896 0 0 {name=lch2b lab=VSS}
-T {CH2: estimated wire load of the H2 line (~60 fF a unit: it runs across the unit to both plates' resistors); drawn later as wiring.} 360 3826 0 0 0.20 0.20 {}
+T {CH2: estimated wire load of H2, ~60 fF a unit (it runs across the unit to both plates' resistors).} 360 3826 0 0 0.20 0.20 {}
 T {---- fixed tank cap ----} -600 3956 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 4036 0 0 {name=CFP model=cap_cmim w=32.14e-6 l=32.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 4006 0 0 {name=l109 lab=LP}
 C {lab_pin.sym} -400 4066 0 0 {name=l110 lab=VSS}
-T {CFP/CFN: fixed tank cap, 1.55 pF per node (32.14 um square), set so that 2.44 GHz falls between CAP 3 and 4 at tt in the whole circuit. This bank's off part is 0.10 pF more than the first bank's} -340 3996 0 0 0.20 0.20 {}
-T {(wider switches and the pull-downs: 0.56 against 0.46 pF per node), which came out of CFP (1.82 -> 1.71 pF); the pair as two-finger devices (xschem/pair.sch) then ran} -340 4012 0 0 0.20 0.20 {}
-T {the whole circuit 1.9 % low at CAP 3.5 (cal_high at tt, run A at code 16: 2.451 / 2.414 GHz at CAP 2 / 3), so CFP lost 0.16 pF more.} -340 4028 0 0 0.20 0.20 {}
-T {Budget 4.21 pF per node at tt mid-code: pair 1.3, detector 0.28, load 0.02, wiring 0.2, this bank off + half switched 1.05 (plan 0.9: the extra 0.15 pF} -340 4044 0 0 0.20 0.20 {}
-T {comes out of this fixed cmim).} -340 4060 0 0 0.20 0.20 {}
+T {CFP/CFN 1.55 pF per node (32.14 um square): puts 2.44 GHz between CAP 3 and 4 at tt in the whole circuit (set on cal_high at tt, run A).} -340 3996 0 0 0.20 0.20 {}
+T {Budget 4.21 pF per node at tt mid-code: pair 1.3, detector 0.28, load 0.02, wiring 0.2, this bank off + half switched 1.05 (0.15 over plan, out of this cmim).} -340 4012 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} -400 4166 0 0 {name=CFN model=cap_cmim w=32.14e-6 l=32.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 4136 0 0 {name=l111 lab=LN}
 C {lab_pin.sym} -400 4196 0 0 {name=l112 lab=VSS}

@@ -4,11 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: lv StrongARM with PMOS input pair, then a NOR SR latch; all on VDDL (R3, R6).} -600 -400 0 0 0.25 0.25 {}
-T {Ports: CLK (0..VDDL from dbuf; high = reset, falling edge = decide), PK, REF (0.15-0.6 V, hold nodes),} -600 -378 0 0 0.25 0.25 {}
-T {CMP (out, 0..VDDL: 1 when PK > REF, held until the next falling edge), VDDL, VSS.} -600 -356 0 0 0.25 0.25 {}
-T {PK > REF: M1 conducts less, OB rises, sets CMP. Decision 2.0-3.2 ns after the CLK pin falls at 0.15-0.47 V common mode (tt; budget 5 ns: settled >= 45 ns} -600 -334 0 0 0.25 0.25 {}
-T {before the next rising edge); 9 ns at 0.6 V and tt, where V_SG = VDDL - 0.6 V is near the lv PMOS threshold. Input offset sigma 0.91 mV (0.47 V) and 1.17 mV (0.36 V), 30 seeds.} -600 -312 0 0 0.25 0.25 {}
+T {comparator: lv StrongARM with a PMOS input pair, then a NOR SR latch} -600 -400 0 0 0.25 0.25 {}
 C {ipin.sym} -560 -250 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -560 -230 0 0 {name=p2 lab=PK}
 C {ipin.sym} -560 -210 0 0 {name=p3 lab=REF}
@@ -20,16 +16,14 @@ C {lab_pin.sym} -380 -60 0 0 {name=l1 lab=VDDL}
 C {lab_pin.sym} -420 -30 0 0 {name=l2 lab=CLK}
 C {lab_pin.sym} -380 0 0 0 {name=l3 lab=T}
 C {lab_pin.sym} -380 -30 0 0 {name=l4 lab=VDDL}
-T {MT 12/0.13 lv: tail switch, on while CLK is low (evaluate);} -340 -90 0 0 0.2 0.2 {}
-T {~0.6 mA peak: integration in ~1 ns into the X/O nodes.} -340 -74 0 0 0.2 0.2 {}
+T {MT 12/0.13 lv: tail switch, on while CLK is low; ~0.6 mA peak integrates in ~1 ns: decision 2.0-3.2 ns at tt (budget 5 ns).} -340 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -30 0 0 {name=M1 l=0.5u w=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -60 0 0 {name=l5 lab=T}
 C {lab_pin.sym} 280 -30 0 0 {name=l6 lab=PK}
 C {lab_pin.sym} 320 0 0 0 {name=l7 lab=X1}
 C {lab_pin.sym} 320 -30 0 0 {name=l8 lab=T}
-T {M1 30/0.5 lv PMOS input (PK): 15 um2, sigma dVt = 2.2 mV.um*sqrt(2)/sqrt(15) = 0.80 mV; W/L 60 for gm/I,} 360 -90 0 0 0.2 0.2 {}
-T {so latch offsets shrink referred to the input. PMOS as PK/REF sit at 0.15-0.6 V; well on T (no body effect).} 360 -74 0 0 0.2 0.2 {}
-T {Separate instance from M2.} 360 -58 0 0 0.2 0.2 {}
+T {M1 30/0.5 lv PMOS input (PK): 15 um2, sigma dVt 0.80 mV (2.2 mV.um x sqrt(2/15); 0.91-1.17 mV measured, 30 seeds); W/L 60 for gm/I, so latch offsets} 360 -90 0 0 0.2 0.2 {}
+T {shrink referred to the input. PMOS as PK/REF sit at 0.15-0.6 V (at 0.6 V, V_SG nears V_T: 9 ns); well on T (no body effect). Apart from M2.} 360 -74 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -30 0 0 {name=M2 l=0.5u w=30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -60 0 0 {name=l9 lab=T}
 C {lab_pin.sym} 980 -30 0 0 {name=l10 lab=REF}

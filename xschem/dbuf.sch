@@ -4,12 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dbuf: hv inverter pair on VDDL; every digital signal enters an analog block through one (R3).} -600 -400 0 0 0.25 0.25 {}
-T {Ports: A (in, 0..VDDD up to 1.32 V, or a 0..VDDL logic output), Y (out, same sense as A, 0..VDDL),} -600 -378 0 0 0.25 0.25 {}
-T {YB (out, inverse of A, 0..VDDL), VDDL (0.99-1.21 V), VSS. hv gates take A above VDDL; no lv gate ever sees VDDD.} -600 -356 0 0 0.25 0.25 {}
-T {Loads: gates only, 5 fF (logic inputs) to ~0.3 pF (the cap bank's MSB inverters on Y and YB); the comparator clock ~0.1 pF.} -600 -334 0 0 0.25 0.25 {}
-T {Light loads let the second stage's gate-drain coupling kick Y 0.2-0.28 V beyond the rails at ss/-40 C (with 12/30 um at 5-20 fF),} -600 -312 0 0 0.25 0.25 {}
-T {past the lv rating for the lv gates it drives: hence 200 fF on Y and 100 fF on YB (+-0.034 V on Y, +-0.044 V on YB at worst).} -600 -290 0 0 0.25 0.25 {}
+T {dbuf: hv inverter pair on VDDL, the way in for every digital signal to an analog block} -600 -400 0 0 0.25 0.25 {}
 C {ipin.sym} -560 -228 0 0 {name=p1 lab=A}
 C {opin.sym} -560 -208 0 0 {name=p2 lab=Y}
 C {opin.sym} -560 -188 0 0 {name=p3 lab=YB}
@@ -20,7 +15,7 @@ C {lab_pin.sym} -380 -58 0 0 {name=l1 lab=YB}
 C {lab_pin.sym} -420 -28 0 0 {name=l2 lab=A}
 C {lab_pin.sym} -380 2 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} -380 -28 0 0 {name=l4 lab=VSS}
-T {MN1 4/0.45 hv: first stage, input C ~15 fF on the pin;} -340 -88 0 0 0.2 0.2 {}
+T {MN1 4/0.45 hv: hv gates take A up to VDDD, so no lv gate sees it; input C ~15 fF on the pin;} -340 -88 0 0 0.2 0.2 {}
 T {drives MP2/MN2 and CYB (~0.19 pF) in ~0.7 ns (tt).} -340 -72 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -28 0 0 {name=MP1 l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -58 0 0 {name=l5 lab=VDDL}
@@ -45,7 +40,7 @@ T {MP2 3 x 10/0.45 hv: 2.5 x MN2, equal edges.} 1760 -88 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 232 0 0 {name=CY model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 202 0 0 {name=l17 lab=Y}
 C {lab_pin.sym} 1000 262 0 0 {name=l18 lab=VSS}
-T {CY 200 fF (11.55 um square): the least load on Y; holds the second stage's kick to +-0.034 V (ss/-40 C/1.32 V, 20 fF beside it).} 1060 172 0 0 0.2 0.2 {}
+T {CY 200 fF (11.55 um square): a light load let the second stage kick Y 0.2-0.28 V past the rails, over the lv rating; with CY +-0.034 V (ss/-40 C/1.32 V, 20 fF beside it).} 1060 172 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 232 0 0 {name=CYB model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 202 0 0 {name=l19 lab=YB}
 C {lab_pin.sym} 1700 262 0 0 {name=l20 lab=VSS}

@@ -4,14 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {detector: replica-cancelled differential source-follower peak detector, and the one rppd string on VREF.} -600 -400 0 0 0.25 0.25 {}
-T {Ports: LP, LN (tank, VDD +- A/2), VREF (1.2 V via 1 kohm), RH, RL (RANGE and inverse, 0..VDDL), PK (hold node),} -600 -378 0 0 0.25 0.25 {}
-T {REF (replica node), TH (~0.3 V), TL (= TH/2) taps for tailref (gates only), VDD, VDDL, VSS.} -600 -356 0 0 0.25 0.25 {}
-T {PK = V0 + k_d*A/2 - Vgs(follower peak conduction); REF = tap - Vgs(replica at the same current density),} -600 -334 0 0 0.25 0.25 {}
-T {tap - V0 = k_d*A_th/2, so PK > REF exactly when A > A_th and Vgs with its temperature term cancels.} -600 -312 0 0 0.25 0.25 {}
-T {RANGE scales the replica sink with the followers' peak-to-average conduction (8.3 high, 6.5 low).} -600 -290 0 0 0.25 0.25 {}
-T {Taps (R4-R6) set at tt for thresholds 826.4 / 513 mV; read settled (detector_pk, 290-300 ns: 830.0 / 511.2 mV at tt),} -600 -268 0 0 0.25 0.25 {}
-T {the offset deck's 30 ns runs from a preset PK read 831.4 / 513.7 mV (doc/failures.md: the preset leaves a slow offset).} -600 -246 0 0 0.25 0.25 {}
+T {detector: replica-cancelled source-follower peak detector and the rppd string on VREF} -600 -400 0 0 0.25 0.25 {}
 C {iopin.sym} -560 -184 0 0 {name=p1 lab=LP}
 C {iopin.sym} -560 -164 0 0 {name=p2 lab=LN}
 C {ipin.sym} -560 -144 0 0 {name=p3 lab=VREF}
@@ -71,9 +64,8 @@ T {RGN: as RGP.} 360 616 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 676 0 0 {name=CV0 model=cap_cmim w=30e-6 l=30e-6 m=22 spiceprefix=X}
 C {lab_pin.sym} 2400 646 0 0 {name=lcv0a lab=V0}
 C {lab_pin.sym} 2400 706 0 0 {name=lcv0b lab=VSS}
-T {CV0 29.7 pF (22 units of 30 x 30 um) on the V0 tap: the charge the follower gates give up when the amplitude moves} 2460 616 0 0 0.2 0.2 {}
-T {goes here, not into the string (Thevenin ~27 kohm, which made tau ~200 ns); the gates then settle through RG/2 into 2 CC,} 2460 632 0 0 0.2 0.2 {}
-T {tau ~52 ns, and V0 moves 1/6 as much (detector_pk: threshold within 0.1 % of its 1 us value at 300 ns).} 2460 648 0 0 0.2 0.2 {}
+T {CV0 29.7 pF (22 units of 30 x 30 um) on V0: takes the charge the follower gates give up when the amplitude moves (into the ~27 kohm string: tau ~200 ns);} 2460 616 0 0 0.2 0.2 {}
+T {the gates then settle through RG/2 into 2 CC, tau ~52 ns (detector_pk: threshold within 0.1 % of its 1 us value at 300 ns).} 2460 632 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 676 0 0 {name=MFP l=0.75u w=5u ng=1 m=40 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 646 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 980 676 0 0 {name=l22 lab=GP}
@@ -98,8 +90,8 @@ C {lab_pin.sym} 320 906 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 280 936 0 0 {name=l32 lab=RG}
 C {lab_pin.sym} 320 966 0 0 {name=l33 lab=REF}
 C {lab_pin.sym} 320 936 0 0 {name=l34 lab=VSS}
-T {MR 40 x 5/0.75 hv replica follower: same device as MFP/MFN, separate instance;} 360 876 0 0 0.2 0.2 {}
-T {gate on the RANGE-selected tap, REF = tap - Vgs(I_REF).} 360 892 0 0 0.2 0.2 {}
+T {MR 40 x 5/0.75 hv replica follower, as MFP/MFN (separate instance), gate on the RANGE-selected tap: REF = tap - Vgs at the followers' peak current} 360 876 0 0 0.2 0.2 {}
+T {density, and tap - V0 = k_d A_th/2, so PK > REF exactly when A > A_th; Vgs and its temperature term cancel.} 360 892 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 936 0 0 {name=CREF model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 906 0 0 {name=l35 lab=REF}
 C {lab_pin.sym} 1000 966 0 0 {name=l36 lab=VSS}

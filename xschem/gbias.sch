@@ -4,13 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gbias: gate bias of the pair. VB = VDD - alpha*(VDD - V_GS,rep): tracks VDD and the hv threshold; RANGE picks alpha.} -600 -900 0 0 0.3 0.3 {}
-T {Ports: RH (1 = high range), RL its complement, both 0..VDDL; VB out (about 1.11 V high, 1.18 V low at VDD 1.2 V,} -600 -860 0 0 0.2 0.2 {}
-T {high impedance, into the pair Rb only); VDD 1.08-1.32 V; VSS. Always on (no enable): the bias is settled before EN.} -600 -835 0 0 0.2 0.2 {}
-T {Fed from VDD through rppd (RF and the string): not self-biased. Current 31.9 uA at tt (bench gbias_dc).} -600 -810 0 0 0.2 0.2 {}
-T {alpha = 0.20 high, 0.05 low: string 2k + 6k + 32k from VDD to REP. No deep triode at the current peak:} -600 -785 0 0 0.2 0.2 {}
-T {VB <= VDD - (1+k) A/2 + V_T + V_ov,pk/2 = 1.2 - 0.76 + 0.62 + 0.1 = 1.16 V (high); 1.45 V (low).} -600 -760 0 0 0.2 0.2 {}
-T {Start-up: VB - V_GS(I_B/2) >= V_DS,sat of the tail: 1.112 - 0.837 = 0.275 V at code 16 (5.6 mA) against 0.15 V (bench gbias_dc).} -600 -735 0 0 0.2 0.2 {}
+T {gbias: the pair's gate bias VB = VDD - alpha (VDD - V_GS,rep), alpha by RANGE} -600 -900 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -680 0 0 {name=p1 lab=RH}
 C {ipin.sym} -600 -650 0 0 {name=p2 lab=RL}
 C {opin.sym} -600 -620 0 0 {name=p3 lab=VB}
@@ -19,7 +13,7 @@ C {iopin.sym} -600 -560 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/rppd.sym} -400 -300 0 0 {name=RF w=0.5e-6 l=41.57e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -400 -270 0 0 {name=l2 lab=REP}
-T {RF 21.5 kohm (w 0.5, l 41.57 um): feeds the replica 20 uA from VDD, with the string about 31 uA in all.} -360 -320 0 0 0.2 0.2 {}
+T {RF 21.5 kohm (w 0.5, l 41.57 um): feeds the replica 20 uA from VDD, 31.9 uA with the string (gbias_dc, tt); not self-biased, always on: VB settles before EN.} -360 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 0 0 0 {name=MR l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 0 {name=l3 lab=REP}
 C {lab_pin.sym} -420 0 0 0 {name=l4 lab=REP}
@@ -29,11 +23,12 @@ T {Replica: one pair finger (W 10 um, L 0.45 um) as a diode at 31 uA (3.1 uA/um,
 C {sg13g2_pr/rppd.sym} 400 -400 0 0 {name=R1 w=0.5e-6 l=3.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -430 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 400 -370 0 0 {name=l8 lab=TAPL}
-T {String 2 kohm (l 3.62 um): TAPL at alpha = 0.05 below VDD.} 440 -420 0 0 0.2 0.2 {}
+T {String 2 kohm (l 3.62 um): TAPL at alpha = 0.05 below VDD: VB about 1.18 V at VDD 1.2 V, under the low range's 1.45 V deep-triode bound.} 440 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R2 w=0.5e-6 l=11.40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -230 0 0 {name=l9 lab=TAPL}
 C {lab_pin.sym} 400 -170 0 0 {name=l10 lab=TAPH}
-T {String 6 kohm (l 11.40 um): TAPH at alpha = 0.20.} 440 -220 0 0 0.2 0.2 {}
+T {String 6 kohm (l 11.40 um): TAPH at alpha = 0.20: VB about 1.11 V at VDD 1.2 V, under the 1.16 V at which the pair's current peak enters deep} 440 -220 0 0 0.2 0.2 {}
+T {triode (VDD - (1+k) A/2 + V_T + V_ov,pk/2), and enough to start: VB - V_GS = 0.275 V at code 16 against the tail's 0.15 V V_DS,sat (gbias_dc).} 440 -204 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R3 w=0.5e-6 l=62.00e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l11 lab=TAPH}
 C {lab_pin.sym} 400 30 0 0 {name=l12 lab=REP}
@@ -57,4 +52,4 @@ T {RC low-pass on VB, 10 kohm (l 19.19 um) and CV 2 pF (20 ns): filters the divi
 C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CV model=cap_cmim w=15.40e-6 l=21.70e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l23 lab=VB}
 C {lab_pin.sym} 1200 330 0 0 {name=l24 lab=VSS}
-T {CV 2 pF as m = 4 units of 15.40 x 21.70 um (2 x 2 array): one 36.5 um plate is over Magic's 30 um TopMetal1 limit (Slt.c); units on the TopVia1 grid (1.26 m + 1.54 um, so Magic reads the plate's contacts back over the whole TopMetal1 plate, MIM.e); kit cmim model 2.017 pF against 2.004 pF.} 1240 280 0 0 0.2 0.2 {}
+T {CV 2 pF (kit model 2.017 pF) as m = 4 units of 15.40 x 21.70 um, 2 x 2: unit sides <= 30 um (TopMetal1 without slots, Slt.c) and on the TopVia1 grid (MIM.e).} 1240 280 0 0 0.2 0.2 {}

@@ -4,15 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tail: 5-bit binary tail current DAC of sg13_lv_nmos units with a 17-unit pedestal, and its gate-line driver.} -800 -1000 0 0 0.3 0.3 {}
-T {Ports: TAIL (pair sources, 0.1-0.6 V, < 1.32 V at every code); IREF (current in from tailref: the reference device MR, held at V_DS = V(TAIL));} -800 -960 0 0 0.2 0.2 {}
-T {EN, ENB (EN = 1 tail on); D0..D4, D0B..D4B (D4 = MSB), all 0..VDDL from dbuf; VDDL (0.92 VDD: driver supply, PMOS wells); VSS.} -800 -935 0 0 0.2 0.2 {}
-T {I_tail = (P + CODE) x I_lsb, P = 17 (m of MP), I_lsb = I_unit = 4 x IREF (MR is one of the unit's four fingers); tt high range IREF 41.4 uA, I_unit 0.166 mA.} -800 -910 0 0 0.2 0.2 {}
-T {Unit: W 10 um (4 fingers of 2.5 um), L 0.5 um, W*L 5 um2: V_GS 0.51 V (tt) / 0.57 V (slow) at 0.163 mA, V_DSsat about 0.15 V. Units of a bit share one instance (m = weight).} -800 -885 0 0 0.2 0.2 {}
-T {Replica loop (always on): MR carries IREF at V_DS = V(TAIL) (low-passed), so the units mirror it at their own V_DS: the current no longer follows the tail node.} -800 -860 0 0 0.2 0.2 {}
-T {Main line driver: M5 (12 x the replica PMOS M5R) into the diode M6 (12 x M6R) on GE: GE = V(GM) by scaling, a low-impedance line that never disturbs the loop.} -800 -835 0 0 0.2 0.2 {}
-T {EN = 0: M5's current is steered into the dummy diode M6D (so its gate line N1 sees no step), GE pulled to VSS; the loop, MR and M5 stay on (standby current).} -800 -810 0 0 0.2 0.2 {}
-T {EN rise: MB (PMOS, enabled by MBS) pulls GE up hard until GE passes the inverter MIN/MIP (about 0.1 V below the target), then the diode settles it.} -800 -785 0 0 0.2 0.2 {}
+T {tail: 5-bit tail current DAC with a 17-unit pedestal, its replica loop and gate-line driver} -800 -1000 0 0 0.3 0.3 {}
 C {iopin.sym} -800 -720 0 0 {name=p1 lab=TAIL}
 C {iopin.sym} -800 -690 0 0 {name=p2 lab=IREF}
 C {ipin.sym} -800 -660 0 0 {name=p3 lab=EN}
@@ -34,7 +26,7 @@ C {lab_pin.sym} -380 -170 0 0 {name=l1 lab=IREF}
 C {lab_pin.sym} -420 -140 0 0 {name=l2 lab=GM}
 C {lab_pin.sym} -380 -110 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} -380 -140 0 0 {name=l4 lab=VSS}
-T {MR: reference device, one unit finger (W 2.5 um, L 0.5 um) = 1/4 unit, so I_unit = 4 x IREF; its drain is the IREF port, held at V(TAIL) by the loop.} -340 -160 0 0 0.2 0.2 {}
+T {MR 2.5/0.5 um: one unit finger, 1/4 unit, so I_unit = 4 x IREF; its drain is IREF, held at V(TAIL) by the loop, so the units copy it at their own V_DS.} -340 -160 0 0 0.2 0.2 {}
 T {V_DS tracking: I_unit/IREF stays 4 from TAIL 0.12 V to about 0.4 V (above that the amplifier's input range ends and the units, saturated, read a few % high).} -340 -138 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 -30 0 0 {name=RX w=1e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -60 0 0 {name=l5 lab=IREF}
@@ -48,7 +40,8 @@ T {RF2 51 kohm: DC path of XR2 to TAIL.} -340 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -400 190 0 0 {name=CF2 model=cap_cmim w=20.44e-6 l=21.70e-6 m=6 spiceprefix=X}
 C {lab_pin.sym} -400 160 0 0 {name=l9 lab=XR2}
 C {lab_pin.sym} -400 220 0 0 {name=l10 lab=VSS}
-T {CF2 4 pF as m = 6 units of 20.44 x 21.70 um (3 x 2 array; one 51.6 um plate is over Magic's 30 um TopMetal1 limit, Slt.c; units on the TopVia1 grid (1.26 m + 1.54 um, so Magic reads the plate's contacts back over the whole TopMetal1 plate, MIM.e); kit cmim model 4.012 pF against 4.002 pF): AC ground of RX; the RX-CF2 zero (2 MHz) sits 3x below the loop crossover (5-7 MHz): PM 68-82 deg.} -340 170 0 0 0.2 0.2 {}
+T {CF2 4 pF (kit model 4.012 pF) as m = 6 units of 20.44 x 21.70 um, 3 x 2: AC ground of RX; the RX-CF2 zero (2 MHz) sits 3x below the loop crossover} -340 170 0 0 0.2 0.2 {}
+T {(5-7 MHz): PM 68-82 deg. Unit sides <= 30 um (TopMetal1 without slots, Slt.c), on the TopVia1 grid (MIM.e).} -340 186 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 300 0 0 {name=RF w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 270 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} -400 330 0 0 {name=l12 lab=XR}
@@ -56,7 +49,7 @@ T {RF 51 kohm, CF: tail-node low-pass, 5 ns: the 4.9 GHz ripple at TAIL reaches 
 C {sg13g2_pr/cap_cmim.sym} -400 410 0 0 {name=CF model=cap_cmim w=4.06e-6 l=7.84e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} -400 380 0 0 {name=l13 lab=XR}
 C {lab_pin.sym} -400 440 0 0 {name=l14 lab=VSS}
-T {CF 97 fF as m = 2 units of 4.06 x 7.84 um on the TopVia1 grid (1.26 m + 1.54 um, so Magic reads the plate contacts back over the whole TopMetal1 plate, MIM.e); kit cmim model 97.4 fF against 97.3 fF for one 8 um plate.} -340 390 0 0 0.2 0.2 {}
+T {CF 97 fF (kit model 97.4 fF) as m = 2 units of 4.06 x 7.84 um on the TopVia1 grid (MIM.e).} -340 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 520 0 0 {name=RLS1 w=0.5e-6 l=280e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 490 0 0 {name=l15 lab=VDDL}
 C {lab_pin.sym} -400 550 0 0 {name=l16 lab=XRS}
@@ -105,7 +98,8 @@ C {lab_pin.sym} -380 1400 0 0 {name=l44 lab=VDDL}
 C {sg13g2_pr/cap_cmim.sym} -400 1510 0 0 {name=CN model=cap_cmim w=12.88e-6 l=24.22e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} -400 1480 0 0 {name=l45 lab=N1}
 C {lab_pin.sym} -400 1540 0 0 {name=l46 lab=VDDL}
-T {CN 0.94 pF (m = 2 units of 12.88 x 24.22 um on the TopVia1 grid, 1.26 m + 1.54 um, so Magic reads the plate's contacts back over the whole TopMetal1 plate, MIM.e; kit cmim model 0.9418 pF against 0.9415 pF for one 25 um plate) to VDDL, with the M5 gates (2.2 pF): dominant pole at N1; loop crossover 3-7 MHz, PM >= 68 deg (both ranges, tt/slow/fast).} -340 1490 0 0 0.2 0.2 {}
+T {CN 0.94 pF (kit model 0.9418 pF) to VDDL as m = 2 units of 12.88 x 24.22 um on the TopVia1 grid (MIM.e); with the M5 gates (2.2 pF) the dominant} -340 1490 0 0 0.2 0.2 {}
+T {pole at N1: loop crossover 3-7 MHz, PM >= 68 deg (both ranges, tt/slow/fast).} -340 1506 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 1620 0 0 {name=M5R l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 1650 0 0 {name=l47 lab=D5R}
 C {lab_pin.sym} -420 1620 0 0 {name=l48 lab=N1}
@@ -129,7 +123,7 @@ C {lab_pin.sym} -380 1980 0 0 {name=l59 lab=D5}
 C {lab_pin.sym} -420 1950 0 0 {name=l60 lab=N1}
 C {lab_pin.sym} -380 1920 0 0 {name=l61 lab=VDDL}
 C {lab_pin.sym} -380 1950 0 0 {name=l62 lab=VDDL}
-T {M5: 12 x M5R, 50-100 uA into the line (always on, steered by EN).} -340 1930 0 0 0.2 0.2 {}
+T {M5: 12 x M5R, 50-100 uA into the line (always on, steered by EN): the line driver never loads the loop.} -340 1930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 2060 0 0 {name=MSA l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 2090 0 0 {name=l63 lab=GE}
 C {lab_pin.sym} -420 2060 0 0 {name=l64 lab=ENB}
@@ -141,7 +135,7 @@ C {lab_pin.sym} -380 2200 0 0 {name=l67 lab=DD}
 C {lab_pin.sym} -420 2170 0 0 {name=l68 lab=EN}
 C {lab_pin.sym} -380 2140 0 0 {name=l69 lab=D5}
 C {lab_pin.sym} -380 2170 0 0 {name=l70 lab=VDDL}
-T {MSB: EN = 0 steers M5 into the dummy diode M6D at the same voltage.} -340 2150 0 0 0.2 0.2 {}
+T {MSB: EN = 0 steers M5 into the dummy diode M6D at the same voltage: N1 sees no step, and the loop stays on (standby).} -340 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 2280 0 0 {name=M6D l=2u w=1u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 2250 0 0 {name=l71 lab=DD}
 C {lab_pin.sym} -420 2280 0 0 {name=l72 lab=DD}
@@ -198,13 +192,14 @@ T {MB 8/0.13 um: EN-rise pull-up, about 1 mA, charges the 33-unit line (1.5 pF) 
 C {sg13g2_pr/cap_cmim.sym} -400 3270 0 0 {name=CWG model=cap_cmim w=8.16e-6 l=8.16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 3240 0 0 {name=l107 lab=GE}
 C {lab_pin.sym} -400 3300 0 0 {name=l108 lab=VSS}
-T {Estimated wire load 0.1 pF: the gate line along the row of 48 units (about 600 um of Metal2).} -340 3250 0 0 0.2 0.2 {}
+T {CWG: estimated wire load 0.1 pF, the gate line along the row of 48 units (about 600 um of Metal2).} -340 3250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 3380 0 0 {name=MP l=0.5u w=10u ng=4 m=17 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 3350 0 0 {name=l109 lab=TAIL}
 C {lab_pin.sym} -420 3380 0 0 {name=l110 lab=GE}
 C {lab_pin.sym} -380 3410 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} -380 3380 0 0 {name=l112 lab=VSS}
 T {MP: pedestal, P = 17 units (m) on GE: 17 LSB = 2.8 mA high range at tt.} -340 3360 0 0 0.2 0.2 {}
+T {Unit 10/0.5 um (4 fingers of 2.5 um, 5 um2): V_GS 0.51 V tt, 0.57 V slow at 0.163 mA, V_DSsat about 0.15 V; a bit's units share one instance (m).} -340 3376 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 3490 0 0 {name=MSN0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 3460 0 0 {name=l113 lab=GE}
 C {lab_pin.sym} -420 3490 0 0 {name=l114 lab=D0}

@@ -4,12 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tailref: V-to-I tail reference. A two-stage amplifier (PMOS pair, NMOS CS) forces the selected VREF tap across R_ref through an lv NMOS pass} -700 -1000 0 0 0.3 0.3 {}
-T {device; a 1:4 lv PMOS mirror on VDDL sources IREF = 4 V_tap / R_ref into the tail diode. RANGE picks the tap at the OTA gate.} -700 -965 0 0 0.3 0.3 {}
-T {Ports: TH (0.3 V tap), TL (0.15 V tap = TH/2 exactly), both from the detector string; RH (1 = high range), RL complement,} -700 -925 0 0 0.2 0.2 {}
-T {0..VDDL; OTAO (OTA output) and PG (pass gate), joined at the level above, split for the loop-gain bench; IREF out to the tail} -700 -900 0 0 0.2 0.2 {}
-T {port of the tail (its reference device's drain, held at V(TAIL), 0.12-0.4 V); VDDL (about 1.1 V); VSS. IREF = 40.4 / 20.2 uA at tt.} -700 -875 0 0 0.2 0.2 {}
-T {Loop: gm1 / CC (Miller, dominant pole at NO), M5T and the pass source follower; R_ref || 1/gm_pass sets the pole at FB.} -700 -850 0 0 0.2 0.2 {}
+T {tailref: V-to-I tail reference, IREF = 4 V_tap / R_ref} -700 -1000 0 0 0.3 0.3 {}
 C {ipin.sym} -700 -800 0 0 {name=p1 lab=TH}
 C {ipin.sym} -700 -770 0 0 {name=p2 lab=TL}
 C {ipin.sym} -700 -740 0 0 {name=p3 lab=RH}
@@ -69,10 +64,12 @@ C {lab_pin.sym} 680 200 0 0 {name=l30 lab=PG}
 C {lab_pin.sym} 720 230 0 0 {name=l31 lab=FB}
 C {lab_pin.sym} 720 200 0 0 {name=l32 lab=VSS}
 T {Pass device 10/0.5 um (2 fingers): V_GS 0.15-0.35 V at 5-10 uA, so PG (0.3-0.65 V) keeps M5T saturated at fast.} 760 180 0 0 0.2 0.2 {}
+T {PG: a port apart from OTAO (joined above) for the loop-gain bench; R_ref || 1/gm here sets the pole at FB.} 760 196 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 500 0 0 {name=RREF w=1e-6 l=131.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 470 0 0 {name=l33 lab=FB}
 C {lab_pin.sym} 700 530 0 0 {name=l34 lab=VSS}
-T {R_ref 34.0 kohm (w 1 um, l 131.3 um): I_R = 0.297 V / 34 k = 8.7 uA high, 4.4 uA low; spread of rppd only. IREF = 4 I_R = 35 uA, I_lsb = 4 IREF = 0.14 mA at tt: the code table from the whole circuit's measured need (cal_high at tt: 3.65 mA at eta 0.82, R_diff 273 ohm) puts the high range at about code 8 of 31 at tt.} 740 480 0 0 0.2 0.2 {}
+T {R_ref 34.0 kohm (w 1 um, l 131.3 um): I_R = 0.297 V / 34 k = 8.7 uA high, 4.4 uA low, spread of rppd only; IREF = 4 I_R = 35 uA, I_lsb = 4 IREF = 0.14 mA} 740 480 0 0 0.2 0.2 {}
+T {at tt: the whole circuit's need (cal_high at tt: 3.65 mA at eta 0.82, R_diff 273 ohm) falls at about code 8 of 31 in the high range.} 740 496 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=MM0 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 270 0 0 {name=l35 lab=VDDL}
 C {lab_pin.sym} 1280 300 0 0 {name=l36 lab=PD}

@@ -4,20 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {vddl: local lv rail VDDL ~ 0.92*VDD for every lv device that switches or holds a logic level (R3).} -600 -400 0 0 0.25 0.25 {}
-T {Ports: VDD (1.08-1.32 V, in), VDDL (0.99-1.21 V, out), VSS (0 V).} -600 -378 0 0 0.25 0.25 {}
-T {Load assumed: ~60 uA DC (tailref OTA tail and IREF mirror) plus switching charge of the comparator at 10 MHz,} -600 -356 0 0 0.25 0.25 {}
-T {the dbufs and the tail gate switches. Drop = I_load*R_th, R_th = RT||RB = 0.92*RT: 60 uA*294 ohm = 17.7 mV (tt).} -600 -334 0 0 0.25 0.25 {}
-T {Standing current VDD/(RT+RB) = 300 uA at 1.2 V: the least that keeps the drop <= 20 mV at rppd wcs (+10 %).} -600 -312 0 0 0.25 0.25 {}
-T {Passive divider: no bias loop, nothing to start up.} -600 -290 0 0 0.25 0.25 {}
+T {vddl: lv rail VDDL = 0.92 VDD for every lv device that switches or holds a logic level} -600 -400 0 0 0.25 0.25 {}
 C {iopin.sym} -560 -228 0 0 {name=p1 lab=VDD}
 C {opin.sym} -560 -208 0 0 {name=p2 lab=VDDL}
 C {iopin.sym} -560 -188 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/rppd.sym} -400 -68 0 0 {name=RT w=4e-6 l=4.66e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -98 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -400 -38 0 0 {name=l2 lab=VDDL}
-T {RT 320 ohm (w 4 um: 75 uA/um): 17.5 + 260*4.66/4.006 = 320 ohm.} -340 -128 0 0 0.2 0.2 {}
-T {Sets R_th = 0.92*RT = 294 ohm; sized by the 20 mV drop.} -340 -112 0 0 0.2 0.2 {}
+T {RT 320 ohm (w 4 um: 75 uA/um): 17.5 + 260*4.66/4.006 = 320 ohm; a passive divider, nothing to start up.} -340 -128 0 0 0.2 0.2 {}
+T {R_th = 0.92*RT = 294 ohm: the ~60 uA load (tailref, comparator, dbufs, tail switches) drops 17.7 mV at tt, <= 20 mV at rppd wcs; 300 uA standing.} -340 -112 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -68 0 0 {name=RB w=4e-6 l=56.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -98 0 0 {name=l3 lab=VDDL}
 C {lab_pin.sym} 300 -38 0 0 {name=l4 lab=VSS}

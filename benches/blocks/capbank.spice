@@ -1,41 +1,4 @@
-* capbank_c: cap bank capacitance, loss and each bit's Q against code; the switches' on and off states with the tank
-*            swinging; switching times (block capbank)
-* Operating point everywhere: LP and LN at their DC level VDD (the inductor's centre tap), the CAP pins static through
-* 500 ohm into dbufs on VDDL (the vddl block), as in the circuit; VDD through 0.5 ohm (sources.spice).
-* Figures (per tank node unless said; "per node" = the admittance of one node to the differential virtual ground):
-* [AC, 2.44 GHz, LP and LN driven differentially (+-0.5 V AC) through 1 ohm; Y = -i(VLP)/v(LP); C = Im(Y)/w, G = Re(Y)]
-*   c_code0_pf .. c_code7_pf   capacitance per node at each CAP code, fixed cmim CFP/CFN included
-*   g_code0_ms .. g_code7_ms   conductance per node (switches, pull-downs, bias resistors, junctions)
-*   dc_b0_pf, dc_b1_pf, dc_b2_pf   each bit's switched step: C(that bit alone on) - C(code 0)
-*   q_b0, q_b1, q_b2           Q of each bit's switched part, that bit alone on: dY = Y(bit alone) - Y(code 0),
-*                              q = Im(dY)/Re(dY) (the switched C against the loss it brings; = 1/(w R C) of the
-*                              series R-C that dY is)
-*   g_off_ms                   the whole bank's differential loss at code 0: Re(Y)/2 (LP to LN is two nodes in series)
-*   dc_lsb_pf, dc_full_pf      C(1) - C(0), C(7) - C(0); tune_pct: +- frequency range of the switched part about
-*                              mid-code against the 4.21 pF per-node tank
-*   step_err_max_pct           worst |dc_bN / (2^N * dc_full_pf/7) - 1| over the bits: each bit against its binary weight
-*   mono_step_min_lsb          smallest code step C(k+1) - C(k), k = 0..6, in LSB (dc_full_pf/7); > 0: C rises and f
-*                              falls monotonically with CAP; dnl_max_lsb: largest |step/LSB - 1|
-* [transient, the tank swinging: LP, LN = VDD +- ah sin(w t) through 1 ohm (differential only: the tank's 2 f0 common
-*  mode is not in the drive), ah = 0.4 V and 0.5 V (0.8 V, the high range's target, and 1.0 V, a full-scale trial);
-*  80 points a cycle, 60 cycles, the figures over the last 24]
-*   q_bN_a08, q_bN_a10         large-signal Q of bit N at 0.8 V and 1.0 V differential peak: as q_bN, with Y from the
-*                              fundamentals of i(VLP) and v(LP) (DFT over the window), bit N alone against code 0
-*   dc_full_a08_pf, dc_full_a10_pf   large-signal full-scale step C(7) - C(0)
-*   vgs_on_min_a08_v, vgs_on_min_a10_v   code 7: the least gate-to-source voltage of any switch over the window
-*                              (gate - the lower of its two plates); the hv threshold at ss/-40 C is ~0.86 V
-*   vpl_on_max_v, vpl_on_min_v code 7 at 1.0 V: the highest and lowest plate voltage (plates held at VSS when on;
-*                              max: how far the swing lifts the switch's source; min > -0.4 V: no junction conducts)
-*   vj_off_min_v               code 0 at 1.0 V: the lowest plate voltage (plates at VDD when off; > 0: every switch
-*                              and pull-down junction stays reversed)
-*   vhv_max_v                  code 0 and code 7 at 1.0 V: the largest voltage across any two terminals of the
-*                              hv devices on the plates (switch: plate-plate, plate-gate, plate-VSS; pull-down:
-*                              plate-gate, plate-VSS; the inverters sit within VDD); limit 3.3 V
-* [transient, no swing: CAP 3 -> 4 and CAP 4 -> 3, from the CAP pin's 50 % crossing]
-*   t_on_ns                    worst bit switching on: until its gate is above 0.9 VDD and both plates below 50 mV
-*   t_off_ns                   worst bit switching off: until its gate is below 0.1 VDD (switch and pull-downs off)
-*   t_plate_ns                 worst bit switching off: until both plates are above 0.9 VDD (junction bias settled)
-*   -1 for a time: the level was never reached within the run.
+* capbank_c: cap bank C, G and Q against code, switches under swing, switching times
 
 * ---- include ------------------------------------------------------------------
 .include build/netlist/capbank.spice
@@ -113,6 +76,8 @@ let tstp = 1/2.44e9/80
 let tend = 60/2.44e9
 
 * ---- AC: C and G per code, each bit's step and Q ----
+* LP, LN driven +-0.5 V AC through 1 ohm; per node (to the virtual ground) Y = -i(VLP)/v(LP): C = Im(Y)/w0,
+* G = Re(Y), fixed cmim included
 let k = 0
 while k < 8
   alterparam cap = $&k
@@ -162,26 +127,31 @@ let dc_b1_pf = cc[2] - cc[0]
 echo "dc_b1_pf = $&dc_b1_pf"
 let dc_b2_pf = cc[4] - cc[0]
 echo "dc_b2_pf = $&dc_b2_pf"
+* q_bN: the bit alone against code 0, dY = Y(bit) - Y(0): Im(dY)/Re(dY)
 let q_b0 = w0*dc_b0_pf*1e-12/((gg[1] - gg[0])*1e-3)
 echo "q_b0 = $&q_b0"
 let q_b1 = w0*dc_b1_pf*1e-12/((gg[2] - gg[0])*1e-3)
 echo "q_b1 = $&q_b1"
 let q_b2 = w0*dc_b2_pf*1e-12/((gg[4] - gg[0])*1e-3)
 echo "q_b2 = $&q_b2"
+* the bank's differential loss at code 0: LP to LN is two nodes in series
 let g_off_ms = gg[0]/2
 echo "g_off_ms = $&g_off_ms"
 let dc_lsb_pf = cc[1] - cc[0]
 echo "dc_lsb_pf = $&dc_lsb_pf"
 let dc_full_pf = cc[7] - cc[0]
 echo "dc_full_pf = $&dc_full_pf"
+* +- frequency range of the switched part about mid-code, against the 4.21 pF per-node tank
 let tune_pct = 100*dc_full_pf/2/4.21/2
 echo "tune_pct = $&tune_pct"
+* each bit against its binary weight, LSB = dc_full_pf/7
 let lsb = dc_full_pf/7
 let e0 = abs(dc_b0_pf/lsb - 1)
 let e1 = abs(dc_b1_pf/(2*lsb) - 1)
 let e2 = abs(dc_b2_pf/(4*lsb) - 1)
 let step_err_max_pct = 100*mx(mx(e0, e1), e2)
 echo "step_err_max_pct = $&step_err_max_pct"
+* code steps C(k+1) - C(k) in LSB: the least > 0 means C rises (f falls) monotonically with CAP
 let st = vector(7)
 let k = 0
 while k < 7
@@ -194,8 +164,8 @@ let dnl_max_lsb = vecmax(abs(st - 1))
 echo "dnl_max_lsb = $&dnl_max_lsb"
 
 * ---- transient, the tank swinging: codes 0, 1, 2, 4, 7 at 0.8 V and 1.0 V differential peak ----
-* 80 points a cycle (tstep = T/80; at 40 the gear integration's own damping took 3 % off Q), 60 cycles; the
-* window is the last 24 cycles, 1920 points, for the DFT.
+* Drive VDD +- ah sin(w0 t) through 1 ohm, differential only. 80 points a cycle (at 40 the gear integration's own
+* damping took 3 % off Q), 60 cycles; fundamentals of v(LP), i(VLP) by DFT over the last 24 cycles (1920 points).
 let r = 0
 while r < 10
   let ia = floor(r/5)
@@ -240,17 +210,19 @@ while r < 10
   let dpg2 = mx(vecmax(abs(pa2 - g2w)), vecmax(abs(pb2 - g2w)))
   let hvw = mx(mx(mx(dpp, pmax), mx(dpg0, dpg1)), mx(dpg2, -pmin))
   if cv = 7
-    * the least VGS of any switch over the window: its gate minus the lower of its two plates
+    * the least VGS of any switch: its gate minus the lower of its two plates (hv V_T at ss/-40 C ~0.86 V)
     let vg0 = vecmin(g0w - mn(pa0, pb0))
     let vg1 = vecmin(g1w - mn(pa1, pb1))
     let vg2 = vecmin(g2w - mn(pa2, pb2))
     let vgsmin[ia] = mn(mn(vg0, vg1), vg2)
+    * at 1.0 V: the highest plate (how far the swing lifts a switch's source), the lowest (> -0.4 V: no junction on)
     if ia = 1
       let vpl_on_max_v = pmax
       let vpl_on_min_v = pmin
       let hv7 = hvw
     end
   end
+  * code 0 at 1.0 V: the lowest plate (> 0: every junction stays reversed)
   if cv = 0
     if ia = 1
       let vj_off_min_v = pmin
@@ -283,12 +255,14 @@ echo "vgs_on_min_a10_v = $&vgs_on_min_a10_v"
 echo "vpl_on_max_v = $&vpl_on_max_v"
 echo "vpl_on_min_v = $&vpl_on_min_v"
 echo "vj_off_min_v = $&vj_off_min_v"
+* the largest voltage across two terminals of the plates' hv devices, codes 0 and 7 at 1.0 V (limit 3.3 V)
 let vhv_max_v = mx(hv0, hv7)
 echo "vhv_max_v = $&vhv_max_v"
 
 * ---- transient, no swing: switching times ----
-* Run 0: CAP 3 -> 4 at 2 ns (bit 2 on, bits 0 and 1 off); run 1: CAP 4 -> 3 (the reverse). Each time is the later
-* of its levels, from the CAP pin's 50 % crossing; a level never reached leaves -1.
+* Run 0: CAP 3 -> 4 at 2 ns (bit 2 on, bits 0 and 1 off); run 1: CAP 4 -> 3. From the CAP pin's 50 % crossing,
+* the worst bit: on, gate above 0.9 VDD and both plates below 50 mV; off, gate below 0.1 VDD; plate, both plates
+* above 0.9 VDD. -1: a level never reached.
 alterparam ah = 0
 alterparam tsw = 2n
 let r = 0

@@ -1,12 +1,4 @@
-* comparator_dec: StrongARM + NOR latch decision, polarity and settling (block comparator)
-* Figures: cmp_pos (CMP after the falling edge with PK - REF = +2 mV: 1 expected), cmp_neg (-2 mV: 0 expected),
-*          t_dec_ns (CLK pin falling 50 % to CMP 50 %, worse of both transitions),
-*          setup_margin_ns (CMP settled within 10 % of VDDLC to the next CLK rising edge, worse of both; >= 45 ns).
-* Sequence: PK - REF = -2 mV (decision at 100 ns sets CMP = 0), +2 mV (decision at 200 ns, CMP rises, read at 245 ns),
-* -2 mV (decision at 300 ns, CMP falls, read at 345 ns); repeated at the common modes the comparator meets at this
-* corner: REF of the detector in each range (an operating point of the detector in this deck, VREF through 1 kohm;
-* printed as vcm_low_v, vcm_high_v) and 0.15 V below them. cmp_pos is 1 only if every run gave 1, cmp_neg 0 only if
-* every run gave 0; t_dec_ns and setup_margin_ns are the worst of all runs.
+* comparator_dec: the comparator's decision, polarity and settling (block comparator)
 
 * ---- include ------------------------------------------------------------------
 .include build/netlist/comparator.spice
@@ -69,6 +61,8 @@ op
 let vcm_high_v = v(REFD)
 echo "vcm_high_v = $&vcm_high_v"
 set vhi = "$&vcm_high_v"
+* At 0.15 V and at the detector's REF in each range: PK - REF = -2, +2, -2 mV, decided at 100, 200, 300 ns; CMP
+* read 45 ns later. cmp_pos is 1 only if every run gave 1, cmp_neg 0 only if every run gave 0; times: the worst run.
 foreach vc 0.15 $vlo $vhi
   alterparam vcm = $vc
   reset
@@ -93,6 +87,7 @@ foreach vc 0.15 $vlo $vhi
   if cneg gt half
     set neg_any = 1
   end
+  * decision: CLK pin falling 50 % to CMP 50 %; margin: CMP within 10 % of VDDLC to the next rising edge
   let d1 = 1e9*(td1 - tf1)
   let d2 = 1e9*(td2 - tf2)
   let m1 = 1e9*(250e-9 - ts1)

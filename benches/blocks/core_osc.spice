@@ -1,13 +1,4 @@
-* core_osc: the core (pair + gbias + tail) with tailref, the tank inductor, the buffer-input loads and a bench cmim per
-* node for the rest of the tank (cap bank, detector, fixed cmim), at one tail code and range set by parameters.
-* EN rises at ten = 20 ns; the 2.1 fC kick 20 ns later starts the oscillation; 300 ns transient.
-* Prints (window: the last 20 ns, 280-300 ns, unless said):
-*   amp_v         differential peak amplitude, max of v(LP) - v(LN)
-*   itail_ma      tail current: mean of the two inductor half currents (the only DC path into LP/LN)
-*   freq_ghz      frequency from 20 rising zero crossings of v(LP) - v(LN) before 300 ns
-*   vtail_max_v   max of V(TAIL) from EN to the end (lv DAC drains: must stay below 1.32 V)
-*   power_mw      VDD source power (tank centre tap and gbias), and pvddl_mw: the bench's VDDL source (tailref, DAC)
-*   t90_ns        time from EN to 90 % of amp_v
+* core_osc: the core with tailref, tank inductor and loads, at one tail code and range
 
 * ---- include ------------------------------------------------------------------
 .include ../../build/netlist/pair.spice
@@ -23,9 +14,9 @@
 .option method=gear reltol=1e-4
 
 * ---- parameters ---------------------------------------------------------------
-* vdd, vref: from the corner (signoff, not set here). code (0..31) and range (1 high, 0 low): the bench's operating point.
-* cb: bench cmim per node for the rest of the tank (4.21 pF per node in all, less the pair's ~0.9 pF and 0.1 pF of
-* its wire load, less the buffer input): tuned for 2.44 GHz at tt.
+* vdd, vref: from the corner (signoff). code (0..31), range (1 high, 0 low): the bench's operating point.
+* cbw: side (um) of the bench cmim per node for the rest of the tank (cap bank, detector, fixed cmim): 4.21 pF per
+* node in all, less the pair's ~0.9 pF, its 0.1 pF wire load and the buffer input; tuned for 2.44 GHz at tt.
 .param code=7 range=1
 .param ten=20n tstop=300n
 .param vddl={0.92*vdd}
@@ -91,18 +82,22 @@ XCBN LN 0 cap_cmim w={cbw*1e-6} l={cbw*1e-6} m=1
 * ---- control ------------------------------------------------------------------
 .control
 set num_threads=1
+* EN rises at 20 ns, the kick 20 ns later; the window is the last 20 ns, 280-300 ns, unless said
 tran 10p 300n 0 5p
 let vd = v(lp) - v(ln)
-* peak over the last 20 ns
+* differential peak amplitude
 meas tran amp_v max vd from=280n to=300n
-* VDD current before EN (gbias alone) and in the window (tank centre tap = tail current, plus gbias)
+* VDD current before EN (gbias alone) and in the window (tank centre tap = tail current, plus gbias); VDDL current
+* (tailref, DAC) in the window
 meas tran ibias avg i(vsup) from=10n to=19n
 meas tran ivdd avg i(vsup) from=280n to=300n
 meas tran ivddl avg i(vsl) from=280n to=300n
+* from EN on: the lv DAC drains must stay below 1.32 V
 meas tran vtail_max_v max v(xcore.tail) from=20n to=300n
 * frequency over 20 periods from 275 ns
 meas tran tf1 when vd=0 rise=1 td=275n
 meas tran tf2 when vd=0 rise=21 td=275n
+* from EN to 90 % of amp_v
 let a90 = 0.9*amp_v
 meas tran t90 when vd=$&a90 rise=1
 let itail_ma = (ibias - ivdd)*1e3

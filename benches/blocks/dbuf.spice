@@ -1,9 +1,4 @@
-* dbuf_edge: hv inverter pair on VDDL, edges and levels at its heaviest and lightest loads (block dbuf)
-* Figures: y_hi_v, y_lo_v (Y levels, heavy load), yb_hi_v; trise_heavy_ns, tfall_heavy_ns (Y 10-90 %, into the cap
-*          bank's MSB inverters: hv gates 4 x 10 + 4 x 2 um on Y, 4 x 20 + 4 x 10 um on YB); tpd_heavy_ns (A 50 %
-*          rising to Y 50 % rising); trise_clk_ns, tfall_clk_ns (Y 10-90 % into a 0.1 pF comparator clock load);
-*          y_beyond_mv, yb_beyond_mv: how far Y and YB go beyond VSS or VDDL into a light load (20 fF: lv gates of
-*          the tail's switches or the logic's inputs), over both edges.
+* dbuf_edge: the dbuf's edges and levels at its heaviest and lightest loads (block dbuf)
 
 * ---- include ------------------------------------------------------------------
 .include build/netlist/dbuf.spice
@@ -54,6 +49,7 @@ let v50 = 0.5*vddl_v
 let v90 = 0.9*vddl_v
 meas tran vck MAX v(CLK) FROM=0 TO=150n
 let a50 = 0.5*vck
+* heavy load: Y edges, A 50 % to Y 50 % rising; clock load: Y edges
 meas tran tr1 WHEN v(YH)=v10 RISE=1
 meas tran tr2 WHEN v(YH)=v90 RISE=1
 meas tran tf1 WHEN v(YH)=v90 FALL=1
@@ -80,6 +76,7 @@ echo "tfall_heavy_ns = $&tfall_heavy_ns"
 echo "tpd_heavy_ns = $&tpd_heavy_ns"
 echo "trise_clk_ns = $&trise_clk_ns"
 echo "tfall_clk_ns = $&tfall_clk_ns"
+* light load: how far Y and YB go beyond VSS or VDDL over both edges
 meas tran ysmax MAX v(YS) FROM=40n TO=150n
 meas tran ysmin MIN v(YS) FROM=40n TO=150n
 meas tran ybsmax MAX v(YBS) FROM=40n TO=150n

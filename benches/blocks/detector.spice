@@ -1,23 +1,4 @@
-* detector_pk: replica-cancelled peak detector against amplitude and range (block detector)
-* Drive: 2.44 GHz differential sine around VDD through the tank's source impedance, 125 ohm per side (R_diff/2); the
-*        source amplitude is raised by |1 + 125*Y_in| (Y_in from the AC run), as the tank resonates the detector's C in
-*        the circuit. Two amplitudes per range, 0.98 and 1.02 x the range's threshold target (1.033*0.8 V high,
-*        1.026*0.5 V low), each a 300 ns transient from the operating point: the follower gates settle with
-*        tau = RG*(CC + C_in) ~ 58 ns and PK with ~15 ns, so every figure is read settled, over 290-300 ns (as the search
-*        reads its comparator 250-300 ns after a code step).
-* Load: the comparator on PK/REF, its clock pin held high (reset: the state just before each decision).
-* Figures, per range (high, low):
-*   thr_high_mv, thr_low_mv        differential peak amplitude at LP - LN where PK = REF (settled), interpolated between
-*                                  the two amplitudes: the detector's threshold without mismatch
-*   slope_high, slope_low          d(PK - REF)/dA between the two amplitudes
-*   k_d, k_d_low                   follower gate AC amplitude / tank node AC amplitude (RMS over 10 periods, lower run)
-*   pk_high_v, ref_high_v, pk_low_v, ref_low_v   node values (lower run)
-*   vgs_fol_high_v, vgs_rep_high_v, vgs_fol_low_v, vgs_rep_low_v   follower (gate peak - PK) and replica (RG - REF)
-*   gdrift_high_mv                 follower gate DC (mean of GP, GN) above V0 at the end of the high range's lower run
-*   ripple_mv                      PK max - min over 298-300 ns (high range, lower run); droop_mv_ns: PK fall rate
-*                                  2-5 ns after the drive stops at 300 ns (high range, upper run)
-*   cin_pf, gin_ms                 detector input C and G per tank node at 2.44 GHz (AC at the operating point)
-*   th_v, tl_v, tl_ratio           tail reference taps; i_vref_ua: current from the VREF pin
+* detector_pk: detector threshold, slope and ripple against amplitude and range
 
 * ---- include ------------------------------------------------------------------
 .include build/netlist/detector.spice
@@ -35,6 +16,7 @@
 .param ten=1u en0=0 range=1 a=0.8 f0=2.44e9 tstop=300n
 
 * ---- sources ------------------------------------------------------------------
+* 2.44 GHz differential sine about VDD through 125 ohm a side (R_diff/2, the tank's source impedance)
 VENV env 0 PWL(0 0 2n 1 {tstop} 1 {tstop+0.2n} 0)
 BSP sp VDD V = v(env)*{a/2}*sin(2*pi*{f0}*time)
 BSN sn VDD V = -v(env)*{a/2}*sin(2*pi*{f0}*time)
@@ -42,7 +24,7 @@ VACP sp sp2 DC 0 AC 0.5
 VACN sn sn2 DC 0 AC 0.5 180
 RSP sp2 LP 125
 RSN sn2 LN 125
-* comparator clock pin held high through 500 ohm
+* comparator clock pin held high through 500 ohm: the comparator in reset, as just before a decision
 VCKH ckh_s 0 {vddd}
 RCKH ckh_s CKH 500
 
@@ -63,7 +45,7 @@ XCMP CKL PK REF CMP VDDLC 0 comparator
 * ---- control / measures -------------------------------------------------------
 .control
 set num_threads=1
-* input admittance at the operating point (no drive)
+* taps, VREF current and the input admittance per node at the operating point (no drive)
 op
 let th_v = v(TH)
 echo "th_v = $&th_v"
@@ -79,7 +61,8 @@ let cin_pf = imag(y)/(2*pi*2.44e9)*1e12
 echo "cin_pf = $&cin_pf"
 let gin_ms = real(y)*1e3
 echo "gin_ms = $&gin_ms"
-* drive correction: the source amplitude that puts a (differential peak) on LP - LN through 125 ohm
+* drive correction: the source amplitude that puts a (differential peak) on LP - LN through 125 ohm, as the tank
+* resonates the detector's C; two runs a range at 0.98 and 1.02 x the threshold target (1.033 x 0.8 V, 1.026 x 0.5 V)
 let corr = mag(1 + 125*y)
 let s11 = 0.98*1.033*0.8*corr
 let s12 = 1.02*1.033*0.8*corr
@@ -89,7 +72,9 @@ set s11 = "$&s11"
 set s12 = "$&s12"
 set s01 = "$&s01"
 set s02 = "$&s02"
-* RMS windows: 10 periods (4.0984 ns) ending at 300 ns
+* Each run 300 ns from the operating point: the gates settle with ~58 ns, PK with ~15 ns, so every figure is read
+* settled over 290-300 ns (the search reads its comparator 250-300 ns after a code step); RMS windows: 10 periods
+* (4.0984 ns) ending at 300 ns. k_d: gate AC over tank AC; gdrift: gate DC above V0; ripple: PK over 298-300 ns.
 foreach rr 1 0
   alterparam range = $rr
   foreach run 1 2
@@ -148,6 +133,7 @@ foreach rr 1 0
       end
     else
       if $rr eq 1
+        * droop: PK's fall rate 2-5 ns after the drive stops
         meas tran pk2 FIND v(PK) AT=302n
         meas tran pk5 FIND v(PK) AT=305n
         let droop_mv_ns = (pk2 - pk5)/3e-9*1e3*1e-9
@@ -155,6 +141,7 @@ foreach rr 1 0
       end
     end
   end
+  * threshold: the amplitude where PK = REF, interpolated between the two runs (no mismatch)
   let slope = ($d2 - $d1)/($a2 - $a1)
   let thr = ($a1 - $d1/slope)*1e3
   set slope = "$&slope"

@@ -1,10 +1,4 @@
-* gbias_dc: DC check of the pair's gate bias. Two gbias instances, one per range, from one VDD source (0.5 ohm),
-* RANGE levels 0..VDDL through 500 ohm. VDD swept over 1.08, 1.20, 1.32 V.
-* Prints: vb_high_v, vb_low_v, vrep_v, alpha_high, alpha_low (VB = VDD - alpha (VDD - V_GS,rep)), ibias_ua (one
-* instance's VDD current), all at the corner's vdd; vb_high_108_v .. vb_low_132_v at the sweep's ends;
-* vgs_start_v: V_GS of one pair finger (W 10 um, L 0.45 um, source at VSS) at the start-up current per finger
-* (code 16, high range: 33 LSB x 0.17 mA / 80 fingers = 70 uA); startup_v = vb_high_v - vgs_start_v, the tail's
-* rest voltage at start-up, which must exceed the DAC's V_DS,sat (about 0.15 V).
+* gbias_dc: the pair's gate bias at DC, both ranges, and its start-up margin (block gbias)
 
 * ---- include ------------------------------------------------------------------
 .include ../../build/netlist/gbias.spice
@@ -23,12 +17,13 @@ EVL vddl_s 0 vdd_s 0 0.92
 RVL vddl_s VDDL 100
 RHI VDDL HI 500
 RLO 0 LO 500
-* start-up current of one pair finger
+* start-up current of one pair finger: code 16, high range, 33 LSB x 0.17 mA / 80 fingers
 IST 0 DST 70u
 
 * ---- DUT ----------------------------------------------------------------------
 XGH HI LO VBH VDD 0 gbias
 XGL LO HI VBL VDD 0 gbias
+* XGI: a third instance whose VDD current VIB reads
 VIB VDD VDDB 0
 XGI HI LO VBI VDDB 0 gbias
 XMST DST DST 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 m=1
@@ -44,10 +39,12 @@ op
 let vb_high_v = v(vbh)
 let vb_low_v = v(vbl)
 let vrep_v = v(xgh.rep)
+* VB = VDD - alpha (VDD - V_GS,rep)
 let alpha_high = (v(vdd) - v(vbh))/(v(vdd) - v(xgh.rep))
 let alpha_low = (v(vdd) - v(vbl))/(v(vdd) - v(xgh.rep))
 let ibias_ua = i(vib)*1e6
 let vgs_start_v = v(dst)
+* the tail node at start-up: must exceed the DAC's V_DS,sat (about 0.15 V)
 let startup_v = v(vbh) - v(dst)
 echo "vb_high_v = $&vb_high_v"
 echo "vb_low_v = $&vb_low_v"
@@ -57,6 +54,7 @@ echo "alpha_low = $&alpha_low"
 echo "ibias_ua = $&ibias_ua"
 echo "vgs_start_v = $&vgs_start_v"
 echo "startup_v = $&startup_v"
+* VB at the ends of the supply range
 dc vsup 1.08 1.32 0.12
 let vh = v(vbh)
 let vl = v(vbl)

@@ -1,7 +1,4 @@
-* ispec: specific current per square of sg13_hv_nmos at L = 0.45 um, the pair's length (gm/ID method).
-* EKV: gm*n*U_T/I_D = 1/(0.5 + sqrt(0.25 + IC)); in weak inversion gm*U_T/I_D -> 1/n (its maximum over V_GS).
-* IC = 1 where gm*U_T/I_D has fallen to 1/(0.5 + sqrt(1.25)) = 0.618 of that maximum; I_spec per square is the
-* drain current there divided by W/L. Also prints n and the IC of the pair at 1.95 mA per device (W 400 um).
+* ispec: specific current per square of sg13_hv_nmos at the pair's L (gm/ID method)
 
 * ---- include ------------------------------------------------------------------
 * (models and cells come from signoff)
@@ -38,8 +35,9 @@ let gmut = gm*ut/id
 * weak-inversion plateau: 1/n
 let gmax = vecmax(gmut)
 let n_slope = 1/gmax
+* EKV: gm n U_T/I_D = 1/(0.5 + sqrt(0.25 + IC)), so IC = 1 where gm U_T/I_D falls to 1/(0.5 + sqrt(1.25)) = 0.618
+* of its plateau: the first V_GS above the plateau there; I_spec per square is I_D there over W/L
 let target = 0.6180*gmax
-* first V_GS above the plateau where gmut falls to the IC = 1 value
 meas dc vg_ic1 when gmut=target fall=1
 meas dc id_ic1 find id when gmut=target fall=1
 let sq = 0.45e-6/10e-6

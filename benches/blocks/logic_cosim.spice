@@ -1,15 +1,7 @@
-* logic_cosim: the calibration search (rtl/timbrel_cal.sv, Verilator through d_cosim, benches/include/logic.spice)
-* in ngspice, with a behavioural stand-in for the comparator: CMP = 1 when the code on the CODE nets is above 9.5,
-* so the search must end on code 9. Bench-only stand-in, no part of the IP. Typical supply (1.2 V).
-* Prints:
-*   code_rest   code on the CODE nets at 15 ns, EN low (must be 16)
-*   done_rest   DONE at 15 ns, EN low (must be 0)
-*   code        code on the CODE nets at the end of the run (must be 9)
-*   done        DONE at the end of the run (must be 1)
-*   done_ns     DONE's rise (half the logic rail) from EN's rise; 2 + 15 clock edges after EN: 1630 ns here
-* Needs `make cosim`; run and checked by tclsh tests/logic/cosim.tcl (which substitutes $ROOT in a scratch copy).
+* logic_cosim: the calibration search through d_cosim against a comparator stand-in, at 1.2 V
 
 * ---- include ----------------------------------------------------------------------------------------
+* $ROOT: substituted in a scratch copy by tests/logic/cosim.tcl, which runs this deck after make cosim
 .include $ROOT/benches/include/sources.spice
 .include $ROOT/benches/include/logic.spice
 
@@ -23,8 +15,9 @@
 .param vlogic={0.82*vddd}
 
 * ---- sources ----------------------------------------------------------------------------------------
-* Pins: sources.spice (500 ohm, 200 ps edges); CAP static at cap through 500 ohm. Comparator stand-in: the code read from the CODE nets, CMP high
-* above 9.5 (a tanh step 0.05 code wide), through 1 kohm (the latch's output resistance).
+* Pins: sources.spice (500 ohm, 200 ps edges); CAP static at cap through 500 ohm. Comparator stand-in, no part of
+* the IP: CMP high above code 9.5 on the CODE nets (a tanh step 0.05 code wide), through 1 kohm (the latch's output
+* resistance), so the search must end on code 9.
 BCMP cmp_s 0 V = {vlogic} * 0.5 * (1 + tanh(20 * ((v(CODE0) + 2*v(CODE1) + 4*v(CODE2) + 8*v(CODE3) + 16*v(CODE4)) / {vlogic} - 9.5)))
 RCMP cmp_s CMP 1k
 VCAP0 cap0_s 0 {(cap - 2*floor(cap/2))*vddd}
@@ -45,8 +38,8 @@ CLD DONE  0 5f
 XLOGIC CLK EN RANGE CAP0 CAP1 CAP2 CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE cal_logic vlogic={vlogic}
 
 * ---- measures ---------------------------------------------------------------------------------------
-* In the control section (after tran): each CODE net and DONE at 15 ns (EN low) and at the end (2 us); DONE's
-* rise through half the logic rail.
+* In the control section: the code and DONE at 15 ns (EN low: 16 and 0) and at 2 us (9 and 1); DONE's rise from
+* EN's, 2 + 15 clock edges (1630 ns).
 
 * ---- saves ------------------------------------------------------------------------------------------
 .save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(DONE) v(CMP) v(CLK) v(EN)

@@ -1,20 +1,4 @@
-* tail_dac: DC transfer of the tail current DAC (tail). IREF from the real tail reference (tailref, high range, OTA output
-* joined to the pass gate as in the circuit) through a 0 V ammeter; TAIL held at vtail through a 0 V ammeter; EN = 1 and the
-* code swept 0..31 (an operating point at each code); logic levels 0..VDDL through 500 ohm (dbuf outputs).
-* The tail has a VDDL source of its own (VSLT) so that its driver's current is read alone.
-* Prints (all operating points):
-*   iref_ua       IREF from tailref, code 0
-*   iped_ma       code 0: the 17-unit pedestal                      ifs_ma   code 31
-*   ilsb_ma       (I31 - I0)/31                                      ped_lsb  I0 / LSB
-*   dnl_max_lsb   max |I(c+1) - I(c) - LSB| / LSB over the codes (systematic only: no mismatch in this run)
-*   ioff_ua       EN = 0, code 31: the tail off
-*   rout_pct      code 7: current change from TAIL 0.25 V to 0.6 V, % of the 0.25 V value
-*   vds_sens_pct  code 16: current change from TAIL 0.12 V to 0.5 V, % of the 0.12 V value
-*   vds_sens_035_pct  the same from 0.12 V to 0.35 V (the range the tail node spans at the slow corner)
-*   vdsat_unit_v  V_DSsat of a lone unit (W 10 um, 4 fingers, L 0.5 um) at the unit current: the kit model's vdss with its
-*                 gate at the DAC's gate line (code 16, TAIL 0.2 V) and V_DS 0.2 V
-*   idrv_ua       current of the tail block from VDDL at EN = 1, code 16 (replica loop, line driver, boost inverter)
-*   istby_ua      the same with EN = 0 (standby: the bias stays on)
+* tail_dac: the tail DAC's DC transfer, V_DS sensitivity and currents (block tail)
 
 * ---- include ------------------------------------------------------------------
 .include ../../build/netlist/tail.spice
@@ -29,7 +13,8 @@
 .param code=0 en=1 vtail=0.35 vgu=0.5
 
 * ---- sources ------------------------------------------------------------------
-* VDDL stands in for the vddl block: 0.92 VDD through 100 ohm; one source for the tail, one for the reference
+* VDDL stands in for the vddl block: 0.92 VDD through 100 ohm; one source for the tail, so that its driver's current
+* is read alone, one for the reference
 VSLT vddlt_s 0 {vddl}
 RSLT vddlt_s VDDLT 100
 VSLR vddlr_s 0 {vddl}
@@ -76,6 +61,7 @@ VGU gu 0 {vgu}
 VDU du 0 0.2
 
 * ---- DUT ----------------------------------------------------------------------
+* the tail reference in the high range, OTA output joined to the pass gate as in the circuit; VIR reads IREF
 XREF TH TL RH RL OTAO OTAO IREFO VDDLR 0 tailref
 VIR IREFO IREF 0
 XDAC TAIL IREF EN ENB D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B VDDLT 0 tail
@@ -92,6 +78,7 @@ setplot const
 let itl = vector(32)
 let iv = vector(8)
 let c = 0
+* an operating point at each code, EN = 1, TAIL at vtail
 while c < 32
   alterparam code = $&c
   reset
@@ -109,6 +96,7 @@ let ifs_ma = itl[31]*1e3
 let lsb = (itl[31] - itl[0])/31
 let ilsb_ma = lsb*1e3
 let ped_lsb = itl[0]/lsb
+* systematic only: no mismatch in this run
 let steps = itl[1,31] - itl[0,30]
 let dnl = abs(steps/lsb - 1)
 let dnl_max_lsb = vecmax(dnl)
@@ -118,7 +106,7 @@ echo "ifs_ma = $&ifs_ma"
 echo "ilsb_ma = $&ilsb_ma"
 echo "ped_lsb = $&ped_lsb"
 echo "dnl_max_lsb = $&dnl_max_lsb"
-* rout: code 7, TAIL 0.25 V and 0.6 V
+* rout: code 7, TAIL 0.25 V to 0.6 V, in % of the 0.25 V value
 alterparam code = 7
 alterparam vtail = 0.25
 reset
@@ -129,7 +117,7 @@ reset
 op
 let rout_pct = (-i(vtl)/const.iv[1] - 1)*100
 echo "rout_pct = $&rout_pct"
-* V_DS sensitivity: code 16, TAIL 0.12 V, 0.35 V, 0.5 V
+* V_DS sensitivity: code 16, TAIL 0.12 V to 0.5 V and to 0.35 V (the span at slow), in % of the 0.12 V value
 alterparam code = 16
 alterparam vtail = 0.12
 reset
@@ -146,7 +134,8 @@ let vds_sens_pct = (-i(vtl)/const.iv[2] - 1)*100
 let vds_sens_035_pct = (const.iv[3]/const.iv[2] - 1)*100
 echo "vds_sens_pct = $&vds_sens_pct"
 echo "vds_sens_035_pct = $&vds_sens_035_pct"
-* driver current at code 16, TAIL 0.2 V; the lone unit's V_DSsat at that gate line
+* the tail's VDDL current at code 16, TAIL 0.2 V (replica loop, line driver, pull-up); the lone unit's V_DSsat
+* (the kit model's vdss) at that gate line
 alterparam vtail = 0.2
 reset
 op

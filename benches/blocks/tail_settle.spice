@@ -1,20 +1,4 @@
-* tail_settle: settling of the tail current DAC (tail) with its gate-line driver, both ranges in one transient.
-* Each range has its own tail reference (tailref, high range XRFH, low range XRFL, as in the circuit: OTA output joined to
-* the pass gate), so the driver meets the reference's real output impedance; EN and the code bits come from 0..VDD pins
-* through 500 ohm with 200 ps edges into dbuf on VDDL (one dbuf per pin and range, as in spice/timbrel.spice). TAIL is held
-* at vtail through a 0 V ammeter (VAMH, VAML).
-* Sequence: EN rises at 20 ns with CODE 16 (the logic's code while EN is low); then a code step every 150 ns:
-*   16 -> 24, 24 -> 16, 16 -> 8, 8 -> 12, 12 -> 13, 12 -> 13 -> 12 (single LSB up and down), 12 -> 31, 31 -> 0.
-*   12 -> 31 only brings the code to full scale for 31 -> 0; it is no SAR trial step (the search never adds more
-*   than the next bit) and is printed apart (settle_up31_pct).
-* Prints (all errors |I(t) / I_final - 1| in %, I_final the mean over the last 20 ns of the 150 ns slot):
-*   settle_en_pct         20 ns after EN rises, worst of the two ranges
-*   settle_step_max_pct   20 ns after each SAR step (all steps above but 12 -> 31), worst over steps and ranges;
-*                         a comment line names the step and range
-*   settle_up31_pct       20 ns after 12 -> 31, worst of the ranges (not a SAR step)
-*   itail16_high_ma, itail16_low_ma   the settled tail current at code 16 (slot 0)
-*   vmax_lv_v             largest voltage across two terminals of any lv device of the DACs over the run (both ranges);
-*                         a comment line names the device and terminal pair
+* tail_settle: tail DAC settling with its gate-line driver, both ranges (block tail)
 
 * ---- include ------------------------------------------------------------------
 .include ../../build/netlist/tail.spice
@@ -40,7 +24,7 @@ RSREF vref_s VREF 1k
 XRA VREF TH 0 rppd w=0.5e-6 l=145.76e-6 m=1 b=0
 XRB TH TL 0 rppd w=0.5e-6 l=24.06e-6 m=1 b=0
 XRC TL 0 0 rppd w=0.5e-6 l=24.06e-6 m=1 b=0
-* RANGE pins: high for the XH instance, low for XL, each through 500 ohm and a dbuf
+* RANGE pins: high for the high-range instances, low for the low-range ones, each through 500 ohm and a dbuf
 VRGH rgh_s 0 {vdd}
 RRGH rgh_s RGH 500
 RRGL 0 RGL 500
@@ -48,6 +32,8 @@ RRGL 0 RGL 500
 VEN en_s 0 PWL(0 0 20n 0 20.2n {vdd})
 REN en_s ENP 500
 * code pins (CODE4 = MSB), 0..VDD, 200 ps edges, 500 ohm, one slot of 150 ns per code: 16, 24, 16, 8, 12, 13, 12, 31, 0
+* (EN rises with 16). 12 -> 31 is no SAR step, as the search never adds more than the next bit: it sets up 31 -> 0,
+* and is judged apart (settle_up31_pct).
 VD0 d0_s 0 PWL(0 {0*vdd} 770.0n {0*vdd} 770.2n {1*vdd} 920.0n {1*vdd} 920.2n {0*vdd} 1070.0n {0*vdd} 1070.2n {1*vdd} 1220.0n {1*vdd} 1220.2n {0*vdd})
 RD0 d0_s P0 500
 VD1 d1_s 0 PWL(0 {0*vdd} 1070.0n {0*vdd} 1070.2n {1*vdd} 1220.0n {1*vdd} 1220.2n {0*vdd})
@@ -64,6 +50,7 @@ VAMH TAILH tail_s 0
 VAML TAILL tail_s 0
 
 * ---- DUT ----------------------------------------------------------------------
+* each range with a reference of its own, so that its driver meets the reference's real output impedance
 * high range: dbufs, reference (OTAO joined to the pass gate), DAC
 XBRH RGH RHH RLH VDDL 0 dbuf
 XBEH ENP ENH ENBH VDDL 0 dbuf

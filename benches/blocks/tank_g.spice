@@ -1,22 +1,4 @@
-* tank_g: the tank's loads at f0, each at its own operating point, and the pair's negative conductance against them
-* Every block sits in a bench world of its own (own ideal supply, own vddl, dbufs on its pins), so that one block's
-* AC current cannot reach another's measurement; within a world the block is driven differentially at 2.44 GHz
-* about its DC level (the tank nodes at VDD, the inductor's centre tap): VP = VDD + 0.5 V AC, VN = VDD - 0.5 V AC.
-* Differential admittance Y = (i_P - i_N)/2 / (v_P - v_N); G = Re(Y), C = Im(Y)/w0, both differential (between LP and
-* LN: half the per-node figure). The whole top is measured as the circuit sees it: tank, loads and IP, a 1 A AC
-* current from LN into LP, G = Re(1/Z).
-* Figures (mS, pF, differential; at CAP = cap, RANGE high unless said):
-*   g_ind_ms                the inductor model (two 1 nH halves, Q 10)
-*   g_cap_ms, c_cap_pf      cap bank with its fixed cmim at CAP = cap
-*   g_core_off_ms, c_core_off_pf   core (pair, Ctail, gbias, tail DAC) with the tail off (EN low): the pair's loss
-*   g_det_ms, c_det_pf      amplitude detector;  g_load_ms: the two buffer-input models
-*   g_top_off_ms            whole top with the tail off; rdiff_ohm = 1/g_top_off (the loaded tank's resistance)
-*   g_rest_ms               g_top_off less every block above: the top's estimated wire loads and what couples
-*   g_on_R_cC_ms            core with the tail on at code C (16, 31), range R (high, low), at its balanced operating
-*                           point (no oscillation): the pair's small-signal conductance, negative when it has gain
-*   gm_ratio_R_cC           -g_on / (g_top_off - g_core_off): the pair's negative conductance against the loaded tank
-*                           without it; the core starts from the kick when it exceeds 1 (the plan: >= 1.5 at slow)
-*   vtail_R_cC_v            tail node at that balanced operating point (the DAC's V_DS at the start)
+* tank_g: the tank's loads at f0 and the pair's negative conductance against them
 
 * ---- include ------------------------------------------------------------------
 .include build/netlist/pair.spice
@@ -45,6 +27,8 @@
 .param b3={floor(code/8) - 2*floor(code/16)} b4={floor(code/16)}
 
 * ---- sources and bench worlds -------------------------------------------------
+* Each block in a world of its own (supply, vddl, dbufs on its pins), so that no block's AC current reaches
+* another's measurement; each driven differentially at f0 about its DC level, the tank nodes at VDD.
 * A static logic pin at level LV (0 or 1) of VDDD, through 500 ohm (the pad driver), as PIN.
 .subckt pin PIN lv=0
 V s 0 {lv*vddd}
@@ -144,7 +128,8 @@ IACT LNT LPT DC 0 AC 1
 .control
 set num_threads=1
 let w0 = 2*pi*2.44e9
-* tail off: every load
+* tail off: every load. Differential Y = (i_P - i_N)/2 / (v_P - v_N), between LP and LN (half the per-node figure):
+* G = Re(Y) in mS, C = Im(Y)/w0 in pF; the whole top G = Re(1/Z) from its 1 A drive
 ac lin 1 2.44e9 2.44e9
 let yc = -(i(v.xdrc.vp) - i(v.xdrc.vn))/2
 let yk = -(i(v.xdrk.vp) - i(v.xdrk.vn))/2
@@ -162,6 +147,7 @@ let c_det_pf = imag(ye)/w0*1e12
 let g_load_ms = real(yb)*1e3
 let g_top_off_ms = real(yt)*1e3
 let rdiff_ohm = 1e3/g_top_off_ms
+* the rest: the top's estimated wire loads and what couples between blocks
 let g_rest_ms = g_top_off_ms - g_ind_ms - g_cap_ms - g_core_off_ms - g_det_ms - g_load_ms
 let g_tank_ms = g_top_off_ms - g_core_off_ms
 set gtank = $&g_tank_ms
@@ -176,7 +162,9 @@ echo "g_load_ms = $&g_load_ms"
 echo "g_rest_ms = $&g_rest_ms"
 echo "g_top_off_ms = $&g_top_off_ms"
 echo "rdiff_ohm = $&rdiff_ohm"
-* tail on, balanced operating point: the core's conductance at codes 16 and 31 in each range
+* tail on, balanced operating point (no oscillation): the core's conductance at codes 16 and 31 in each range,
+* negative with gain; gm_ratio = -g_on / (the loaded tank without the core): the core starts from the kick above 1
+* (the plan: >= 1.5 at slow); vtail: the DAC's V_DS at the start
 alterparam en = 1
 foreach rng 1 0
   alterparam range = $rng

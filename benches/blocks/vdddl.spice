@@ -1,7 +1,4 @@
-* vdddl_load: the logic's local rail VDDDL, value and drop at its load (block vdddl)
-* Figures: vdddl_nl_v (no load), vdddl_v (10 uA DC load), vdddl_ratio (vdddl_v/VDDD pin), vdddl_drop_mv (no load - loaded),
-*          i_stand_ua (divider standing current, no load), dip_mv (VDDDL dip from a 0.3 pC burst in 1 ns on top of the load).
-* Load assumed: the search logic, ~60 cells at 10 MHz: ~10 uA average and ~0.3 pC at each clock edge.
+* vdddl_load: the logic's local rail VDDDL, its value and its drop at its load (block vdddl)
 
 * ---- include ------------------------------------------------------------------
 .include build/netlist/vdddl.spice
@@ -15,7 +12,8 @@
 .param ten=1u en0=0 range=1 tstop=100n
 
 * ---- sources ------------------------------------------------------------------
-* DC load 10 uA from 20 ns (200 ps edge); a 0.3 pC burst (300 uA for 1 ns) at 90 ns (R_th*CL = 12 ns: settled by 80 ns).
+* The search logic, ~60 cells at 10 MHz: 10 uA DC from 20 ns (200 ps edge) and a 0.3 pC clock edge (300 uA for 1 ns)
+* at 90 ns (R_th*CL = 12 ns: settled by 80 ns).
 ILOAD VDDDL 0 PULSE(0 10u 20n 200p 200p 1 2)
 IBURST VDDDL 0 PULSE(0 300u 90n 100p 100p 0.9n 1)
 
@@ -23,8 +21,8 @@ IBURST VDDDL 0 PULSE(0 300u 90n 100p 100p 0.9n 1)
 XDUT VDDD VDDDL 0 vdddl
 
 * ---- measures -----------------------------------------------------------------
-* (in control, after tran) no-load value and standing current over 15-19 ns; loaded value over 80-84 ns;
-* dip: minimum over 90-95 ns.
+* (in control, after tran) no-load value and standing current over 15-19 ns; loaded value and the VDDD pin over
+* 80-84 ns; dip: minimum over 90-95 ns below the loaded value.
 
 * ---- saves --------------------------------------------------------------------
 .save v(VDDDL) v(VDDD) i(VSUPD)

@@ -1,11 +1,4 @@
-* vddl_load: the local lv rails VDDL (block vddl) and VDDLC (block vddlc), value and drop at their loads
-* Figures, VDDL: vddl_nl_v (no load), vddl_v (100 uA DC load: the tail's line driver and replica loop, the tail
-*          reference and the detector's sinks, as drawn from VDDL in cal_low at tt), vddl_ratio (vddl_v/VDD pin),
-*          vddl_drop_mv (no load - loaded), i_stand_ua (both dividers' standing current from the VDD pin, no
-*          load), dip_mv (VDDL dip from a 100 fC burst in 1 ns on top of the load: a code step's switch charge).
-*          VDDLC: vddlc_nl_v; dipc_mv (the dip from a clock edge's 0.35 pC in 1 ns: the clock dbuf's outputs
-*          and the comparator), recc_mv (how far VDDLC still sits below its no-load value 45 ns after that edge, when
-*          the next edge comes).
+* vddl_load: the lv rails VDDL and VDDLC at their loads (blocks vddl, vddlc)
 
 * ---- include ------------------------------------------------------------------
 .include build/netlist/vddl.spice
@@ -20,10 +13,11 @@
 .param ten=1u en0=0 range=1 tstop=100n
 
 * ---- sources ------------------------------------------------------------------
-* VDDL: DC load 100 uA from 20 ns (200 ps edge); a 100 fC burst (100 uA for 1 ns) at 40 ns.
+* VDDL: 100 uA DC from 20 ns (200 ps edge): the tail's driver and replica loop, the tail reference and the detector's
+* sinks, as in cal_low at tt; a code step's switch charge, 100 fC (100 uA for 1 ns), at 40 ns.
 ILOAD VDDL 0 PULSE(0 100u 20n 200p 200p 1 2)
 IBURST VDDL 0 PULSE(0 100u 40n 100p 100p 0.9n 1)
-* VDDLC: a clock edge's charge, 0.35 pC (350 uA for 1 ns), at 40 ns.
+* VDDLC: a clock edge's charge into the clock dbuf and the comparator, 0.35 pC (350 uA for 1 ns), at 40 ns.
 IEDGE VDDLC 0 PULSE(0 350u 40n 100p 100p 0.9n 1)
 
 * ---- DUT ----------------------------------------------------------------------
@@ -31,8 +25,9 @@ XDUT VDD VDDL 0 vddl
 XDUTC VDD VDDLC 0 vddlc
 
 * ---- measures -----------------------------------------------------------------
-* (in control, after tran) no-load values and the standing current over 15-19 ns; loaded value over 35-39 ns; dips:
-* minimum over 40-45 ns.
+* (in control, after tran) no-load values and both dividers' standing current over 15-19 ns; loaded value and the
+* VDD pin over 35-39 ns; dips: minimum over 40-45 ns; recc: VDDLC below its no-load value at 85 ns, 45 ns after
+* the edge, when the next one comes.
 
 * ---- saves --------------------------------------------------------------------
 .save v(VDDL) v(VDDLC) v(VDD) i(VSUP)

@@ -1,16 +1,22 @@
 # Logic bench of Timbrel's calibration search: compiles and runs, in Icarus, the self-checking bench
-# (tb_timbrel_cal.sv) and the reset test (tb_reset.sv) on rtl/timbrel_cal.sv, then prints
+# (tb_timbrel_cal.sv, with the model's amplitude against code from TABLE) and the reset test (tb_reset.sv) on
+# rtl/timbrel_cal.sv, then prints
 #   failures = N          failed checks of both benches (the bench's, plus the reset test's value checks)
 #   unknown_outputs = N   output bits found x or z after reset (reset test)
-# Works in $SIGNOFF_DIR if set, else build/logic. Exits non-zero when a tool is missing, a compile or a run
-# fails, or a log can't be parsed (no summary, a garbled or contradictory one, too few checks).
-# Usage: tclsh tests/logic/run.tcl        Tests of the log parsing: tclsh tests/logic/run.test
+# Works in $SIGNOFF_DIR if set, else build/logic. Exits non-zero when a tool or the table is missing, a compile or
+# a run fails (the bench stops on a garbled table), or a log can't be parsed (no summary, a garbled or
+# contradictory one, too few checks, a model case missing).
+# Usage: tclsh tests/logic/run.tcl ?TABLE?   TABLE: default tests/cases/logic/model_amp.txt (make model-table)
+# Tests: tclsh tests/logic/run.test
 
 namespace eval logicrun {
-    # Fewest checks each bench makes when it runs all its cases (1260 and 57 as written): a log with fewer is
-    # a bench that stopped early or lost its cases.
+    # Fewest checks each bench makes when it runs all its cases (1400 and 57 as written; 1124 for a search that
+    # reads CMP a cycle early): a log with fewer is a bench that stopped early or lost its cases.
     variable min_bench_checks 1000
     variable min_reset_checks 50
+    # The bench's model cases, one `MODEL CORNER RANGE ...` line each.
+    variable model_cases {{tt high} {tt low} {slow high} {slow low} {fast high} {fast low}}
+    variable default_table [file join tests cases logic model_amp.txt]
 }
 
 # Parse the self-checking bench's log; returns a dict {failures N checks M}.
@@ -39,7 +45,40 @@ proc logicrun::parse_bench {text} {
     if {$checks < $min_bench_checks} {
         error "bench log: only $checks checks ran (at least $min_bench_checks expected)"
     }
+    parse_model $text [expr {$n_pass == 1}]
     return [dict create failures $failures checks $checks]
+}
+
+# Check the bench log's model cases: each corner and range once, well-formed; a PASS with an amplitude outside
+# its window is a contradiction. Returns the cases as {CORNER RANGE CODE ...}.
+proc logicrun::parse_model {text passed} {
+    variable model_cases
+    set re {^MODEL (\S+) (\S+) code=(\d+) amplitude_v=(-?[0-9.]+) threshold_v=([0-9.]+) window_v=([0-9.]+)\.\.([0-9.]+)$}
+    set n_any [regexp -all -line {^MODEL } $text]
+    set seen [dict create]
+    set out {}
+    foreach {line corner range code amp thr lo hi} [regexp -all -inline -line $re $text] {
+        set key [list $corner $range]
+        if {$key ni $model_cases} {
+            error "bench log: model case `$corner $range` is not one of [join $model_cases {, }]"
+        }
+        if {[dict exists $seen $key]} {
+            error "bench log: model case `$corner $range` twice"
+        }
+        foreach v [list $amp $thr $lo $hi] {
+            if {![string is double -strict $v]} { error "bench log: `$line`: '$v' is not a number" }
+        }
+        dict set seen $key 1
+        if {$passed && ($amp < $lo || $amp > $hi)} {
+            error "bench log: says PASS but model case `$corner $range` ends at $amp V, outside $lo..$hi V"
+        }
+        lappend out $corner $range $code
+    }
+    if {$n_any != [dict size $seen] || [dict size $seen] != [llength $model_cases]} {
+        error "bench log: expected one well-formed MODEL line for each of [join $model_cases {, }],\
+               found $n_any MODEL lines ([dict size $seen] well-formed)"
+    }
+    return $out
 }
 
 # Parse the reset test's log; returns a dict {unknown_outputs N failures F checks M}.
@@ -90,10 +129,9 @@ proc logicrun::run_to_log {log args} {
     return $text
 }
 
-# Compile and run one bench on the RTL; returns its log text.
-proc logicrun::run_bench {dir root name} {
+# Compile one bench with the RTL; returns the image's path.
+proc logicrun::compile {dir root name} {
     set iverilog [need iverilog]
-    set vvp [need vvp]
     set image [file join $dir $name.vvp]
     file delete $image
     run_to_log [file join $dir $name.compile.log] $iverilog -g2012 -o $image \
@@ -101,22 +139,44 @@ proc logicrun::run_bench {dir root name} {
     if {![file exists $image]} {
         error "iverilog wrote no $image"
     }
-    return [run_to_log [file join $dir $name.log] $vvp -n $image]
+    return $image
 }
 
-proc logicrun::main {root} {
+# Run a compiled bench with its plusargs, its log to LOG; returns the log text.
+proc logicrun::simulate {image log args} {
+    set vvp [need vvp]
+    return [run_to_log $log $vvp -n $image {*}$args]
+}
+
+# Compile and run one bench on the RTL; returns its log text.
+proc logicrun::run_bench {dir root name args} {
+    set image [compile $dir $root $name]
+    return [simulate $image [file join $dir $name.log] {*}$args]
+}
+
+proc logicrun::main {root argv} {
+    variable default_table
+    if {[llength $argv] > 1} {
+        error "usage: tclsh tests/logic/run.tcl ?TABLE?"
+    }
+    set table [expr {[llength $argv] ? [lindex $argv 0] : [file join $root $default_table]}]
+    if {![file isfile $table]} {
+        error "no model table $table (make model-table writes it from the model bench's runs)"
+    }
+    set table [file normalize $table]
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
         set dir $::env(SIGNOFF_DIR)
     } else {
         set dir [file join $root build logic]
     }
     file mkdir $dir
-    set bench [parse_bench [run_bench $dir $root tb_timbrel_cal]]
+    set bench [parse_bench [run_bench $dir $root tb_timbrel_cal +model_table=$table]]
     set reset [parse_reset [run_bench $dir $root tb_reset]]
+    puts "bench: model table $table"
     foreach {label log} [list bench tb_timbrel_cal reset tb_reset] {
         set fh [open [file join $dir $log.log] r]
         foreach line [split [read $fh] \n] {
-            if {[regexp {^(FAIL |BENCH |RESET )} $line]} {
+            if {[regexp {^(FAIL |BENCH |RESET |MODEL )} $line]} {
                 puts "$label: $line"
             }
         }
@@ -128,7 +188,7 @@ proc logicrun::main {root} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    if {[catch {logicrun::main $root} msg]} {
+    if {[catch {logicrun::main $root $::argv} msg]} {
         puts stderr "tests/logic/run.tcl: $msg"
         exit 1
     }

@@ -17,8 +17,18 @@
 // Cases: every final code 0..31 (and the below-every-code threshold), RANGE and CAP changes mid-search and after
 // DONE, EN-low pulses between clock edges (mid-search and after DONE), an EN-low pulse while CLK is stopped after
 // DONE, and an enable after CLK was stopped with the flops in a stale state (EN synchronisers at 1,1, DONE 1).
-// Prints each failure (first ten) with its time, what was expected and what was seen, then
-// `BENCH PASS checks=N` or `BENCH FAIL failures=N checks=M`.
+//
+// Model cases: the model's amplitude against code and its threshold at each corner (tt, slow, fast) and range
+// (high, low), from the table named by +model_table=PATH (scripts/model_table.tcl's format). The comparator reads
+// the table instead of the line above (same edges, same settling). Each case holds EN low, raises it and checks the
+// search as above against the result of a successive approximation on the table (trial bit dropped when the
+// trial's amplitude is above the threshold), then that the amplitude at the result lies within the
+// specification's window (0.72-0.88 V high, 0.44-0.56 V low). Prints `MODEL CORNER RANGE code=N amplitude_v=A threshold_v=T
+// window_v=LO..HI` for each. A missing or garbled table prints a FAIL line naming its line and stops the run
+// ($fatal, non-zero exit).
+//
+// Prints each failure (first ten, and every one in the model cases) with its time, what was expected and what was
+// seen, then `BENCH PASS checks=N` or `BENCH FAIL failures=N checks=M`.
 
 `timescale 1ns / 1ps
 
@@ -29,6 +39,8 @@ module tb_timbrel_cal;
   localparam real ALSB_MV     = 25.0;   // model amplitude step per code
   localparam real T_SETTLE_NS = 240.0;  // envelope settled this long after the code moved
   localparam real T_DECIDE_NS = 3.0;    // comparator decision after CLK's falling edge
+  localparam integer N_CASE   = 6;      // model cases: corner x range, case = 2 * corner + range
+  localparam real V_MAX       = 5.0;    // volts: a table figure above this is one in mV
 
   // ---- clock: a rising edge on a 50 ns grid; stops low -------------------------------------------
   logic clk = 1'b0;
@@ -61,9 +73,176 @@ module tb_timbrel_cal;
 
   always @(code or posedge en) t_moved = $realtime;
 
+  // ---- the model's amplitude against code (+model_table=PATH) -------------------------------------
+  real    tab_thr[0:N_CASE-1];        // threshold, V
+  real    tab_amp[0:N_CASE*32-1];     // amplitude at case * 32 + code, V
+  bit     tab_thr_set[0:N_CASE-1];
+  bit     tab_amp_set[0:N_CASE*32-1];
+  string  tab_path;
+  bit     use_table = 1'b0;           // the comparator reads case tab_case of the table
+  integer tab_case = 0;
+
+  function automatic string corner_of(input integer cs);
+    case (cs / 2)
+      0: return "tt";
+      1: return "slow";
+      default: return "fast";
+    endcase
+  endfunction
+
+  function automatic string range_of(input integer cs);
+    return (cs % 2 == 0) ? "high" : "low";
+  endfunction
+
+  // Window of the amplitude after calibration: the specification's amp_high and amp_low rows.
+  function automatic real win_lo(input integer cs);
+    return (cs % 2 == 0) ? 0.72 : 0.44;
+  endfunction
+
+  function automatic real win_hi(input integer cs);
+    return (cs % 2 == 0) ? 0.88 : 0.56;
+  endfunction
+
+  // Case of a corner and range name, -1 if either is unknown.
+  function automatic integer case_of(input string corner, input string range);
+    integer cs;
+    for (cs = 0; cs < N_CASE; cs++)
+      if (corner == corner_of(cs) && range == range_of(cs)) return cs;
+    return -1;
+  endfunction
+
+  function automatic bit is_digit(input byte c);
+    return c >= "0" && c <= "9";
+  endfunction
+
+  // A decimal number: [+-] digits [. digits] [e [+-] digits], at least one mantissa digit, nothing after it.
+  function automatic bit is_number(input string w);
+    integer i, nd;
+    i  = 0;
+    nd = 0;
+    if (i < w.len() && (w[i] == "+" || w[i] == "-")) i++;
+    while (i < w.len() && is_digit(w[i])) begin
+      i++;
+      nd++;
+    end
+    if (i < w.len() && w[i] == ".") begin
+      i++;
+      while (i < w.len() && is_digit(w[i])) begin
+        i++;
+        nd++;
+      end
+    end
+    if (nd == 0) return 0;
+    if (i < w.len() && (w[i] == "e" || w[i] == "E")) begin
+      i++;
+      if (i < w.len() && (w[i] == "+" || w[i] == "-")) i++;
+      nd = 0;
+      while (i < w.len() && is_digit(w[i])) begin
+        i++;
+        nd++;
+      end
+      if (nd == 0) return 0;
+    end
+    return i == w.len();
+  endfunction
+
+  // A tail code 0..31 written in decimal.
+  function automatic integer code_of(input string w);
+    integer i, v;
+    if (w.len() < 1 || w.len() > 2) return -1;
+    v = 0;
+    for (i = 0; i < w.len(); i++) begin
+      if (!is_digit(w[i])) return -1;
+      v = 10 * v + (w[i] - "0");
+    end
+    return v <= 31 ? v : -1;
+  endfunction
+
+  task automatic table_error(input string where, input string expected, input string got);
+    $display("FAIL t=%0.1f ns [model table] %s: expected %s, got %s", $realtime, where, expected, got);
+    $fatal(1, "model table unusable");
+  endtask
+
+  // Read the table into tab_thr and tab_amp; stops the run on a missing file, an unparsed line, a figure that is
+  // not a number of volts, a repeated line, or a corner, range or code without its figure.
+  task automatic read_table();
+    integer fd, r, n, lineno, cs, c, i;
+    string  line, w0, w1, w2, w3, w4, w5, where, got;
+    real    v;
+    if (!$value$plusargs("model_table=%s", tab_path))
+      table_error("plusarg", "+model_table=PATH", "none");
+    fd = $fopen(tab_path, "r");
+    if (fd == 0) table_error(tab_path, "a readable table", "no such file");
+    for (i = 0; i < N_CASE; i++) tab_thr_set[i] = 1'b0;
+    for (i = 0; i < N_CASE * 32; i++) tab_amp_set[i] = 1'b0;
+    lineno = 0;
+    while (!$feof(fd)) begin
+      r = $fgets(line, fd);
+      if (r == 0) break;
+      lineno++;
+      where = $sformatf("%s:%0d", tab_path, lineno);
+      w0 = "";
+      n = $sscanf(line, "%s %s %s %s %s %s", w0, w1, w2, w3, w4, w5);
+      if (n <= 0 || w0[0] == "#") continue;
+      got = line;
+      while (got.len() > 0 && (got[got.len()-1] == "\n" || got[got.len()-1] == "\r"))
+        got = got.substr(0, got.len() - 2);
+      got = {"'", got, "'"};
+      if (w0 == "thr" && n == 4) begin
+        cs = case_of(w1, w2);
+        if (cs < 0) table_error(where, "corner tt|slow|fast and range high|low", got);
+        if (!is_number(w3)) table_error(where, "a threshold in volts", got);
+        void'($sscanf(w3, "%f", v));
+        if (!(v > 0.0 && v <= V_MAX)) table_error(where, $sformatf("a threshold in (0, %0.1f] V", V_MAX), got);
+        if (tab_thr_set[cs]) table_error(where, "one threshold for each corner and range", got);
+        tab_thr[cs]     = v;
+        tab_thr_set[cs] = 1'b1;
+      end else if (w0 == "amp" && n == 5) begin
+        cs = case_of(w1, w2);
+        if (cs < 0) table_error(where, "corner tt|slow|fast and range high|low", got);
+        c = code_of(w3);
+        if (c < 0) table_error(where, "a code 0..31", got);
+        if (!is_number(w4)) table_error(where, "an amplitude in volts", got);
+        void'($sscanf(w4, "%f", v));
+        if (!(v >= 0.0 && v <= V_MAX)) table_error(where, $sformatf("an amplitude in [0, %0.1f] V", V_MAX), got);
+        if (tab_amp_set[cs * 32 + c]) table_error(where, "one amplitude for each corner, range and code", got);
+        tab_amp[cs * 32 + c]     = v;
+        tab_amp_set[cs * 32 + c] = 1'b1;
+      end else begin
+        table_error(where, "`thr CORNER RANGE V` or `amp CORNER RANGE CODE V`", got);
+      end
+    end
+    $fclose(fd);
+    for (cs = 0; cs < N_CASE; cs++) begin
+      if (!tab_thr_set[cs])
+        table_error(tab_path, $sformatf("a threshold for %s %s", corner_of(cs), range_of(cs)), "none");
+      for (c = 0; c < 32; c++)
+        if (!tab_amp_set[cs * 32 + c])
+          table_error(tab_path, $sformatf("an amplitude for %s %s code %0d", corner_of(cs), range_of(cs), c), "none");
+    end
+  endtask
+
+  // Result of a successive approximation on case cs of the table: MSB first, the trial bit is kept when the
+  // trial's amplitude is not above the threshold.
+  function automatic integer sar_result(input integer cs);
+    integer b, r, t;
+    r = 0;
+    for (b = 4; b >= 0; b--) begin
+      t = r | (1 << b);
+      if (!(tab_amp[cs * 32 + t] > tab_thr[cs])) r = t;
+    end
+    return r;
+  endfunction
+
+  // CMP = 1: the amplitude at code c is above the threshold (table case, or the line AMP0_MV + ALSB_MV * code).
+  function automatic bit above(input logic [4:0] c);
+    if (use_table) return tab_amp[tab_case * 32 + c] > tab_thr[tab_case];
+    return amp_mv(c) > thr_mv;
+  endfunction
+
   always @(negedge clk) begin : comparator
     logic decision;
-    decision = en && (amp_mv(code) > thr_mv);
+    decision = en && above(code);
     if (en && ($realtime - t_moved < T_SETTLE_NS)) decision = ~decision;  // unsettled envelope
     cmp <= #(T_DECIDE_NS) decision;
   end
@@ -72,12 +251,13 @@ module tb_timbrel_cal;
   integer n_checks = 0;
   integer n_fail = 0;
   string  scen = "start";
+  bit     print_all = 1'b0;  // print every failure (model cases), not only the first ten
 
   task automatic check(input bit ok, input string what, input string expected, input string got);
     n_checks++;
     if (!ok) begin
       n_fail++;
-      if (n_fail <= 10)
+      if (n_fail <= 10 || print_all)
         $display("FAIL t=%0.1f ns [%s] %s: expected %s, got %s", $realtime, scen, what, expected, got);
     end
   endtask
@@ -181,11 +361,41 @@ module tb_timbrel_cal;
     return a > b ? a : b;
   endfunction
 
+  // Model case cs: EN low for three cycles with the case's range, EN up between edges, the search on the table,
+  // then the amplitude at the result against the window.
+  task automatic model_case(input integer cs);
+    integer exp_code;
+    real    a, t_start;
+    bit     known;
+    scen     = $sformatf("model %s %s", corner_of(cs), range_of(cs));
+    exp_code = sar_result(cs);
+    after_edge(35.0);
+    en        = 1'b0;
+    use_table = 1'b1;
+    tab_case  = cs;
+    range_i   = (cs % 2 == 0);  // RANGE 1: high
+    cap_i     = cs[2:0];
+    repeat (3) @(posedge clk);
+    #(12.0 + 13 * cs);
+    check_rest("EN low before the search");
+    en = 1'b1;
+    t_start = $realtime;
+    run_search(exp_code, t_start);
+    known = (^code !== 1'bx);
+    a = known ? tab_amp[cs * 32 + code] : -1.0;
+    check(known && a >= win_lo(cs) && a <= win_hi(cs), "amplitude at the result inside the window",
+          $sformatf("%0.3f..%0.3f V", win_lo(cs), win_hi(cs)), $sformatf("%0.4f V at %s", a, outs()));
+    $display("MODEL %s %s code=%0d amplitude_v=%0.4f threshold_v=%0.4f window_v=%0.3f..%0.3f", corner_of(cs),
+             range_of(cs), code, a, tab_thr[cs], win_lo(cs), win_hi(cs));
+    hold_after(2);
+  endtask
+
   // ---- cases ---------------------------------------------------------------------------------------
   integer k, k2, i;
   real    t0;
 
   initial begin
+    read_table();
     range_i = 1'b1;
     cap_i   = 3'd3;
     cmp     = 1'b0;
@@ -350,6 +560,12 @@ module tb_timbrel_cal;
     t0 = $realtime;
     run_search(30, t0);
     hold_after(3);
+
+    // The model's amplitude against code at each corner and range.
+    print_all = 1'b1;
+    for (i = 0; i < N_CASE; i++) model_case(i);
+    after_edge(40.0);
+    en = 1'b0;
 
     if (n_fail == 0) $display("BENCH PASS checks=%0d", n_checks);
     else $display("BENCH FAIL failures=%0d checks=%0d", n_fail, n_checks);

@@ -370,3 +370,54 @@
 - Open: the cause of the collapse, which the repeat does not remove (signoff still fails those runs); cal_low's
   samples 4 to 7; run B at 1e-4 takes about 2.5 x its time at 1e-3, so a repeated cal run comes near the bench's 60
   minutes when the machine is shared.
+
+## timbrel, cal benches: gear at 10 ps damped the tank (amplitude -1.9 %, frequency -0.6 %)
+- Bench: run C of cal_high at fast/1.08 V/85 C with bcs passives (the crossing's deck from `make crossings`), the same
+  deck at other integration settings, amplitude and frequency over the last 100 ns: gear at 5 ps 0.8304 V,
+  2.4776 GHz; gear at 10 ps (the benches' setting) 0.8144 V, 2.4620 GHz; gear at 20 ps 0.7096 V, 2.4036 GHz;
+  trapezoidal at 10 ps 0.8322 V, 2.4775 GHz; at 14 ps 0.8313 V, 2.4727 GHz; at 20 ps 0.8296 V, 2.4625 GHz.
+- Cause: the second-order gear formula adds a loss of about C w (w h)^3 / 4 to each reactance, 2 % of the tank's
+  conductance at 10 ps and 16 % at 20 ps; the trapezoidal rule adds none and errs in frequency only, by about
+  -(w h)^2 / 12.
+- Fix: the whole-circuit transients integrate by the trapezoidal rule with the step held to 14 ps
+  (scripts/caldeck.tcl). Run: the crossings' run B decks of both ranges at four crossings (below).
+
+## timbrel, cal benches over their budget: ngspice ran run B at trtol 1
+- Bench: run B of cal_high at fast/1.08 V/85 C, 200 ns: 24 402 steps for 200 ns at a 10 ps limit, 19 % of the tries
+  rejected, 141 s; the log says "Reducing trtol to 1 for xspice 'A' devices".
+- Cause: ngspice lowers the truncation-error tolerance from 7 to 1 when a deck holds XSPICE devices (the logic's
+  bridges and d_cosim), so run B took its steps at a seventh of run A's tolerance.
+- Fix: `set xtrtol=7` before each transient (scripts/caldeck.tcl), with the trapezoidal rule at 14 ps: run B of
+  cal_high at that crossing 575 s in place of 1 507 s, code 5 as before, amplitude 0.832 V (0.819 V with gear's loss).
+
+## timbrel, run B at trtol 7: the step control collapsed at a buffered control line
+- Bench: run B at fast/1.08 V/85 C with trtol 7: "Timestep too small" at 500 ns (gear, 10 ps) and at 1.052 us
+  (trapezoidal, 20 ps), both naming RNGB, the range buffer's inverted output; the trapezoidal rule at 14 ps ran through.
+- Cause: not proven. The 22 buffered control lines (ENL/ENB, RANGEL/RNGB, CAPLk/BkB, CLKL/CLKB, Dk/DkB) ran from
+  the buffers to their blocks with no wire of their own in the top netlist, so each was a dbuf output with only gate
+  load, as the pins were before their 100 fF line (note above).
+- Fix: each carries its estimated wire, 30 fF (about 150 um of minimum-width Metal2/3), in spice/timbrel.spice. Run:
+  run B at trapezoidal 14 ps, trtol 7 of cal_high at fast/1.08 V/85 C and ss/1.08 V/-40 C with bcs passives, and of
+  cal_low at fast/1.08 V/85 C and ss/1.32 V/-40 C: all four ran through (527-620 s), codes 5, 5, 10 and 14,
+  amplitudes 0.832, 0.822, 0.518 and 0.520 V.
+
+## model bench, the model's calibration: d_cosim could not step back at a code step
+- Bench: the model's search deck (tank, timbrel_gm, timbrel_thr, the logic through d_cosim), trapezoidal at 4 ps:
+  "Timestep too small" at 1.0506 us, 0.4 ns after the clock edge at which the code moves, with d_cosim's message
+  "XSPICE time is behind vtime"; at 2 ps it stopped at 500 ns.
+- Cause: the co-simulated logic runs forward only; when ngspice rejects a step after the logic has moved to its
+  end, the two disagree on the time and the step shrinks to nothing. The model cell's current changes within a few
+  ps at a code step, and the trapezoidal rule's error estimate rejects that step.
+- Fix: the model decks integrate by gear at 4 ps (a loss of 0.07 % of the tank's conductance by the estimate
+  above); the same deck ran through at 4 ps. Run: benches/model.tcl's model decks.
+
+## bench procedures: an ngspice "Error:" line was never read as an error
+- Bench: the model bench's first trial printed an empty figure after ngspice logged "Error: &it: no such variable."
+  and the deck run was not failed by run_deck.
+- Cause: ngspice_error's pattern ended in `\b`, which in a Tcl regular expression is a backspace, not a word
+  boundary, so "Error:" lines matched only through the other alternatives.
+- Fix: `\y` (scripts/bench.tcl) and a test of an "Error:" line (tests/bench.test). The deck logs of `make crossings`
+  and of the clean-clone CI run at 10f4465 hold no such line, so none of their figures passed over one.
+- The model's start-up deck (the same cell at a static code, no logic, so ngspice kept trtol 7) stopped with
+  "Timestep too small" at 50 ns, the clock source's first edge, at tt, slow and fast; at trtol 1, or without the
+  clock's edges, it ran through. The model decks now run at trtol 1 (scripts/modeldeck.tcl).
