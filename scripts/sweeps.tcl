@@ -5,7 +5,7 @@
 #                                          [-runs DIR] [-out FILE] [-png FILE]
 #   (no mode)   run every draw, write RUNS/results.txt, then the record; report: the record from RUNS/results.txt
 #   -n N        draws a corner and range (default 500)
-#   -j J        ngspice runs at a time, one thread each (default 3, at most 3)
+#   -j J        ngspice runs at a time, one thread each (default 3, at most the machine's cores)
 #   -seed S     seed of Tcl's rand() for the draws (default 2440)
 #   -models DIR DIR/CORNER/model_params.dat from benches/model.tcl (default build/signoff/timbrel.sim.model/spec/model)
 #   -offset DIR DIR/tt_sample_K/run.log, K = 1..30, of `signoff sim signoff/timbrel.toml offset --corner tt
@@ -211,6 +211,21 @@ proc sweeps::histogram {values x0 w} {
 
 # ---- one draw: the model's calibration with offset vos, then its start-up at the calibrated code ----------------
 
+# Why a deck in the draw's folder failed, from run_deck's message and the run's two streams: a collapse of the
+# transient's step control first (the measures that fail after it come of it), then DONE's absence, else the message.
+proc sweeps::deck_failure {name msg} {
+    set text ""
+    foreach ext {log err} {
+        set f [file join $::dir $name.$ext]
+        if {[file readable $f]} { append text [slurp $f] \n }
+    }
+    if {[regexp -line {^.*Timestep too small.*$} $text line]} {
+        return "step control collapsed: [string trim $line] ($name.log, $name.err)"
+    }
+    if {[regexp -line {^.*meas tran tdone .*failed!.*$} $text]} { return "no DONE within $::tstop_search s ($name.log, $name.err)" }
+    return $msg
+}
+
 # Result of one draw in rundir: {ok code amp t90 final} or {fail reason}. Waveforms of a passing draw are deleted.
 proc sweeps::draw_run {pfile range k vos rundir} {
     variable amp_dead
@@ -223,8 +238,7 @@ proc sweeps::draw_run {pfile range k vos rundir} {
     set vlogic [dict get $p vlogic]
     set title "draw $k, $range range, vos [format %+.4f [expr {$vos * 1e3}]] mV"
     if {[catch {run_deck search [model_search_deck "calibration, $title" $p $vos search.dat]} log]} {
-        if {[regexp {tdone} $log]} { return [list fail "no DONE within $::tstop_search s ($log)"] }
-        return [list fail "calibration run: $log"]
+        return [list fail "calibration run: [deck_failure search $log]"]
     }
     if {[catch {search_result $log $vlogic} cd]} { return [list fail "calibration run: $cd"] }
     lassign $cd code tdone
@@ -236,7 +250,7 @@ proc sweeps::draw_run {pfile range k vos rundir} {
     unset w
     if {$amp < $amp_dead} { return [list fail "calibration run, no oscillation after DONE: envelope $amp V"] }
     if {[catch {run_deck start [model_start_deck "start-up at code $code, $title" $p $code start.dat]} log]} {
-        return [list fail "start-up run at code $code: $log"]
+        return [list fail "start-up run at code $code: [deck_failure start $log]"]
     }
     if {[catch {
         set w [meas::read_wrdata [file join $rundir start.dat]]
@@ -495,7 +509,8 @@ proc sweeps::options {argv} {
         set v [dict get $o $k]
         if {![string is integer -strict $v] || $v < 1} { fail "$k '$v' is not a positive integer" }
     }
-    if {[dict get $o -j] > 3} { fail "-j [dict get $o -j]: at most 3 runs at a time on this machine's share" }
+    set ncores [exec nproc]
+    if {[dict get $o -j] > $ncores} { fail "-j [dict get $o -j]: more runs at a time than the machine's $ncores cores" }
     if {![string is list [dict get $o -corners]] || [llength [dict get $o -corners]] == 0} { fail "-corners: no corner" }
     foreach c [dict get $o -corners] { if {$c ni {tt slow fast}} { fail "corner '$c' is not tt, slow or fast" } }
     return $o

@@ -217,8 +217,8 @@ test worker-no-params {a draw whose parameter file is missing ends as a failed d
 test main-bad-n {-n 0 fails} -body { sweeps::options {-n 0} } -returnCodes error -result {sweeps: -n '0' is not a positive integer}
 test main-bad-option {an unknown option fails} -body { sweeps::options {-seeds 3} } -returnCodes error \
     -result {sweeps: unknown option '-seeds'}
-test main-too-many-jobs {more than 3 runs at a time fails} -body { sweeps::options {-j 8} } -returnCodes error \
-    -result {sweeps: -j 8: at most 3 runs at a time on this machine's share}
+test main-too-many-jobs {more runs at a time than cores fails} -body { sweeps::options {-j 100000} } -returnCodes error \
+    -match glob -result {sweeps: -j 100000: more runs at a time than the machine's * cores}
 test main-bad-corner {a corner that is not tt, slow or fast fails} -body { sweeps::options {-corners {tt nokit}} } \
     -returnCodes error -result {sweeps: corner 'nokit' is not tt, slow or fast}
 
@@ -262,5 +262,24 @@ test report-text {the record: first line names generator, runs, seed, N, sigma a
         [expr {"- draw 1, vos +1.200 mV: code 9, 160.00 ns" in $md}] \
         [string match "*from the model*timbrel_gm*timbrel_thr*d_cosim*" [join $md]]
 } -result {1 1 1 1 1 1}
+
+# ---- why a deck failed ----------------------------------------------------------------------------------------
+
+test deck-collapse {a step-control collapse on the error stream names the failure, not the measures after it} -body {
+    set ::dir [file join $cases deck_collapse]
+    sweeps::deck_failure search "search: ngspice: meas tran c0 find v(code0) at=1.959000e-06 failed!"
+} -match glob -result {step control collapsed: doAnalyses: TRAN:  Timestep too small; time = 1.9002e-06*(search.log, search.err)}
+test deck-nodone {a failed DONE measure without a collapse is no DONE} -body {
+    set ::dir [file join $cases deck_nodone]
+    sweeps::deck_failure search "search: ngspice: failed"
+} -match glob -result {no DONE within * s (search.log, search.err)}
+test deck-other {anything else keeps run_deck's message} -body {
+    set ::dir [file join $cases deck_other]
+    sweeps::deck_failure search "search: ngspice: Error on line 12 :"
+} -result {search: ngspice: Error on line 12 :}
+test deck-no-files {no log at all keeps the message} -body {
+    set ::dir [file join $cases nofolder]
+    sweeps::deck_failure search "m"
+} -result m
 
 cleanupTests
