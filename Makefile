@@ -91,6 +91,14 @@ model-table:
 	tclsh scripts/model_table.tcl tt=$(MODEL_RUNS)/tt slow=$(MODEL_RUNS)/slow fast=$(MODEL_RUNS)/fast \
 	    tests/cases/logic/model_amp.txt
 
+# ---- the model's calibration and start-up over 500 offset draws a corner and range (doc/sweeps.md) -----------------
+# The offsets' sigma from the offset bench's 30 seeds at tt, the parameters from the model bench at each corner.
+.PHONY: sweeps
+sweeps: all
+	signoff sim signoff/timbrel.toml offset --corner tt --samples 30 -j $(NCORES)
+	signoff sim signoff/timbrel.toml model -j 3
+	tclsh scripts/sweeps.tcl -n 500 -j $(NCORES)
+
 # ---- the datasheet from the last sign-off run of signoff/timbrel.toml: doc/datasheet.md and its two plots ----------
 DATASHEET_RUN ?= $(error set DATASHEET_RUN to the run's name, e.g. DATASHEET_RUN="[CI] .ci/run on a clean clone of COMMIT (DATE)")
 .PHONY: datasheet

@@ -421,3 +421,14 @@
 - The model's start-up deck (the same cell at a static code, no logic, so ngspice kept trtol 7) stopped with
   "Timestep too small" at 50 ns, the clock source's first edge, at tt, slow and fast; at trtol 1, or without the
   clock's edges, it ran through. The model decks now run at trtol 1 (scripts/modeldeck.tcl).
+
+## model sweeps: about 4 % of the model's calibrations stopped at a clock edge
+- Bench: `make sweeps` (scripts/sweeps.tcl), the model's search deck with an offset drawn for each run: in the
+  first 240 draws of tt, high range, 9 stopped with "Timestep too small" (at 0.9502, 1.2 or 1.9002 us, clock
+  edges), each after d_cosim's "XSPICE time is behind vtime"; runs that passed print no such message.
+- Cause: as in the model bench's trial above, the co-simulated logic cannot step back when ngspice rejects a step
+  after it has run forward; with gear at 4 ps this is rare, not absent, and which draws meet it depends on the
+  timing of the decisions, so on the offset.
+- Fix: none in the deck. The sweep records each such draw as a failure with its reason (doc/sweeps.md) and does not
+  repeat it. The model bench's decks run with no offset and are the same at every run of a corner; none of them
+  stopped in `make model-runs` or CI.
