@@ -154,7 +154,7 @@ foreach range_name {high low} {
         "echo \"yoff \$&yr \$&yi\"" "alterparam en0 = 1" "reset"]
     for {set c 0} {$c < 32} {incr c} {
         for {set b 0} {$b < 5} {incr b} { lappend ctl "alter vcode$b dc = [expr {(($c >> $b) & 1) ? $vddd : 0}]" }
-        lappend ctl "op" "let it = -i(v.xtank.vct)" "echo \"itail$c \$&it\"" "ac lin 1 $f0 $f0" \
+        lappend ctl "op" "let it = i(v.xtank.vct)" "echo \"itail$c \$&it\"" "ac lin 1 $f0 $f0" \
             "let y = 1 / (v(lp) - v(ln))" "let yr = real(y)" "let yi = imag(y)" "echo \"ycode$c \$&yr \$&yi\""
     }
     set deck [join [list [common "model bench: small signal, $range_name range, CAP $cap" "" 0] [static_cap $cap] \
