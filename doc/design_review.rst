@@ -101,8 +101,10 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - minor
      - a CPU-minute budget a bench, measured and recorded; the offset deck measures the comparator by a DC search;
        faults aimed at short benches
-     - bench times and CI's wall time in the README [CI]
-     - partly: the cal benches are over their 8 CPU-minute budget (README, Run time)
+     - bench times and CI's wall time in the README [CI]; the transients' integration checked against a finer run
+       (doc/failures.md)
+     - partly: run B now takes 7-9 minutes, not 19-25, but a cal bench takes about 14 minutes against 8 and the model
+       bench about 19 against 12, and CI took more than 30 minutes (README, Run time)
    * - R12
      - The ODE row flips with a narrow reading of "core power"
      - major
