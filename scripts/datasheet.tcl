@@ -602,7 +602,8 @@ proc datasheet::compose {folder run} {
     }
     lappend md "" "!\[High-range calibration at typical: envelope and tail code\](cal_high_tt.png)" ""
     lappend md "*Envelope (cycle peaks of LP $minus LN) and tail code during the high-range search at tt, extracted\
-        core: made by `make cal` (signoff sim cal_high --corner tt), a run of its own, not $run.*"
+        core: drawn by scripts/plot_cal.tcl from a cal_high run at tt (`make cal`, or a sign-off run's envelope.dat);\
+        its title names the run.*"
 
     # ---- per range ---------------------------------------------------------------------------------------------
     set lines {
