@@ -5,11 +5,12 @@ on an off-core 2 nH tank, with a 3-bit cap bank for coarse frequency. A start-up
 replica-cancelled peak detector and a clocked comparator) sets the tail current so that the differential peak
 amplitude is 0.8 V (RANGE = 1) or 0.5 V (RANGE = 0), within 7 mW at typical.
 
-**State: transistor level over corners, core drawn.** Every analog block is transistors on the kit and the search
-logic runs in the whole-circuit transient. The core (pair, Cc, Rb, Ctail, gate bias, tail DAC) is drawn, passes DRC
-and LVS, and its extracted netlist (capacitance only) stands in the calibration benches. Every row of the
-specification that is built is met at tt, slow and fast and at the four crossings; the behavioural model is not
-built, so its two rows stand in `signoff/pending` and the whole IP's verdict is SIGNOFF OPEN.
+**State: transistor level over corners, core drawn, behavioural model built.** Every analog block is transistors on
+the kit and the search logic runs in the whole-circuit transient. The core (pair, Cc, Rb, Ctail, gate bias, tail DAC)
+is drawn, passes DRC and LVS, and its extracted netlist (capacitance only) stands in the calibration benches. The
+behavioural model (a tanh negative-resistance cell and a threshold cell, Verilog-A through OpenVAF) takes its
+parameters from the extracted core at each corner and calibrates within 4.1 % of the transistors. Every row of
+the specification is met at tt, slow and fast; `signoff/pending` is empty.
 
 ```
                           VDD (centre tap)                      VREF --rppd string--+-- taps: detector, tailref
@@ -38,58 +39,62 @@ Verilator build in d_cosim; **schematic** - every block a schematic. The cal ben
 tail reference and logic rows) and `core_fullscale` simulate the extracted core; the offset deck and `tailref` hold
 no part of the core and are schematic.
 
-Runs: **[CI]** `.ci/run` on a clean clone of commit 10f4465 (2026-12-25; `make test`, i.e. the Tcl tests and
+Runs: **[CI]** `.ci/run` on a clean clone of commit a2a9741 (2026-12-25; `make test`, i.e. the Tcl tests and
 `signoff run` on signoff/timbrel.toml, signoff/core.toml and signoff/crossings.toml, at tt, slow and fast, 30
-offset seeds at tt; 1 717 s of wall time); **[X]** `make crossings` (doc/crossings.md); **[MC]** `make mc`
-(doc/mc.md). `signoff/pending` lists what is not built.
+offset seeds at tt; 4 659 s of wall time beside the model sweeps and, for its first 25 minutes, the last fault
+run of the 3edcb1f run below; see Run time); a run of the same commands on a
+clean clone of 3edcb1f (the same benches and circuit) gave the same values.csv, figure for figure; **[X]** `make
+crossings` (doc/crossings.md); **[MC]** `make mc` (doc/mc.md); **[SW]** `make sweeps` (doc/sweeps.md).
+`signoff/pending` is empty.
 
 | row | limit | tt | slow | fast | source | run | state |
 |---|---|---|---|---|---|---|---|
-| `function_tt` | 0.72–0.88 V (tt only) | 0.841 | — | — | extracted | [CI] | met |
-| `fullscale_high` | ≤ 27 LSB | 7 | 9 | 6 | extracted | [CI] | met |
+| `function_tt` | 0.72–0.88 V (tt only) | 0.812 | — | — | extracted | [CI] | met |
+| `fullscale_high` | ≤ 27 LSB | 6 | 10 | 5 | extracted | [CI] | met |
 | `fullscale_low` | ≤ 27 LSB | 13 | 15 | 10 | extracted | [CI] | met |
-| `amp_high` | 0.72–0.88 V | 0.841 | 0.830 | 0.859 | extracted | [CI] | met |
-| `amp_low` | 0.44–0.56 V | 0.513 | 0.510 | 0.514 | extracted | [CI] | met |
+| `amp_high` | 0.72–0.88 V | 0.812 | 0.827 | 0.828 | extracted | [CI] | met |
+| `amp_low` | 0.44–0.56 V | 0.527 | 0.523 | 0.528 | extracted | [CI] | met |
 | `offset_high` | σ ≤ 5 mV (30 seeds, tt) | 3.75 | — | — | schematic | [CI] | met |
 | `offset_low` | σ ≤ 5 mV (30 seeds, tt) | 4.58 | — | — | schematic | [CI] | met |
-| `startup_high` | ≤ 150 ns | 19.3 | 24.5 | 16.2 | extracted | [CI] | met |
-| `startup_low` | ≤ 150 ns | 18.7 | 30.2 | 17.7 | extracted | [CI] | met |
-| `freq_high` | ≤ 2 % | 0.19 | 0.57 | 0.21 | extracted | [CI] | met |
-| `freq_low` | ≤ 2 % | 0.92 | 0.08 | 0.95 | extracted | [CI] | met |
-| `power_high` | ≤ 7 mW (tt only) | 5.23 | (4.36) | (6.19) | extracted | [CI] | met |
-| `stress_hv_high` | ≤ 3.3 V | 1.796 | 1.641 | 1.948 | extracted | [CI] | met |
-| `stress_hv_low` | ≤ 3.3 V | 1.550 | 1.384 | 1.758 | extracted | [CI] | met |
-| `stress_lv_high` | ≤ 1.32 V | 1.171 | 1.080 | 1.255 | extracted | [CI] | met |
-| `stress_lv_low` | ≤ 1.32 V | 1.170 | 1.112 | 1.250 | extracted | [CI] | met |
-| `triode_high` | ≥ 0.5 | 1.22 | 1.52 | 1.01 | extracted | [CI] | met |
-| `triode_low` | ≥ 0.5 | 2.59 | 3.45 | 2.11 | extracted | [CI] | met |
-| `squegging_high` | ≤ 5 % | 0.31 | 0.18 | 0.40 | extracted | [CI] | met |
-| `squegging_low` | ≤ 5 % | 0.57 | 0.47 | 0.89 | extracted | [CI] | met |
+| `startup_high` | ≤ 150 ns | 19.3 | 25.5 | 16.2 | extracted | [CI] | met |
+| `startup_low` | ≤ 150 ns | 18.3 | 29.5 | 17.3 | extracted | [CI] | met |
+| `freq_high` | ≤ 2 % | 0.05 | 1.00 | 0.04 | extracted | [CI] | met |
+| `freq_low` | ≤ 2 % | 0.49 | 0.36 | 0.52 | extracted | [CI] | met |
+| `power_high` | ≤ 7 mW (tt only) | 5.05 | — | — | extracted | [CI] | met |
+| `stress_hv_high` | ≤ 3.3 V | 1.800 | 1.621 | 1.950 | extracted | [CI] | met |
+| `stress_hv_low` | ≤ 3.3 V | 1.559 | 1.391 | 1.766 | extracted | [CI] | met |
+| `stress_lv_high` | ≤ 1.32 V | 1.171 | 1.080 | 1.251 | extracted | [CI] | met |
+| `stress_lv_low` | ≤ 1.32 V | 1.171 | 1.109 | 1.246 | extracted | [CI] | met |
+| `triode_high` | ≥ 0.5 | 1.33 | 1.52 | 1.11 | extracted | [CI] | met |
+| `triode_low` | ≥ 0.5 | 2.52 | 3.34 | 2.03 | extracted | [CI] | met |
+| `squegging_high` | ≤ 5 % | 0.42 | 0.56 | 0.47 | extracted | [CI] | met |
+| `squegging_low` | ≤ 5 % | 0.62 | 0.49 | 1.02 | extracted | [CI] | met |
 | `tailref_high` | ≥ 60° | 82.3 | 83.1 | 80.9 | schematic | [CI] | met |
 | `tailref_low` | ≥ 60° | 86.8 | 87.6 | 90.5 | schematic | [CI] | met |
-| `pn_high` | ≤ −118 dBc/Hz (stretch, estimate) | −124.3 | −125.0 | −123.9 | extracted | [CI] | met |
-| `pn_low` | ≤ −113 dBc/Hz (stretch, estimate) | −120.8 | −121.6 | −120.2 | extracted | [CI] | met |
-| `ode_high` | ≤ 0 dB | −11.8 | −11.4 | −12.2 | extracted | [CI] | met |
-| `ode_low` | ≤ 0 dB | −13.8 | −13.2 | −14.4 | extracted | [CI] | met |
+| `pn_high` | ≤ −118 dBc/Hz (stretch, estimate) | −124.0 | −125.1 | −123.6 | extracted | [CI] | met |
+| `pn_low` | ≤ −113 dBc/Hz (stretch, estimate) | −121.0 | −121.8 | −120.4 | extracted | [CI] | met |
+| `ode_high` | ≤ 0 dB | −11.9 | −11.6 | −12.3 | extracted | [CI] | met |
+| `ode_low` | ≤ 0 dB | −13.6 | −13.0 | −14.2 | extracted | [CI] | met |
 | `stress_lv_low_cold_hv` (signoff/crossings.toml) | ≤ 1.32 V at ss, 1.32 V, −40 °C, wcs | 1.301 at slow_cold_hv | — | — | extracted | [CI] | met |
 | `core_fullscale` (signoff/core.toml) | ≥ 1.0 (A at tail code 27 / target, worse range) | 1.676 | 1.546 | 1.794 | extracted | [CI] | met |
-| `model_high`, `model_low` | ≤ 8 % | — | — | — | — | — | not built |
-| `logic_bench` | 0 failures | 0 | — | — | logic (Icarus) | [CI], no corners | met |
+| `model_high` | ≤ 8 % | 1.08 | 1.31 | 3.48 | model against extracted | [CI] | met |
+| `model_low` | ≤ 8 % | 4.10 | 3.09 | 0.84 | model against extracted | [CI] | met |
+| `logic_bench` | 0 failures | 0 | — | — | logic (Icarus), with the model's amplitude against code at tt, slow and fast | [CI], no corners | met |
 | `logic_reset` | 0 unknown | 0 | — | — | logic (Icarus) | [CI], no corners | met |
 | `flow_routed` | 0 violations | 0 | — | — | logic (stock flow) | [CI], the flow's corners | met |
 | `flow_setup` | ≥ 0 ns (worst of slow, fast) | 43.0 | — | — | logic (stock flow) | [CI], the flow's corners | met |
 | `flow_hold` | ≥ 0 ns (worst of slow, fast) | 0.339 | — | — | logic (stock flow) | [CI], the flow's corners | met |
 
-Each row's figure in the unit of its limit. Power is a row at tt only; the bracketed corner values are printed for
-information. Stretch rows (phase noise) gate nothing; the phase noise is a Leeson estimate from .noise device
+Each row's figure in the unit of its limit. Power is a row at tt only (slow and fast in the datasheet). Stretch rows (phase noise) gate nothing; the phase noise is a Leeson estimate from .noise device
 densities at the balanced bias (ngspice has no periodic noise analysis), and says so.
 
 Verdicts of [CI]: `signoff run signoff/core.toml` ends in **SIGNOFF PASS** (DRC 0 in the kit's KLayout deck, LVS
 match, extraction, `core_fullscale` met at tt, slow and fast on the extracted netlist, the planted layout fault
-caught by LVS); `signoff/crossings.toml` ends in **SIGNOFF PASS**; `signoff/timbrel.toml` ends in **SIGNOFF OPEN**:
-29 of its 31 rows met, both planted faults caught, and the two model rows not built. `make test` also ran the Tcl
-tests (134 passed), our own script of two kit rules on the core's GDS (LU.b 11.03 µm against 20 µm, no wide-metal
-spacing violation; doc/layout.md) and Magic's full rule set on it (0 errors).
+caught by LVS); `signoff/crossings.toml` ends in **SIGNOFF PASS**; `signoff/timbrel.toml` ends in **SIGNOFF PASS**:
+31 of its 31 rows met, its three planted faults caught (the tail reference's compensation capacitor, the logic's
+early read, and the comparator's inputs swapped at the top, which moves the model rows to 43-50 %). `make test` also
+ran the Tcl tests (368 passed), our own script of two kit rules on the core's GDS (LU.b 11.03 µm against 20 µm, no
+wide-metal spacing violation; doc/layout.md) and Magic's full rule set on it (0 errors).
 
 The core bench (`core`, extracted core at tail code 27 on the IP's own tank) in [CI]:
 
@@ -101,10 +106,59 @@ The core bench (`core`, extracted core at tail code 27 on the IP's own tank) in 
 
 Offset rows: σ of 30 fixed seeds at tt, mean threshold 831.3 mV (high) and 513.9 mV (low) from the samples' logs.
 
+### The behavioural model
+
+`model/timbrel_gm.va` is the pair and tail DAC as a tanh negative-resistance cell across the tank,
+I(LP, LN) = gpar·v + cpar·dv/dt − s_en·imax·tanh(gm·v / imax) with gm = gm0 + gm_lsb·CODE and
+imax = imax0 + imax_lsb·CODE, the code read from the search logic's CODE pins and s_en a 5 ns lag of EN;
+`model/timbrel_thr.va` is the detector and comparator as a threshold on a held peak of |V(LP, LN)| with an offset.
+Both are continuous-time Verilog-A, compiled by OpenVAF at build time (`make model`, `--target_cpu generic`), and
+tested against the describing function of the tanh cell on an ideal tank (tests/model.test).
+
+The model bench (`benches/model.tcl`, bench `model`) takes every parameter at its corner from runs of the extracted
+core with the other blocks as schematics, in the same run: the threshold per range from the offset deck at zero
+mismatch (detector and comparator, the comparator read 60 ns after its clock); the bank code from an .ac at code 16,
+corrected by the capacitance that a drive at the threshold amplitude measures at code 16; gpar and cpar from LP–LN
+driven at the threshold amplitude with the tail off and on; gm(code) from an .ac at each code's balanced bias;
+imax(code) from the same drive at codes 0, 8, 16, 24 and 31, as the tanh cell's fundamental equal to the circuit's,
+through the two codes that bracket the tank's need. It then runs the model's calibration (tank, both cells, the
+logic's Verilator build through d_cosim) and the transistors' calibration at the same CAP, and prints
+`err_high_pct`, `err_low_pct`: |A_model − A_transistors| / A_transistors over DONE + 100 ns … + 300 ns.
+
+Model against transistors in [CI] (model bench; thresholds from the schematic detector and comparator at zero
+mismatch; transistors: extracted core):
+
+| range | corner | CAP | model code / amplitude (V) | transistor code / amplitude (V) | err (%) | model t90 (ns) |
+|---|---|---|---|---|---|---|
+| high | tt | 4 | 5 / 0.821 | 6 / 0.812 | 1.08 | 31.1 |
+| high | slow | 2 | 7 / 0.798 | 8 / 0.808 | 1.32 | 29.4 |
+| high | fast | 6 | 3 / 0.799 | 5 / 0.828 | 3.48 | 32.8 |
+| low | tt | 3 | 8 / 0.492 | 11 / 0.513 | 4.10 | 38.3 |
+| low | slow | 2 | 13 / 0.507 | 15 / 0.523 | 3.09 | 33.9 |
+| low | fast | 5 | 6 / 0.498 | 8 / 0.502 | 0.84 | 42.0 |
+
+The model lands one to three codes below the transistors: near the calibration its amplitude per code is a few
+percent above theirs, and both searches stop at the last code below the same threshold, so the calibrated amplitudes
+differ by 0.8–4.1 %. The cause of the offset in code is not separated by runs (the model drives one amplitude and one
+frequency, 2.44 GHz, and leaves out the tank's harmonics). Its start-up is slower (29–42 ns against 16–30 ns); its gm
+is the small-signal conductance at the balanced bias. The model's decks run gear at 4 ps with trtol 1; 34 of the sweeps'
+3 000 draws (23 of them in tt's high range) stopped at a clock edge because the co-simulated logic cannot step back
+(doc/failures.md, doc/sweeps.md).
+
+The sweeps [SW] ran the model's calibration and start-up over 500 offset draws a corner and range (σ 3.75 mV high,
+4.58 mV low, the offset rows' samples): every draw that ran calibrated inside its window (high 0.7975–0.8409 V, low
+0.4895–0.5233 V over the three corners) and started in at most 42.0 ns; 34 draws failed as above and are listed
+there.
+The logic's self-checking bench reads the model's amplitude against code at each corner (tests/cases/logic/model_amp.txt,
+generated by `make model-table` from `make model-runs`) and checks that each search ends in the window.
+
 ### Crossings
 
 `make crossings` [X] ran each block's shortest bench and both cal benches once at the four crossings of the
-architecture (doc/crossings.md names the commit and each run). The cal benches there (extracted core):
+architecture (doc/crossings.md names the commit and each run). It ran before the transients moved from gear at 10 ps
+to the trapezoidal rule at 14 ps and before the buffered control lines got their wire estimates; its figures are
+those of its commit. Since then run B alone was run at four crossings with both changes (doc/failures.md: codes 5, 5,
+10 and 14, amplitudes 0.822-0.832 V high and 0.518-0.520 V low). The cal benches there (extracted core):
 
 | range | crossing | CAP | code | amplitude (V) | t90 (ns) | f error (%) | power (mW) | hv stress (V) | lv stress (V) | triode ratio | envelope p-p (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -131,7 +185,7 @@ decision margin at slow.
 
 ### Mismatch
 
-`make mc` [MC] ran both cal benches at tt over seeds 1 to 8 with the kit's mismatch models on every device of the
+`make mc` [MC] ran both cal benches at tt over seeds 1 to 8, before the integration change above, with the kit's mismatch models on every device of the
 whole circuit (the core extracted), outside CI; doc/mc.md gives each sample, misses included.
 
 - High range: all eight samples calibrated inside their rows' limits: codes 5–8 (7 without mismatch), amplitude
@@ -156,8 +210,9 @@ range a spread, not a sigma.
 
 ![High-range calibration at typical: envelope and tail code](doc/cal_high_tt.png)
 
-*Envelope (cycle peaks of LP − LN) and tail code during the high-range search at tt, extracted core: `make cal`
-(cal_high, tt) at commit bdc469f.*
+*Envelope (cycle peaks of LP − LN) and tail code during the high-range search at tt, extracted core: cal_high at tt
+in [CI] (its envelope.dat drawn by scripts/plot_cal.tcl). The dips at each code step are the tail's gate line
+settling (doc/failures.md, tail settling; design target open).*
 
 ## Pins
 
@@ -179,22 +234,23 @@ each CAP pin, the wire of a logic line on the die.
 
 ## Key parameters
 
-All figures from [CI] (extracted core in the cal benches) unless the source column says otherwise.
+All figures from [CI] (extracted core in the cal benches) unless the source column says otherwise; doc/datasheet.md
+gives every figure of the cal, model and offset benches at each corner with its source and run.
 
 | parameter | slow | tt | fast | unit | source |
 |---|---|---|---|---|---|
 | supply VDD = VDDD | 1.08 | 1.2 | 1.32 | V | specification |
 | temperature | −40 | 27 | 85 | °C | specification |
-| oscillation frequency after calibration, high range | 2.454 | 2.435 | 2.435 | GHz | cal_high |
-| oscillation frequency after calibration, low range | 2.438 | 2.418 | 2.417 | GHz | cal_low |
-| cap code chosen by run A (nearest 2.44 GHz) | 2 | 4 | 6 | — | cal_high, cal_low |
-| amplitude after calibration, high / low | 0.830 / 0.510 | 0.841 / 0.513 | 0.859 / 0.514 | V | cal_high, cal_low |
-| calibrated tail code, high / low | 9 / 15 | 7 / 13 | 6 / 10 | LSB | cal_high, cal_low |
-| tail current after calibration, high / low | 3.46 / 2.29 | 3.68 / 2.45 | 3.88 / 2.57 | mA | cal_high, cal_low |
-| efficiency η = A / (I_tail · R_diff), high / low | 0.85 / 0.79 | 0.82 / 0.76 | 0.80 / 0.72 | — | cal_high, cal_low |
-| tank's differential resistance at the chosen code, R_diff | 283 | 277 | 279 | Ω | cal_high |
-| supply power after calibration, high / low (VDD + VDDD + VREF) | 4.36 / 3.04 | 5.23 / 3.70 | 6.19 / 4.40 | mW | cal_high, cal_low |
-| phase-noise estimate at 1 MHz, high / low | −125.0 / −121.6 | −124.3 / −120.8 | −123.9 / −120.2 | dBc/Hz | cal_high, cal_low (Leeson, .noise) |
+| oscillation frequency after calibration, high range | 2.416 | 2.441 | 2.441 | GHz | cal_high |
+| oscillation frequency after calibration, low range | 2.449 | 2.428 | 2.427 | GHz | cal_low |
+| cap code chosen by run A (nearest 2.44 GHz), high / low | 3 / 2 | 4 / 4 | 6 / 6 | — | cal_high, cal_low |
+| amplitude after calibration, high / low | 0.827 / 0.523 | 0.812 / 0.527 | 0.828 / 0.528 | V | cal_high, cal_low |
+| calibrated tail code, high / low | 10 / 15 | 6 / 13 | 5 / 10 | LSB | cal_high, cal_low |
+| tail current after calibration, high / low | 3.60 / 2.30 | 3.53 / 2.46 | 3.71 / 2.58 | mA | cal_high, cal_low |
+| efficiency η = A / (I_tail · R_diff), high / low | 0.85 / 0.81 | 0.83 / 0.77 | 0.80 / 0.74 | — | cal_high, cal_low |
+| tank's differential resistance at the chosen code, R_diff, high range | 271 | 278 | 280 | Ω | cal_high |
+| supply power after calibration, high / low (VDD + VDDD + VREF) | 4.51 / 3.05 | 5.05 / 3.71 | 5.97 / 4.41 | mW | cal_high, cal_low |
+| phase-noise estimate at 1 MHz, high / low | −125.1 / −121.8 | −124.0 / −121.0 | −123.6 / −120.4 | dBc/Hz | cal_high, cal_low (Leeson, .noise) |
 | search time, EN to DONE | 1.63 | 1.63 | 1.63 | µs | cal_high (done_ns − 20 ns) |
 | tail reference IREF, high / low (ratio) | 32.4 / 16.3 (0.505) | 35.5 / 18.0 (0.506) | 39.2 / 20.8 (0.530) | µA | tailref, schematic |
 | pair (per side: two quarters of an ABBA quad, 10 devices of 2 × 10 / 0.45 µm each) | | W/L 400 / 0.45 | | µm | xschem/pair.sch, layout/core.tcl |
@@ -218,15 +274,20 @@ and the extracted figures: doc/layout.md.*
 | layout of the core (Magic Tcl, layout/core.tcl) | drawn; DRC 0 (KLayout deck and Magic), LVS match |
 | extraction (capacitance only) and extracted simulation | run (`core_fullscale`, the cal benches) |
 | other blocks' layout | not drawn (schematics in every bench) |
-| behavioural model (Verilog-A, OpenVAF) | not built |
-| logic `timbrel_cal` (SystemVerilog), self-checking bench, reset test | built, passing |
+| behavioural model (Verilog-A, OpenVAF: model/timbrel_gm.va, model/timbrel_thr.va) | built; parameters from the extracted core at each corner, `model_high`, `model_low` met |
+| model sweeps over offset draws (`make sweeps`) | run, doc/sweeps.md |
+| logic `timbrel_cal` (SystemVerilog), self-checking bench (with the model's amplitude against code at each corner), reset test | built, passing |
 | logic in the analog transient (Verilator build in d_cosim) | built |
 | stock OpenROAD flow of the logic | run, no violation, slack positive at slow and fast |
 
 ## Commands
 
-    make cal     # the high-range calibration at typical (cal_high, tt) and doc/cal_high_tt.png
-    make test    # the Tcl tests, our own kit-rule script and Magic DRC, then `signoff run` on each configuration
+    make cal          # the high-range calibration at typical (cal_high, tt) and doc/cal_high_tt.png
+    make test         # the Tcl tests, our own kit-rule script and Magic DRC, then `signoff run` on each configuration
+    make model-runs   # the model bench at tt, slow and fast (signoff sim), about 20 minutes on three cores
+    make model-table  # tests/cases/logic/model_amp.txt (the logic bench's table) from those runs
+    make sweeps       # the model's calibration and start-up over 500 offset draws a corner and range: doc/sweeps.md
+    make datasheet DATASHEET_RUN="..."   # doc/datasheet.md and its plots from build/signoff/timbrel
 
 Outside CI: `make -j2 crossings` (doc/crossings.md, about 45 minutes), `make mc MC_JOBS=9` (doc/mc.md, more than an
 hour: cal_low's samples repeat run B at reltol 1e-4),
@@ -234,35 +295,42 @@ hour: cal_low's samples repeat run B at reltol 1e-4),
 
 Needed tools: `signoff` (the project's sign-off; `signoff help`), ngspice 45 with the IHP SG13G2 kit under
 $PDK_ROOT, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts ($FLOW_HOME), Magic, Netgen, KLayout,
-tclsh with tcllib, gnuplot. `.ci/run` installs the Debian packages and runs `make test`. The last line of
+OpenVAF, tclsh with tcllib, gnuplot. `.ci/run` installs the Debian packages and runs `make test`. The last line of
 `signoff run` is the verdict: only **SIGNOFF PASS** is signed off. While rows stand in `signoff/pending` the verdict
 is SIGNOFF OPEN at best.
 
 ## Run time
 
-Measured in [CI] on this machine (8 cores), one ngspice thread a run: each run's wall time from the bench's own log
-(`cal.tcl: RUN took N s`). CI runs its three configurations at the same time, and eight mismatch runs of cal_low
-(`make mc`) shared the machine at the lowest priority, so more runs than cores were under way: each figure is a wall
-time, at least the run's CPU time. No run of [CI] needed the repeat at reltol 1e-4 (scripts/bench.tcl).
+The whole-circuit transients integrate by the trapezoidal rule with the step held to 14 ps and ngspice's truncation
+tolerance at 7 with the logic's XSPICE devices present (it lowers it to 1 for them); before, gear at 10 ps and
+trtol 1. Checked against gear at 5 ps on run C at fast/1.08 V/85 C: amplitude +0.1 %, frequency −0.2 % (gear at
+10 ps read −1.9 % and −0.6 %); run B of cal_high there took 575 s in place of 1 507 s (doc/failures.md).
 
-| bench | tt | slow | fast | budget | note |
-|---|---|---|---|---|---|
-| cal_high, minutes | 27.2 | 27.8 | 27.4 | 8 CPU-minutes | tt: run A 5.9, run B 19.2, run C 2.1, noise, loss and V_T < 0.1 |
-| cal_low, minutes | 22.3 | 24.1 | 21.6 | 8 CPU-minutes | tt: run A 5.4, run B 14.8, run C 2.1 |
-| offset, seconds a sample | 14 | — | — | 18 CPU-seconds (0.3 minute) | 30 samples at tt |
-| tailref, logic, flow | < 0.1, < 0.1, 1.4 minutes | | | — | logic and flow at no analog corner |
+Bench times, minutes, from the benches' own logs (`NAME.tcl: RUN took N s`), one ngspice thread a run:
 
-The cal benches run at more than three times their budget: run B (2.1 µs of the whole circuit with the logic, the core
-extracted) dominates; cal_high at tt run by itself took 21.5 CPU-minutes (doc/failures.md).
-**CI's wall time: 1 717 s (28.6 minutes)** for `make test` in [CI], most of it the three sign-off configurations in
-parallel (timbrel's spec check 1 679 s); `.ci/run` prints it as "CI wall time".
+| bench | alone (about one run a core) | in [CI] tt / slow / fast | budget |
+|---|---|---|---|
+| cal_high | 13.6 at tt (run A 3.6, run B 9.1, run C 0.9), before run B was cut to 1.96 µs and run C to 250 ns | 19.0 / 20.0 / 18.0 | 8 CPU-minutes |
+| cal_low | — | 16.4 / 19.0 / 17.3 | 8 CPU-minutes |
+| model | 18.6 / 20.5 / 18.0 (`make model-runs`, three at once): each transistor calibration 6.7–8.2, the parameter runs about 1.5 a range | 22.1 / 21.5 / 18.7 | 12 CPU-minutes |
+| offset, a sample | — | 0.23–0.33 a sample (14–20 s from each sample's deck and log file times), 30 samples at tt | 0.3 |
+
+"Alone" is a run with at most one run a core on the machine's 8 cores: `signoff sim ... cal_high --corner tt`, and
+`make model-runs` with the crossings' run B decks beside them. [CI] ran its three configurations at once, timbrel's
+with seven runs at a time, and the model sweeps (`make sweeps`, eight runs at the lowest priority) beside it, so its
+figures are wall times with more runs than cores. The cal benches are at about 1.7 times their budget and the model
+bench at about 1.6 times its budget: run B, 1.96 µs of the whole circuit with the logic, the core extracted, is still
+7–9 minutes of each. **CI's wall time: 4 659 s (78 minutes)** for `make test` in [CI], beside the sweeps; on an idle machine the sign-off benches
+alone are about 205 CPU-minutes (six cal benches, three model benches, the model fault's three model benches, 30
+offset samples), about 29 minutes on seven cores after about 5 minutes of build, tests and DRC, so CI's 30-minute
+aim is not met there either.
 
 ## Files
 
 `xschem/` leaf schematics, `spice/` hand SPICE above them, `layout/` the core's Magic script, `rtl/` the search
-logic, `benches/` the benches (decks, the Tcl command benches `cal.tcl` and `core.tcl`, the block benches) and their
+logic, `model/` the Verilog-A model, `benches/` the benches (decks, the Tcl command benches `cal.tcl`, `model.tcl` and `core.tcl`, the block benches) and their
 includes, `scripts/` the measurement code, the netlister, the layout helpers and the kit-rule script (Tcl; the
 layout picture is a KLayout script), `tests/` tcltest tests, their cases and the planted faults, `flow/` the stock
 flow's script and constraints, `signoff/` the configurations, the locked limits and the pending list, `doc/` the
 review table (`design_review.rst`), the design failures (`failures.md`), the drawn core (`layout.md`), the crossings
-(`crossings.md`), the mismatch samples (`mc.md`) and the plots.
+(`crossings.md`), the mismatch samples (`mc.md`), the model sweeps (`sweeps.md`), the datasheet (`datasheet.md`) and the plots.

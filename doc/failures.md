@@ -422,13 +422,15 @@
   "Timestep too small" at 50 ns, the clock source's first edge, at tt, slow and fast; at trtol 1, or without the
   clock's edges, it ran through. The model decks now run at trtol 1 (scripts/modeldeck.tcl).
 
-## model sweeps: about 4 % of the model's calibrations stopped at a clock edge
-- Bench: `make sweeps` (scripts/sweeps.tcl), the model's search deck with an offset drawn for each run: in the
-  first 240 draws of tt, high range, 9 stopped with "Timestep too small" (at 0.9502, 1.2 or 1.9002 us, clock
-  edges), each after d_cosim's "XSPICE time is behind vtime"; runs that passed print no such message.
+## model sweeps: 34 of the model's 3 000 calibrations stopped at a clock edge
+- Bench: `make sweeps` (scripts/sweeps.tcl), the model's search deck with an offset drawn for each run: 34 of 3 000
+  draws stopped with "Timestep too small" at clock edges (0.9502, 1.2 or 1.9002 us in the first of them), each
+  after d_cosim's "XSPICE time is behind vtime"; 23 of them in tt's high range (4.6 % of its 500), 1-5 in each
+  other corner and range. Runs that passed print no such message (doc/sweeps.md lists each failed draw).
 - Cause: as in the model bench's trial above, the co-simulated logic cannot step back when ngspice rejects a step
   after it has run forward; with gear at 4 ps this is rare, not absent, and which draws meet it depends on the
-  timing of the decisions, so on the offset.
+  timing of the decisions, so on the offset. The first sweep runs, at three at a time, showed 9 such stops in their
+  first 240 draws.
 - Fix: none in the deck. The sweep records each such draw as a failure with its reason (doc/sweeps.md) and does not
   repeat it. The model bench's decks run with no offset and are the same at every run of a corner; none of them
   stopped in `make model-runs` or CI.
