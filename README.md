@@ -35,15 +35,16 @@ the specification is met at tt, slow and fast; `signoff/pending` is empty.
 
 Sources: **extracted** - the drawn core extracted from its layout (capacitance only, `make extracted`) with the other
 blocks as schematics (xschem leaves netlisted by the build, hand SPICE above them) and the search logic as its
-Verilator build in d_cosim; **schematic** - every block a schematic. The cal benches (every row below but the offset,
+Verilator build in d_cosim; **schematic** - every block a schematic; **model** - the Verilog-A model with the same
+logic build. The cal benches (every row below but the offset,
 tail reference and logic rows) and `core_fullscale` simulate the extracted core; the offset deck and `tailref` hold
 no part of the core and are schematic.
 
 Runs: **[CI]** `.ci/run` on a clean clone of commit a2a9741 (2026-12-25; `make test`, i.e. the Tcl tests and
 `signoff run` on signoff/timbrel.toml, signoff/core.toml and signoff/crossings.toml, at tt, slow and fast, 30
 offset seeds at tt; 4 659 s of wall time beside the model sweeps and, for its first 25 minutes, the last fault
-run of the 3edcb1f run below; see Run time); a run of the same commands on a
-clean clone of 3edcb1f (the same benches and circuit) gave the same values.csv, figure for figure; **[X]** `make
+run of the 3edcb1f run named next; see Run time); the same commands on a clean clone of 3edcb1f (the same
+benches and circuit; 5 322 s beside the sweeps) gave the same values.csv, figure for figure; **[X]** `make
 crossings` (doc/crossings.md); **[MC]** `make mc` (doc/mc.md); **[SW]** `make sweeps` (doc/sweeps.md).
 `signoff/pending` is empty.
 
