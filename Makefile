@@ -177,12 +177,14 @@ build/crossings/%.done: build/crossings/all.toml all
 crossings: $(CROSS_BENCHES:%=build/crossings/%.done)
 	tclsh scripts/crossings.tcl report build/crossings/all.toml doc/crossings.md $(CROSS_BENCHES)
 
-# Both cal benches at tt over 8 fixed seeds with mismatch on the whole circuit.
+# Both cal benches at tt and at slow over 8 fixed seeds with mismatch on the whole circuit.
 # MC_JOBS: runs of one bench at a time (signoff -j); the samples and their seeds do not depend on it.
 MC_SAMPLES := 8
 MC_JOBS ?= 4
+MC_CORNERS := tt slow
+MC_RUNS := $(foreach b,cal_high cal_low,$(foreach c,$(MC_CORNERS),build/mc/$(b).$(c).done))
 build/mc/%.done: all
-	tclsh scripts/mc.tcl run $* $(MC_SAMPLES) $(MC_JOBS)
+	tclsh scripts/mc.tcl run $(basename $*) $(subst .,,$(suffix $*)) $(MC_SAMPLES) $(MC_JOBS)
 	touch $@
-mc: build/mc/cal_high.done build/mc/cal_low.done
-	tclsh scripts/mc.tcl report doc/mc.md $(MC_SAMPLES) cal_high cal_low
+mc: $(MC_RUNS)
+	tclsh scripts/mc.tcl report doc/mc.md $(MC_SAMPLES) "$(MC_CORNERS)" cal_high cal_low

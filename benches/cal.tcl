@@ -113,6 +113,15 @@ foreach side {lp ln} {
 if {[llength $pairdev] != 2} { die "no hv NMOS of the core with its drain on each tank node and its source on its tail" }
 
 set nodes [dict create lp 1 ln 1 done 1 code0 1 code1 1 code2 1 code3 1 code4 1]
+# The tail DAC's gate line and bit gates, for the record of each code step (runB.dat): the extracted core names them
+# xtail_ge, xtail_gb0 ..., the schematic xtail.ge ...
+# (vectors line_ge, line_gb0 ...: a vector named ge would read as ngspice's operator).
+set gatenodes {}
+foreach n {ge gb0 gb1 gb2 gb3 gb4} {
+    set x [expr {[regexp -nocase "\\yxtail_$n\\y" [slurp $netlist]] ? "xdut.xcore.xtail_$n" : "xdut.xcore.xtail.$n"}]
+    dict set nodes $x 1
+    lappend gatenodes "let line_$n = v($x)"
+}
 foreach p $pairs { foreach n $p { if {$n ne "0"} { dict set nodes $n 1 } } }
 foreach p $pairdev { foreach n [lrange $p 1 3] { dict set nodes $n 1 } }
 set saves "v([join [dict keys $nodes] {) v(}])"
@@ -135,7 +144,8 @@ set deckB [search_deck "run B: calibration, $range_name range" $bestcap $logic_v
     "let vd = v(lp) - v(ln)" "let isup = i(vsup)" "let isupd = i(vsupd)" "let isref = i(vsref)" \
     "let ict = i(v.xtank.vct)" {*}$pv \
     "let codev = (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3) + 16 * v(code4)) / $logic_vlogic" \
-    [wrdata_cmds runB.dat "vd isup isupd isref ict pd0 pg0 ps0 pd1 pg1 ps1 codev"]]]
+    {*}$gatenodes \
+    [wrdata_cmds runB.dat "vd isup isupd isref ict pd0 pg0 ps0 pd1 pg1 ps1 codev line_ge line_gb0 line_gb1 line_gb2 line_gb3 line_gb4"]]]
 set logB [run_deck runB $deckB]
 lassign [search_result $logB $logic_vlogic] code tdone
 set t0 [expr {$tdone + 100e-9}]
@@ -208,8 +218,39 @@ foreach p [meas::cycle_peaks $t $vd 25e-9 [lindex $t end]] {
 }
 close $f
 
+# ---- the search's code steps and trials ----------------------------------------------------------------------
+# Each code step: the least envelope in the 100 ns after it against the lesser of the envelope just before it and the
+# level it settles to (step_dip_pct, the worst step), and the tail current (the centre tap's, the only DC path into the
+# tank) 20 ns after it against its settled value (step_itail_pct). Each trial: the envelope at its decision (mean cycle
+# peak over the 10 ns before the comparator's decision, the clock's falling edge 50 ns before the rising edge that reads
+# it) and the decision; the decisions bracket the loop's threshold.
+set rec [meas::search_record $t $vd [dict get $wb ict] $codev $period $code $tdone]
+foreach st [dict get $rec steps] {
+    lassign $st from to ts sf
+    puts [format "# step %2d -> %2d at %.1f ns: envelope %.4f V before, %.4f V settled, least %.4f V (dip %.2f %%); %s" \
+        $from $to [expr {$ts * 1e9}] [dict get $sf before] [dict get $sf settled] [dict get $sf least] \
+        [dict get $sf dip_pct] [format "tail %.4f mA at +20 ns, %.4f mA settled (%.2f %%)" \
+        [expr {[dict get $sf i20] * 1e3}] [expr {[dict get $sf iset] * 1e3}] [dict get $sf itail_pct]]]
+}
+set k 0
+foreach tr [dict get $rec trials] {
+    lassign $tr c cmp a
+    incr k
+    puts "trial${k}_code = $c"
+    puts "trial${k}_amp_v = [format %.5f $a]"
+    puts "trial${k}_cmp = $cmp"
+}
+lassign [dict get $rec bracket] thrlo thrhi
+if {$thrlo ne ""} { puts "thr_lo_v = [format %.5f $thrlo]" } else { puts "# thr_lo_v: no trial read below the threshold" }
+if {$thrhi ne ""} { puts "thr_hi_v = [format %.5f $thrhi]" } else { puts "# thr_hi_v: no trial read above the threshold" }
+puts "step_dip_pct = [format %.3f [dict get $rec dip_pct]]"
+puts "# step_dip_pct set by the step [dict get $rec dip_at]"
+puts "step_itail_pct = [format %.3f [dict get $rec itail_pct]]"
+puts "# step_itail_pct set by the step [dict get $rec itail_at]"
+
 puts "code = $code"
 puts "amp_v = [format %.5f $amp]"
+puts "centre_pct = [format %.3f [expr {abs($amp / $target - 1.0) * 100.0}]]"
 puts "env_pp_pct = [format %.4f $env_pp]"
 puts "freq_err_pct = [format %.4f [meas::freq_err_pct $fB $f0]]"
 puts "freq_ghz = [format %.5f [expr {$fB / 1e9}]]"

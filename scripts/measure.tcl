@@ -311,3 +311,176 @@ proc meas::ode_db {pn_dbc temp_k p_w q f0 fm} {
     set limit [expr {10.0 * log10($k_boltzmann * $temp_k / (2.0 * $p_w) / ($q * $q) * ($f0 / $fm) ** 2)}]
     return [expr {$limit - $pn_dbc}]
 }
+
+# ---- the search's code steps and trials (run B) ------------------------------------------------------------------
+
+# Mean of y over [t0, t1] by the trapezoidal rule.
+proc meas::mean {t y t0 t1} {
+    lassign [window $t $t0 $t1] a b
+    set s 0.0
+    for {set k $a} {$k < $b} {incr k} {
+        set k1 [expr {$k + 1}]
+        set s [expr {$s + 0.5 * ([lindex $y $k] + [lindex $y $k1]) * ([lindex $t $k1] - [lindex $t $k])}]
+    }
+    return [expr {$s / ([lindex $t $b] - [lindex $t $a])}]
+}
+
+# Stable codes of a code waveform c (the code bits weighted and divided by the logic's rail, an integer at rest): the
+# runs of samples within 0.1 of one integer that last at least tmin, as {t_start t_end code} in time order, a run
+# continued across a shorter excursion that returns to the same code. Fails on a garbled waveform or one with no run.
+proc meas::code_runs {t c {tmin 5e-9}} {
+    if {[llength $t] != [llength $c] || [llength $t] < 3} { fail "code waveform: [llength $t] times, [llength $c] values" }
+    set runs {}
+    set cur ""; set ts 0; set te 0
+    foreach x $t y $c {
+        if {![string is double -strict $y]} { fail "code waveform: '$y' is not a number" }
+        set n [expr {round($y)}]
+        if {$cur ne "" && abs($y - $n) <= 0.1 && $n == $cur} { set te $x; continue }
+        # The run so far ends here: kept if it held long enough.
+        if {$cur ne "" && $te - $ts >= $tmin} { lappend runs [list $ts $te $cur] }
+        set cur [expr {abs($y - $n) <= 0.1 ? $n : ""}]
+        set ts $x; set te $x
+    }
+    if {$cur ne "" && $te - $ts >= $tmin} { lappend runs [list $ts $te $cur] }
+    # Merge neighbours that hold the same code (a short excursion between them).
+    set out {}
+    foreach r $runs {
+        if {[llength $out] && [lindex $out end 2] == [lindex $r 2]} {
+            lset out end 1 [lindex $r 1]
+        } else {
+            lappend out $r
+        }
+    }
+    if {![llength $out]} { fail "code waveform: no code holds for [expr {$tmin * 1e9}] ns" }
+    return $out
+}
+
+# Least envelope of vd over [t0, t1]: the least (max - min) / 2 over windows one period long, stepped by half a period,
+# so that an oscillation that dies and restarts inside [t0, t1] reads near 0 (zero crossings would skip the gap).
+proc meas::least_peak {t vd t0 t1 period} {
+    if {$period <= 0 || $t1 - $t0 < $period} { fail "least envelope: window $t0..$t1 is shorter than a period $period" }
+    lassign [window $t $t0 $t1] a b
+    set least 1e300
+    set i $a
+    for {set ws $t0} {$ws + $period <= $t1 * (1 + 1e-12)} {set ws [expr {$ws + $period / 2.0}]} {
+        while {$i < $b && [lindex $t $i] < $ws} { incr i }
+        set hi -1e300; set lo 1e300; set n 0
+        for {set k $i} {$k <= $b && [lindex $t $k] <= $ws + $period} {incr k} {
+            set y [lindex $vd $k]
+            if {$y > $hi} { set hi $y }
+            if {$y < $lo} { set lo $y }
+            incr n
+        }
+        if {$n < 8} { fail "least envelope: fewer than 8 samples in a period at $ws s" }
+        set p [expr {($hi - $lo) / 2.0}]
+        if {$p < $least} { set least $p }
+    }
+    return $least
+}
+
+# Figures of one code step at ts whose new code holds until tn: the envelope just before the step (mean cycle peak over
+# [ts - tw, ts]), the level it settles to (over [tn - tw, tn]) and the least envelope over [ts, ts + tdip] (tdip cut
+# at tn; least_peak); dip_pct = 1 - least / (the lesser of before and settled), in percent and never below 0, so that a monotonic
+# transition reads 0 whichever way it goes. The tail current it: its mean over four periods about ts + tcur against
+# its mean over [tn - tw, tn], itail_pct = |i20 - iset| / iset in percent. Returns a dict of these.
+proc meas::step_figures {t vd it ts tn period {tw 20e-9} {tdip 100e-9} {tcur 20e-9}} {
+    if {$period <= 0 || $tn - $ts < $tcur + 2 * $period + $tw} {
+        fail "step at $ts s: the code holds only until $tn s, too short for its figures"
+    }
+    set before [lindex [envelope $t $vd [expr {$ts - $tw}] $ts] 0]
+    set settled [lindex [envelope $t $vd [expr {$tn - $tw}] $tn] 0]
+    set least [least_peak $t $vd $ts [expr {min($ts + $tdip, $tn)}] $period]
+    set ref [expr {min($before, $settled)}]
+    set dip [expr {max(0.0, 1.0 - $least / $ref) * 100.0}]
+    set i20 [mean $t $it [expr {$ts + $tcur - 2 * $period}] [expr {$ts + $tcur + 2 * $period}]]
+    set iset [mean $t $it [expr {$tn - $tw}] $tn]
+    if {$iset <= 0} { fail "step at $ts s: settled tail current [format %.4g $iset] A is not positive" }
+    return [dict create before $before settled $settled least $least dip_pct $dip i20 $i20 iset $iset \
+        itail_pct [expr {abs($i20 - $iset) / $iset * 100.0}]]
+}
+
+# The search's five trials from its stable codes (runs of code_runs, the first the code 16 held before and after EN):
+# trial k tries bit 4 - k with the code of run k, and its decision is read at the clock edge that ends it, the start of
+# run k + 1 (DONE's rise tdone for the last); CMP was 1 (amplitude above the threshold) where that edge cleared the bit.
+# final: the calibrated code. Returns {{code bit t_edge cmp} ...}; fails unless the codes are the steps of such a search.
+proc meas::trials {runs final tdone} {
+    set codes {}
+    foreach r $runs { lappend codes [lindex $r 2] }
+    if {[llength $codes] < 5 || [llength $codes] > 6} {
+        fail "search: [llength $codes] stable codes ([join $codes { }]), not the 5 or 6 of a five-trial search"
+    }
+    if {[lindex $codes 0] != 16} { fail "search: the first code is [lindex $codes 0], not 16" }
+    set out {}
+    for {set k 0} {$k < 5} {incr k} {
+        set bit [expr {1 << (4 - $k)}]
+        set c [lindex $codes $k]
+        if {$k < 4} {
+            set next [lindex $codes [expr {$k + 1}]]
+            set tedge [lindex $runs [expr {$k + 1}] 0]
+        } else {
+            set next [expr {[llength $codes] == 6 ? [lindex $codes 5] : $c}]
+            set tedge $tdone
+        }
+        set cmp [expr {($next & $bit) ? 0 : 1}]
+        set kept [expr {$cmp ? ($c & ~$bit) : $c}]
+        set want [expr {$k < 4 ? ($kept | ($bit >> 1)) : $kept}]
+        if {!($c & $bit) || $next != $want} {
+            fail "search: trial $k (bit $bit) at code $c is followed by code $next, not a search step"
+        }
+        lappend out [list $c $bit $tedge $cmp]
+    }
+    set last [expr {[lindex $out end 3] ? ([lindex $out end 0] & ~1) : [lindex $out end 0]}]
+    if {$last != $final} { fail "search: the trials end at code $last, the calibrated code is $final" }
+    return $out
+}
+
+# The threshold bracket of a search's decisions {{amplitude cmp} ...}: {lo hi}, lo the largest amplitude read below the
+# threshold (CMP 0), hi the least read above it (CMP 1); "" for a side with no decision. Fails on a garbled decision.
+proc meas::bracket_threshold {decisions} {
+    set lo ""; set hi ""
+    foreach d $decisions {
+        lassign $d a cmp
+        if {![string is double -strict $a] || $cmp ni {0 1}} { fail "decision '$d' is not {amplitude 0|1}" }
+        if {$cmp} {
+            if {$hi eq "" || $a < $hi} { set hi $a }
+        } else {
+            if {$lo eq "" || $a > $lo} { set lo $a }
+        }
+    }
+    return [list $lo $hi]
+}
+
+# The record of a search transient: its code steps and trials. t, vd: time and differential tank voltage; it: the tail
+# current; c: the code waveform (code_runs); period: the oscillation's; final, tdone: the calibrated code and DONE's
+# rise; tclk: the comparator decides at the clock's falling edge, tclk before the rising edge that reads it; tenv: the
+# envelope at a decision is the mean cycle peak over the tenv before it. Returns a dict: steps, a list of
+# {from to ts FIGURES} (step_figures); trials, a list of {code cmp amplitude}; dip_pct, dip_at, itail_pct, itail_at, the
+# worst step of each figure ("from -> to"); bracket {lo hi} (bracket_threshold).
+proc meas::search_record {t vd it c period final tdone {tclk 50e-9} {tenv 10e-9}} {
+    set runs [code_runs $t $c]
+    if {[llength $runs] < 2} { fail "search: the code never stepped" }
+    set tend [lindex $t end]
+    set steps {}
+    set dipmax -1; set itmax -1; set dipat ""; set itat ""
+    for {set k 1} {$k < [llength $runs]} {incr k} {
+        set ts [lindex $runs $k 0]
+        set tn [expr {$k + 1 < [llength $runs] ? [lindex $runs [expr {$k + 1}] 0] : $tend}]
+        set from [lindex $runs [expr {$k - 1}] 2]
+        set to [lindex $runs $k 2]
+        set sf [step_figures $t $vd $it $ts $tn $period]
+        lappend steps [list $from $to $ts $sf]
+        if {[dict get $sf dip_pct] > $dipmax} { set dipmax [dict get $sf dip_pct]; set dipat "$from -> $to" }
+        if {[dict get $sf itail_pct] > $itmax} { set itmax [dict get $sf itail_pct]; set itat "$from -> $to" }
+    }
+    set tr {}
+    set decisions {}
+    foreach x [trials $runs $final $tdone] {
+        lassign $x code bit tedge cmp
+        set tdec [expr {$tedge - $tclk}]
+        set a [lindex [envelope $t $vd [expr {$tdec - $tenv}] $tdec] 0]
+        lappend tr [list $code $cmp $a]
+        lappend decisions [list $a $cmp]
+    }
+    return [dict create steps $steps trials $tr dip_pct $dipmax dip_at $dipat itail_pct $itmax itail_at $itat \
+        bracket [bracket_threshold $decisions]]
+}

@@ -230,4 +230,150 @@ test bracket-edges {below the first: pair 0; above the last: the last pair; on a
 test bracket-falling {a list that does not rise fails} -body { meas::bracket {1 3 2} 2.5 } -returnCodes error -match glob -result {*do not rise*}
 test bracket-garbled {a word fails} -body { meas::bracket {1 x 3} 2 } -returnCodes error -match glob -result {*'x' is not a number*}
 
+# ---- code steps and trials ------------------------------------------------------------------------------------------
+# A code waveform: {t_start code ...} held levels with 0.2 ns linear edges, sampled every dt up to t1.
+proc codewave {levels t1 dt} {
+    set t {}; set c {}
+    for {set x 0.0} {$x <= $t1} {set x [expr {$x + $dt}]} {
+        set v [lindex $levels 1]
+        foreach {ts code} $levels {
+            if {$x >= $ts + 0.2e-9} { set v $code } elseif {$x > $ts} {
+                set v [expr {$v + ($code - $v) * ($x - $ts) / 0.2e-9}]
+            }
+        }
+        lappend t $x; lappend c $v
+    }
+    return [list $t $c]
+}
+test mean-known {2 + sin over whole periods has mean 2} -body {
+    set t {}; set y {}
+    for {set i 0} {$i <= 1000} {incr i} { set x [expr {$i * 1e-11}]; lappend t $x; lappend y [expr {2 + sin(2 * acos(-1) * 1e9 * $x)}] }
+    format %.4f [meas::mean $t $y 1e-9 9e-9]
+} -result 2.0000
+test code-runs-known {16, 8 and 12 held 300 ns each read as three runs, each starting within 0.3 ns of its edge} -body {
+    lassign [codewave {0 16 300e-9 8 600e-9 12} 900e-9 0.05e-9] t c
+    set r [meas::code_runs $t $c]
+    list [llength $r] [lmap x $r {lindex $x 2}] [expr {[lindex $r 1 0] > 300e-9 && [lindex $r 1 0] < 300.3e-9}]
+} -result {3 {16 8 12} 1}
+test code-runs-passing {16 -> 8 passing 2 ns through 24 (bits in turn) and a 1 ns glitch to 9 within 8 give 16, 8 only} -body {
+    lassign [codewave {0 16 300e-9 24 302e-9 8 450e-9 9 451e-9 8} 700e-9 0.05e-9] t c
+    lmap x [meas::code_runs $t $c] {lindex $x 2}
+} -result {16 8}
+test code-runs-offgrid {a step whose first samples lie between codes (16 16 16 15.5 8 8 8) still ends the run of 16} -body {
+    set t {}; set c {}
+    foreach y {16 16 16 16 16 16 15.5 8 8 8 8 8 8} { lappend t [expr {[llength $t] * 2e-9}]; lappend c $y }
+    lmap x [meas::code_runs $t $c] {lindex $x 2}
+} -result {16 8}
+test code-runs-garbled {a word in the code waveform fails} -body {
+    meas::code_runs {0 1e-9 2e-9 3e-9} {16 16 x 16}
+} -returnCodes error -match glob -result {*'x' is not a number*}
+test code-runs-none {a code that never holds fails} -body {
+    lassign [codewave {0 16} 3e-9 0.05e-9] t c
+    meas::code_runs $t $c
+} -returnCodes error -match glob -result {*no code holds*}
+
+# A step at 200 ns in a 1 GHz oscillation: envelope a0 before, amin for 20 ns after the step, then a1; the tail
+# current i0 before, i20 from the step to 30 ns after it, then settled at i1.
+proc stepwave {a0 amin a1 i0 i20 i1} {
+    set env [list x [format {expr {$x < 200e-9 ? %s : ($x < 220e-9 ? %s : %s)}} $a0 $amin $a1]]
+    lassign [sine 0 1e9 0 500e-9 10e-12 $env] t v
+    set i {}
+    foreach x $t { lappend i [expr {$x < 200e-9 ? $i0 : ($x < 230e-9 ? $i20 : $i1)}] }
+    return [list $t $v $i]
+}
+test step-dip-known {0.5 V -> 0.3 V dip -> 0.6 V reads 40 % against the lesser level (0.5), tail 1.9 against 2 mA: 5 %} -body {
+    lassign [stepwave 0.5 0.3 0.6 1e-3 1.9e-3 2e-3] t v i
+    set f [meas::step_figures $t $v $i 200e-9 [lindex $t end] 1e-9]
+    list [format %.1f [dict get $f dip_pct]] [format %.2f [dict get $f itail_pct]] [format %.2f [dict get $f before]] \
+        [format %.2f [dict get $f settled]]
+} -result {40.0 5.00 0.50 0.60}
+test step-dip-order {the same dip after a fall 0.6 -> 0.5 V reads against 0.5 V too} -body {
+    lassign [stepwave 0.6 0.3 0.5 2e-3 2e-3 2e-3] t v i
+    format %.1f [dict get [meas::step_figures $t $v $i 200e-9 [lindex $t end] 1e-9] dip_pct]
+} -result 40.0
+test step-monotonic {monotonic steps up and down read 0 % (not 1 - 0.5/0.6)} -body {
+    lassign [stepwave 0.5 0.5 0.6 2e-3 2e-3 2e-3] t v i
+    set up [dict get [meas::step_figures $t $v $i 200e-9 [lindex $t end] 1e-9] dip_pct]
+    lassign [stepwave 0.6 0.5 0.5 2e-3 2e-3 2e-3] t v i
+    set dn [dict get [meas::step_figures $t $v $i 200e-9 [lindex $t end] 1e-9] dip_pct]
+    list [expr {$up < 0.5}] [expr {$dn < 0.5}]
+} -result {1 1}
+test step-itail-sign {a current 2.2 mA at +20 ns against 2 mA settled reads 10 %, as 1.8 does} -body {
+    lassign [stepwave 0.5 0.5 0.5 2e-3 2.2e-3 2e-3] t v i
+    set a [dict get [meas::step_figures $t $v $i 200e-9 [lindex $t end] 1e-9] itail_pct]
+    lassign [stepwave 0.5 0.5 0.5 2e-3 1.8e-3 2e-3] t v i
+    set b [dict get [meas::step_figures $t $v $i 200e-9 [lindex $t end] 1e-9] itail_pct]
+    list [format %.2f $a] [format %.2f $b]
+} -result {10.00 10.00}
+test step-dead {an oscillation that dies for 20 ns after the step and restarts reads a dip near 100 %} -body {
+    lassign [stepwave 0.5 0.0 0.5 2e-3 2e-3 2e-3] t v i
+    expr {[dict get [meas::step_figures $t $v $i 200e-9 [lindex $t end] 1e-9] dip_pct] > 95}
+} -result 1
+test step-short {a code held 30 ns is too short for the figures} -body {
+    lassign [stepwave 0.5 0.5 0.5 2e-3 2e-3 2e-3] t v i
+    meas::step_figures $t $v $i 200e-9 230e-9 1e-9
+} -returnCodes error -match glob -result {*too short*}
+
+proc runs_of {codes} { set out {}; set k 0; foreach c $codes { lappend out [list [expr {$k * 300e-9}] [expr {$k * 300e-9 + 290e-9}] $c]; incr k }; return $out }
+test trials-known {16 8 12 10 11, bit 0 kept: CMP 1 0 1 0 0} -body {
+    lmap x [meas::trials [runs_of {16 8 12 10 11}] 11 1.5e-6] {lindex $x 3}
+} -result {1 0 1 0 0}
+test trials-last-cleared {16 24 20 18 17 then 16: the LSB cleared at DONE, CMP 0 1 1 1 1} -body {
+    lmap x [meas::trials [runs_of {16 24 20 18 17 16}] 16 1.5e-6] {lindex $x 3}
+} -result {0 1 1 1 1}
+test trials-edges {each decision's edge is the next code's start, the last DONE's} -body {
+    lmap x [meas::trials [runs_of {16 8 12 10 11}] 11 1.5e-6] {format %.0f [expr {[lindex $x 2] * 1e9}]}
+} -result {300 600 900 1200 1500}
+test trials-not-search {16 8 13 ... is no search step} -body {
+    meas::trials [runs_of {16 8 13 10 11}] 11 1.5e-6
+} -returnCodes error -match glob -result {*not a search step*}
+test trials-final {trials that end at 11 against a calibrated code of 10 fail} -body {
+    meas::trials [runs_of {16 8 12 10 11}] 10 1.5e-6
+} -returnCodes error -match glob -result {*calibrated code is 10*}
+test trials-count {four codes are not a five-trial search} -body {
+    meas::trials [runs_of {16 8 12 10}] 10 1.5e-6
+} -returnCodes error -match glob -result {*not the 5 or 6*}
+test threshold-bracket {decisions in either order bracket the threshold: the highest CMP 0, the lowest CMP 1} -body {
+    list [meas::bracket_threshold {{0.50 0} {0.53 1} {0.52 0} {0.56 1}}] \
+        [meas::bracket_threshold {{0.56 1} {0.52 0} {0.53 1} {0.50 0}}]
+} -result {{0.52 0.53} {0.52 0.53}}
+test threshold-one-side {decisions all below leave the upper side empty} -body {
+    meas::bracket_threshold {{0.50 0} {0.52 0}}
+} -result {0.52 {}}
+test threshold-garbled {a decision of 2 fails} -body {
+    meas::bracket_threshold {{0.50 2}}
+} -returnCodes error -match glob -result {*not {amplitude 0|1}*}
+
+# A whole search: codes 16 8 12 10 11 held 300 ns each from 0, DONE at 1500 ns, end at 1600 ns; a 1 GHz oscillation
+# of 0.05 V a code, dipping to dipv for 20 ns after the step at tdip; the tail current 0.1 mA a code, 10 % high for the
+# first 30 ns after the step at tbad.
+proc searchwave {tdip dipv tbad} {
+    set levels {0 16 300e-9 8 600e-9 12 900e-9 10 1200e-9 11}
+    set t {}; set v {}; set i {}; set c {}
+    for {set n 0} {$n <= 80000} {incr n} {
+        set x [expr {$n * 20e-12}]
+        set code 16
+        foreach {ts k} $levels { if {$x >= $ts} { set code $k } }
+        set a [expr {$x >= $tdip && $x < $tdip + 20e-9 ? $dipv : 0.05 * $code}]
+        set cur [expr {1e-4 * $code * ($x >= $tbad && $x < $tbad + 30e-9 ? 1.1 : 1.0)}]
+        lappend t $x; lappend v [expr {$a * sin(2 * acos(-1) * 1e9 * $x)}]; lappend i $cur; lappend c $code
+    }
+    return [list $t $v $i $c]
+}
+test search-record-known {the search 16 8 12 10 11: dip 75 % at 16 -> 8, tail 10 % at 12 -> 10, CMP 1 0 1 0 0, bracket 0.55..0.60} -body {
+    lassign [searchwave 300e-9 0.1 900e-9] t v i c
+    set r [meas::search_record $t $v $i $c 1e-9 11 1500e-9]
+    list [format %.1f [dict get $r dip_pct]] [dict get $r dip_at] [format %.1f [dict get $r itail_pct]] \
+        [dict get $r itail_at] [lmap x [dict get $r trials] {lindex $x 1}] \
+        [lmap x [dict get $r bracket] {format %.2f $x}] [llength [dict get $r steps]]
+} -result {75.0 {16 -> 8} 10.0 {12 -> 10} {1 0 1 0 0} {0.55 0.60} 4}
+test search-record-order {the worst dip and current found at the last step as well as the first} -body {
+    lassign [searchwave 1200e-9 0.1 1200e-9] t v i c
+    set r [meas::search_record $t $v $i $c 1e-9 11 1500e-9]
+    list [format %.1f [dict get $r dip_pct]] [dict get $r dip_at] [dict get $r itail_at]
+} -result {80.0 {10 -> 11} {10 -> 11}}
+test search-record-flat {a code that never steps fails} -body {
+    meas::search_record {0 1e-8 2e-8 3e-8} {0 0 0 0} {1 1 1 1} {16 16 16 16} 1e-9 16 3e-8
+} -returnCodes error -match glob -result {*never stepped*}
+
 cleanupTests
