@@ -29,35 +29,40 @@ array set P {
 # Tail row (xschem/tail.sch), west to east: type name w l nf drain gate source. w is the finger width; a device
 # drawn as two cells (M5, M6, M6D of m = 12) is two lines of nf 6. "|" starts a new group: nmos groups sit on a
 # substrate tie strip, pmos groups in one NWell on VDDL with its n-tap strip.
-#   switches: each bit's pull-down and nmos pass device together, then the pmos halves of the TGs in their well;
+#   switches: each bit's pull-down (to the park line GP, gate P) and nmos pass device (gate S) together, then the pmos
+#           halves of the TGs (gate P) in their well; MGPD, GP's standby pull-down, beside MENPD;
 #   driver: M6D | M6 | M6R | M6 | M6D, so the replica diode M6R sits at the centroid of the line diode M6 and both
-#           see the same neighbours (the dummy diode M6D on the outsides); M5 | M5R | M5 likewise for the PMOS;
+#           see the same neighbours (the dummy diode M6D on the outsides); M5 | M5R | M5 likewise for the PMOS; the park
+#           line's diode M6P (four units' fingers, the units' orientation) and its source M5P (four cells of one finger:
+#           the generator's two-finger cell of this size writes contacts that Magic's GDS output rejects) beside them;
 #   amplifier: MN1 beside MN2, MP3 beside MP4, MLS1 beside MLS2 (matched pairs side by side, same orientation);
 #   pull-up: MIN, MIN2, MIP, MIP2, MBS, MB.
 set TAILROW {
-    n MPD0  1.0  0.13 1  GB0 D0B VSS
-    n MSN0  4.0  0.13 1  GE  D0  GB0
-    n MPD1  1.0  0.13 1  GB1 D1B VSS
-    n MSN1  8.0  0.13 1  GE  D1  GB1
-    n MPD2  1.0  0.13 1  GB2 D2B VSS
-    n MSN2  8.0  0.13 2  GE  D2  GB2
-    n MPD3  2.0  0.13 1  GB3 D3B VSS
-    n MSN3  8.0  0.13 4  GE  D3  GB3
-    n MPD4  2.0  0.13 1  GB4 D4B VSS
-    n MSN4  8.0  0.13 8  GE  D4  GB4
+    n MPD0  2.0  0.13 1  GB0 P0  GP
+    n MSN0  4.0  0.13 1  GE  S0  GB0
+    n MPD1  4.0  0.13 1  GB1 P1  GP
+    n MSN1  8.0  0.13 1  GE  S1  GB1
+    n MPD2  8.0  0.13 1  GB2 P2  GP
+    n MSN2  8.0  0.13 2  GE  S2  GB2
+    n MPD3  8.0  0.13 2  GB3 P3  GP
+    n MSN3  8.0  0.13 4  GE  S3  GB3
+    n MPD4  8.0  0.13 4  GB4 P4  GP
+    n MSN4  8.0  0.13 8  GE  S4  GB4
     n MENPD 2.0  0.13 1  GE  ENB VSS
+    n MGPD  1.0  0.13 1  GP  ENB VSS
     |
-    p MSP0  4.0  0.13 1  GE  D0B GB0
-    p MSP1  8.0  0.13 1  GE  D1B GB1
-    p MSP2  8.0  0.13 2  GE  D2B GB2
-    p MSP3  8.0  0.13 4  GE  D3B GB3
-    p MSP4  8.0  0.13 8  GE  D4B GB4
+    p MSP0  4.0  0.13 1  GE  P0  GB0
+    p MSP1  8.0  0.13 1  GE  P1  GB1
+    p MSP2  8.0  0.13 2  GE  P2  GB2
+    p MSP3  8.0  0.13 4  GE  P3  GB3
+    p MSP4  8.0  0.13 8  GE  P4  GB4
     |
     n M6DW  1.0  2.0  6  DD  DD  VSS
     n M6W   1.0  2.0  6  GE  GE  VSS
     n M6R   1.0  2.0  1  GM  GM  VSS
     n M6E   1.0  2.0  6  GE  GE  VSS
     n M6DE  1.0  2.0  6  DD  DD  VSS
+    n M6P   2.5  0.5  16 GP  GP  VSS
     n MN1   2.0  2.0  1  NM  XRS NS
     n MN2   2.0  2.0  1  N1  XS  NS
     n MIN   2.5  0.5  1  K   GE  VSS
@@ -66,6 +71,10 @@ set TAILROW {
     p M5W   6.0  2.0  6  D5  N1  VDDL
     p M5R   6.0  2.0  1  D5R N1  VDDL
     p M5E   6.0  2.0  6  D5  N1  VDDL
+    p M5P1  6.0  2.0  1  GP  N1  VDDL
+    p M5P2  6.0  2.0  1  GP  N1  VDDL
+    p M5P3  6.0  2.0  1  GP  N1  VDDL
+    p M5P4  6.0  2.0  1  GP  N1  VDDL
     p MSAR  1.33 0.13 1  GM  VSS D5R
     p MSA   8.0  0.13 2  GE  ENB D5
     p MSB   8.0  0.13 2  DD  EN  D5
@@ -77,6 +86,52 @@ set TAILROW {
     p MIP2  2.0  0.13 1  KB  K   VDDL
     p MBS   8.0  0.13 1  VB2 ENB VDDL
     p MB    8.0  0.13 1  GE  KB  VB2
+}
+# Interlock row (row C2, xschem/tail.sch), as above: each bit's cross-coupled NOR pair, S = NOR(DB, P) and
+# P = NOR(D, S), the nmos of all five bits in one group on their tie strip, the pmos stacks (SM, PM the stacks' middle
+# nodes) in one NWell; bit by bit west to east, so each bit's S and P run short.
+set BBMROW {
+    n MNSA0 1.0  0.13 1  S0  D0B VSS
+    n MNSB0 1.0  0.13 1  S0  P0  VSS
+    n MNPA0 1.0  0.13 1  P0  D0  VSS
+    n MNPB0 1.0  0.13 1  P0  S0  VSS
+    n MNSA1 1.0  0.13 1  S1  D1B VSS
+    n MNSB1 1.0  0.13 1  S1  P1  VSS
+    n MNPA1 1.0  0.13 1  P1  D1  VSS
+    n MNPB1 1.0  0.13 1  P1  S1  VSS
+    n MNSA2 1.0  0.13 1  S2  D2B VSS
+    n MNSB2 1.0  0.13 1  S2  P2  VSS
+    n MNPA2 1.0  0.13 1  P2  D2  VSS
+    n MNPB2 1.0  0.13 1  P2  S2  VSS
+    n MNSA3 1.0  0.13 1  S3  D3B VSS
+    n MNSB3 1.0  0.13 1  S3  P3  VSS
+    n MNPA3 1.0  0.13 1  P3  D3  VSS
+    n MNPB3 1.0  0.13 1  P3  S3  VSS
+    n MNSA4 1.0  0.13 1  S4  D4B VSS
+    n MNSB4 1.0  0.13 1  S4  P4  VSS
+    n MNPA4 1.0  0.13 1  P4  D4  VSS
+    n MNPB4 1.0  0.13 1  P4  S4  VSS
+    |
+    p MPSA0 2.0  0.13 1  SM0 D0B VDDL
+    p MPSB0 2.0  0.13 1  S0  P0  SM0
+    p MPPA0 2.0  0.13 1  PM0 D0  VDDL
+    p MPPB0 2.0  0.13 1  P0  S0  PM0
+    p MPSA1 2.0  0.13 1  SM1 D1B VDDL
+    p MPSB1 2.0  0.13 1  S1  P1  SM1
+    p MPPA1 2.0  0.13 1  PM1 D1  VDDL
+    p MPPB1 2.0  0.13 1  P1  S1  PM1
+    p MPSA2 2.0  0.13 1  SM2 D2B VDDL
+    p MPSB2 2.0  0.13 1  S2  P2  SM2
+    p MPPA2 2.0  0.13 1  PM2 D2  VDDL
+    p MPPB2 2.0  0.13 1  P2  S2  PM2
+    p MPSA3 2.0  0.13 1  SM3 D3B VDDL
+    p MPSB3 2.0  0.13 1  S3  P3  SM3
+    p MPPA3 2.0  0.13 1  PM3 D3  VDDL
+    p MPPB3 2.0  0.13 1  P3  S3  PM3
+    p MPSA4 2.0  0.13 1  SM4 D4B VDDL
+    p MPSB4 2.0  0.13 1  S4  P4  SM4
+    p MPPA4 2.0  0.13 1  PM4 D4  VDDL
+    p MPPB4 2.0  0.13 1  P4  S4  PM4
 }
 # Tail resistor rows (row D), top to bottom: each row west to east, name length width net net. RLS1 and RLS2 set
 # the two level shifters' currents: side by side between dummy rows. Dummies have both heads on VSS.
@@ -905,62 +960,70 @@ railpin rng RH
 railpin rng RL
 
 # ================================================================================================================
-# Row C: the tail row below the DAC row: gates up to band tg (under the VSS rail), sources and drains down to band
-# ts. The line driver M6 taps GE straight into the rail that runs under every unit: the shortest gate-line wiring.
+# Rows C and C2: MOS rows under the DAC row, each with its gates up to a band above it and its sources and drains down
+# to a band below it, ties under each group (a substrate strip under the nmos, an n-tap strip under the pmos inside
+# their NWell), each tie joined to its rail (VSS, VDDL) at the group's west end.
 # ================================================================================================================
-set tgnets {GE GM IREF VSS EN ENB D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B DD N1 NM XR XRS XS K KB}
-band tg [expr {$vss_y1 - 1.0}] -1 $tgnets
-lassign [bandspan tg] tg_bot -
-# Diffusion tops: the highest gate via keeps 0.6 um below the band.
-set maxbar 0.0
-foreach line [split [string trim $TAILROW] \n] {
-    set line [string trim $line]
-    if {$line eq "|" || $line eq ""} continue
-    lassign $line t name w l nf
-    set gen [expr {$t eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    set cell [dev $gen w $w l $l nf $nf m 1 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 100 viadrn 100 guard 0]
-    set geo [mosgeo $cell $nf]
-    set maxbar [expr {max($maxbar, [dict get $geo yg] - [dict get $geo yc] - $w / 2.0)}]
-}
-set tr_top [expr {$tg_bot - 0.6 - 0.27 - $maxbar}]
-set tsnets {GE GB4 GB3 GB2 GB1 GB0 GM VSS VDDL D5 DD D5R NM N1 NS XRS XS K KB VB2}
-# first pass to find the row's depth: ties 1 um under the deepest diffusion, band 1 um under the ties
-set deep 0.0
-foreach line [split [string trim $TAILROW] \n] {
-    set line [string trim $line]
-    if {$line eq "|" || $line eq ""} continue
-    set deep [expr {max($deep, [lindex $line 2])}]
-}
-set tie_y2 [expr {$tr_top - $deep - 1.0}]
-set tie_y1 [expr {$tie_y2 - 0.3}]
-band ts [expr {$tie_y1 - 1.2}] -1 $tsnets
-set trx0 [expr {-$ctx1 + 3.0}]
-set grps [mosrow $TAILROW $trx0 $tr_top tg ts]
-set tr_x2 [lindex $grps end 2]
-puts "core.tcl tail row: x [g $trx0] .. [g $tr_x2], diffusion tops at [g $tr_top]"
-if {$tr_x2 > $ctx1 - 1.0} { error "the tail row ([g $tr_x2]) runs into the east Ctail column ([g $ctx1])" }
-# Ties under each group: a substrate strip under the nmos, an n-tap strip under the pmos inside their NWell; each
-# joined to its rail (VSS, VDDL) at the group's west end.
-foreach gr $grps {
-    lassign $gr type x1 x2 ybot
-    if {$type eq "n"} {
-        ptap [expr {$x1 - 0.6}] $tie_y1 [expr {$x2 + 0.3}] $tie_y2
-        V 1 [expr {$x1 - 0.6}] $tie_y1 [expr {$x1 - 0.3}] $tie_y2
-        tap ts VSS [expr {$x1 - 0.45}] [expr {($tie_y1 + $tie_y2) / 2.0}] 0.3
-    } else {
-        R nwell [expr {$x1 - 1.2}] [expr {$tie_y1 - 0.6}] [expr {$x2 + 1.0}] [expr {$tr_top + 1.0}]
-        ntap [expr {$x1 - 0.6}] $tie_y1 [expr {$x2 + 0.3}] $tie_y2
-        V 1 [expr {$x1 - 0.6}] $tie_y1 [expr {$x1 - 0.3}] $tie_y2
-        tap ts VDDL [expr {$x1 - 0.45}] [expr {($tie_y1 + $tie_y2) / 2.0}] 0.3
+# Place one MOS row from a table: gate band gbn (nets gnets) from y0 down, the row, its ties, sd band sbn (nets
+# snets). Returns the y of the sd band's bottom.
+proc tailrow {rowname table gbn gnets y0 sbn snets} {
+    band $gbn $y0 -1 $gnets
+    lassign [bandspan $gbn] gb_bot -
+    # Diffusion tops: the highest gate via keeps 0.6 um below the band; ties 1 um under the deepest diffusion, the sd
+    # band 1 um under the ties.
+    set maxbar 0.0
+    set deep 0.0
+    foreach line [split [string trim $table] \n] {
+        set line [string trim $line]
+        if {$line eq "|" || $line eq ""} continue
+        lassign $line t name w l nf
+        set gen [expr {$t eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+        set cell [dev $gen w $w l $l nf $nf m 1 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 100 viadrn 100 guard 0]
+        set geo [mosgeo $cell $nf]
+        set maxbar [expr {max($maxbar, [dict get $geo yg] - [dict get $geo yc] - $w / 2.0)}]
+        set deep [expr {max($deep, $w)}]
     }
+    set top [expr {$gb_bot - 0.6 - 0.27 - $maxbar}]
+    set tie_y2 [expr {$top - $deep - 1.0}]
+    set tie_y1 [expr {$tie_y2 - 0.3}]
+    band $sbn [expr {$tie_y1 - 1.2}] -1 $snets
+    set x0 [expr {-$::ctx1 + 3.0}]
+    set grps [mosrow $table $x0 $top $gbn $sbn]
+    set x2 [lindex $grps end 2]
+    puts "core.tcl $rowname: x [g $x0] .. [g $x2], diffusion tops at [g $top]"
+    if {$x2 > $::ctx1 - 1.0} { error "the $rowname ([g $x2]) runs into the east Ctail column ([g $::ctx1])" }
+    foreach gr $grps {
+        lassign $gr type x1 x2 ybot
+        if {$type eq "n"} {
+            ptap [expr {$x1 - 0.6}] $tie_y1 [expr {$x2 + 0.3}] $tie_y2
+            V 1 [expr {$x1 - 0.6}] $tie_y1 [expr {$x1 - 0.3}] $tie_y2
+            tap $sbn VSS [expr {$x1 - 0.45}] [expr {($tie_y1 + $tie_y2) / 2.0}] 0.3
+        } else {
+            R nwell [expr {$x1 - 1.2}] [expr {$tie_y1 - 0.6}] [expr {$x2 + 1.0}] [expr {$top + 1.0}]
+            ntap [expr {$x1 - 0.6}] $tie_y1 [expr {$x2 + 0.3}] $tie_y2
+            V 1 [expr {$x1 - 0.6}] $tie_y1 [expr {$x1 - 0.3}] $tie_y2
+            tap $sbn VDDL [expr {$x1 - 0.45}] [expr {($tie_y1 + $tie_y2) / 2.0}] 0.3
+        }
+    }
+    lassign [bandspan $sbn] sb_bot -
+    return $sb_bot
 }
+# Row C: the tail row, gates up to band tg (under the VSS rail), sources and drains down to band ts. The line driver
+# M6 taps GE straight into the rail that runs under every unit: the shortest gate-line wiring.
+set tgnets {GE GM IREF VSS EN ENB S0 S1 S2 S3 S4 P0 P1 P2 P3 P4 DD N1 NM XR XRS XS K KB GP}
+set tsnets {GE GB4 GB3 GB2 GB1 GB0 GP GM VSS VDDL D5 DD D5R NM N1 NS XRS XS K KB VB2}
+set ts_bot [tailrow "tail row" $TAILROW tg $tgnets [expr {$vss_y1 - 1.0}] ts $tsnets]
+# Row C2: the bits' interlocks, gates up to band tg2 (the code pins D, DB and the cross-coupled S, P), sources and
+# drains down to band ts2.
+set tg2nets {D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B S0 S1 S2 S3 S4 P0 P1 P2 P3 P4}
+set ts2nets {S0 S1 S2 S3 S4 P0 P1 P2 P3 P4 SM0 SM1 SM2 SM3 SM4 PM0 PM1 PM2 PM3 PM4 VSS VDDL}
+set ts2_bot [tailrow "interlock row" $BBMROW tg2 $tg2nets [expr {$ts_bot - 1.0}] ts2 $ts2nets]
 
 # ================================================================================================================
 # Row D: the tail's resistor rows (heads up to band rs) and CF2, CN, CF under them.
 # ================================================================================================================
-lassign [bandspan ts] ts_bot -
 set rsnets {VDDL XRS XS TAIL XR XR2 IREF NS N1 VSS}
-band rs [expr {$ts_bot - 1.0}] -1 $rsnets
+band rs [expr {$ts2_bot - 1.0}] -1 $rsnets
 lassign [bandspan rs] rs_bot -
 set res_top [expr {$rs_bot - 1.0}]
 set rsx0 [expr {-$ctx2 + 2.0}]
@@ -1004,7 +1067,7 @@ set ::BAND(tb) [dict create TAIL [list $tail_y1 $tail_y2]]
 # The row's VSS rail (metal1) as a band of one rail: the VSS link gets a via stack down to it.
 set ::BAND(va) [dict create VSS [list [expr {$vss_y1 + 0.6}] [expr {$vss_y2 - 0.6}]]]
 set nets_bands {}
-foreach b {ug tg ts rs tb va} {
+foreach b {ug tg ts tg2 ts2 rs tb va} {
     dict for {n yy} $BAND($b) {
         if {[info exists SPAN($b,$n)] || $b in {tb va}} { dict lappend nets_bands $n $b }
     }
@@ -1019,8 +1082,9 @@ dict for {n bs} $nets_bands {
         }
     }
 }
-foreach b {ug tg ts rs} { band_draw $b }
-foreach n {EN ENB D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B} { railpin tg $n }
+foreach b {ug tg ts tg2 ts2 rs} { band_draw $b }
+foreach n {EN ENB} { railpin tg $n }
+foreach n {D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B} { railpin tg2 $n }
 railpin ts VDDL
 railpin ug IREF
 

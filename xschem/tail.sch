@@ -202,19 +202,19 @@ T {MP: pedestal, P = 17 units (m) on GE: 17 LSB = 2.8 mA high range at tt.} -340
 T {Unit 10/0.5 um (4 fingers of 2.5 um, 5 um2): V_GS 0.51 V tt, 0.57 V slow at 0.163 mA, V_DSsat about 0.15 V; a bit's units share one instance (m).} -340 3376 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 3490 0 0 {name=MSN0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 3460 0 0 {name=l113 lab=GE}
-C {lab_pin.sym} -420 3490 0 0 {name=l114 lab=D0}
+C {lab_pin.sym} -420 3490 0 0 {name=l114 lab=S0}
 C {lab_pin.sym} -380 3520 0 0 {name=l115 lab=GB0}
 C {lab_pin.sym} -380 3490 0 0 {name=l116 lab=VSS}
-T {Bit 0: 1 unit(s) (MB0, m=1) on GB0; TG MSN0/MSP0 4u/0.13 um to GE when D0 = 1, MPD0 1u/0.13 um to VSS when D0 = 0.} -340 3470 0 0 0.2 0.2 {}
+T {Bit 0: 1 unit(s) (MB0, m=1) on GB0; TG MSN0 (gate S0) / MSP0 (gate P0) 4u/0.13 um to GE when D0 = 1, MPD0 2u/0.13 um to the park line GP when D0 = 0.} -340 3470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 3600 0 0 {name=MSP0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 3630 0 0 {name=l117 lab=GB0}
-C {lab_pin.sym} -420 3600 0 0 {name=l118 lab=D0B}
+C {lab_pin.sym} -420 3600 0 0 {name=l118 lab=P0}
 C {lab_pin.sym} -380 3570 0 0 {name=l119 lab=GE}
 C {lab_pin.sym} -380 3600 0 0 {name=l120 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 3710 0 0 {name=MPD0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 3710 0 0 {name=MPD0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 3680 0 0 {name=l121 lab=GB0}
-C {lab_pin.sym} -420 3710 0 0 {name=l122 lab=D0B}
-C {lab_pin.sym} -380 3740 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} -420 3710 0 0 {name=l122 lab=P0}
+C {lab_pin.sym} -380 3740 0 0 {name=l123 lab=GP}
 C {lab_pin.sym} -380 3710 0 0 {name=l124 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 3820 0 0 {name=MB0 l=0.5u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 3790 0 0 {name=l125 lab=TAIL}
@@ -223,19 +223,19 @@ C {lab_pin.sym} -380 3850 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} -380 3820 0 0 {name=l128 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 3930 0 0 {name=MSN1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 3900 0 0 {name=l129 lab=GE}
-C {lab_pin.sym} -420 3930 0 0 {name=l130 lab=D1}
+C {lab_pin.sym} -420 3930 0 0 {name=l130 lab=S1}
 C {lab_pin.sym} -380 3960 0 0 {name=l131 lab=GB1}
 C {lab_pin.sym} -380 3930 0 0 {name=l132 lab=VSS}
-T {Bit 1: 2 unit(s) (MB1, m=2) on GB1; TG MSN1/MSP1 8u/0.13 um to GE when D1 = 1, MPD1 1u/0.13 um to VSS when D1 = 0.} -340 3910 0 0 0.2 0.2 {}
+T {Bit 1: 2 unit(s) (MB1, m=2) on GB1; TG MSN1 (gate S1) / MSP1 (gate P1) 8u/0.13 um to GE when D1 = 1, MPD1 4u/0.13 um to the park line GP when D1 = 0.} -340 3910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 4040 0 0 {name=MSP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 4070 0 0 {name=l133 lab=GB1}
-C {lab_pin.sym} -420 4040 0 0 {name=l134 lab=D1B}
+C {lab_pin.sym} -420 4040 0 0 {name=l134 lab=P1}
 C {lab_pin.sym} -380 4010 0 0 {name=l135 lab=GE}
 C {lab_pin.sym} -380 4040 0 0 {name=l136 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 4150 0 0 {name=MPD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 4150 0 0 {name=MPD1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 4120 0 0 {name=l137 lab=GB1}
-C {lab_pin.sym} -420 4150 0 0 {name=l138 lab=D1B}
-C {lab_pin.sym} -380 4180 0 0 {name=l139 lab=VSS}
+C {lab_pin.sym} -420 4150 0 0 {name=l138 lab=P1}
+C {lab_pin.sym} -380 4180 0 0 {name=l139 lab=GP}
 C {lab_pin.sym} -380 4150 0 0 {name=l140 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 4260 0 0 {name=MB1 l=0.5u w=10u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 4230 0 0 {name=l141 lab=TAIL}
@@ -244,19 +244,19 @@ C {lab_pin.sym} -380 4290 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} -380 4260 0 0 {name=l144 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 4370 0 0 {name=MSN2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 4340 0 0 {name=l145 lab=GE}
-C {lab_pin.sym} -420 4370 0 0 {name=l146 lab=D2}
+C {lab_pin.sym} -420 4370 0 0 {name=l146 lab=S2}
 C {lab_pin.sym} -380 4400 0 0 {name=l147 lab=GB2}
 C {lab_pin.sym} -380 4370 0 0 {name=l148 lab=VSS}
-T {Bit 2: 4 unit(s) (MB2, m=4) on GB2; TG MSN2/MSP2 16u/0.13 um to GE when D2 = 1, MPD2 1u/0.13 um to VSS when D2 = 0.} -340 4350 0 0 0.2 0.2 {}
+T {Bit 2: 4 unit(s) (MB2, m=4) on GB2; TG MSN2 (gate S2) / MSP2 (gate P2) 16u/0.13 um to GE when D2 = 1, MPD2 8u/0.13 um to the park line GP when D2 = 0.} -340 4350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 4480 0 0 {name=MSP2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 4510 0 0 {name=l149 lab=GB2}
-C {lab_pin.sym} -420 4480 0 0 {name=l150 lab=D2B}
+C {lab_pin.sym} -420 4480 0 0 {name=l150 lab=P2}
 C {lab_pin.sym} -380 4450 0 0 {name=l151 lab=GE}
 C {lab_pin.sym} -380 4480 0 0 {name=l152 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 4590 0 0 {name=MPD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 4590 0 0 {name=MPD2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 4560 0 0 {name=l153 lab=GB2}
-C {lab_pin.sym} -420 4590 0 0 {name=l154 lab=D2B}
-C {lab_pin.sym} -380 4620 0 0 {name=l155 lab=VSS}
+C {lab_pin.sym} -420 4590 0 0 {name=l154 lab=P2}
+C {lab_pin.sym} -380 4620 0 0 {name=l155 lab=GP}
 C {lab_pin.sym} -380 4590 0 0 {name=l156 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 4700 0 0 {name=MB2 l=0.5u w=10u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 4670 0 0 {name=l157 lab=TAIL}
@@ -265,20 +265,20 @@ C {lab_pin.sym} -380 4730 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} -380 4700 0 0 {name=l160 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 4810 0 0 {name=MSN3 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 4780 0 0 {name=l161 lab=GE}
-C {lab_pin.sym} -420 4810 0 0 {name=l162 lab=D3}
+C {lab_pin.sym} -420 4810 0 0 {name=l162 lab=S3}
 C {lab_pin.sym} -380 4840 0 0 {name=l163 lab=GB3}
 C {lab_pin.sym} -380 4810 0 0 {name=l164 lab=VSS}
-T {Bit 3: 8 unit(s) (MB3, m=8) on GB3; TG MSN3/MSP3 32u/0.13 um each (fingers <= 8 um) to GE when D3 = 1, MPD3 2u/0.13 um to VSS when D3 = 0.} -340 4790 0 0 0.2 0.2 {}
+T {Bit 3: 8 unit(s) (MB3, m=8) on GB3; TG MSN3 (gate S3) / MSP3 (gate P3) 32u/0.13 um each (fingers <= 8 um) to GE when D3 = 1, MPD3 16u/0.13 um to the park line GP when D3 = 0.} -340 4790 0 0 0.2 0.2 {}
 T {TG width in proportion to the bit: GB3 charges with about 3 ns at the TG's worst level (0.5-0.55 V at slow, where neither device is well on).} -340 4812 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 4920 0 0 {name=MSP3 l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 4950 0 0 {name=l165 lab=GB3}
-C {lab_pin.sym} -420 4920 0 0 {name=l166 lab=D3B}
+C {lab_pin.sym} -420 4920 0 0 {name=l166 lab=P3}
 C {lab_pin.sym} -380 4890 0 0 {name=l167 lab=GE}
 C {lab_pin.sym} -380 4920 0 0 {name=l168 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 5030 0 0 {name=MPD3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 5030 0 0 {name=MPD3 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 5000 0 0 {name=l169 lab=GB3}
-C {lab_pin.sym} -420 5030 0 0 {name=l170 lab=D3B}
-C {lab_pin.sym} -380 5060 0 0 {name=l171 lab=VSS}
+C {lab_pin.sym} -420 5030 0 0 {name=l170 lab=P3}
+C {lab_pin.sym} -380 5060 0 0 {name=l171 lab=GP}
 C {lab_pin.sym} -380 5030 0 0 {name=l172 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 5140 0 0 {name=MB3 l=0.5u w=10u ng=4 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 5110 0 0 {name=l173 lab=TAIL}
@@ -287,23 +287,255 @@ C {lab_pin.sym} -380 5170 0 0 {name=l175 lab=VSS}
 C {lab_pin.sym} -380 5140 0 0 {name=l176 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 5250 0 0 {name=MSN4 l=0.13u w=64u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 5220 0 0 {name=l177 lab=GE}
-C {lab_pin.sym} -420 5250 0 0 {name=l178 lab=D4}
+C {lab_pin.sym} -420 5250 0 0 {name=l178 lab=S4}
 C {lab_pin.sym} -380 5280 0 0 {name=l179 lab=GB4}
 C {lab_pin.sym} -380 5250 0 0 {name=l180 lab=VSS}
-T {Bit 4: 16 unit(s) (MB4, m=16) on GB4; TG MSN4/MSP4 64u/0.13 um each (fingers <= 8 um) to GE when D4 = 1, MPD4 2u/0.13 um to VSS when D4 = 0.} -340 5230 0 0 0.2 0.2 {}
+T {Bit 4: 16 unit(s) (MB4, m=16) on GB4; TG MSN4 (gate S4) / MSP4 (gate P4) 64u/0.13 um each (fingers <= 8 um) to GE when D4 = 1, MPD4 32u/0.13 um to the park line GP when D4 = 0.} -340 5230 0 0 0.2 0.2 {}
 T {TG width in proportion to the bit: GB4 charges with about 3 ns at the TG's worst level (0.5-0.55 V at slow, where neither device is well on).} -340 5252 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 5360 0 0 {name=MSP4 l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 5390 0 0 {name=l181 lab=GB4}
-C {lab_pin.sym} -420 5360 0 0 {name=l182 lab=D4B}
+C {lab_pin.sym} -420 5360 0 0 {name=l182 lab=P4}
 C {lab_pin.sym} -380 5330 0 0 {name=l183 lab=GE}
 C {lab_pin.sym} -380 5360 0 0 {name=l184 lab=VDDL}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 5470 0 0 {name=MPD4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 5470 0 0 {name=MPD4 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 5440 0 0 {name=l185 lab=GB4}
-C {lab_pin.sym} -420 5470 0 0 {name=l186 lab=D4B}
-C {lab_pin.sym} -380 5500 0 0 {name=l187 lab=VSS}
+C {lab_pin.sym} -420 5470 0 0 {name=l186 lab=P4}
+C {lab_pin.sym} -380 5500 0 0 {name=l187 lab=GP}
 C {lab_pin.sym} -380 5470 0 0 {name=l188 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 5580 0 0 {name=MB4 l=0.5u w=10u ng=4 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 5550 0 0 {name=l189 lab=TAIL}
 C {lab_pin.sym} -420 5580 0 0 {name=l190 lab=GB4}
 C {lab_pin.sym} -380 5610 0 0 {name=l191 lab=VSS}
 C {lab_pin.sym} -380 5580 0 0 {name=l192 lab=VSS}
+
+T {Break-before-make, one interlock a bit on VDDL: S = NOR(DkB, P), P = NOR(Dk, S), cross-coupled. S (the TG NMOS gate) rises only once P has fallen,} 1460 3430 0 0 0.2 0.2 {}
+T {and P (the pull-down and the TG PMOS gate) rises only once S has fallen, whatever the skew of Dk and DkB (the dbuf gives DkB about 0.7 ns before Dk).} 1460 3446 0 0 0.2 0.2 {}
+T {P drives the TG PMOS too: with the TG at the line level (0.44-0.6 V) that PMOS conducts only for P below GE - |V_tp| (about 0.1 V) and the pull-down only above V_tn:} 1460 3462 0 0 0.2 0.2 {}
+T {one is off before the other comes on. No static current. NMOS 1/0.13, PMOS 2/0.13 (two in series): S and P drive the bit-4 TG (64 um a side, about 0.2 pF) in about 1 ns at tt.} 1460 3478 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3490 0 0 {name=MNSA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 3460 0 0 {name=l300 lab=S0}
+C {lab_pin.sym} 1380 3490 0 0 {name=l301 lab=D0B}
+C {lab_pin.sym} 1420 3520 0 0 {name=l302 lab=VSS}
+C {lab_pin.sym} 1420 3490 0 0 {name=l303 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3600 0 0 {name=MNSB0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 3570 0 0 {name=l304 lab=S0}
+C {lab_pin.sym} 1380 3600 0 0 {name=l305 lab=P0}
+C {lab_pin.sym} 1420 3630 0 0 {name=l306 lab=VSS}
+C {lab_pin.sym} 1420 3600 0 0 {name=l307 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3710 0 0 {name=MPSA0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 3740 0 0 {name=l308 lab=SM0}
+C {lab_pin.sym} 1380 3710 0 0 {name=l309 lab=D0B}
+C {lab_pin.sym} 1420 3680 0 0 {name=l310 lab=VDDL}
+C {lab_pin.sym} 1420 3710 0 0 {name=l311 lab=VDDL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3820 0 0 {name=MPSB0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 3850 0 0 {name=l312 lab=S0}
+C {lab_pin.sym} 1380 3820 0 0 {name=l313 lab=P0}
+C {lab_pin.sym} 1420 3790 0 0 {name=l314 lab=SM0}
+C {lab_pin.sym} 1420 3820 0 0 {name=l315 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3930 0 0 {name=MNPA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 3900 0 0 {name=l316 lab=P0}
+C {lab_pin.sym} 1380 3930 0 0 {name=l317 lab=D0}
+C {lab_pin.sym} 1420 3960 0 0 {name=l318 lab=VSS}
+C {lab_pin.sym} 1420 3930 0 0 {name=l319 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4040 0 0 {name=MNPB0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 4010 0 0 {name=l320 lab=P0}
+C {lab_pin.sym} 1380 4040 0 0 {name=l321 lab=S0}
+C {lab_pin.sym} 1420 4070 0 0 {name=l322 lab=VSS}
+C {lab_pin.sym} 1420 4040 0 0 {name=l323 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4150 0 0 {name=MPPA0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 4180 0 0 {name=l324 lab=PM0}
+C {lab_pin.sym} 1380 4150 0 0 {name=l325 lab=D0}
+C {lab_pin.sym} 1420 4120 0 0 {name=l326 lab=VDDL}
+C {lab_pin.sym} 1420 4150 0 0 {name=l327 lab=VDDL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4260 0 0 {name=MPPB0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 4290 0 0 {name=l328 lab=P0}
+C {lab_pin.sym} 1380 4260 0 0 {name=l329 lab=S0}
+C {lab_pin.sym} 1420 4230 0 0 {name=l330 lab=PM0}
+C {lab_pin.sym} 1420 4260 0 0 {name=l331 lab=VDDL}
+T {Bit 0 interlock: MNSA0, MNSB0, MPSA0, MPSB0 make S0; MNPA0, MNPB0, MPPA0, MPPB0 make P0.} 1460 3500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4370 0 0 {name=MNSA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 4340 0 0 {name=l332 lab=S1}
+C {lab_pin.sym} 1380 4370 0 0 {name=l333 lab=D1B}
+C {lab_pin.sym} 1420 4400 0 0 {name=l334 lab=VSS}
+C {lab_pin.sym} 1420 4370 0 0 {name=l335 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4480 0 0 {name=MNSB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 4450 0 0 {name=l336 lab=S1}
+C {lab_pin.sym} 1380 4480 0 0 {name=l337 lab=P1}
+C {lab_pin.sym} 1420 4510 0 0 {name=l338 lab=VSS}
+C {lab_pin.sym} 1420 4480 0 0 {name=l339 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4590 0 0 {name=MPSA1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 4620 0 0 {name=l340 lab=SM1}
+C {lab_pin.sym} 1380 4590 0 0 {name=l341 lab=D1B}
+C {lab_pin.sym} 1420 4560 0 0 {name=l342 lab=VDDL}
+C {lab_pin.sym} 1420 4590 0 0 {name=l343 lab=VDDL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4700 0 0 {name=MPSB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 4730 0 0 {name=l344 lab=S1}
+C {lab_pin.sym} 1380 4700 0 0 {name=l345 lab=P1}
+C {lab_pin.sym} 1420 4670 0 0 {name=l346 lab=SM1}
+C {lab_pin.sym} 1420 4700 0 0 {name=l347 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4810 0 0 {name=MNPA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 4780 0 0 {name=l348 lab=P1}
+C {lab_pin.sym} 1380 4810 0 0 {name=l349 lab=D1}
+C {lab_pin.sym} 1420 4840 0 0 {name=l350 lab=VSS}
+C {lab_pin.sym} 1420 4810 0 0 {name=l351 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4920 0 0 {name=MNPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 4890 0 0 {name=l352 lab=P1}
+C {lab_pin.sym} 1380 4920 0 0 {name=l353 lab=S1}
+C {lab_pin.sym} 1420 4950 0 0 {name=l354 lab=VSS}
+C {lab_pin.sym} 1420 4920 0 0 {name=l355 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5030 0 0 {name=MPPA1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 5060 0 0 {name=l356 lab=PM1}
+C {lab_pin.sym} 1380 5030 0 0 {name=l357 lab=D1}
+C {lab_pin.sym} 1420 5000 0 0 {name=l358 lab=VDDL}
+C {lab_pin.sym} 1420 5030 0 0 {name=l359 lab=VDDL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5140 0 0 {name=MPPB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 5170 0 0 {name=l360 lab=P1}
+C {lab_pin.sym} 1380 5140 0 0 {name=l361 lab=S1}
+C {lab_pin.sym} 1420 5110 0 0 {name=l362 lab=PM1}
+C {lab_pin.sym} 1420 5140 0 0 {name=l363 lab=VDDL}
+T {Bit 1 interlock: MNSA1, MNSB1, MPSA1, MPSB1 make S1; MNPA1, MNPB1, MPPA1, MPPB1 make P1.} 1460 4380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 5250 0 0 {name=MNSA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 5220 0 0 {name=l364 lab=S2}
+C {lab_pin.sym} 1380 5250 0 0 {name=l365 lab=D2B}
+C {lab_pin.sym} 1420 5280 0 0 {name=l366 lab=VSS}
+C {lab_pin.sym} 1420 5250 0 0 {name=l367 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 5360 0 0 {name=MNSB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 5330 0 0 {name=l368 lab=S2}
+C {lab_pin.sym} 1380 5360 0 0 {name=l369 lab=P2}
+C {lab_pin.sym} 1420 5390 0 0 {name=l370 lab=VSS}
+C {lab_pin.sym} 1420 5360 0 0 {name=l371 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5470 0 0 {name=MPSA2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 5500 0 0 {name=l372 lab=SM2}
+C {lab_pin.sym} 1380 5470 0 0 {name=l373 lab=D2B}
+C {lab_pin.sym} 1420 5440 0 0 {name=l374 lab=VDDL}
+C {lab_pin.sym} 1420 5470 0 0 {name=l375 lab=VDDL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5580 0 0 {name=MPSB2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 5610 0 0 {name=l376 lab=S2}
+C {lab_pin.sym} 1380 5580 0 0 {name=l377 lab=P2}
+C {lab_pin.sym} 1420 5550 0 0 {name=l378 lab=SM2}
+C {lab_pin.sym} 1420 5580 0 0 {name=l379 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 5690 0 0 {name=MNPA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 5660 0 0 {name=l380 lab=P2}
+C {lab_pin.sym} 1380 5690 0 0 {name=l381 lab=D2}
+C {lab_pin.sym} 1420 5720 0 0 {name=l382 lab=VSS}
+C {lab_pin.sym} 1420 5690 0 0 {name=l383 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 5800 0 0 {name=MNPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 5770 0 0 {name=l384 lab=P2}
+C {lab_pin.sym} 1380 5800 0 0 {name=l385 lab=S2}
+C {lab_pin.sym} 1420 5830 0 0 {name=l386 lab=VSS}
+C {lab_pin.sym} 1420 5800 0 0 {name=l387 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5910 0 0 {name=MPPA2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 5940 0 0 {name=l388 lab=PM2}
+C {lab_pin.sym} 1380 5910 0 0 {name=l389 lab=D2}
+C {lab_pin.sym} 1420 5880 0 0 {name=l390 lab=VDDL}
+C {lab_pin.sym} 1420 5910 0 0 {name=l391 lab=VDDL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 6020 0 0 {name=MPPB2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 6050 0 0 {name=l392 lab=P2}
+C {lab_pin.sym} 1380 6020 0 0 {name=l393 lab=S2}
+C {lab_pin.sym} 1420 5990 0 0 {name=l394 lab=PM2}
+C {lab_pin.sym} 1420 6020 0 0 {name=l395 lab=VDDL}
+T {Bit 2 interlock: MNSA2, MNSB2, MPSA2, MPSB2 make S2; MNPA2, MNPB2, MPPA2, MPPB2 make P2.} 1460 5260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6130 0 0 {name=MNSA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 6100 0 0 {name=l396 lab=S3}
+C {lab_pin.sym} 1380 6130 0 0 {name=l397 lab=D3B}
+C {lab_pin.sym} 1420 6160 0 0 {name=l398 lab=VSS}
+C {lab_pin.sym} 1420 6130 0 0 {name=l399 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6240 0 0 {name=MNSB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 6210 0 0 {name=l400 lab=S3}
+C {lab_pin.sym} 1380 6240 0 0 {name=l401 lab=P3}
+C {lab_pin.sym} 1420 6270 0 0 {name=l402 lab=VSS}
+C {lab_pin.sym} 1420 6240 0 0 {name=l403 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 6350 0 0 {name=MPSA3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 6380 0 0 {name=l404 lab=SM3}
+C {lab_pin.sym} 1380 6350 0 0 {name=l405 lab=D3B}
+C {lab_pin.sym} 1420 6320 0 0 {name=l406 lab=VDDL}
+C {lab_pin.sym} 1420 6350 0 0 {name=l407 lab=VDDL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 6460 0 0 {name=MPSB3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 6490 0 0 {name=l408 lab=S3}
+C {lab_pin.sym} 1380 6460 0 0 {name=l409 lab=P3}
+C {lab_pin.sym} 1420 6430 0 0 {name=l410 lab=SM3}
+C {lab_pin.sym} 1420 6460 0 0 {name=l411 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6570 0 0 {name=MNPA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 6540 0 0 {name=l412 lab=P3}
+C {lab_pin.sym} 1380 6570 0 0 {name=l413 lab=D3}
+C {lab_pin.sym} 1420 6600 0 0 {name=l414 lab=VSS}
+C {lab_pin.sym} 1420 6570 0 0 {name=l415 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6680 0 0 {name=MNPB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 6650 0 0 {name=l416 lab=P3}
+C {lab_pin.sym} 1380 6680 0 0 {name=l417 lab=S3}
+C {lab_pin.sym} 1420 6710 0 0 {name=l418 lab=VSS}
+C {lab_pin.sym} 1420 6680 0 0 {name=l419 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 6790 0 0 {name=MPPA3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 6820 0 0 {name=l420 lab=PM3}
+C {lab_pin.sym} 1380 6790 0 0 {name=l421 lab=D3}
+C {lab_pin.sym} 1420 6760 0 0 {name=l422 lab=VDDL}
+C {lab_pin.sym} 1420 6790 0 0 {name=l423 lab=VDDL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 6900 0 0 {name=MPPB3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 6930 0 0 {name=l424 lab=P3}
+C {lab_pin.sym} 1380 6900 0 0 {name=l425 lab=S3}
+C {lab_pin.sym} 1420 6870 0 0 {name=l426 lab=PM3}
+C {lab_pin.sym} 1420 6900 0 0 {name=l427 lab=VDDL}
+T {Bit 3 interlock: MNSA3, MNSB3, MPSA3, MPSB3 make S3; MNPA3, MNPB3, MPPA3, MPPB3 make P3.} 1460 6140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 7010 0 0 {name=MNSA4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 6980 0 0 {name=l428 lab=S4}
+C {lab_pin.sym} 1380 7010 0 0 {name=l429 lab=D4B}
+C {lab_pin.sym} 1420 7040 0 0 {name=l430 lab=VSS}
+C {lab_pin.sym} 1420 7010 0 0 {name=l431 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 7120 0 0 {name=MNSB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 7090 0 0 {name=l432 lab=S4}
+C {lab_pin.sym} 1380 7120 0 0 {name=l433 lab=P4}
+C {lab_pin.sym} 1420 7150 0 0 {name=l434 lab=VSS}
+C {lab_pin.sym} 1420 7120 0 0 {name=l435 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 7230 0 0 {name=MPSA4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 7260 0 0 {name=l436 lab=SM4}
+C {lab_pin.sym} 1380 7230 0 0 {name=l437 lab=D4B}
+C {lab_pin.sym} 1420 7200 0 0 {name=l438 lab=VDDL}
+C {lab_pin.sym} 1420 7230 0 0 {name=l439 lab=VDDL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 7340 0 0 {name=MPSB4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 7370 0 0 {name=l440 lab=S4}
+C {lab_pin.sym} 1380 7340 0 0 {name=l441 lab=P4}
+C {lab_pin.sym} 1420 7310 0 0 {name=l442 lab=SM4}
+C {lab_pin.sym} 1420 7340 0 0 {name=l443 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 7450 0 0 {name=MNPA4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 7420 0 0 {name=l444 lab=P4}
+C {lab_pin.sym} 1380 7450 0 0 {name=l445 lab=D4}
+C {lab_pin.sym} 1420 7480 0 0 {name=l446 lab=VSS}
+C {lab_pin.sym} 1420 7450 0 0 {name=l447 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 7560 0 0 {name=MNPB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 7530 0 0 {name=l448 lab=P4}
+C {lab_pin.sym} 1380 7560 0 0 {name=l449 lab=S4}
+C {lab_pin.sym} 1420 7590 0 0 {name=l450 lab=VSS}
+C {lab_pin.sym} 1420 7560 0 0 {name=l451 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 7670 0 0 {name=MPPA4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 7700 0 0 {name=l452 lab=PM4}
+C {lab_pin.sym} 1380 7670 0 0 {name=l453 lab=D4}
+C {lab_pin.sym} 1420 7640 0 0 {name=l454 lab=VDDL}
+C {lab_pin.sym} 1420 7670 0 0 {name=l455 lab=VDDL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 7780 0 0 {name=MPPB4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 7810 0 0 {name=l456 lab=P4}
+C {lab_pin.sym} 1380 7780 0 0 {name=l457 lab=S4}
+C {lab_pin.sym} 1420 7750 0 0 {name=l458 lab=PM4}
+C {lab_pin.sym} 1420 7780 0 0 {name=l459 lab=VDDL}
+T {Bit 4 interlock: MNSA4, MNSB4, MPSA4, MPSB4 make S4; MNPA4, MNPB4, MPPA4, MPPB4 make P4.} 1460 7020 0 0 0.2 0.2 {}
+T {MPDk half the TG width, in proportion to the bit: with its source on GP (0.26-0.35 V) it has little overdrive at slow, and 1-2 um left bit 4 on for 20 ns there.} 1460 7800 0 0 0.2 0.2 {}
+T {Park line GP for the unselected unit gates (MPDk pull them to GP, not VSS): M6P, four units as a diode, carries M5P = 4 x M5R, so about I_unit/40 a unit, so GP sits where a unit} 1460 7906 0 0 0.2 0.2 {}
+T {carries 1/40 of its current, about 0.1 V below GE, and tracks the units threshold over corners. A bit switched on then takes charge for GE - GP only: the dip of GE} 1460 7922 0 0 0.2 0.2 {}
+T {at the step 16 -> 8 (low range, tt, tail_settle) falls from 83 mV to 53 mV with the interlock in. Each off unit carries about 1/40 LSB: monotonic, the slope 1/40 lower.} 1460 7938 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 7950 0 0 {name=M5P l=2u w=6u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 7980 0 0 {name=l460 lab=GP}
+C {lab_pin.sym} 1380 7950 0 0 {name=l461 lab=N1}
+C {lab_pin.sym} 1420 7920 0 0 {name=l462 lab=VDDL}
+C {lab_pin.sym} 1420 7950 0 0 {name=l463 lab=VDDL}
+T {M5P 4 x 6/2 um: four times M5R (16-32 uA) straight into GP; four times, so that GP sinks within 20 ns the charge that every bit returns at 31 -> 0 (twice left 11 % at slow). Not steered by EN: its drain then moves by GP only (0.26 V), not by VDDL, and N1 keeps still.} 1460 7960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 8170 0 0 {name=M6P l=0.5u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 8140 0 0 {name=l468 lab=GP}
+C {lab_pin.sym} 1380 8170 0 0 {name=l469 lab=GP}
+C {lab_pin.sym} 1420 8200 0 0 {name=l470 lab=VSS}
+C {lab_pin.sym} 1420 8170 0 0 {name=l471 lab=VSS}
+T {M6P 40/0.5 um (16 fingers), four units as a diode: GP = V_GS of a unit at M5R current.} 1460 8180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 8280 0 0 {name=MGPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 8250 0 0 {name=l472 lab=GP}
+C {lab_pin.sym} 1380 8280 0 0 {name=l473 lab=ENB}
+C {lab_pin.sym} 1420 8310 0 0 {name=l474 lab=VSS}
+C {lab_pin.sym} 1420 8280 0 0 {name=l475 lab=VSS}
+T {MGPD 1/0.13 um: EN = 0 pulls GP (and every off unit gate) to VSS against M5P (16-32 uA of standby current): tail off.} 1460 8290 0 0 0.2 0.2 {}
