@@ -88,50 +88,60 @@ set TAILROW {
     p MB    8.0  0.13 1  GE  KB  VB2
 }
 # Interlock row (row C2, xschem/tail.sch), as above: each bit's cross-coupled NOR pair, S = NOR(DB, P) and
-# P = NOR(D, S), the nmos of all five bits in one group on their tie strip, the pmos stacks (SM, PM the stacks' middle
-# nodes) in one NWell; bit by bit west to east, so each bit's S and P run short.
+# P = NOR(DL, S) with DL = NOT DB (MNI, MPI), the nmos of all five bits in one group on their tie strip, the pmos
+# (SM, PM the stacks' middle nodes) in one NWell; bit by bit west to east, so each bit's S, P and DL run short.
 set BBMROW {
     n MNSA0 1.0  0.13 1  S0  D0B VSS
     n MNSB0 1.0  0.13 1  S0  P0  VSS
-    n MNPA0 1.0  0.13 1  P0  D0  VSS
+    n MNPA0 1.0  0.13 1  P0  DL0 VSS
     n MNPB0 1.0  0.13 1  P0  S0  VSS
+    n MNI0  1.0  0.13 1  DL0 D0B VSS
     n MNSA1 1.0  0.13 1  S1  D1B VSS
     n MNSB1 1.0  0.13 1  S1  P1  VSS
-    n MNPA1 1.0  0.13 1  P1  D1  VSS
+    n MNPA1 1.0  0.13 1  P1  DL1 VSS
     n MNPB1 1.0  0.13 1  P1  S1  VSS
+    n MNI1  1.0  0.13 1  DL1 D1B VSS
     n MNSA2 1.0  0.13 1  S2  D2B VSS
     n MNSB2 1.0  0.13 1  S2  P2  VSS
-    n MNPA2 1.0  0.13 1  P2  D2  VSS
+    n MNPA2 1.0  0.13 1  P2  DL2 VSS
     n MNPB2 1.0  0.13 1  P2  S2  VSS
+    n MNI2  1.0  0.13 1  DL2 D2B VSS
     n MNSA3 1.0  0.13 1  S3  D3B VSS
     n MNSB3 1.0  0.13 1  S3  P3  VSS
-    n MNPA3 1.0  0.13 1  P3  D3  VSS
+    n MNPA3 1.0  0.13 1  P3  DL3 VSS
     n MNPB3 1.0  0.13 1  P3  S3  VSS
+    n MNI3  1.0  0.13 1  DL3 D3B VSS
     n MNSA4 1.0  0.13 1  S4  D4B VSS
     n MNSB4 1.0  0.13 1  S4  P4  VSS
-    n MNPA4 1.0  0.13 1  P4  D4  VSS
+    n MNPA4 1.0  0.13 1  P4  DL4 VSS
     n MNPB4 1.0  0.13 1  P4  S4  VSS
+    n MNI4  1.0  0.13 1  DL4 D4B VSS
     |
     p MPSA0 2.0  0.13 1  SM0 D0B VDDL
     p MPSB0 2.0  0.13 1  S0  P0  SM0
-    p MPPA0 2.0  0.13 1  PM0 D0  VDDL
+    p MPPA0 2.0  0.13 1  PM0 DL0 VDDL
     p MPPB0 2.0  0.13 1  P0  S0  PM0
+    p MPI0  2.0  0.13 1  DL0 D0B VDDL
     p MPSA1 2.0  0.13 1  SM1 D1B VDDL
     p MPSB1 2.0  0.13 1  S1  P1  SM1
-    p MPPA1 2.0  0.13 1  PM1 D1  VDDL
+    p MPPA1 2.0  0.13 1  PM1 DL1 VDDL
     p MPPB1 2.0  0.13 1  P1  S1  PM1
+    p MPI1  2.0  0.13 1  DL1 D1B VDDL
     p MPSA2 2.0  0.13 1  SM2 D2B VDDL
     p MPSB2 2.0  0.13 1  S2  P2  SM2
-    p MPPA2 2.0  0.13 1  PM2 D2  VDDL
+    p MPPA2 2.0  0.13 1  PM2 DL2 VDDL
     p MPPB2 2.0  0.13 1  P2  S2  PM2
+    p MPI2  2.0  0.13 1  DL2 D2B VDDL
     p MPSA3 2.0  0.13 1  SM3 D3B VDDL
     p MPSB3 2.0  0.13 1  S3  P3  SM3
-    p MPPA3 2.0  0.13 1  PM3 D3  VDDL
+    p MPPA3 2.0  0.13 1  PM3 DL3 VDDL
     p MPPB3 2.0  0.13 1  P3  S3  PM3
+    p MPI3  2.0  0.13 1  DL3 D3B VDDL
     p MPSA4 2.0  0.13 1  SM4 D4B VDDL
     p MPSB4 2.0  0.13 1  S4  P4  SM4
-    p MPPA4 2.0  0.13 1  PM4 D4  VDDL
+    p MPPA4 2.0  0.13 1  PM4 DL4 VDDL
     p MPPB4 2.0  0.13 1  P4  S4  PM4
+    p MPI4  2.0  0.13 1  DL4 D4B VDDL
 }
 # Tail resistor rows (row D), top to bottom: each row west to east, name length width net net. RLS1 and RLS2 set
 # the two level shifters' currents: side by side between dummy rows. Dummies have both heads on VSS.
@@ -1013,11 +1023,13 @@ proc tailrow {rowname table gbn gnets y0 sbn snets} {
 set tgnets {GE GM IREF VSS EN ENB S0 S1 S2 S3 S4 P0 P1 P2 P3 P4 DD N1 NM XR XRS XS K KB GP}
 set tsnets {GE GB4 GB3 GB2 GB1 GB0 GP GM VSS VDDL D5 DD D5R NM N1 NS XRS XS K KB VB2}
 set ts_bot [tailrow "tail row" $TAILROW tg $tgnets [expr {$vss_y1 - 1.0}] ts $tsnets]
-# Row C2: the bits' interlocks, gates up to band tg2 (the code pins D, DB and the cross-coupled S, P), sources and
-# drains down to band ts2.
-set tg2nets {D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B S0 S1 S2 S3 S4 P0 P1 P2 P3 P4}
-set ts2nets {S0 S1 S2 S3 S4 P0 P1 P2 P3 P4 SM0 SM1 SM2 SM3 SM4 PM0 PM1 PM2 PM3 PM4 VSS VDDL}
+# Row C2: the bits' interlocks, gates up to band tg2 (the code pins DB, the cross-coupled S, P and DL), sources and
+# drains down to band ts2. The pins D0..D4 have rails of their own at the band's west end: the interlock reads DB
+# alone, so D enters the cell and drives nothing there.
+set tg2nets {D0 D1 D2 D3 D4 D0B D1B D2B D3B D4B S0 S1 S2 S3 S4 P0 P1 P2 P3 P4 DL0 DL1 DL2 DL3 DL4}
+set ts2nets {S0 S1 S2 S3 S4 P0 P1 P2 P3 P4 DL0 DL1 DL2 DL3 DL4 SM0 SM1 SM2 SM3 SM4 PM0 PM1 PM2 PM3 PM4 VSS VDDL}
 set ts2_bot [tailrow "interlock row" $BBMROW tg2 $tg2nets [expr {$ts_bot - 1.0}] ts2 $ts2nets]
+foreach n {D0 D1 D2 D3 D4} { lappend SPAN(tg2,$n) [expr {-$ctx1 + 0.6}] [expr {-$ctx1 + 1.6}] }
 
 # ================================================================================================================
 # Row D: the tail's resistor rows (heads up to band rs) and CF2, CN, CF under them.

@@ -308,8 +308,9 @@ C {lab_pin.sym} -420 5580 0 0 {name=l190 lab=GB4}
 C {lab_pin.sym} -380 5610 0 0 {name=l191 lab=VSS}
 C {lab_pin.sym} -380 5580 0 0 {name=l192 lab=VSS}
 
-T {Break-before-make, one interlock a bit on VDDL: S = NOR(DkB, P), P = NOR(Dk, S), cross-coupled. S (the TG NMOS gate) rises only once P has fallen,} 1460 3430 0 0 0.2 0.2 {}
-T {and P (the pull-down and the TG PMOS gate) rises only once S has fallen, whatever the skew of Dk and DkB (the dbuf gives DkB about 0.7 ns before Dk).} 1460 3446 0 0 0.2 0.2 {}
+T {Break-before-make, one interlock a bit on VDDL: S = NOR(DkB, P), P = NOR(DLk, S), cross-coupled, DLk = NOT DkB. S (the TG NMOS gate) rises only once P has fallen,} 1460 3430 0 0 0.2 0.2 {}
+T {and P (the pull-down and the TG PMOS gate) rises only once S has fallen. The interlock reads DkB alone, the dbuf's first stage and its earlier edge both ways, so no skew of Dk and DkB} 1460 3446 0 0 0.2 0.2 {}
+T {enters it: Dk drives nothing here (at slow, on the vddl rail, the dbuf's second stage fell 15 ns after the pin, and a bit waiting for it was still on 20 ns after the step).} 1460 3462 0 0 0.2 0.2 {}
 T {P drives the TG PMOS too: with the TG at the line level (0.44-0.6 V) that PMOS conducts only for P below GE - |V_tp| (about 0.1 V) and the pull-down only above V_tn:} 1460 3462 0 0 0.2 0.2 {}
 T {one is off before the other comes on. No static current. NMOS 1/0.13, PMOS 2/0.13 (two in series): S and P drive the bit-4 TG (64 um a side, about 0.2 pF) in about 1 ns at tt.} 1460 3478 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3490 0 0 {name=MNSA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -334,7 +335,7 @@ C {lab_pin.sym} 1420 3790 0 0 {name=l314 lab=SM0}
 C {lab_pin.sym} 1420 3820 0 0 {name=l315 lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3930 0 0 {name=MNPA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 3900 0 0 {name=l316 lab=P0}
-C {lab_pin.sym} 1380 3930 0 0 {name=l317 lab=D0}
+C {lab_pin.sym} 1380 3930 0 0 {name=l317 lab=DL0}
 C {lab_pin.sym} 1420 3960 0 0 {name=l318 lab=VSS}
 C {lab_pin.sym} 1420 3930 0 0 {name=l319 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4040 0 0 {name=MNPB0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -344,7 +345,7 @@ C {lab_pin.sym} 1420 4070 0 0 {name=l322 lab=VSS}
 C {lab_pin.sym} 1420 4040 0 0 {name=l323 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4150 0 0 {name=MPPA0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 4180 0 0 {name=l324 lab=PM0}
-C {lab_pin.sym} 1380 4150 0 0 {name=l325 lab=D0}
+C {lab_pin.sym} 1380 4150 0 0 {name=l325 lab=DL0}
 C {lab_pin.sym} 1420 4120 0 0 {name=l326 lab=VDDL}
 C {lab_pin.sym} 1420 4150 0 0 {name=l327 lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4260 0 0 {name=MPPB0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -352,7 +353,7 @@ C {lab_pin.sym} 1420 4290 0 0 {name=l328 lab=P0}
 C {lab_pin.sym} 1380 4260 0 0 {name=l329 lab=S0}
 C {lab_pin.sym} 1420 4230 0 0 {name=l330 lab=PM0}
 C {lab_pin.sym} 1420 4260 0 0 {name=l331 lab=VDDL}
-T {Bit 0 interlock: MNSA0, MNSB0, MPSA0, MPSB0 make S0; MNPA0, MNPB0, MPPA0, MPPB0 make P0.} 1460 3500 0 0 0.2 0.2 {}
+T {Bit 0 interlock: MNSA0, MNSB0, MPSA0, MPSB0 make S0; MNPA0, MNPB0, MPPA0, MPPB0 make P0; MNI0, MPI0 (NMOS 1/0.13, PMOS 2/0.13) make DL0.} 1460 3500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4370 0 0 {name=MNSA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 4340 0 0 {name=l332 lab=S1}
 C {lab_pin.sym} 1380 4370 0 0 {name=l333 lab=D1B}
@@ -375,7 +376,7 @@ C {lab_pin.sym} 1420 4670 0 0 {name=l346 lab=SM1}
 C {lab_pin.sym} 1420 4700 0 0 {name=l347 lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4810 0 0 {name=MNPA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 4780 0 0 {name=l348 lab=P1}
-C {lab_pin.sym} 1380 4810 0 0 {name=l349 lab=D1}
+C {lab_pin.sym} 1380 4810 0 0 {name=l349 lab=DL1}
 C {lab_pin.sym} 1420 4840 0 0 {name=l350 lab=VSS}
 C {lab_pin.sym} 1420 4810 0 0 {name=l351 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 4920 0 0 {name=MNPB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -385,7 +386,7 @@ C {lab_pin.sym} 1420 4950 0 0 {name=l354 lab=VSS}
 C {lab_pin.sym} 1420 4920 0 0 {name=l355 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5030 0 0 {name=MPPA1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 5060 0 0 {name=l356 lab=PM1}
-C {lab_pin.sym} 1380 5030 0 0 {name=l357 lab=D1}
+C {lab_pin.sym} 1380 5030 0 0 {name=l357 lab=DL1}
 C {lab_pin.sym} 1420 5000 0 0 {name=l358 lab=VDDL}
 C {lab_pin.sym} 1420 5030 0 0 {name=l359 lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5140 0 0 {name=MPPB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -393,7 +394,7 @@ C {lab_pin.sym} 1420 5170 0 0 {name=l360 lab=P1}
 C {lab_pin.sym} 1380 5140 0 0 {name=l361 lab=S1}
 C {lab_pin.sym} 1420 5110 0 0 {name=l362 lab=PM1}
 C {lab_pin.sym} 1420 5140 0 0 {name=l363 lab=VDDL}
-T {Bit 1 interlock: MNSA1, MNSB1, MPSA1, MPSB1 make S1; MNPA1, MNPB1, MPPA1, MPPB1 make P1.} 1460 4380 0 0 0.2 0.2 {}
+T {Bit 1 interlock: MNSA1, MNSB1, MPSA1, MPSB1 make S1; MNPA1, MNPB1, MPPA1, MPPB1 make P1; MNI1, MPI1 (NMOS 1/0.13, PMOS 2/0.13) make DL1.} 1460 4380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 5250 0 0 {name=MNSA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 5220 0 0 {name=l364 lab=S2}
 C {lab_pin.sym} 1380 5250 0 0 {name=l365 lab=D2B}
@@ -416,7 +417,7 @@ C {lab_pin.sym} 1420 5550 0 0 {name=l378 lab=SM2}
 C {lab_pin.sym} 1420 5580 0 0 {name=l379 lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 5690 0 0 {name=MNPA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 5660 0 0 {name=l380 lab=P2}
-C {lab_pin.sym} 1380 5690 0 0 {name=l381 lab=D2}
+C {lab_pin.sym} 1380 5690 0 0 {name=l381 lab=DL2}
 C {lab_pin.sym} 1420 5720 0 0 {name=l382 lab=VSS}
 C {lab_pin.sym} 1420 5690 0 0 {name=l383 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 5800 0 0 {name=MNPB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -426,7 +427,7 @@ C {lab_pin.sym} 1420 5830 0 0 {name=l386 lab=VSS}
 C {lab_pin.sym} 1420 5800 0 0 {name=l387 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5910 0 0 {name=MPPA2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 5940 0 0 {name=l388 lab=PM2}
-C {lab_pin.sym} 1380 5910 0 0 {name=l389 lab=D2}
+C {lab_pin.sym} 1380 5910 0 0 {name=l389 lab=DL2}
 C {lab_pin.sym} 1420 5880 0 0 {name=l390 lab=VDDL}
 C {lab_pin.sym} 1420 5910 0 0 {name=l391 lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 6020 0 0 {name=MPPB2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -434,7 +435,7 @@ C {lab_pin.sym} 1420 6050 0 0 {name=l392 lab=P2}
 C {lab_pin.sym} 1380 6020 0 0 {name=l393 lab=S2}
 C {lab_pin.sym} 1420 5990 0 0 {name=l394 lab=PM2}
 C {lab_pin.sym} 1420 6020 0 0 {name=l395 lab=VDDL}
-T {Bit 2 interlock: MNSA2, MNSB2, MPSA2, MPSB2 make S2; MNPA2, MNPB2, MPPA2, MPPB2 make P2.} 1460 5260 0 0 0.2 0.2 {}
+T {Bit 2 interlock: MNSA2, MNSB2, MPSA2, MPSB2 make S2; MNPA2, MNPB2, MPPA2, MPPB2 make P2; MNI2, MPI2 (NMOS 1/0.13, PMOS 2/0.13) make DL2.} 1460 5260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6130 0 0 {name=MNSA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 6100 0 0 {name=l396 lab=S3}
 C {lab_pin.sym} 1380 6130 0 0 {name=l397 lab=D3B}
@@ -457,7 +458,7 @@ C {lab_pin.sym} 1420 6430 0 0 {name=l410 lab=SM3}
 C {lab_pin.sym} 1420 6460 0 0 {name=l411 lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6570 0 0 {name=MNPA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 6540 0 0 {name=l412 lab=P3}
-C {lab_pin.sym} 1380 6570 0 0 {name=l413 lab=D3}
+C {lab_pin.sym} 1380 6570 0 0 {name=l413 lab=DL3}
 C {lab_pin.sym} 1420 6600 0 0 {name=l414 lab=VSS}
 C {lab_pin.sym} 1420 6570 0 0 {name=l415 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 6680 0 0 {name=MNPB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -467,7 +468,7 @@ C {lab_pin.sym} 1420 6710 0 0 {name=l418 lab=VSS}
 C {lab_pin.sym} 1420 6680 0 0 {name=l419 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 6790 0 0 {name=MPPA3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 6820 0 0 {name=l420 lab=PM3}
-C {lab_pin.sym} 1380 6790 0 0 {name=l421 lab=D3}
+C {lab_pin.sym} 1380 6790 0 0 {name=l421 lab=DL3}
 C {lab_pin.sym} 1420 6760 0 0 {name=l422 lab=VDDL}
 C {lab_pin.sym} 1420 6790 0 0 {name=l423 lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 6900 0 0 {name=MPPB3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -475,7 +476,7 @@ C {lab_pin.sym} 1420 6930 0 0 {name=l424 lab=P3}
 C {lab_pin.sym} 1380 6900 0 0 {name=l425 lab=S3}
 C {lab_pin.sym} 1420 6870 0 0 {name=l426 lab=PM3}
 C {lab_pin.sym} 1420 6900 0 0 {name=l427 lab=VDDL}
-T {Bit 3 interlock: MNSA3, MNSB3, MPSA3, MPSB3 make S3; MNPA3, MNPB3, MPPA3, MPPB3 make P3.} 1460 6140 0 0 0.2 0.2 {}
+T {Bit 3 interlock: MNSA3, MNSB3, MPSA3, MPSB3 make S3; MNPA3, MNPB3, MPPA3, MPPB3 make P3; MNI3, MPI3 (NMOS 1/0.13, PMOS 2/0.13) make DL3.} 1460 6140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 7010 0 0 {name=MNSA4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 6980 0 0 {name=l428 lab=S4}
 C {lab_pin.sym} 1380 7010 0 0 {name=l429 lab=D4B}
@@ -498,7 +499,7 @@ C {lab_pin.sym} 1420 7310 0 0 {name=l442 lab=SM4}
 C {lab_pin.sym} 1420 7340 0 0 {name=l443 lab=VDDL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 7450 0 0 {name=MNPA4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 7420 0 0 {name=l444 lab=P4}
-C {lab_pin.sym} 1380 7450 0 0 {name=l445 lab=D4}
+C {lab_pin.sym} 1380 7450 0 0 {name=l445 lab=DL4}
 C {lab_pin.sym} 1420 7480 0 0 {name=l446 lab=VSS}
 C {lab_pin.sym} 1420 7450 0 0 {name=l447 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 7560 0 0 {name=MNPB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -508,7 +509,7 @@ C {lab_pin.sym} 1420 7590 0 0 {name=l450 lab=VSS}
 C {lab_pin.sym} 1420 7560 0 0 {name=l451 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 7670 0 0 {name=MPPA4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 7700 0 0 {name=l452 lab=PM4}
-C {lab_pin.sym} 1380 7670 0 0 {name=l453 lab=D4}
+C {lab_pin.sym} 1380 7670 0 0 {name=l453 lab=DL4}
 C {lab_pin.sym} 1420 7640 0 0 {name=l454 lab=VDDL}
 C {lab_pin.sym} 1420 7670 0 0 {name=l455 lab=VDDL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 7780 0 0 {name=MPPB4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -516,7 +517,7 @@ C {lab_pin.sym} 1420 7810 0 0 {name=l456 lab=P4}
 C {lab_pin.sym} 1380 7780 0 0 {name=l457 lab=S4}
 C {lab_pin.sym} 1420 7750 0 0 {name=l458 lab=PM4}
 C {lab_pin.sym} 1420 7780 0 0 {name=l459 lab=VDDL}
-T {Bit 4 interlock: MNSA4, MNSB4, MPSA4, MPSB4 make S4; MNPA4, MNPB4, MPPA4, MPPB4 make P4.} 1460 7020 0 0 0.2 0.2 {}
+T {Bit 4 interlock: MNSA4, MNSB4, MPSA4, MPSB4 make S4; MNPA4, MNPB4, MPPA4, MPPB4 make P4; MNI4, MPI4 (NMOS 1/0.13, PMOS 2/0.13) make DL4.} 1460 7020 0 0 0.2 0.2 {}
 T {MPDk half the TG width, in proportion to the bit: with its source on GP (0.26-0.35 V) it has little overdrive at slow, and 1-2 um left bit 4 on for 20 ns there.} 1460 7800 0 0 0.2 0.2 {}
 T {Park line GP for the unselected unit gates (MPDk pull them to GP, not VSS): M6P, four units as a diode, carries M5P = 4 x M5R, so about I_unit/40 a unit, so GP sits where a unit} 1460 7906 0 0 0.2 0.2 {}
 T {carries 1/40 of its current, about 0.1 V below GE, and tracks the units threshold over corners. A bit switched on then takes charge for GE - GP only: the dip of GE} 1460 7922 0 0 0.2 0.2 {}
@@ -539,3 +540,53 @@ C {lab_pin.sym} 1380 8280 0 0 {name=l473 lab=ENB}
 C {lab_pin.sym} 1420 8310 0 0 {name=l474 lab=VSS}
 C {lab_pin.sym} 1420 8280 0 0 {name=l475 lab=VSS}
 T {MGPD 1/0.13 um: EN = 0 pulls GP (and every off unit gate) to VSS against M5P (16-32 uA of standby current): tail off.} 1460 8290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 3490 0 0 {name=MNI0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 3460 0 0 {name=l600 lab=DL0}
+C {lab_pin.sym} 2580 3490 0 0 {name=l601 lab=D0B}
+C {lab_pin.sym} 2620 3520 0 0 {name=l602 lab=VSS}
+C {lab_pin.sym} 2620 3490 0 0 {name=l603 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 3600 0 0 {name=MPI0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 3630 0 0 {name=l604 lab=DL0}
+C {lab_pin.sym} 2580 3600 0 0 {name=l605 lab=D0B}
+C {lab_pin.sym} 2620 3570 0 0 {name=l606 lab=VDDL}
+C {lab_pin.sym} 2620 3600 0 0 {name=l607 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 3710 0 0 {name=MNI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 3680 0 0 {name=l608 lab=DL1}
+C {lab_pin.sym} 2580 3710 0 0 {name=l609 lab=D1B}
+C {lab_pin.sym} 2620 3740 0 0 {name=l610 lab=VSS}
+C {lab_pin.sym} 2620 3710 0 0 {name=l611 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 3820 0 0 {name=MPI1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 3850 0 0 {name=l612 lab=DL1}
+C {lab_pin.sym} 2580 3820 0 0 {name=l613 lab=D1B}
+C {lab_pin.sym} 2620 3790 0 0 {name=l614 lab=VDDL}
+C {lab_pin.sym} 2620 3820 0 0 {name=l615 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 3930 0 0 {name=MNI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 3900 0 0 {name=l616 lab=DL2}
+C {lab_pin.sym} 2580 3930 0 0 {name=l617 lab=D2B}
+C {lab_pin.sym} 2620 3960 0 0 {name=l618 lab=VSS}
+C {lab_pin.sym} 2620 3930 0 0 {name=l619 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 4040 0 0 {name=MPI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 4070 0 0 {name=l620 lab=DL2}
+C {lab_pin.sym} 2580 4040 0 0 {name=l621 lab=D2B}
+C {lab_pin.sym} 2620 4010 0 0 {name=l622 lab=VDDL}
+C {lab_pin.sym} 2620 4040 0 0 {name=l623 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 4150 0 0 {name=MNI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 4120 0 0 {name=l624 lab=DL3}
+C {lab_pin.sym} 2580 4150 0 0 {name=l625 lab=D3B}
+C {lab_pin.sym} 2620 4180 0 0 {name=l626 lab=VSS}
+C {lab_pin.sym} 2620 4150 0 0 {name=l627 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 4260 0 0 {name=MPI3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 4290 0 0 {name=l628 lab=DL3}
+C {lab_pin.sym} 2580 4260 0 0 {name=l629 lab=D3B}
+C {lab_pin.sym} 2620 4230 0 0 {name=l630 lab=VDDL}
+C {lab_pin.sym} 2620 4260 0 0 {name=l631 lab=VDDL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 4370 0 0 {name=MNI4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 4340 0 0 {name=l632 lab=DL4}
+C {lab_pin.sym} 2580 4370 0 0 {name=l633 lab=D4B}
+C {lab_pin.sym} 2620 4400 0 0 {name=l634 lab=VSS}
+C {lab_pin.sym} 2620 4370 0 0 {name=l635 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 4480 0 0 {name=MPI4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 4510 0 0 {name=l636 lab=DL4}
+C {lab_pin.sym} 2580 4480 0 0 {name=l637 lab=D4B}
+C {lab_pin.sym} 2620 4450 0 0 {name=l638 lab=VDDL}
+C {lab_pin.sym} 2620 4480 0 0 {name=l639 lab=VDDL}
