@@ -98,24 +98,14 @@ proc drive {range_name amp cap codes ten name} {
     return $out
 }
 
-# ---- threshold: the detector and comparator at zero mismatch (benches/offset.spice with this corner's models) ----
-set off [slurp [file join $root benches offset.spice]]
-regsub -all -line {^\.include build/netlist/\S+$} $off {} off
-# The comparator is read 60 ns after its clock's falling edge, not 9 ns: at slow it decides in up to 50 ns at the low
-# range's common mode (doc/failures.md), and the deck's 9 ns found no flip there.
-set off [string map [list "benches/include/" "$root/benches/include/" "tran 20p 12n" "tran 20p 63n" "AT=12n" "AT=63n"] $off]
-if {[regexp -all {AT=63n} $off] != 2 || [regexp -all {tran 20p 63n} $off] != 1} {
-    die "benches/offset.spice: the comparator's read (tran 20p 12n, AT=12n) is not where the model bench expects it"
-}
+# ---- threshold: the loop's threshold at zero mismatch (benches/offset.spice with this corner's models) ------------
+# The deck as it stands: the detector and comparator clocked as in the circuit, a binary search on the drive inside one
+# transient a range, each decision 250 ns after its step (scripts/modeldeck.tcl, offset_deck: the rewrite and its
+# checks; offset_thresholds: the figures read back).
+set off [offset_deck [slurp [file join $root benches offset.spice]] $root]
 set logT [run_deck thr [join [list "Timbrel model bench: detector and comparator threshold, no mismatch" \
     ".include $header" ".include $netlist" $off] \n]]
-set thr [dict create]
-foreach r {high low} {
-    if {![regexp -line "^thr_${r}_mv = (\\S+)\$" $logT -> v] || ![string is double -strict $v] || $v <= 0} {
-        die "the threshold run printed no thr_${r}_mv"
-    }
-    dict set thr $r [expr {$v / 1000.0}]
-}
+set thr [offset_thresholds $logT]
 
 set model_dat {}
 set model_params {}

@@ -1,4 +1,4 @@
-* offset: detector and comparator threshold in amplitude, one mismatch sample
+* offset: the loop's threshold in amplitude, one mismatch sample (detector and comparator as in the circuit)
 
 * ---- include ------------------------------------------------------------------
 .include build/netlist/detector.spice
@@ -12,15 +12,17 @@
 .option reltol=1e-4 method=gear
 
 * ---- parameters ---------------------------------------------------------------
-* ten, en0, range: read by sources.spice (RANGE is stepped below with alter, as are the amplitudes and the
-* comparator inputs: no reset, so the sample's mismatch draw and the parsed circuit stay as they are).
-.param ten=1u en0=0 range=0 f0=2.44e9 pkic=0.4
-* PK's start for each detector run (set by the control section)
-.ic v(PK)={pkic}
+* ten, en0, range: read by sources.spice (RANGE is set below with alter and reset between the two searches: the
+* sample's mismatch draw stays). f0: the drive's frequency.
+.param ten=1u en0=0 range=0 f0=2.44e9
 
 * ---- sources ------------------------------------------------------------------
-* detector drive: differential peak ka (V, set by alter), full from 1 ns
-VKA ka 0 DC 0
+* Tank drive: a 2.44 GHz differential sine about VDD through 125 ohm a side (R_diff/2, the tank's source impedance).
+* Its differential peak is the voltage on KA, set by the control section at each trial and smoothed with 2 ns (the
+* envelope's own step in the loop takes longer); from 0 until 1 ns the drive ramps up from nothing.
+VKA ka_s 0 DC 0
+RKA ka_s ka 2k
+CKA ka 0 1p
 VE1 e1 0 PWL(0 0 1n 1)
 BSP sp VDD V = v(e1)*v(ka)/2*sin(2*pi*{f0}*time)
 BSN sn VDD V = -v(e1)*v(ka)/2*sin(2*pi*{f0}*time)
@@ -28,139 +30,143 @@ VACP sp sp2 DC 0 AC 0.5
 VACN sn sn2 DC 0 AC 0.5 180
 RSP sp2 LP 125
 RSN sn2 LN 125
-* comparator inputs (set by alter) through 10 kohm into 1 pF (as the hold nodes); during the detector runs they sit
-* 50 mV apart, so the comparator decides cleanly and draws nothing from VDDL
-VPKC pkc_s 0 DC 0.45
-VREFC refc_s 0 DC 0.40
-RPKC pkc_s PKC 10k
-RREFC refc_s REFC 10k
-CPKC PKC 0 1p
-CREFC REFC 0 1p
-* comparator clock pin: high (reset) from 0, falling at 3 ns; 500 ohm, 200 ps edge
-VCKO cko_s 0 PWL(0 {vddd} 3n {vddd} 3.2n 0)
-RCKO cko_s CKO 500
+* CLK pin: sources.spice's 10 MHz clock through 500 ohm, 200 ps edges (rising at 50, 150, ... ns; falling at 100,
+* 200, ... ns, where the comparator decides).
 
 * ---- DUT ----------------------------------------------------------------------
+* as in spice/timbrel.spice: the detector and the RANGE buffer on VDDL, the comparator and its clock buffer on VDDLC
 XRAIL VDD VDDL 0 vddl
-* the comparator and its clock buffer on their own rail, as in the circuit (spice/timbrel.spice)
 XRAILC VDD VDDLC 0 vddlc
-XRNG RANGE RH RL VDDL 0 dbuf
-XDET LP LN VREF RH RL PK REF TH TL VDD VDDL 0 detector
-* the comparator's input capacitance in reset (AC at 0.45 V, tt), as the detector's load: the state before a decision
-CLPK PK 0 54f
-CLREF REF 0 54f
-XCKO CKO CKC CKCB VDDLC 0 dbuf
-XCMP CKC PKC REFC CMP VDDLC 0 comparator
-CCMP CMP 0 10f
+XBRG RANGE RANGEL RNGB VDDL 0 dbuf
+XBCK CLK CLKL CLKB VDDLC 0 dbuf
+XDET LP LN VREF RANGEL RNGB PK REF TH TL VDD VDDL 0 detector
+XCMP CLKL PK REF CMP VDDLC 0 comparator
+* estimated wiring of the buffered lines (spice/timbrel.spice: 30 fF each)
+XCWRANGEL RANGEL 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWRNGB RNGB 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWCLKL CLKL 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XCWCLKB CLKB 0 cap_cmim w=4.47e-6 l=4.47e-6 m=1
+* next stage: the search logic's inputs (benches/include/logic.spice: CLK, the clock tree's root, 10 fF; CMP 5 fF)
+CLCLK CLKL 0 10f
+CLCMP CMP 0 5f
 * a defined start for the NOR latch (a balanced latch has a metastable operating point)
 .nodeset v(CMP)=0
 
 * ---- saves --------------------------------------------------------------------
-.save v(LP) v(LN) v(PK) v(REF) v(CMP) v(VDDLC) v(VDDD) i(VACP)
+.save v(LP) v(LN) v(CMP) v(VDDLC) v(VDDD) i(VACP)
 
 * ---- control / measures -------------------------------------------------------
+* One transient a range, a binary search on the drive inside it, as the loop steps its code: the drive steps at a
+* rising CLK edge (50 + 300 (k - 1) ns; the first trial's drive is on from 1 ns), the comparator decides at the
+* falling edge 250 ns later (300 k ns) and CMP is read at 300 k + 49 ns, just before the next step; the transient
+* stops there (stop/alter/resume), the bracket moves and the drive steps to the new midpoint. Eight trials over
+* 0.94-1.06 x the target threshold in drive (826.4 mV high, 513.0 mV low, times |1 + 125 Y_in|): the bracket ends
+* 0.12/256 of it wide, 0.44 mV of drive (0.39 mV at LP - LN) high, 0.27 mV (0.24 mV) low. The amplitude of each trial
+* is the fundamental of LP - LN over the 10 periods (4.0984 ns) before its decision; thr_*_mv is the mean of the
+* amplitudes of the two trials that bound the final bracket: brk_*_cmp0_mv, the last that read CMP 0, and
+* brk_*_cmp1_mv, the last that read 1 (measured, not set: as the detector's input settles, the two may come out up to
+* ~0.3 mV in either order). A search whose bracket still ends at a bound of its range found no flip there: no
+* threshold is printed. Cost: about 4.7 CPU-minutes a sample at tt (4.9 us of transient; 300 ns a trial is the floor
+* the 250 ns rule sets).
 .control
 set num_threads=1
 op
 let vdl = v(VDDD)
 set vdl = "$&vdl"
+* drive correction: the source amplitude that puts the target on LP - LN through 125 ohm into the detector
 ac lin 1 2.44e9 2.44e9
 let y = i(VACP)/v(LP)
 let corr = mag(1 + 125*y)
 set corr = "$&corr"
-* REF at the operating point in each range (PK's start is set from it)
-alter VRANGE dc = 0
-op
-let ref0 = v(REF)
-set ref0 = "$&ref0"
-alter VRANGE dc = $vdl
-op
-let ref1 = v(REF)
-set ref1 = "$&ref1"
-foreach rr 0 1
+* 2 pi f0, for the fundamental
+set w0 = 1.533097e10
+foreach rr 1 0
   if $rr eq 1
     set ath = 0.8264
+    set rn = high
   else
     set ath = 0.513
+    set rn = low
   end
+  let lo = 0.94*$ath*$corr
+  let hi = 1.06*$ath*$corr
+  set lo = "$&lo"
+  set hi = "$&hi"
+  set alo = 0
+  set ahi = 0
+  let mid = ($lo + $hi)/2
+  set mid = "$&mid"
   let vrg = $rr*$vdl
   set vrg = "$&vrg"
-* ---- 1. detector at two amplitudes, 0.98 and 1.02 x the target
-* Drive raised by |1 + 125 Y_in|, 30 ns a run: PK settles with ~15 ns, so it starts (.ic) at REF + 0.34 (A - A_th);
-* mean PK - REF and the RMS of LP - LN over the last 10 periods (25.9-30 ns).
-  foreach kk 0.98 1.02
-    let ak = $kk*$ath*$corr
-    let pki = $ref0 + 0.34*($kk - 1)*$ath
-    if $rr eq 1
-      let pki = $ref1 + 0.34*($kk - 1)*$ath
-    end
-    set ak = "$&ak"
-    set pki = "$&pki"
-    alterparam pkic = $pki
-    reset
-    alter VRANGE dc = $vrg
-    alter VKA dc = $ak
-    alter VPKC dc = 0.45
-    alter VREFC dc = 0.40
-    tran 20p 30n
-    let dpk = v(PK) - v(REF)
+  reset
+  alter VRANGE dc = $vrg
+  alter VKA dc = $mid
+  stop when time > 349n
+  tran 20p 2449n 0 20p
+  let k = 1
+  set kk = 1
+  repeat 8
+    let td = 300n*k
+    let tr = td + 49n
+    let tw = td - 4.0983607n
+    set td = "$&td"
+    set tr = "$&tr"
+    set tw = "$&tw"
+    meas tran vc FIND v(CMP) AT=$tr
+    meas tran vl FIND v(VDDLC) AT=$tr
     let dln = v(LP) - v(LN)
-    meas tran dk AVG dpk FROM=25.9016n TO=30n
-    meas tran rk RMS dln FROM=25.9016n TO=30n
-    meas tran vrefk AVG v(REF) FROM=25.9016n TO=30n
-    let amk = sqrt(2)*rk
-    if $kk eq 0.98
-      set d1 = "$&dk"
-      set am1 = "$&amk"
-    else
-      set d2 = "$&dk"
-      set am2 = "$&amk"
-      set vcmv = "$&vrefk"
-    end
-  end
-  let slope = ($d2 - $d1)/($am2 - $am1)
-  set slope = "$&slope"
-* ---- 2. comparator offset by binary search (detector idle): PK - REF over +-6.4 mV in 7 steps (0.1 mV) about
-* that range's REF, reset while CLK is high, decision on its fall at 3 ns, read at 12 ns
-  alter VKA dc = 0
-  set lo = -6.4e-3
-  set hi = 6.4e-3
-  repeat 7
-    let mid = ($lo + $hi)/2
-    let vp = $vcmv + mid/2
-    let vn = $vcmv - mid/2
-    set mid = "$&mid"
-    set vp = "$&vp"
-    set vn = "$&vn"
-    alter VPKC dc = $vp
-    alter VREFC dc = $vn
-    tran 20p 12n
-    meas tran vc FIND v(CMP) AT=12n
-    meas tran vl FIND v(VDDLC) AT=12n
+    let xs = dln*sin($w0*time)
+    let xc = dln*cos($w0*time)
+    meas tran fs INTEG xs FROM=$tw TO=$td
+    meas tran fc INTEG xc FROM=$tw TO=$td
+    let amk = 2*sqrt(fs^2 + fc^2)/4.0983607e-9
+    set amk = "$&amk"
     if vc gt vl/2
       set hi = $mid
+      set ahi = $amk
+      set dec = 1
     else
       set lo = $mid
+      set alo = $amk
+      set dec = 0
     end
+    let amkm = 1000*$amk
+    let midm = 1000*$mid
+    echo "# $rn range, trial $kk: drive $&midm mV, LP - LN $&amkm mV at $td s, CMP $dec"
+    let mid = ($lo + $hi)/2
+    set mid = "$&mid"
+    if k lt 8
+      alter VKA dc = $mid
+      delete all
+      if k lt 7
+        let tn = 300n*(k + 1) + 49n
+        set tn = "$&tn"
+        stop when time > $tn
+      end
+      resume
+    end
+    let k = k + 1
+    set kk = "$&k"
   end
-* ---- 3. threshold (a search that ends at a bound found no flip inside +-6.4 mV: no result)
-  let vos = ($lo + $hi)/2
-  if abs(vos) gt 6.3e-3
-    echo "Error: range $rr: the comparator did not flip inside +-6.4 mV (search ended at $&vos V)"
-  end
-  * threshold: the amplitude at LP - LN at which CMP flips (targets 826 and 513 mV); vos: the comparator's own
-  * offset; slope: d(PK - REF)/dA of the detector
-  let thr = 1000*($am1 + (vos - $d1)/$slope)
-  let vosm = 1000*vos
-  let slp = $slope
-  if $rr eq 1
-    echo "thr_high_mv = $&thr"
-    echo "vos_high_mv = $&vosm"
-    echo "slope_high = $&slp"
+  if $alo eq 0
+    echo "Error: $rn range: CMP read 1 at every trial: the threshold lies below the search's range"
   else
-    echo "thr_low_mv = $&thr"
-    echo "vos_low_mv = $&vosm"
-    echo "slope_low = $&slp"
+    if $ahi eq 0
+      echo "Error: $rn range: CMP read 0 at every trial: the threshold lies above the search's range"
+    else
+      let thr = 500*($alo + $ahi)
+      let blo = 1000*$alo
+      let bhi = 1000*$ahi
+      if $rr eq 1
+        echo "thr_high_mv = $&thr"
+        echo "brk_high_cmp0_mv = $&blo"
+        echo "brk_high_cmp1_mv = $&bhi"
+      else
+        echo "thr_low_mv = $&thr"
+        echo "brk_low_cmp0_mv = $&blo"
+        echo "brk_low_cmp1_mv = $&bhi"
+      end
+    end
   end
 end
 .endc

@@ -33,9 +33,19 @@ proc static_cap {cap} {
     return [join $out \n]
 }
 
-# The first error line of an ngspice log, or "" if it has none.
+# The first error line of an ngspice log, or "" if it has none. A transient paused by a breakpoint of the deck's own
+# (a search between stop and resume) is no error: right after "N : condition met: stop when ...", ngspice reports the
+# pause as "doAnalyses: pause requested", or with the text of the last message an operating point left pending (its
+# gmin stepping's "Too many iterations without convergence"; ngspice 45 prints a pending message in place of the
+# pause's own). Those two lines are passed over there, and only there.
 proc ngspice_error {text} {
+    set prev ""
     foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        set stopped [regexp {^\s*\d+\s*:\s*condition met: stop\y} $prev]
+        set prev $line
+        if {$stopped && [string trim $line] in {{doAnalyses: pause requested}
+                {doAnalyses: Too many iterations without convergence}}} continue
         if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|simulation\(s\) aborted|interrupted due to error|Timestep too small|doAnalyses: |no such vector|no such command|Undefined parameter|Unable to open|Unable to find definition|Too (few|many) parameters|failed!|failed to load|is not a valid} $line]} {
             return [string trim $line]
         }

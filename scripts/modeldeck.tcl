@@ -12,6 +12,44 @@ proc model_check {p} {
     }
 }
 
+# benches/offset.spice (text) made a deck of the model bench, whose header and netlist come first: its includes of the
+# five leaf netlists dropped, its bench sources read from root. Each rewrite must hit exactly the lines it expects, no
+# other relative include may stay, and the deck must print each threshold once; else it fails, naming what it missed.
+proc offset_deck {text root} {
+    set n [regsub -all -line {^\.include build/netlist/(detector|comparator|dbuf|vddl|vddlc)\.spice$} $text {} text]
+    if {$n != 5} {
+        die "benches/offset.spice: $n of its 5 includes of build/netlist/ (detector comparator dbuf vddl vddlc)"
+    }
+    set n [regsub -all -line {^\.include benches/include/sources\.spice$} $text \
+        ".include $root/benches/include/sources.spice" text]
+    if {$n != 1} { die "benches/offset.spice: $n includes of benches/include/sources.spice, where 1 is expected" }
+    if {[regexp -line {^\.include\s+(?!/)(\S+)} $text -> rel]} {
+        die "benches/offset.spice: an include the model bench does not place ($rel)"
+    }
+    foreach r {high low} {
+        if {[regexp -all -line "^\\s*echo \"thr_${r}_mv = \\\$&thr\"\$" $text] != 1} {
+            die "benches/offset.spice: the line that prints thr_${r}_mv is not where the model bench expects it"
+        }
+    }
+    return $text
+}
+
+# The thresholds (V) that a log of benches/offset.spice printed: a dict {high low}; fails on a deck's "Error:" line
+# (a search that found no flip), or on either figure missing, printed twice, not a number or not positive.
+proc offset_thresholds {log} {
+    if {[regexp -line {^Error: .*$} $log line]} { die "the threshold run: $line" }
+    set thr [dict create]
+    foreach r {high low} {
+        set all [regexp -all -inline -line "^thr_${r}_mv = (\\S+)\$" $log]
+        set n [expr {[llength $all] / 2}]
+        if {$n != 1} { die "the threshold run printed thr_${r}_mv $n times, not once" }
+        set v [lindex $all 1]
+        if {![string is double -strict $v] || $v <= 0} { die "the threshold run printed thr_${r}_mv = $v" }
+        dict set thr $r [expr {$v / 1000.0}]
+    }
+    return $thr
+}
+
 # The deck's common part: the model files, the corner's supplies, sources, tank, kick and the tanh cell.
 proc model_common {title p} {
     global root pin_wire

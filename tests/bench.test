@@ -16,6 +16,14 @@ test error-line {an ngspice "Error:" line is an error; a word containing "error"
     list [ngspice_error "op\nError: &it: no such variable.\ndone"] [ngspice_error "errors_total = 0\nmy_error_node 1"]
 } -result {{Error: &it: no such variable.} {}}
 test error-clean {a clean log has no error} -body { ngspice_error [case clean.log] } -result {}
+test error-stop {a pause at the deck's own breakpoint is no error; the same lines elsewhere, or another after it, are} -body {
+    list [ngspice_error [case stop_resume.log]] [ngspice_error [case stop_iterlim.log]] \
+        [ngspice_error "op\ndoAnalyses: pause requested\nthr_high_mv = 1"] \
+        [ngspice_error "1 : condition met: stop when time > 1e-08\nx = 1\ndoAnalyses: pause requested"] \
+        [ngspice_error "op\ndoAnalyses: Too many iterations without convergence"] \
+        [ngspice_error "1 : condition met: stop when time > 1e-08\ndoAnalyses: TRAN:  Timestep too small"]
+} -result {{} {} {doAnalyses: pause requested} {doAnalyses: pause requested}\
+    {doAnalyses: Too many iterations without convergence} {doAnalyses: TRAN:  Timestep too small}}
 test collapse-yes {a log whose first error is the step collapse, followed by its consequences} -body {
     step_collapsed [case collapse.log]
 } -result 1
