@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-LEAVES  := pair gbias tailref tail capbank detector comparator vddl vdddl vddlc dbuf
+LEAVES  := pair gbias tailref tail capbank detector comparator vddl vdddl vddlc dbuf por
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists cal test clean

@@ -32,7 +32,7 @@ env_or_die SIGNOFF_VDDD
 env_or_die SIGNOFF_VREF
 
 # The core's load: the other blocks of the top, as schematics.
-set load_cells {tailref capbank detector comparator vddl vdddl vddlc dbuf}
+set load_cells {tailref capbank detector comparator vddl vdddl vddlc dbuf por}
 set load_incs {}
 foreach c $load_cells {
     set p [file join $root build netlist $c.spice]
@@ -46,7 +46,7 @@ set tstep 5p
 set tmax 10e-12
 set tstop 220e-9
 
-set dut_line "XDUT VDD 0 VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL timbrel"
+set dut_line "XDUT VDD 0 VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL POR_N timbrel"
 
 # The deck's common part: models, cells, the top, the tank, sources (EN high from en0), static code 27, the loads.
 proc common {title range en0} {

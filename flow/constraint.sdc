@@ -15,9 +15,9 @@ set_timing_derate -early 0.95
 set_input_delay -clock clk -clock_fall -max 5.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.2 [get_ports cmp]
 
-# EN, RANGE and CAP are asynchronous pins: EN clears the search directly (its release passes two flops), RANGE
-# and CAP pass two flops. No timing relation to CLK exists to check.
-set_false_path -from [get_ports {en range_i cap_i[*]}]
+# EN, POR_N, RANGE and CAP are asynchronous pins: EN and POR_N (the power-on reset) clear the search directly
+# (their release passes two flops), RANGE and CAP pass two flops. No timing relation to CLK exists to check.
+set_false_path -from [get_ports {en por_n range_i cap_i[*]}]
 
 # CODE and DONE drive dbuf inputs (hv inverters, about 5 fF with their wire); the tail DAC settles within the
 # trial's 300 ns, so 20 ns of the cycle is ample for them.

@@ -1,14 +1,17 @@
 // timbrel_cal: successive-approximation search for the tail code (amplitude calibration).
 // Each trial holds CODE for three rising CLK edges and reads CMP at the third, clearing the bit under trial when
 // CMP = 1 (amplitude above the threshold); trials run MSB first, so DONE rises 2 + 15 edges after EN rises
-// (1.7 us at 10 MHz). EN low resets the search asynchronously to CODE = 16, DONE = 0; EN's release, RANGE and
-// CAP each pass two flops, and a change of RANGE or CAP restarts the search.
+// (1.7 us at 10 MHz). EN low, or POR_N low (the power-on reset, xschem/por.sch), resets every flop asynchronously:
+// CODE = 16, DONE = 0. The release of both passes EN's two flops, RANGE and CAP each pass two flops, and a change
+// of RANGE or CAP restarts the search. So with EN high through power-up, DONE stays low until a search has run
+// after POR_N rises.
 
 `timescale 1ns / 1ps
 
 module timbrel_cal (
     input  logic       clk,
     input  logic       en,
+    input  logic       por_n,  // power-on reset, active low: low while the logic's rail comes up
     input  logic       range_i,
     input  logic [2:0] cap_i,
     input  logic       cmp,    // settled >= 45 ns before the edge that reads it: no synchroniser
@@ -21,16 +24,19 @@ module timbrel_cal (
     S_DONE  = 1'b1   // the LSB trial is decided: CODE is the result
   } state_t;
 
-  localparam logic [4:0] CODE_FIRST = 5'd16;  // first trial, and CODE while EN is low
+  localparam logic [4:0] CODE_FIRST = 5'd16;  // first trial, and CODE while in reset (EN or POR_N low)
   localparam logic [1:0] HOLD_LAST  = 2'd2;   // CMP read at the third edge: decided 250 ns after the code moved
   localparam logic [2:0] STEP_LAST  = 3'd4;   // trial number of the LSB trial
 
-  // ---- EN: asynchronous assertion, synchronised release (two flops) ----
+  // ---- EN and POR_N: asynchronous assertion, synchronised release (two flops) ----
+  logic arst_n;  // EN high and the power-on reset released
   logic en_s1_q, en_s2_q;
-  logic rst_n;  // reset of the search, active low: EN is low or its rise is not yet through both flops
+  logic rst_n;   // reset of the search, active low: arst_n is low or its rise is not yet through both flops
 
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) begin
+  assign arst_n = en & por_n;
+
+  always_ff @(posedge clk or negedge arst_n) begin
+    if (!arst_n) begin
       en_s1_q <= 1'b0;
       en_s2_q <= 1'b0;
     end else begin
@@ -42,13 +48,13 @@ module timbrel_cal (
   assign rst_n = en_s2_q;
 
   // ---- RANGE and CAP: two flops; a restart when the stages differ ----
-  // Stage 1 settles for a whole cycle before it is read. Both stages clear with EN and catch up with the pins
-  // before the search leaves reset, so pin levels set while EN was low cause no restart.
+  // Stage 1 settles for a whole cycle before it is read. Both stages clear with EN or POR_N and catch up with the
+  // pins before the search leaves reset, so pin levels set while in reset cause no restart.
   logic [3:0] rc_s1_q, rc_s2_q;
   logic       restart;
 
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge clk or negedge arst_n) begin
+    if (!arst_n) begin
       rc_s1_q <= '0;
       rc_s2_q <= '0;
     end else begin
@@ -97,7 +103,7 @@ module timbrel_cal (
           end
         end
         S_DONE: begin
-          // hold the result until EN falls or RANGE/CAP move
+          // hold the result until EN or POR_N falls or RANGE/CAP move
         end
         default: state_d = S_TRIAL;
       endcase

@@ -13,7 +13,7 @@ set tstop_search 1.96e-6
 set tran_opts {.options reltol=1e-3 method=trap}
 set tran_vars [list {set xtrtol=7}]
 
-set dut_line "XDUT VDD 0 VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL timbrel"
+set dut_line "XDUT VDD 0 VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL POR_N timbrel"
 
 # Logic pins' line wire on the die, 100 fF each (CAP's with its sources): without it a pin node holds only a dbuf's
 # gates, and run B's step control collapsed there (cal_low at slow_cold_hv, doc/failures.md).
@@ -50,7 +50,7 @@ proc search_deck {title cap vlogic saves control {rep 1}} {
         "XREP CLKL CMP ENL VDDDL 0 logic_cells"] : {}}]
     return [join [list [common $title "vlogic=$vlogic"] [static_cap $cap] ".include [logic_include]" \
         {*}$repcells \
-        "XLOGIC CLKL ENL RANGEL CAPL0 CAPL1 CAPL2 CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE cal_logic vlogic=$vlogic" \
+        "XLOGIC CLKL ENL POR_N RANGEL CAPL0 CAPL1 CAPL2 CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE cal_logic vlogic=$vlogic" \
         ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
         ".save $saves" ".control" {*}$tran_vars "tran $tstep $tstop_search 0 $tmax" {*}$control ".endc"] \n]
 }

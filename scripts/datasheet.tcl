@@ -253,7 +253,7 @@ proc datasheet::read_ports {path} {
             if {[regexp {^([A-Z]+)([0-9]+)\.\.([0-9]+)$} $w -> base a b]} {
                 if {$a > $b} { fail $path:$n "range $w runs down" }
                 for {set i $a} {$i <= $b} {incr i} { lappend expanded $base$i }
-            } elseif {[regexp {^[A-Z][A-Z0-9]*$} $w]} {
+            } elseif {[regexp {^[A-Z][A-Z0-9_]*$} $w]} {
                 lappend expanded $w
             } else {
                 fail $path:$n "port name '$w' in '$line'"
@@ -284,7 +284,7 @@ proc datasheet::direction {port path} {
         {^(LP|LN)$}                     { return "analog (tank)" }
         {^(EN|RANGE|CLK|CAP[0-9])$}     { return in }
         {^CODE[0-9]$}                   { return "in (from the logic)" }
-        {^(CMP|ENL|RANGEL|CLKL|CAPL[0-9])$} { return "out (to the logic)" }
+        {^(CMP|ENL|RANGEL|CLKL|CAPL[0-9]|POR_N)$} { return "out (to the logic)" }
     }
     fail $path "port $port: no direction known to scripts/datasheet.tcl"
 }
@@ -588,7 +588,8 @@ proc datasheet::compose {folder run} {
         "comparator at the last (the bit is cleared when the amplitude is above the threshold). DONE rises at the" \
         "${last_edge}th rising edge after EN, at most [format %.1f $tmax_us] ${mu}s after EN, and CODE then holds the" \
         "calibrated code. A change of RANGE or CAP while EN is high restarts the search (DONE low within two cycles);" \
-        "EN low clears it. Constants from rtl/timbrel_cal.sv."] " "]
+        "EN low clears it, and so does the power-on reset (POR_N, xschem/por.sch) while the logic's rail comes up, so a search" \
+        "also runs after power-up with EN already high. Constants from rtl/timbrel_cal.sv."] " "]
     lappend md "" [tr [list range {*}[lmap c $corners { set x "$c (ns)" }] source]] [tr {--- --- --- --- ---}]
     foreach r $ranges {
         set row [list "EN to DONE, $r range"]

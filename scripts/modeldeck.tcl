@@ -40,7 +40,7 @@ proc model_search_deck {title p vos datfile} {
     return [join [list [model_common $title $p] \
         ".model thrcell timbrel_thr thr=[expr {0.9927 * ($thr + $vos)}] vos=0 vlogic=$vlogic" "NTHR LP LN CMP thrcell" \
         ".include [logic_include]" \
-        "XLOGIC CLK EN RANGE CAP0 CAP1 CAP2 CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE cal_logic vlogic=$vlogic" \
+        "XLOGIC CLK EN VDDD RANGE CAP0 CAP1 CAP2 CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE cal_logic vlogic=$vlogic" \
         "CW0 CODE0 0 5f\nCW1 CODE1 0 5f\nCW2 CODE2 0 5f\nCW3 CODE3 0 5f\nCW4 CODE4 0 5f" \
         ".save v(lp) v(ln) v(done) v(code0) v(code1) v(code2) v(code3) v(code4)" \
         ".control" "set num_threads=1" "tran 2p $::tstop_search 0 4e-12" {*}[search_measures $vlogic] \

@@ -7,8 +7,9 @@
 * CODE0..4           the logic's code (CODE4 MSB)
 * CMP                comparator out, 0..VDDLC; 1: amplitude above the threshold
 * ENL RANGEL CAPL0..2 CLKL     buffered pins to the logic, 0..VDDL (CLKL 0..VDDLC)
+* POR_N              power-on reset to the logic, 0..VDDDL; low until VDDDL holds state, then for the hold time
 .subckt timbrel VDD VSS VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK
-+ CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL
++ CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL POR_N
 
 * ---- local rails: lv circuits switch on ~0.92 VDD, so feedthrough stays under the 1.32 V rating; the logic's
 * kit cells on ~0.82 VDDD, as their flops' stack nodes swing 0.17 V beyond the rails (xschem/vdddl.sch)
@@ -16,6 +17,8 @@ XVDDL  VDD  VDDL  VSS vddl
 XVDDDL VDDD VDDDL VSS vdddl
 * the comparator and its clock buffer on a rail of their own, so that the clock's edges stay off VDDL (xschem/vddlc.sch)
 XVDDLC VDD  VDDLC VSS vddlc
+* the logic's power-on reset, on its rail: POR_N low until VDDDL holds state, then for its hold time (xschem/por.sch)
+XPOR   VDDDL POR_N VSS por
 
 * ---- input buffers (hv inverter pairs on VDDL) ---------------------------------------------
 XBEN  EN    ENL   ENB   VDDL VSS dbuf

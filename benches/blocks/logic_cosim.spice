@@ -9,9 +9,10 @@
 .options reltol=1e-4 method=gear
 
 * ---- parameters -------------------------------------------------------------------------------------
-* Typical supplies (a standalone deck). EN rises at 20 ns; the clock's first rising edge is at 50 ns.
+* Typical supplies (a standalone deck). EN is high from the start (en0 = 1) and the power-on reset POR_N rises at
+* 20 ns: the power-up with EN high. The clock's first rising edge is at 50 ns.
 .param vdd=1.2 vddd=1.2 vref=1.2
-.param ten=20n en0=0 range=1 cap=3 tstop=2u
+.param ten=20n en0=1 range=1 cap=3 tstop=2u
 .param vlogic={0.82*vddd}
 
 * ---- sources ----------------------------------------------------------------------------------------
@@ -26,6 +27,9 @@ VCAP1 cap1_s 0 {(floor(cap/2) - 2*floor(cap/4))*vddd}
 RCAP1 cap1_s CAP1 500
 VCAP2 cap2_s 0 {floor(cap/4)*vddd}
 RCAP2 cap2_s CAP2 500
+* POR_N: low, then from 20 ns (200 ps edge) at the logic's rail, through 500 ohm (the reset's output stage).
+VPOR por_s 0 PWL(0 0 20n 0 20.2n {vlogic})
+RPOR por_s POR_N 500
 * Loads of the logic's outputs: each a dbuf's input gate (5 fF).
 CL0 CODE0 0 5f
 CL1 CODE1 0 5f
@@ -35,14 +39,14 @@ CL4 CODE4 0 5f
 CLD DONE  0 5f
 
 * ---- DUT --------------------------------------------------------------------------------------------
-XLOGIC CLK EN RANGE CAP0 CAP1 CAP2 CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE cal_logic vlogic={vlogic}
+XLOGIC CLK EN POR_N RANGE CAP0 CAP1 CAP2 CMP CODE0 CODE1 CODE2 CODE3 CODE4 DONE cal_logic vlogic={vlogic}
 
 * ---- measures ---------------------------------------------------------------------------------------
-* In the control section: the code and DONE at 15 ns (EN low: 16 and 0) and at 2 us (9 and 1); DONE's rise from
-* EN's, 2 + 15 clock edges (1630 ns).
+* In the control section: the code and DONE at 15 ns (POR_N low with EN high: 16 and 0) and at 2 us (9 and 1);
+* DONE's rise from POR_N's, 2 + 15 clock edges (1630 ns).
 
 * ---- saves ------------------------------------------------------------------------------------------
-.save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(DONE) v(CMP) v(CLK) v(EN)
+.save v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(DONE) v(CMP) v(CLK) v(EN) v(POR_N)
 
 * ---- control ----------------------------------------------------------------------------------------
 .control

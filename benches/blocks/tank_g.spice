@@ -10,6 +10,7 @@
 .include build/netlist/comparator.spice
 .include build/netlist/vddl.spice
 .include build/netlist/vdddl.spice
+.include build/netlist/por.spice
 .include build/netlist/dbuf.spice
 .include spice/core.spice
 .include spice/timbrel.spice
@@ -113,7 +114,7 @@ XPTC2 TC2 pin lv=0
 XPTC3 TC3 pin lv=0
 XPTC4 TC4 pin lv=1
 XTOP vddt 0 vdddt vddddlt vreft LPT LNT TEN TRG TK0 TK1 TK2 TCK TC0 TC1 TC2 TC3 TC4 TCMP TENL TRGL TKL0 TKL1 TKL2
-+ TCKL timbrel
++ TCKL TPORN timbrel
 XTANKT vddt LPT LNT tank_l
 XLDPT LPT vbuf vbias 0 buf_load
 XLDNT LNT vbuf vbias 0 buf_load

@@ -1,6 +1,6 @@
 # Runs benches/blocks/logic_cosim.spice (the search logic through d_cosim, built by `make cosim`) with plain ngspice
-# at tt and checks its figures: code_rest 16, done_rest 0, code 9, done 1, done_ns within the 2 + 15 clock edges
-# after EN (1600..1700 ns, plus the bridges' delays). Prints the figures as `name = value`.
+# at tt and checks its figures: code_rest 16, done_rest 0 (EN high, the power-on reset POR_N still low), code 9,
+# done 1, done_ns within the 2 + 15 clock edges after POR_N's release (1600..1700 ns, plus the bridges' delays). Prints the figures as `name = value`.
 # Works in build/logic_cosim: copies of the deck and the includes it names, with $ROOT replaced by a scratch
 # root there (its build/cosim links to the project's), beside the kit's .spiceinit.
 # Exits non-zero when ngspice or the library is missing, the run fails, a figure is missing or garbled, or a
@@ -39,7 +39,7 @@ proc cosim::judge {fig} {
     }
     set t [dict get $fig done_ns]
     if {$t <= 1600 || $t > 1710} {
-        lappend bad "done_ns = $t, expected in (1600, 1710\] (2 + 15 clock edges after EN, plus bridge delays)"
+        lappend bad "done_ns = $t, expected in (1600, 1710\] (2 + 15 clock edges after POR_N's release, plus bridge delays)"
     }
     return $bad
 }

@@ -5,16 +5,17 @@
 #   unknown_outputs = N   output bits found x or z after reset (reset test)
 # Works in $SIGNOFF_DIR if set, else build/logic. Exits non-zero when a tool or the table is missing, a compile or
 # a run fails (the bench stops on a garbled table), or a log can't be parsed (no summary, a garbled or
-# contradictory one, too few checks, a model case missing).
+# contradictory one, too few checks, a model case or a power-up case missing).
 # Usage: tclsh tests/logic/run.tcl ?TABLE?   TABLE: default tests/cases/logic/model_amp.txt (make model-table)
 # Tests: tclsh tests/logic/run.test
 
 namespace eval logicrun {
-    # Fewest checks each bench makes when it runs all its cases (1400 and 57 as written; 1124 for a search that
+    # Fewest checks each bench makes when it runs all its cases (1582 and 114 as written; 1277 for a search that
     # reads CMP a cycle early): a log with fewer is a bench that stopped early or lost its cases.
     variable min_bench_checks 1000
     variable min_reset_checks 50
-    # The bench's model cases, one `MODEL CORNER RANGE ...` line each.
+    # The bench's model cases, one `MODEL CORNER RANGE ...` line each, and the same cases as power-ups with EN high,
+    # one `POWERUP CORNER RANGE ...` line each.
     variable model_cases {{tt high} {tt low} {slow high} {slow low} {fast high} {fast low}}
     variable default_table [file join tests cases logic model_amp.txt]
 }
@@ -45,38 +46,41 @@ proc logicrun::parse_bench {text} {
     if {$checks < $min_bench_checks} {
         error "bench log: only $checks checks ran (at least $min_bench_checks expected)"
     }
-    parse_model $text [expr {$n_pass == 1}]
+    parse_model $text [expr {$n_pass == 1}] MODEL
+    parse_model $text [expr {$n_pass == 1}] POWERUP
     return [dict create failures $failures checks $checks]
 }
 
-# Check the bench log's model cases: each corner and range once, well-formed; a PASS with an amplitude outside
-# its window is a contradiction. Returns the cases as {CORNER RANGE CODE ...}.
-proc logicrun::parse_model {text passed} {
+# Check the bench log's model cases of one kind (tag MODEL or POWERUP): each corner and range once, well-formed; a
+# PASS with an amplitude outside its window is a contradiction. Returns the cases as {CORNER RANGE CODE ...}.
+proc logicrun::parse_model {text passed {tag MODEL}} {
     variable model_cases
-    set re {^MODEL (\S+) (\S+) code=(\d+) amplitude_v=(-?[0-9.]+) threshold_v=([0-9.]+) window_v=([0-9.]+)\.\.([0-9.]+)$}
-    set n_any [regexp -all -line {^MODEL } $text]
+    set what [dict get {MODEL model POWERUP power-up} $tag]
+    set re "^$tag "
+    append re {(\S+) (\S+) code=(\d+) amplitude_v=(-?[0-9.]+) threshold_v=([0-9.]+) window_v=([0-9.]+)\.\.([0-9.]+)$}
+    set n_any [regexp -all -line "^$tag " $text]
     set seen [dict create]
     set out {}
     foreach {line corner range code amp thr lo hi} [regexp -all -inline -line $re $text] {
         set key [list $corner $range]
         if {$key ni $model_cases} {
-            error "bench log: model case `$corner $range` is not one of [join $model_cases {, }]"
+            error "bench log: $what case `$corner $range` is not one of [join $model_cases {, }]"
         }
         if {[dict exists $seen $key]} {
-            error "bench log: model case `$corner $range` twice"
+            error "bench log: $what case `$corner $range` twice"
         }
         foreach v [list $amp $thr $lo $hi] {
             if {![string is double -strict $v]} { error "bench log: `$line`: '$v' is not a number" }
         }
         dict set seen $key 1
         if {$passed && ($amp < $lo || $amp > $hi)} {
-            error "bench log: says PASS but model case `$corner $range` ends at $amp V, outside $lo..$hi V"
+            error "bench log: says PASS but $what case `$corner $range` ends at $amp V, outside $lo..$hi V"
         }
         lappend out $corner $range $code
     }
     if {$n_any != [dict size $seen] || [dict size $seen] != [llength $model_cases]} {
-        error "bench log: expected one well-formed MODEL line for each of [join $model_cases {, }],\
-               found $n_any MODEL lines ([dict size $seen] well-formed)"
+        error "bench log: expected one well-formed $tag line for each of [join $model_cases {, }],\
+               found $n_any $tag lines ([dict size $seen] well-formed)"
     }
     return $out
 }
@@ -176,7 +180,7 @@ proc logicrun::main {root argv} {
     foreach {label log} [list bench tb_timbrel_cal reset tb_reset] {
         set fh [open [file join $dir $log.log] r]
         foreach line [split [read $fh] \n] {
-            if {[regexp {^(FAIL |BENCH |RESET |MODEL )} $line]} {
+            if {[regexp {^(FAIL |BENCH |RESET |MODEL |POWERUP )} $line]} {
                 puts "$label: $line"
             }
         }

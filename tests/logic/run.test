@@ -18,6 +18,8 @@ set model_log [join {
     {MODEL fast high code=8 amplitude_v=0.7800 threshold_v=0.8000 window_v=0.720..0.880}
     {MODEL fast low code=6 amplitude_v=0.5000 threshold_v=0.5200 window_v=0.440..0.560}
 } \n]
+# The bench prints the same cases again as power-ups with EN high.
+set model_log "$model_log\n[string map {MODEL POWERUP} $model_log]"
 set pass_log "$model_log\nBENCH PASS checks=1400\ntb.sv:575: \$finish called at 145540000 (1ps)\n"
 set fail_log [join [list \
     {FAIL t=1551.0 ns [final code 0] final code: expected CODE 0, got CODE 15 DONE 1} \
@@ -31,6 +33,15 @@ set rfail_log [join {
     {RESET FAIL}
     {RESET unknown_outputs=6 failures=1 checks=57}
 } \n]
+
+test powerup-missing {a log without one power-up case fails} -body {
+    logicrun::parse_bench [regsub -line {^POWERUP slow low .*$} $pass_log {}]
+} -returnCodes error -match glob -result {*expected one well-formed POWERUP line*found 5 POWERUP lines (5 well-formed)}
+
+test powerup-outside-pass {a PASS with a power-up case outside its window is a contradiction} -body {
+    logicrun::parse_bench [regsub -line {^POWERUP fast low code=6 amplitude_v=0.5000} $pass_log \
+        {POWERUP fast low code=16 amplitude_v=0.7900}]
+} -returnCodes error -match glob -result {*says PASS but power-up case `fast low` ends at 0.7900 V*}
 
 test bench-pass {a passing log reads 0 failures} -body {
     logicrun::parse_bench $pass_log
@@ -153,14 +164,18 @@ test table-known {hand-written table: every search ends on its known code, no fa
     list [logicrun::parse_bench $log] [logicrun::parse_model $log 1]
 } -match glob -result {{failures 0 checks *} {tt high 17 tt low 15 slow high 30 slow low 26 fast high 8 fast low 6}}
 
-test table-off-window {planted table: the searches that end below and above the window fail, the others pass} -body {
+test table-off-window {planted table: the searches that end below and above the window fail, as model and as power-up cases; the others pass} -body {
     set log [bench_on [file join $cases off_window.txt]]
     list [dict get [logicrun::parse_bench $log] failures] [logicrun::parse_model $log 0] \
         [regexp -all -line {^FAIL t=\S+ ns \[model slow low\] amplitude at the result inside the window: expected\
             0\.440\.\.0\.560 V, got 0\.4300 V at CODE 22 DONE 1$} $log] \
         [regexp -all -line {^FAIL t=\S+ ns \[model fast high\] amplitude at the result inside the window: expected\
-            0\.720\.\.0\.880 V, got 0\.9000 V at CODE 0 DONE 1$} $log]
-} -result {2 {tt high 17 tt low 15 slow high 30 slow low 22 fast high 0 fast low 6} 1 1}
+            0\.720\.\.0\.880 V, got 0\.9000 V at CODE 0 DONE 1$} $log] \
+        [regexp -all -line {^FAIL t=\S+ ns \[power-up with EN high, model slow low\] amplitude at the result inside the\
+            window: expected 0\.440\.\.0\.560 V, got 0\.4300 V at CODE 22 DONE 1$} $log] \
+        [regexp -all -line {^FAIL t=\S+ ns \[power-up with EN high, model fast high\] amplitude at the result inside the\
+            window: expected 0\.720\.\.0\.880 V, got 0\.9000 V at CODE 0 DONE 1$} $log]
+} -result {4 {tt high 17 tt low 15 slow high 30 slow low 22 fast high 0 fast low 6} 1 1 1 1}
 
 test table-threshold-edge {an amplitude equal to the threshold is not above it; one step above it is} -body {
     set t [table_with edge {thr tt low 0.5000} {thr tt low 0.4999}]

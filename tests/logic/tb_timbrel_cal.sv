@@ -2,6 +2,7 @@
 // oscillator, detector and comparator.
 //
 // Model: amplitude = AMP0_MV + ALSB_MV * CODE (rises with code; 0 while EN is low, the tail being off).
+// POR_N is the power-on reset (low while the logic's rail comes up); EN may already be high then.
 // The comparator decides on CLK's falling edge and holds its decision while CLK is high (CMP = 1 when the
 // amplitude is above the threshold), T_DECIDE_NS after the edge. The envelope needs T_SETTLE_NS after the code
 // moves (or EN rises) to settle; a decision taken earlier is modelled as the wrong one (worst case), so a search
@@ -10,11 +11,12 @@
 // every code (the search must end on 0).
 //
 // Each search is checked against the definition of the search, not against a copy of the logic:
-//   - CODE 16 and DONE 0 at most two cycles after the start (EN rise, RANGE or CAP change);
+//   - CODE 16 and DONE 0 at most two cycles after the start (EN rise, POR_N release, RANGE or CAP change);
 //   - the trial codes of the expected result, MSB first (trial of bit b = result's bits above b, plus bit b),
 //     each held three cycles; none below half the final code;
 //   - DONE three cycles after the LSB trial moved, at most 17 cycles after the start; the result held after DONE.
-// Cases: every final code 0..31 (and the below-every-code threshold), RANGE and CAP changes mid-search and after
+// Cases: power-up with EN high (POR_N low from the start, every flop unknown; CODE 16 and DONE 0 while it is low,
+// then a search after its release), every final code 0..31 (and the below-every-code threshold), RANGE and CAP changes mid-search and after
 // DONE, EN-low pulses between clock edges (mid-search and after DONE), an EN-low pulse while CLK is stopped after
 // DONE, and an enable after CLK was stopped with the flops in a stale state (EN synchronisers at 1,1, DONE 1).
 //
@@ -23,7 +25,9 @@
 // the table instead of the line above (same edges, same settling). Each case holds EN low, raises it and checks the
 // search as above against the result of a successive approximation on the table (trial bit dropped when the
 // trial's amplitude is above the threshold), then that the amplitude at the result lies within the
-// specification's window (0.72-0.88 V high, 0.44-0.56 V low). Prints `MODEL CORNER RANGE code=N amplitude_v=A threshold_v=T
+// specification's window (0.72-0.88 V high, 0.44-0.56 V low). Each model case is run a second time as a power-up
+// with EN high: the flops left in a stale state (DONE 1, an old code), POR_N low (CODE 16 and DONE 0 at once and
+// while it stays low), then released between clock edges with EN still high: the same search and window. Prints `MODEL CORNER RANGE code=N amplitude_v=A threshold_v=T
 // window_v=LO..HI` for each. A missing or garbled table prints a FAIL line naming its line and stops the run
 // ($fatal, non-zero exit).
 //
@@ -49,6 +53,7 @@ module tb_timbrel_cal;
 
   // ---- DUT -----------------------------------------------------------------------------------------
   logic       en;
+  logic       por_n;
   logic       range_i;
   logic [2:0] cap_i;
   logic       cmp;
@@ -56,7 +61,7 @@ module tb_timbrel_cal;
   logic       done;
 
   timbrel_cal u_dut (
-      .clk(clk), .en(en), .range_i(range_i), .cap_i(cap_i), .cmp(cmp), .code(code), .done(done)
+      .clk(clk), .en(en), .por_n(por_n), .range_i(range_i), .cap_i(cap_i), .cmp(cmp), .code(code), .done(done)
   );
 
   // ---- behavioural oscillator, detector and comparator -------------------------------------------
@@ -71,7 +76,7 @@ module tb_timbrel_cal;
     return AMP0_MV + ALSB_MV * (k + 0.5);
   endfunction
 
-  always @(code or posedge en) t_moved = $realtime;
+  always @(code or posedge en or posedge por_n) t_moved = $realtime;
 
   // ---- the model's amplitude against code (+model_table=PATH) -------------------------------------
   real    tab_thr[0:N_CASE-1];        // threshold, V
@@ -390,6 +395,54 @@ module tb_timbrel_cal;
     hold_after(2);
   endtask
 
+  // Power-up with EN high on model case cs: the flops stale (as a power-up without reset could leave them: DONE 1,
+  // code 9), POR_N low for three cycles with EN high, released between edges: CODE 16 and DONE 0 until the
+  // search has run, then the search on the table and the amplitude at the result against the window.
+  task automatic powerup_case(input integer cs);
+    integer exp_code;
+    real    a, t_start;
+    bit     known;
+    scen     = $sformatf("power-up with EN high, model %s %s", corner_of(cs), range_of(cs));
+    exp_code = sar_result(cs);
+    after_edge(35.0);
+    use_table = 1'b1;
+    tab_case  = cs;
+    range_i   = (cs % 2 == 0);
+    cap_i     = cs[2:0];
+    en        = 1'b1;
+    force u_dut.en_s1_q = 1'b1;
+    force u_dut.en_s2_q = 1'b1;
+    force u_dut.state_q = u_dut.S_DONE;
+    force u_dut.code_x_q = 5'd9 ^ 5'd16;
+    force u_dut.step_q = 3'd4;
+    force u_dut.hold_q = 2'd2;
+    #1;
+    release u_dut.en_s1_q;
+    release u_dut.en_s2_q;
+    release u_dut.state_q;
+    release u_dut.code_x_q;
+    release u_dut.step_q;
+    release u_dut.hold_q;
+    #1 check(done === 1'b1 && code === 5'd9, "stale state set up", "CODE 9 DONE 1", outs());
+    por_n = 1'b0;
+    #0.5 check_rest("POR_N low with EN high: rest state at once");
+    repeat (3) begin
+      @(posedge clk);
+      #1 check_rest("POR_N low with EN high: rest state held");
+    end
+    #(12.0 + 13 * cs);
+    por_n   = 1'b1;
+    t_start = $realtime;
+    run_search(exp_code, t_start);
+    known = (^code !== 1'bx);
+    a = known ? tab_amp[cs * 32 + code] : -1.0;
+    check(known && a >= win_lo(cs) && a <= win_hi(cs), "amplitude at the result inside the window",
+          $sformatf("%0.3f..%0.3f V", win_lo(cs), win_hi(cs)), $sformatf("%0.4f V at %s", a, outs()));
+    $display("POWERUP %s %s code=%0d amplitude_v=%0.4f threshold_v=%0.4f window_v=%0.3f..%0.3f", corner_of(cs),
+             range_of(cs), code, a, tab_thr[cs], win_lo(cs), win_hi(cs));
+    hold_after(2);
+  endtask
+
   // ---- cases ---------------------------------------------------------------------------------------
   integer k, k2, i;
   real    t0;
@@ -399,10 +452,29 @@ module tb_timbrel_cal;
     range_i = 1'b1;
     cap_i   = 3'd3;
     cmp     = 1'b0;
-    thr_mv  = thr_for(0);
-    #1 en = 1'b0;                       // power-up with EN low
-    #1 check_rest("EN low at power-up, CLK stopped");
+    thr_mv  = thr_for(13);
+
+    // Power-up with EN high: every flop unknown, POR_N low from 1 ns, released with EN high.
+    scen = "power-up with EN high";
+    #1 en = 1'b1;
+    por_n = 1'b0;
+    #1 check_rest("POR_N low at power-up with EN high, CLK stopped");
     clk_on = 1'b1;
+    repeat (4) begin
+      @(posedge clk);
+      #1 check_rest("POR_N low with EN high, CLK running");
+    end
+    #(27.0);
+    por_n = 1'b1;
+    t0 = $realtime;
+    run_search(13, t0);
+    hold_after(3);
+
+    scen = "start";
+    thr_mv = thr_for(0);
+    after_edge(31.0);
+    en = 1'b0;                          // EN low
+    #0.5 check_rest("EN falls: rest state at once");
     repeat (3) begin
       @(posedge clk);
       #1 check_rest("EN low, CLK running");
@@ -564,6 +636,7 @@ module tb_timbrel_cal;
     // The model's amplitude against code at each corner and range.
     print_all = 1'b1;
     for (i = 0; i < N_CASE; i++) model_case(i);
+    for (i = 0; i < N_CASE; i++) powerup_case(i);
     after_edge(40.0);
     en = 1'b0;
 
@@ -572,7 +645,7 @@ module tb_timbrel_cal;
     $finish;
   end
 
-  // Watchdog: the cases take about 120 us.
+  // Watchdog: the cases take about 140 us.
   initial begin
     #1ms;
     $display("FAIL t=%0.1f ns [%s] watchdog: expected the cases to end, got no end", $realtime, scen);
