@@ -165,7 +165,7 @@ magic-drc: build/gds/core.gds
 # judged against the specification's rows where their bench runs (build/crossings/all.toml includes them); the four
 # corners of a bench run at once, so `make -j2 crossings` keeps 8 cores busy.
 CROSS_BENCHES := capbank_c tail_dac gbias_dc tank_g tailref detector_pk comparator_dec vddl_load vdddl_load \
-                 dbuf_edge tail_settle cal_high cal_low
+                 por dbuf_edge tail_settle cal_high cal_low
 .PHONY: crossings mc
 build/crossings/all.toml: signoff/crossings.toml
 	mkdir -p build/crossings

@@ -1,4 +1,4 @@
-* por_ramp: the power-on reset (block por) on its rail as in the circuit, VDDD ramped from 0 in 1 us and in 10 us
+* por: the power-on reset (block por) on its rail as in the circuit, VDDD ramped from 0 in 1 us and in 10 us
 
 * ---- include ------------------------------------------------------------------
 .include build/netlist/por.spice
@@ -10,7 +10,7 @@
 * ---- parameters ---------------------------------------------------------------
 * vddd: the corner's logic supply (set by signoff). Two copies of the rail and the reset side by side, one ramp each:
 * copy 1 ramps VDDD from 0 to vddd in 1 us, copy 2 in 10 us. The transient ends 24 us after 0, 14 us after the slow
-* ramp's end (the hold time at slow is ~6.5 us after the trip).
+* ramp's end (the hold time at slow is ~9 us after the trip).
 .param tr1=1u tr2=10u tstop=24u
 
 * ---- sources ------------------------------------------------------------------
@@ -39,10 +39,13 @@ XCL2 PORN2 0 cap_cmim w=10.3e-6 l=10.3e-6 m=1
 *   trip: the level detector's node X crosses half the rail rising (the rail where the release is armed);
 *   release: POR_N crosses half the rail rising; settled: VDDDL over 23-24 us;
 *   pulse: the release after VDDDL reaches 90 % of its settled value (the reset's length once the rail is up);
-*   hold: the release after the trip; pre: POR_N's highest level before the trip (must stay at 0 V).
+*   hold: the release after the trip; pre: POR_N's highest level before the trip (stays near 0 V).
+* In the 1 us ramp the detector's bias nodes (G, H: ~1 uA into their gates) lag the rail, so X trips near the settled
+* rail there; the hold then starts from that trip.
 * out_v, out_drop_mv: POR_N and its distance below VDDDL over 23-24 us (1 us ramp); i_static_ua: the reset's
 * current from VDDDL over 23-24 us (1 us ramp), which the vdddl divider draws from VDDD.
-* trip_v, the row's figure: the 10 us ramp's trip, where the rail rises slowly enough for the detector's own level.
+* trip_v (row por_release): the 10 us ramp's trip, where the rail rises slowly enough for the detector's own level.
+* pulse_us (row por_hold): the lesser of the two ramps' pulses.
 
 * ---- saves --------------------------------------------------------------------
 .save v(VDDDL1) v(VDDDL2) v(PORN1) v(PORN2) v(xdut1.x) v(xdut2.x) i(VAM1) i(VAM2)
@@ -50,7 +53,8 @@ XCL2 PORN2 0 cap_cmim w=10.3e-6 l=10.3e-6 m=1
 * ---- control ------------------------------------------------------------------
 .control
 set num_threads=1
-tran 5n 24u
+* Steps held to 2 ns: the Schmitt trigger's regenerative edge comes after microseconds of slow ramp.
+tran 1n 24u 0 2n
 let dx1 = v(xdut1.x) - 0.5*v(VDDDL1)
 let dx2 = v(xdut2.x) - 0.5*v(VDDDL2)
 let dp1 = v(PORN1) - 0.5*v(VDDDL1)
@@ -81,6 +85,7 @@ let rel_10us_v = vrel2
 let rel_10us_pct = 100*vrel2/vset2
 let pulse_1us_us = (trel1 - t901)*1e6
 let pulse_10us_us = (trel2 - t902)*1e6
+let pulse_us = min(pulse_1us_us, pulse_10us_us)
 let hold_1us_us = (trel1 - ttrip1)*1e6
 let hold_10us_us = (trel2 - ttrip2)*1e6
 let pre_mv = 1000*max(pre1, pre2)
@@ -96,6 +101,7 @@ echo "rel_10us_v = $&rel_10us_v"
 echo "rel_10us_pct = $&rel_10us_pct"
 echo "pulse_1us_us = $&pulse_1us_us"
 echo "pulse_10us_us = $&pulse_10us_us"
+echo "pulse_us = $&pulse_us"
 echo "hold_1us_us = $&hold_1us_us"
 echo "hold_10us_us = $&hold_10us_us"
 echo "pre_mv = $&pre_mv"
