@@ -86,7 +86,10 @@ XCOREL LPL LNL IREFL ENL ENBL D0L D1L D2L D3L D4L D0BL D1BL D2BL D3BL D4BL RHL R
 * ---- control ------------------------------------------------------------------
 * Per slot k (start t_k = 20 + 150 k ns; k = 0 is EN's rise): the tail current 20 ns after the slot's start against
 * the mean of the slot's last 20 ns (its settled value), on a 20 ps grid. step_itail_max_pct: the largest over the
-* SAR steps (slots 1-6 and 8) and both ranges; en_itail_pct: slot 0, both ranges.
+* SAR steps (slots 1-6 and 8) and both ranges; en_itail_pct: slot 0, both ranges. step_dip_itail_pct: the largest
+* over the same steps of 1 - (least current in the 20 ns after the step) / (the lesser of the mean over the 10 ns
+* before the step and the settled value), so that a monotonic step reads 0: the glitch itself, which the figure at
+* 20 ns no longer sees once the line has recovered (printed, no row).
 .control
 set num_threads=1
 tran 20p 1370n 0 100p
@@ -101,6 +104,7 @@ end
 let en_max = 0
 let step_max = 0
 let up31 = 0
+let dip_max = 0
 let worst = -1
 let worstr = -1
 let k = 0
@@ -108,14 +112,20 @@ while k < 9
   let i20 = 2000 + 7500*k
   let ia = 7500 + 7500*k
   let ib = 8499 + 7500*k
+  let i0 = 1000 + 7500*k
+  let ip = 500 + 7500*k
   let r = 1
   while r >= 0
     if r = 1
       let iset = mean(ih[ia,ib])
       let inow = ih[i20]
+      let ibef = mean(ih[ip,i0])
+      let imin = vecmin(ih[i0,i20])
     else
       let iset = mean(il[ia,ib])
       let inow = il[i20]
+      let ibef = mean(il[ip,i0])
+      let imin = vecmin(il[i0,i20])
     end
     if iset < 0.5e-3
       echo "tail_step: slot $&k, range $&r: settled tail current $&iset A, below the pedestal: the core did not turn on"
@@ -133,8 +143,20 @@ while k < 9
         let up31 = e
       end
     end
+    let iref0 = ibef
+    if iset < ibef
+      let iref0 = iset
+    end
+    let dip = (1 - imin/iref0)*100
+    if dip < 0
+      let dip = 0
+    end
     if k > 0
       if k <> 7
+        echo "* slot $&k range $&r: least current in the 20 ns after the step $&imin A, before $&ibef A, dip $&dip %"
+        if dip > dip_max
+          let dip_max = dip
+        end
         if e > step_max
           let step_max = e
           let worst = k
@@ -149,12 +171,14 @@ end
 let step_itail_max_pct = step_max
 let en_itail_pct = en_max
 let up31_itail_pct = up31
+let step_dip_itail_pct = dip_max
 let itail16_high_ma = mean(ih[7500,8499])*1e3
 let itail16_low_ma = mean(il[7500,8499])*1e3
 echo "step_itail_max_pct = $&step_itail_max_pct"
 echo "# step_itail_max_pct set by slot $&worst (1: 16->24, 2: 24->16, 3: 16->8, 4: 8->12, 5: 12->13, 6: 13->12, 8: 31->0), range $&worstr (1 high, 0 low)"
 echo "en_itail_pct = $&en_itail_pct"
 echo "up31_itail_pct = $&up31_itail_pct"
+echo "step_dip_itail_pct = $&step_dip_itail_pct"
 echo "itail16_high_ma = $&itail16_high_ma"
 echo "itail16_low_ma = $&itail16_low_ma"
 .endc
