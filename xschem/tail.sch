@@ -311,8 +311,8 @@ C {lab_pin.sym} -380 5580 0 0 {name=l192 lab=VSS}
 T {Break-before-make, one interlock a bit on VDDL: S = NOR(DkB, P), P = NOR(DLk, S), cross-coupled, DLk = NOT DkB. S (the TG NMOS gate) rises only once P has fallen,} 1460 3430 0 0 0.2 0.2 {}
 T {and P (the pull-down and the TG PMOS gate) rises only once S has fallen. The interlock reads DkB alone, the dbuf's first stage and its earlier edge both ways, so no skew of Dk and DkB} 1460 3446 0 0 0.2 0.2 {}
 T {enters it: Dk drives nothing here (at slow, on the vddl rail, the dbuf's second stage fell 15 ns after the pin, and a bit waiting for it was still on 20 ns after the step).} 1460 3462 0 0 0.2 0.2 {}
-T {P drives the TG PMOS too: with the TG at the line level (0.44-0.6 V) that PMOS conducts only for P below GE - |V_tp| (about 0.1 V) and the pull-down only above V_tn:} 1460 3462 0 0 0.2 0.2 {}
-T {one is off before the other comes on. No static current. NMOS 1/0.13, PMOS 2/0.13 (two in series): S and P drive the bit-4 TG (64 um a side, about 0.2 pF) in about 1 ns at tt.} 1460 3478 0 0 0.2 0.2 {}
+T {P drives the TG PMOS too: with the TG at the line level (0.44-0.6 V) that PMOS conducts only for P below GE - |V_tp| (about 0.1 V) and the pull-down only above V_tn:} 1460 3478 0 0 0.2 0.2 {}
+T {one is off before the other comes on. No static current. NMOS 1/0.13, PMOS 2/0.13 (two in series): S and P drive the bit-4 TG (64 um a side, about 0.2 pF) in about 1 ns at tt.} 1460 3494 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3490 0 0 {name=MNSA0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 3460 0 0 {name=l300 lab=S0}
 C {lab_pin.sym} 1380 3490 0 0 {name=l301 lab=D0B}
@@ -518,10 +518,10 @@ C {lab_pin.sym} 1380 7780 0 0 {name=l457 lab=S4}
 C {lab_pin.sym} 1420 7750 0 0 {name=l458 lab=PM4}
 C {lab_pin.sym} 1420 7780 0 0 {name=l459 lab=VDDL}
 T {Bit 4 interlock: MNSA4, MNSB4, MPSA4, MPSB4 make S4; MNPA4, MNPB4, MPPA4, MPPB4 make P4; MNI4, MPI4 (NMOS 1/0.13, PMOS 2/0.13) make DL4.} 1460 7020 0 0 0.2 0.2 {}
-T {MPDk half the TG width, in proportion to the bit: with its source on GP (0.26-0.35 V) it has little overdrive at slow, and 1-2 um left bit 4 on for 20 ns there.} 1460 7800 0 0 0.2 0.2 {}
-T {Park line GP for the unselected unit gates (MPDk pull them to GP, not VSS): M6P, four units as a diode, carries M5P = 4 x M5R, so about I_unit/40 a unit, so GP sits where a unit} 1460 7906 0 0 0.2 0.2 {}
-T {carries 1/40 of its current, about 0.1 V below GE, and tracks the units threshold over corners. A bit switched on then takes charge for GE - GP only: the dip of GE} 1460 7922 0 0 0.2 0.2 {}
-T {at the step 16 -> 8 (low range, tt, tail_settle) falls from 83 mV to 53 mV with the interlock in. Each off unit carries about 1/40 LSB: monotonic, the slope 1/40 lower.} 1460 7938 0 0 0.2 0.2 {}
+T {MPDk half the TG width, in proportion to the bit: with its source on GP (0.26-0.39 V) it has little overdrive at slow (VDDL - GP about 0.54 V there), and 1-2 um left bit 4 on for 20 ns.} 1460 7800 0 0 0.2 0.2 {}
+T {Park line GP for the unselected unit gates (MPDk pull them to GP, not VSS): M6P, four units as a diode, carries M5P = 4 x M5R, so M6R's current a unit (W/L 40 x M6R's),} 1460 7906 0 0 0.2 0.2 {}
+T {and GP sits where a unit carries a small part of its current, 0.20-0.23 V below GE (tail_step, high range, slow and tt), tracking the units' threshold over corners. A bit switched on takes charge for GE - GP only: the dip of GE} 1460 7922 0 0 0.2 0.2 {}
+T {at 16 -> 8 (low range, tt, tail_settle) is 39 mV, against 83 mV with the interlock and the gates held at VSS. Each off unit carries about 1/22 LSB (tail_dac, tt: code 0 2.70 mA, LSB 0.140 mA): monotonic.} 1460 7938 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 7950 0 0 {name=M5P l=2u w=6u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 7980 0 0 {name=l460 lab=GP}
 C {lab_pin.sym} 1380 7950 0 0 {name=l461 lab=N1}
