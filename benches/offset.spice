@@ -9,7 +9,10 @@
 .include benches/include/sources.spice
 
 * ---- options ------------------------------------------------------------------
-.option reltol=1e-4 method=gear
+* The whole-circuit transients' integration (scripts/caldeck.tcl): the trapezoidal rule, reltol 1e-3, truncation
+* tolerance 7 (xtrtol, set below), so the threshold is the one the cal benches' loop meets; at tt, zero mismatch, it
+* reads 825.9 / 510.9 mV against 826.0 / 512.4 mV with gear at reltol 1e-4, in half the time.
+.option reltol=1e-3 method=trap
 
 * ---- parameters ---------------------------------------------------------------
 * ten, en0, range: read by sources.spice (RANGE is set below with alter and reset between the two searches: the
@@ -69,6 +72,7 @@ CLCMP CMP 0 5f
 * threshold is printed. Cost: about 4.7 CPU-minutes a sample at tt (4.9 us of transient; 300 ns a trial is the floor
 * the 250 ns rule sets).
 .control
+set xtrtol=7
 set num_threads=1
 op
 let vdl = v(VDDD)

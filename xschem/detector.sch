@@ -36,14 +36,14 @@ C {lab_pin.sym} 1700 186 0 0 {name=l8 lab=TLO}
 T {R4 23.52 kohm: V0-TLO. TLO = V0 + k_d*A_th,low/2 + Vgs residue; set on the loop's threshold (offset bench: detector and comparator} 1760 96 0 0 0.2 0.2 {}
 T {clocked as in the circuit, decisions 250 ns after each step): A_th,low = 1.026*0.5 V = 513.0 mV at tt. The search keeps the code} 1760 112 0 0 0.2 0.2 {}
 T {below the threshold, so the amplitude sits 0-1 LSB (3.8-5.2 %) under it: +2.6 % centres that window on 0.5 V.} 1760 128 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 416 0 0 {name=R5 w=2e-6 l=111.08e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 416 0 0 {name=R5 w=2e-6 l=107.23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 386 0 0 {name=l9 lab=TLO}
 C {lab_pin.sym} -400 446 0 0 {name=l10 lab=THI}
-T {R5 14.43 kohm: TLO-THI. THI = V0 + k_d*A_th,high/2 + residue, set as R4: A_th,high = 1.033*0.8 V = 826.4 mV at tt.} -340 356 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 416 0 0 {name=R6 w=2e-6 l=7.82e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R5 13.93 kohm: TLO-THI. THI = V0 + k_d*A_th,high/2 + residue, set on the loop: A_th,high about 1.014*0.8 V at tt (offset bench), so that at fast, where the loop reads about 1.2 % above the bench, the calibrated amplitude stays within 4 % of 0.8 V.} -340 356 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 416 0 0 {name=R6 w=2e-6 l=11.67e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 386 0 0 {name=l11 lab=THI}
 C {lab_pin.sym} 300 446 0 0 {name=l12 lab=VREF}
-T {R6 1.05 kohm: THI-VREF, takes what R4 and R5 gave up, so V0, TH and TL stay. String total 119.0 kohm: 10.0 uA from VREF} 360 356 0 0 0.2 0.2 {}
+T {R6 1.55 kohm: THI-VREF, takes what R4 and R5 gave up, so V0, TH and TL stay. String total 119.0 kohm: 10.0 uA from VREF} 360 356 0 0 0.2 0.2 {}
 T {(<= 12 uA; 1 kohm source drop 10 mV).} 360 372 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 416 0 0 {name=CCP model=cap_cmim w=43.97e-6 l=43.97e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 386 0 0 {name=l13 lab=LP}
