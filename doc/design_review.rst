@@ -3,7 +3,7 @@ Timbrel design review
 
 The project's table of every finding of the design reviews: R1-R14 from the review of the plan, S1-S3 from a second
 reading of the plan and the specification, C1-C6 from the review of the first circuit, R15-R19 from the review of the
-revised plan. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that
+revised plan, C7-C15 from the review of the complete circuit and R20-R24 from the review of the revision after it. Each row gives the failing case, its severity, the fix or the reason for none, the test or run that
 covers it, and its state.
 
 Severity: **critical** - a locked row of the specification fails, or could not fail when it should;
@@ -233,4 +233,120 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - the core bench runs the extracted core on the IP's own tank, prints f and R_diff, and fails more than one bank
        step from 2.44 GHz
      - ``core_fullscale`` at tt, slow, fast (signoff/core.toml) [CI]
+     - shown
+   * - C7
+     - A code step collapses the whole tail: in run B at tt, low range, the step 16 -> 8 took the tail from 2.7 to
+       0.1 mA and the envelope to 10 mV; the one-LSB step 14 -> 13 halved it
+     - critical
+     - each bit's switches break before they make whatever the skew between Dk and DkB: a cross-coupled NOR interlock
+       a bit on VDDL reads DkB alone and drives the pass gate and the pull-down; the off unit gates are parked on a
+       line GP that tracks about 0.2 V below GE, so a bit switched on takes the charge of GE - GP only (xschem/tail.sch,
+       layout/core.tcl); run B records every code step
+     - ``step_dip_high``, ``step_dip_low``, ``step_itail_high``, ``step_itail_low`` (run B, every code step) at tt,
+       slow, fast [CI]; ``tail_step_settle`` (bench ``tail_step``, extracted core) [CI]; ``tail_settle`` at tt, slow,
+       fast; tests/measure.test ``step-*``, ``search-record-*``
+     - partly: no step collapses the tail any more (16 -> 8 at tt, low range: least envelope 0.342 V against 0.595 ->
+       0.010 V before; the tail 20 ns after every step within 1 % at tt and fast), but the envelope still dips
+       13-27 % after the step 16 -> 8 (the departing bit turns off before the arriving one has its charge) and at slow
+       the tail current 20 ns after a step reads 7.6 % (high) and 16.7 % (low) off; ``tail_step_settle`` fails at tt
+       and slow; all in signoff/pending
+   * - C8
+     - The loop's threshold is not the offset deck's: from run B's trials the low range's threshold lay in
+       0.527-0.550 V at tt against the deck's 0.514 V, so the low range calibrated 5 % high
+     - major
+     - the offset bench rebuilt: detector and comparator connected and clocked as in the circuit, a binary search on
+       the drive amplitude inside one transient (8 trials a range, each decision 250 ns after its amplitude step),
+       at the whole-circuit transients' integration; the taps set on it (R4 23.52 kohm for the low range at +2.6 %;
+       R5 13.93 kohm for the high range at +1.4 % at tt, since at fast the loop reads about 1.2 % above the bench and
+       the amplitude there must stay within 4 %); run B prints each trial's amplitude and decision
+     - ``offset_high``, ``offset_low`` [CI]; ``centre_high``, ``centre_low`` at tt, slow, fast [CI]; run B's
+       ``thr_lo_v``, ``thr_hi_v`` (the trials' bracket) in every cal run
+     - shown at tt, slow and fast for the centre rows and at tt for the offset rows in the runs named in the README;
+       the high range's loop threshold still moves about +-1.5 % over the corners, unexplained by a run of its own
+   * - C9
+     - The model agrees by construction: both searches stop under the same threshold, so ``model_*`` stays within
+       about one code step whatever g_m and I_max are
+     - major
+     - not yet: the model held to the transistors open-loop (amplitude at fixed codes, growth rate), its every
+       parameter fitted from a run
+     - none yet
+     - open
+   * - C10
+     - The logic's timing is signed off with the kit's 1.08 V and 1.32 V libraries while it runs on VDDDL = 0.82 VDDD
+       (0.886 V at slow)
+     - major
+     - not yet: a rail the libraries cover, or the critical paths simulated on transistors at the rail's slow level
+     - none yet
+     - open
+   * - C11
+     - Power-up with EN high: the search reset only while EN was low, so its flops could start at random and DONE
+       read 1 with any code
+     - major
+     - a power-on reset (xschem/por.sch, on VDDDL): a level detector of two matched currents and a hold timer behind a
+       Schmitt trigger; POR_N resets every flop of the search asynchronously (rtl/timbrel_cal.sv)
+     - ``por_release``, ``por_hold`` (bench ``por``, VDDD ramped in 1 us and 10 us) at tt, slow, fast [CI] and at the
+       four crossings; ``logic_bench`` (power-up with EN high, DONE low until a search has run) and ``logic_reset``
+       [CI]
+     - shown at the block and in the logic: the block alone on transistors with VDDD ramped in 1 us and 10 us; no
+       whole-circuit power-up transient (transistors and d_cosim) has been run
+   * - C12
+     - The ODE row cannot fail: Leeson's estimate from .noise at the balanced bias gives ODE <= 0 dB by algebra
+     - major
+     - not yet: the estimate from the oscillator's impulse sensitivity function, Leeson's beside it
+     - none yet
+     - open
+   * - C13
+     - The low range's loop under mismatch is not shown: seven of eight samples collapsed at the step 8 -> 12 and
+       needed a repeat at a tighter tolerance
+     - major
+     - ``make mc`` runs both cal benches over seeds 1-8 at tt and at slow (scripts/mc.tcl); doc/mc.md gives every
+       sample with its step figures and the trials' bracket
+     - ``make mc`` [MC]
+     - open: ``make mc`` was not run on the current circuit (the step dips it would show are not yet mended)
+   * - C14
+     - CI's critical path: the model bench runs both ranges and the model fault reruns it at every corner
+     - minor
+     - not yet: one model bench per range, and the levers recorded in the README's run-time table
+     - ``.ci/run``'s printed wall time
+     - open
+   * - C15
+     - The frequency figures carry the trapezoidal rule's error, about (w0 h)^2/12 = 0.39 % at 14 ps
+     - major
+     - not yet: every frequency figure at a step with an error under 0.1 %, or corrected by that law, and shown at
+       half the step
+     - none yet
+     - open
+   * - R20
+     - The varactor as first budgeted could not cover the band (fine tuning, later work)
+     - major
+     - not built: the varactor leaf and its tuning bench come with fine tuning
+     - none yet
+     - open
+   * - R21
+     - The varactor's bias resistors were left out of the phase noise (fine tuning, later work)
+     - major
+     - not built: with the varactor
+     - none yet
+     - open
+   * - R22
+     - The start-up assist had nothing to move, and its rows could not fail (later work)
+     - major
+     - not built: the deeper Class-C bias with the assist, comparative rows
+     - none yet
+     - open
+   * - R23
+     - The start-up benches time EN's own edge, not the kick: the envelope reaches 90 % before the kick at EN + 20 ns
+     - major
+     - not yet: every start-up bench prints the envelope just before its kick; model and transistors compared on the
+       growth rate from one seed
+     - none yet
+     - open
+   * - R24
+     - The step-dip figure read a healthy upward step as a dip (against the settled level, 8 -> 12 read 10-15 %)
+     - major
+     - ``meas::step_figures``: the least envelope in the 100 ns after a step against the lesser of the level before it
+       and the level it settles to, never below 0; the least envelope over one-period windows, so a dead gap reads
+       near 0
+     - tests/measure.test ``step-monotonic`` (monotonic steps up and down read 0), ``step-dip-known``,
+       ``step-dip-order``, ``step-dead``
      - shown

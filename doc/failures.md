@@ -434,3 +434,106 @@
 - Fix: none in the deck. The sweep records each such draw as a failure with its reason (doc/sweeps.md) and does not
   repeat it. The model bench's decks run with no offset and are the same at every run of a corner; none of them
   stopped in `make model-runs` or CI.
+
+## tail, cal_low run B, tt: a code step collapsed the whole tail (review C7)
+- Bench: cal_low at tt, extracted core (`signoff sim signoff/timbrel.toml cal_low --corner tt`, the record of run B's
+  code steps): the step 16 -> 8 took the envelope from 0.596 V to 0.010 V (step_dip_pct 97.6 %) and the tail current
+  20 ns after it read 11.1 % low; 14 -> 13 dipped 51.7 %, the upward steps 8 -> 12 and 12 -> 14 15.9 % and 10.5 %.
+  The gate line GE (0.434 V) fell to 0.241 V at 16 -> 8, to 0.378 V at 14 -> 13 (bit 0 on, bit 1 off) and to 0.404 V
+  at 8 -> 12 (bit 2 on only).
+- Cause, separated by runs of tail_settle (schematic, tt, low range): each bit's pull-down (gate DkB) and its pass
+  gate's NMOS (gate Dk) conducted together while a bit turned off, because the dbuf moves DkB about 0.7 ns before Dk:
+  GE shorted to VSS. With the two edges 1 ns apart from the bench's sources the dip at 16 -> 8 fell from 91 % to
+  46 %, and 24 -> 16 (turn-off alone) from 74 % to 1 %. The rest is the charge a bit switched on takes from GE.
+- Fix (xschem/tail.sch): a cross-coupled NOR interlock a bit on VDDL that reads DkB alone (S = NOR(DkB, P) drives the
+  TG's NMOS, P = NOR(NOT DkB, S) the pull-down and the TG's PMOS), so neither side turns on before the other is off
+  whatever the skew; the off unit gates parked on a line GP that tracks about 0.2 V below GE (a four-unit diode at
+  the replica's current), so a bit switched on takes the charge of GE - GP only. Run: the same cal_low at tt: the
+  collapse is gone (16 -> 8: least envelope 0.342 V against 0.437 V settled, 21.9 %; tail 20 ns after each step
+  within 1 %).
+- Open: the envelope still dips after a step in which one bit leaves and a smaller one arrives (step_dip_pct, run B:
+  high 15.7 / 13.2 / 19.3 %, low 22.0 / 20.2 / 26.8 % at tt / slow / fast against 10 %): at tt, low range, 16 -> 8,
+  GE fell 0.435 -> 0.394 V and the tail current 2.15 -> 1.69 mA for 5-10 ns, because bit 4 turns off in about 1.5 ns
+  while bit 3 takes its charge from GE. At slow the tail 20 ns after a step still reads 7.6 % (high, 12 -> 10) and
+  16.7 % (low, 16 -> 8) off. Tried on the schematic deck of tail_settle (the DAC current's least value in the 40 ns
+  after a step, tt, low range): each bit's turn-off delayed against its turn-on (the interlock's MNSAk at l 3 um)
+  took 16 -> 8 from 8.2 % to 2.3 %; with a 2 pF cmim on GE, the line driver doubled and a 24 um EN pull-up every
+  search step stayed within 5.8 % at tt and 3.8 % at slow, but the tail 20 ns after EN read 10.2 % at slow (limit 5 %).
+  Not yet drawn into the core nor run in the whole circuit.
+
+## cal bench, run B: a vector named ge garbled the waveform file
+- Bench: cal_low at tt, first run with the gate line written to runB.dat: `wrdata` wrote 17 columns under 19 names
+  and meas::read_wrdata stopped the bench.
+- Cause: `let ge = ...` names a vector after ngspice's operator ge (greater or equal).
+- Fix: the vectors are line_ge, line_gb0 ... Run: the same deck, rerun: runB.dat read whole.
+
+## power-on reset, por bench, tt: the trip level spread 0.52-0.87 V over mismatch samples
+- Bench: `signoff sim signoff/timbrel.toml por --corner tt --samples 30`, first cut (detector units 1/2 um PMOS and
+  0.5/2 um NMOS, mirror ratio 1.5): the corners met 0.55-0.67 V, but the samples spread 0.515-0.871 V (sigma 96 mV),
+  across the least VDDDL at slow within 3 sigma.
+- Cause: small mirror devices near moderate inversion; the trip amplifies their threshold mismatch about three times.
+- Fix: 4/8 um PMOS and 2/8 um NMOS units, mirror ratio 2, R2 = 0.91 R1 to centre the trip. Run: 30 samples at tt,
+  slow and fast: sigma 7.1 / 10.0 / 5.9 mV, every sample inside por_release and por_hold.
+
+## power-on reset, por bench, fast: released before the 10 us ramp reached 90 %
+- Bench: por at fast with the hold current source at 1/2 um: POR_N rose 0.18 us before VDDDL reached 90 % of its
+  settled value in the 10 us ramp.
+- Fix: the hold source at 4/12 um (about a third of the detector's current); por_hold takes the lesser of the two
+  ramps. Run: por at fast: 1.44 us after 90 %.
+
+## power-on reset, por bench: "timestep too small" at the release edge in 1-3 of 90 mismatch runs
+- Bench: por over 30 samples at tt, slow and fast, through the versions of the block.
+- Cause: the Schmitt trigger's strongest feedback (L 0.13 um) flips too abruptly after microseconds of slow ramp for
+  the step control; wire loads, the trapezoidal rule and held steps only moved the failure to another sample.
+- Fix: its feedback devices at L 0.5 um, the steps held to 2 ns, gear integration and 20 fF wire loads on its inner
+  nodes. Run: 90 of 90 samples and the four crossings ran.
+
+## tail, tail_settle at slow: 121 % left 20 ns after a step with the pull-downs to the park line at 1-2 um
+- Bench: `signoff sim signoff/timbrel.toml tail_settle --corner slow`, first cut of the park line.
+- Cause: with its source on GP the pull-down has VDDL - GP, about 0.54 V at ss/-40 C, of gate drive, close to V_T.
+- Fix: the pull-downs at half their TG's width (2/4/8/16/32 um) and the park line's diode and source four times the
+  replica's. Run: tail_settle at slow: settle_step_max_pct 3.77 %.
+
+## tail, tail_settle at tt: the park line's source switched by EN moved the line amplifier's output
+- Bench: tail_settle at tt: settle_en_pct 6.26 %.
+- Cause: the source M5P switched by EN swung its drain by VDDL and disturbed N1.
+- Fix: M5P unswitched; MGPD holds GP at VSS while EN is low. Run: tail_settle at tt: 0.86 %.
+
+## core layout: Magic's GDS write stopped on the kit's two-finger PMOS cell at w 6 / l 2 um
+- Bench: `make layout` with M5P drawn as the generator's two-finger cell: "parent and child disagree on CIF".
+- Fix: M5P drawn as four single-finger cells. Run: `make layout`, then `signoff run signoff/core.toml`: SIGNOFF PASS.
+
+## tail, tail_step at slow: an interlock that waited for Dk was late
+- Bench: tail_step at slow (extracted core): bit 4 still on 20 ns after 16 -> 8.
+- Cause: at slow the dbuf's second stage (Dk) switches about 15 ns after the pin, on VDDL.
+- Fix: the interlock reads DkB, the dbuf's first stage, alone, with an inverter of its own. Run: tail_step at slow on
+  the schematic core: 16 -> 8 in the high range from 23.6 % to 10.2 %.
+
+## offset, tt: the threshold was read apart from the loop (review C8)
+- Bench: the offset deck drove the comparator from ideal sources and loaded the detector with 54 fF in its place, read
+  about 30 ns after a preset; the loop's threshold (run B's trials, cal_low at tt) lay in 0.5265-0.5499 V where the
+  deck gave 0.514 V, so the low range calibrated 5.3 % high (0.527 V).
+- Cause: the comparator clocked on PK and REF, not a DC search on ideal sources, sets most of the difference: with the
+  old taps the rebuilt deck read 833.0 / 520.8 mV, 2.6 mV (high) and 9.8 mV (low) above detector_pk's PK = REF
+  point; its offset, kickback and settling were not separated by runs.
+- Fix: benches/offset.spice rebuilt with the detector and comparator connected and clocked as in the circuit, a binary
+  search on the drive inside one transient, each decision 250 ns after its amplitude step; R4 23.52 kohm sets the low
+  range at +2.6 % (512.4 mV at tt, zero mismatch, gear at reltol 1e-4). Run: cal_low at tt: code 11, 0.507 V
+  (centre_pct 1.3 %), the trials bracketing the threshold in 0.506-0.528 V.
+- Then at fast the high range calibrated to 0.845 V (centre_pct 5.6 %, limit 4 %): there the loop's threshold lies
+  above 0.845 V while the bench reads 835.2 mV; the high range's threshold moves -1.4 / +1.1 % about tt over the
+  corners (bench), and the loop at fast about 1.2 % more (cause not separated; the tank's common-mode second harmonic
+  moves each node's peak that the followers see, which the bench's pure sine drive does not have). Fix: R5
+  13.93 kohm, R6 1.55 kohm (THI about 5 mV lower, TLO, V0 and the string's current as before). Run: cal_high at tt,
+  slow and fast: 0.823 / 0.790 / 0.804 V (centre_pct 2.9 / 1.2 / 0.5 %).
+- Cost: a sample takes about 4.8 CPU-minutes with gear at reltol 1e-4 (8 trials of 300 ns a range at 2.44 GHz); at
+  the whole-circuit transients' integration (trapezoidal, reltol 1e-3, xtrtol 7) about 2.5, with 825.9 / 510.9 mV
+  against 826.0 / 512.4 mV at tt and 30 of 30 samples run (sigma 3.64 / 4.52 mV).
+
+## offset, slow: a pause reported as "doAnalyses: Too many iterations without convergence"
+- Bench: the rebuilt offset deck at slow (and at tt in its first version): at the first `stop` of the transient ngspice
+  printed that message in place of "pause requested", and the bench procedures' error reading would have failed it.
+- Cause: a message left pending by the operating point's gmin stepping is printed at the first pause; the transient
+  goes on normally on `resume`.
+- Fix: `ngspice_error` (scripts/bench.tcl) passes over exactly that text on the line after "condition met: stop"
+  (tests/bench.test). Run: offset at slow: thresholds printed, no error.
