@@ -459,7 +459,13 @@
   after a step, tt, low range): each bit's turn-off delayed against its turn-on (the interlock's MNSAk at l 3 um)
   took 16 -> 8 from 8.2 % to 2.3 %; with a 2 pF cmim on GE, the line driver doubled and a 24 um EN pull-up every
   search step stayed within 5.8 % at tt and 3.8 % at slow, but the tail 20 ns after EN read 10.2 % at slow (limit 5 %).
-  Not yet drawn into the core nor run in the whole circuit.
+  Drawn into the core as a trial (turn-off delayed, a 1.34 pF cmim on GE, a 24 um EN pull-up; the doubled driver did
+  not fit the tail row) and benched on the extracted core with LP and LN driven at the range's amplitude, so that the
+  tail node sits where it does in oscillation: the tail current's least value after a search step stayed within 6.5 /
+  6.6 / 9.2 % at tt / slow / fast (10 % aimed at), but 20 ns after EN it read 26.7 % (tt) and 40.4 % (fast) off in the
+  low range, and 19.7 % after 16 -> 8 at slow (bit 4 not yet off): the EN pull-up stops at a fixed level while the
+  line's target moves with range and corner, and the reservoir then settles with C_GE / g_m. Not taken into the
+  circuit; not run in the whole circuit.
 
 ## cal bench, run B: a vector named ge garbled the waveform file
 - Bench: cal_low at tt, first run with the gate line written to runB.dat: `wrdata` wrote 17 columns under 19 names
