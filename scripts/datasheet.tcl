@@ -542,7 +542,7 @@ proc datasheet::compose {folder run} {
         "block as its schematic and the search logic as its Verilator build in d_cosim: the whole circuit on" \
         "transistors; *schematic*: every block a schematic; *model*: the Verilog-A model (a tanh negative-resistance" \
         "cell across the tank, the detector and comparator as a threshold) with the same logic. **Run**: every figure" \
-        "below comes from $run, signoff's folder $folder, unless its line names another. A figure judged by a row of" \
+        "below comes from $run, unless its line names another. A figure judged by a row of" \
         "the specification is the value signoff recorded for it (spec/values.csv, the row named beside its limit);" \
         "every other is the bench's own print (spec/BENCH/CORNER/command.log or run.log)."] " "]
     lappend md ""
