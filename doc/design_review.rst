@@ -256,9 +256,10 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - major
      - the offset bench rebuilt: detector and comparator connected and clocked as in the circuit, a binary search on
        the drive amplitude inside one transient (8 trials a range, each decision 250 ns after its amplitude step),
-       at the whole-circuit transients' integration; the taps set on it (R4 23.52 kohm for the low range at +2.6 %;
-       R5 13.93 kohm for the high range at +1.4 % at tt, since at fast the loop reads about 1.2 % above the bench and
-       the amplitude there must stay within 4 %); run B prints each trial's amplitude and decision
+       at the whole-circuit transients' integration; the taps set on it (R4 23.52 kohm for the low range at +2.3 %;
+       R5 13.93 kohm for the high range at +1.9 % at tt (30 samples: mean 815.3 mV), since at fast the loop reads
+       about 1.2 % above the bench and the amplitude there must stay within 4 %); run B prints each trial's amplitude
+       and decision
      - ``offset_high``, ``offset_low`` [CI]; ``centre_high``, ``centre_low`` at tt, slow, fast [CI]; run B's
        ``thr_lo_v``, ``thr_hi_v`` (the trials' bracket) in every cal run
      - shown at tt, slow and fast for the centre rows and at tt for the offset rows in the runs named in the README;
@@ -284,8 +285,8 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - major
      - a power-on reset (xschem/por.sch, on VDDDL): a level detector of two matched currents and a hold timer behind a
        Schmitt trigger; POR_N resets every flop of the search asynchronously (rtl/timbrel_cal.sv)
-     - ``por_release``, ``por_hold`` (bench ``por``, VDDD ramped in 1 us and 10 us) at tt, slow, fast [CI] and at the
-       four crossings; ``logic_bench`` (power-up with EN high, DONE low until a search has run) and ``logic_reset``
+     - ``por_release``, ``por_hold`` (bench ``por``, VDDD ramped in 1 us and 10 us) at tt, slow, fast (README: [POR];
+       not judged in [CI], whose configuration lacked the rows' reason) and at the four crossings; ``logic_bench`` (power-up with EN high, DONE low until a search has run) and ``logic_reset``
        [CI]
      - shown at the block and in the logic: the block alone on transistors with VDDD ramped in 1 us and 10 us; no
        whole-circuit power-up transient (transistors and d_cosim) has been run

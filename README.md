@@ -5,12 +5,17 @@ on an off-core 2 nH tank, with a 3-bit cap bank for coarse frequency. A start-up
 replica-cancelled peak detector and a clocked comparator) sets the tail current so that the differential peak
 amplitude is 0.8 V (RANGE = 1) or 0.5 V (RANGE = 0), within 7 mW at typical.
 
-**State: transistor level over corners, core drawn, behavioural model built.** Every analog block is transistors on
-the kit and the search logic runs in the whole-circuit transient. The core (pair, Cc, Rb, Ctail, gate bias, tail DAC)
-is drawn, passes DRC and LVS, and its extracted netlist (capacitance only) stands in the calibration benches. The
-behavioural model (a tanh negative-resistance cell and a threshold cell, Verilog-A through OpenVAF) takes its
-parameters from the extracted core at each corner and calibrates within 4.1 % of the transistors. Every row of
-the specification is met at tt, slow and fast; `signoff/pending` is empty.
+**State: transistor level over corners, core drawn, behavioural model built; the search loop partly repaired.** Every
+analog block is transistors on the kit and the search logic runs in the whole-circuit transient. The core (pair, Cc,
+Rb, Ctail, gate bias, tail DAC) is drawn, passes DRC and LVS, and its extracted netlist (capacitance only) stands in
+the calibration benches. The behavioural model (a tanh negative-resistance cell and a threshold cell, Verilog-A
+through OpenVAF) takes its parameters from the extracted core at each corner. Every locked row of the specification
+is met at tt, slow and fast. The loop's own rows are partly met: the tail DAC's bit switches now break before they
+make, so no code step collapses the tail any more, but the envelope still dips 13-27 % after the search's step
+16 -> 8 (limit 10 %) and at slow the tail current 20 ns after a step is 8-17 % off (limit 5 %); those rows stand in
+`signoff/pending` with their figures. The loop's threshold is measured as the loop sees it (the offset bench
+rebuilt) and the calibrated amplitude lands within 3 % of its target at every corner; a power-on reset makes the
+search independent of EN's state at power-up.
 
 ```
                           VDD (centre tap)                      VREF --rppd string--+-- taps: detector, tailref
@@ -24,7 +29,8 @@ the specification is met at tt, slow and fast; `signoff/pending` is empty.
                         TAIL --- Ctail                                        | dbuf
                           |                                                   v
                  tail DAC: lv mirror, pedestal + 5 binary bits, gate-line driver <--- IREF <-- tailref
-                          |                                             (OTA V-to-I; RANGE halves)
+                 (break-before-make bit switches, off gates parked on GP)       (OTA V-to-I; RANGE halves)
+                          |                                   por (power-on reset on VDDDL) --POR_N--> timbrel_cal
                          VSS
    core (drawn) = pair + Cc, Rb + Ctail + gbias + tail DAC     VDDL = 0.92 VDD (vddl), analog lv rail
                                                                VDDLC (vddlc), the comparator's own lv rail
@@ -40,46 +46,56 @@ logic build. The cal benches (every row below but the offset,
 tail reference and logic rows) and `core_fullscale` simulate the extracted core; the offset deck and `tailref` hold
 no part of the core and are schematic.
 
-Runs: **[CI]** `.ci/run` on a clean clone of commit a2a9741 (2026-12-25; `make test`, i.e. the Tcl tests and
-`signoff run` on signoff/timbrel.toml, signoff/core.toml and signoff/crossings.toml, at tt, slow and fast, 30
-offset seeds at tt; 4 659 s of wall time beside the model sweeps and, for its first 25 minutes, the last fault
-run of the 3edcb1f run named next; see Run time); the same commands on a clean clone of 3edcb1f (the same
-benches and circuit; 5 322 s beside the sweeps) gave the same values.csv, figure for figure; **[X]** `make
-crossings` (doc/crossings.md); **[MC]** `make mc` (doc/mc.md); **[SW]** `make sweeps` (doc/sweeps.md).
-`signoff/pending` is empty.
+Runs: **[CI]** `.ci/run` on a clean clone of commit a93b285 (2026-12-26; `make test`, i.e. the Tcl tests, our kit-rule
+script and Magic's DRC on the core, then `signoff run` on signoff/timbrel.toml, signoff/core.toml and
+signoff/crossings.toml, at tt, slow and fast, 30 offset seeds at tt; «CI_WALL» of wall time on an otherwise idle
+machine); **[X]** `make crossings` (doc/crossings.md, an earlier circuit); **[MC]** `make mc` (doc/mc.md, an
+earlier circuit); **[SW]** `make sweeps` (doc/sweeps.md, an earlier circuit's model); **[POR]** `signoff run -j 3` on a
+configuration of the power-on reset's bench and two rows alone, at the commit after a93b285 (below). Rows marked "project row" are
+the project's own (the loop's figures, the tail's short bench, the power-on reset), held like the locked rows once
+met. `signoff/pending` lists every row not met, with its figures and reason.
 
 | row | limit | tt | slow | fast | source | run | state |
 |---|---|---|---|---|---|---|---|
-| `function_tt` | 0.72–0.88 V (tt only) | 0.812 | — | — | extracted | [CI] | met |
-| `fullscale_high` | ≤ 27 LSB | 6 | 10 | 5 | extracted | [CI] | met |
-| `fullscale_low` | ≤ 27 LSB | 13 | 15 | 10 | extracted | [CI] | met |
-| `amp_high` | 0.72–0.88 V | 0.812 | 0.827 | 0.828 | extracted | [CI] | met |
-| `amp_low` | 0.44–0.56 V | 0.527 | 0.523 | 0.528 | extracted | [CI] | met |
-| `offset_high` | σ ≤ 5 mV (30 seeds, tt) | 3.75 | — | — | schematic | [CI] | met |
-| `offset_low` | σ ≤ 5 mV (30 seeds, tt) | 4.58 | — | — | schematic | [CI] | met |
-| `startup_high` | ≤ 150 ns | 19.3 | 25.5 | 16.2 | extracted | [CI] | met |
-| `startup_low` | ≤ 150 ns | 18.3 | 29.5 | 17.3 | extracted | [CI] | met |
-| `freq_high` | ≤ 2 % | 0.05 | 1.00 | 0.04 | extracted | [CI] | met |
-| `freq_low` | ≤ 2 % | 0.49 | 0.36 | 0.52 | extracted | [CI] | met |
-| `power_high` | ≤ 7 mW (tt only) | 5.05 | — | — | extracted | [CI] | met |
-| `stress_hv_high` | ≤ 3.3 V | 1.800 | 1.621 | 1.950 | extracted | [CI] | met |
-| `stress_hv_low` | ≤ 3.3 V | 1.559 | 1.391 | 1.766 | extracted | [CI] | met |
-| `stress_lv_high` | ≤ 1.32 V | 1.171 | 1.080 | 1.251 | extracted | [CI] | met |
-| `stress_lv_low` | ≤ 1.32 V | 1.171 | 1.109 | 1.246 | extracted | [CI] | met |
-| `triode_high` | ≥ 0.5 | 1.33 | 1.52 | 1.11 | extracted | [CI] | met |
-| `triode_low` | ≥ 0.5 | 2.52 | 3.34 | 2.03 | extracted | [CI] | met |
-| `squegging_high` | ≤ 5 % | 0.42 | 0.56 | 0.47 | extracted | [CI] | met |
-| `squegging_low` | ≤ 5 % | 0.62 | 0.49 | 1.02 | extracted | [CI] | met |
-| `tailref_high` | ≥ 60° | 82.3 | 83.1 | 80.9 | schematic | [CI] | met |
-| `tailref_low` | ≥ 60° | 86.8 | 87.6 | 90.5 | schematic | [CI] | met |
-| `pn_high` | ≤ −118 dBc/Hz (stretch, estimate) | −124.0 | −125.1 | −123.6 | extracted | [CI] | met |
-| `pn_low` | ≤ −113 dBc/Hz (stretch, estimate) | −121.0 | −121.8 | −120.4 | extracted | [CI] | met |
-| `ode_high` | ≤ 0 dB | −11.9 | −11.6 | −12.3 | extracted | [CI] | met |
-| `ode_low` | ≤ 0 dB | −13.6 | −13.0 | −14.2 | extracted | [CI] | met |
-| `stress_lv_low_cold_hv` (signoff/crossings.toml) | ≤ 1.32 V at ss, 1.32 V, −40 °C, wcs | 1.301 at slow_cold_hv | — | — | extracted | [CI] | met |
-| `core_fullscale` (signoff/core.toml) | ≥ 1.0 (A at tail code 27 / target, worse range) | 1.676 | 1.546 | 1.794 | extracted | [CI] | met |
-| `model_high` | ≤ 8 % | 1.08 | 1.31 | 3.48 | model against extracted | [CI] | met |
-| `model_low` | ≤ 8 % | 4.10 | 3.09 | 0.84 | model against extracted | [CI] | met |
+| `function_tt` | 0.72–0.88 V (tt only) | 0.823 | — | — | extracted | [CI] | met |
+| `fullscale_high` | ≤ 27 LSB | 5 | 8 | 3 | extracted | [CI] | met |
+| `fullscale_low` | ≤ 27 LSB | 11 | 13 | 8 | extracted | [CI] | met |
+| `amp_high` | 0.72–0.88 V | 0.823 | 0.790 | 0.804 | extracted | [CI] | met |
+| `amp_low` | 0.44–0.56 V | 0.507 | 0.502 | 0.511 | extracted | [CI] | met |
+| `offset_high` | σ ≤ 5 mV (30 seeds, tt) | 3.632 | — | — | schematic | [CI] | met |
+| `offset_low` | σ ≤ 5 mV (30 seeds, tt) | 4.516 | — | — | schematic | [CI] | met |
+| `startup_high` | ≤ 150 ns | 19.43 | 25.12 | 17.01 | extracted | [CI] | met |
+| `startup_low` | ≤ 150 ns | 18.35 | 29.17 | 17.30 | extracted | [CI] | met |
+| `freq_high` | ≤ 2 % | 0.063 | 1.040 | 0.021 | extracted | [CI] | met |
+| `freq_low` | ≤ 2 % | 0.539 | 0.303 | 0.557 | extracted | [CI] | met |
+| `power_high` | ≤ 7 mW (tt only) | 5.134 | — | — | extracted | [CI] | met |
+| `stress_hv_high` | ≤ 3.3 V | 1.805 | 1.616 | 1.964 | extracted | [CI] | met |
+| `stress_hv_low` | ≤ 3.3 V | 1.571 | 1.383 | 1.791 | extracted | [CI] | met |
+| `stress_lv_high` | ≤ 1.32 V | 1.166 | 1.076 | 1.250 | extracted | [CI] | met |
+| `stress_lv_low` | ≤ 1.32 V | 1.166 | 1.107 | 1.247 | extracted | [CI] | met |
+| `triode_high` | ≥ 0.5 | 1.284 | 1.702 | 1.179 | extracted | [CI] | met |
+| `triode_low` | ≥ 0.5 | 2.656 | 3.552 | 2.131 | extracted | [CI] | met |
+| `squegging_high` | ≤ 5 % | 0.412 | 0.559 | 0.502 | extracted | [CI] | met |
+| `squegging_low` | ≤ 5 % | 0.668 | 0.519 | 0.813 | extracted | [CI] | met |
+| `tailref_high` | ≥ 60° | 82.40 | 83.53 | 81.00 | schematic | [CI] | met |
+| `tailref_low` | ≥ 60° | 86.83 | 87.57 | 90.55 | schematic | [CI] | met |
+| `pn_high` | ≤ −118 dBc/Hz (stretch, estimate) | −124.1 | −124.8 | −123.4 | extracted | [CI] | met |
+| `pn_low` | ≤ −113 dBc/Hz (stretch, estimate) | −120.7 | −121.5 | −120.2 | extracted | [CI] | met |
+| `ode_high` | ≤ 0 dB | −11.89 | −11.78 | −12.43 | extracted | [CI] | met |
+| `ode_low` | ≤ 0 dB | −13.81 | −13.24 | −14.35 | extracted | [CI] | met |
+| `step_dip_high` | ≤ 10 % (project row) | 15.68 | 13.23 | 19.32 | extracted | [CI] | open (signoff/pending) |
+| `step_dip_low` | ≤ 10 % (project row) | 22.03 | 20.21 | 26.79 | extracted | [CI] | open (signoff/pending) |
+| `step_itail_high` | ≤ 5 % (project row) | 0.807 | 7.593 | 0.993 | extracted | [CI] | open (signoff/pending) |
+| `step_itail_low` | ≤ 5 % (project row) | 0.947 | 16.66 | 1.444 | extracted | [CI] | open (signoff/pending) |
+| `centre_high` | ≤ 4 % (project row) | 2.926 | 1.215 | 0.463 | extracted | [CI] | met |
+| `centre_low` | ≤ 4 % (project row) | 1.323 | 0.346 | 2.241 | extracted | [CI] | met |
+| `tail_step_settle` | ≤ 5 % (project row) | 6.971 | 101.5 | 3.185 | extracted | [CI] | open (signoff/pending) |
+| `por_release` | 0.50–0.75 V (project row) | 0.640 | 0.716 | 0.535 | schematic | [POR] | met in [POR]; not judged in [CI] (below) |
+| `por_hold` | ≥ 1 µs (project row) | 4.19 | 9.22 | 1.44 | schematic | [POR] | met in [POR]; not judged in [CI] (below) |
+| `stress_lv_low_cold_hv` (signoff/crossings.toml) | ≤ 1.32 V at ss, 1.32 V, −40 °C, wcs | 1.296 at slow_cold_hv | — | — | extracted | [CI] | met |
+| `core_fullscale` (signoff/core.toml) | ≥ 1.0 (A at tail code 27 / target, worse range) | 1.693 | 1.564 | 1.799 | extracted | [CI] | met |
+| `model_high` | ≤ 8 % | 4.479 | 2.508 | 1.745 | model against extracted | [CI] | met |
+| `model_low` | ≤ 8 % | 2.169 | 0.715 | 4.652 | model against extracted | [CI] | met |
 | `logic_bench` | 0 failures | 0 | — | — | logic (Icarus), with the model's amplitude against code at tt, slow and fast | [CI], no corners | met |
 | `logic_reset` | 0 unknown | 0 | — | — | logic (Icarus) | [CI], no corners | met |
 | `flow_routed` | 0 violations | 0 | — | — | logic (stock flow) | [CI], the flow's corners | met |
@@ -91,21 +107,28 @@ densities at the balanced bias (ngspice has no periodic noise analysis), and say
 
 Verdicts of [CI]: `signoff run signoff/core.toml` ends in **SIGNOFF PASS** (DRC 0 in the kit's KLayout deck, LVS
 match, extraction, `core_fullscale` met at tt, slow and fast on the extracted netlist, the planted layout fault
-caught by LVS); `signoff/crossings.toml` ends in **SIGNOFF PASS**; `signoff/timbrel.toml` ends in **SIGNOFF PASS**:
-31 of its 31 rows met, its three planted faults caught (the tail reference's compensation capacitor, the logic's
-early read, and the comparator's inputs swapped at the top, which moves the model rows to 43-50 %). `make test` also
-ran the Tcl tests (368 passed), our own script of two kit rules on the core's GDS (LU.b 11.03 µm against 20 µm, no
-wide-metal spacing violation; doc/layout.md) and Magic's full rule set on it (0 errors).
+caught by LVS); `signoff/crossings.toml` ends in **SIGNOFF PASS**; `signoff/timbrel.toml` ends in **«TIMBREL_VERDICT»**:
+every locked row met at tt, slow and fast; the project's rows `centre_high`, `centre_low` met; `step_dip_*`,
+`step_itail_*` and `tail_step_settle` missed and open in signoff/pending; «FAULTS». The two rows of the power-on reset
+were not judged there: signoff refused them because the reset's deck never uses the corner's `vdd` (the block is fed
+from VDDD alone) and the rows did not say so. They now say so in their `reason`, and **[POR]**, `signoff run` on a
+configuration that holds only the corners, the por bench and those two rows (the commit after a93b285), ended in
+SIGNOFF PASS with the figures in the table; the whole `.ci/run` was not repeated after that change. `make test` also
+ran the Tcl tests (408 passed), our own script of two kit rules on the core's GDS (LU.b against 20 µm, no wide-metal
+spacing violation) and Magic's full rule set on it (0 errors). Only SIGNOFF PASS is signed off.
 
 The core bench (`core`, extracted core at tail code 27 on the IP's own tank) in [CI]:
 
-| corner | ratio high / low | A high / low (V) | f high / low (GHz) at CAP | R_diff high / low (Ω) |
-|---|---|---|---|---|
-| tt | 1.722 / 1.676 | 1.377 / 0.838 | 2.414 (4) / 2.430 (4) | 273 / 277 |
-| slow | 1.654 / 1.546 | 1.323 / 0.773 | 2.443 (2) / 2.450 (2) | 281 / 283 |
-| fast | 1.794 / 1.840 | 1.435 / 0.920 | 2.438 (5) / 2.427 (6) | 281 / 278 |
+| corner | ratio high / low | f high / low (GHz) at CAP | R_diff high / low (Ω) |
+|---|---|---|---|
+| tt | 1.729 / 1.693 | 2.413 (4) / 2.430 (4) | 273 / 277 |
+| slow | 1.656 / 1.564 | 2.442 (2) / 2.450 (2) | 281 / 283 |
+| fast | 1.799 / 1.851 | 2.437 (5) / 2.427 (6) | 281 / 278 |
 
-Offset rows: σ of 30 fixed seeds at tt, mean threshold 831.3 mV (high) and 513.9 mV (low) from the samples' logs.
+Offset rows: σ of 30 fixed seeds at tt of the loop's threshold (the detector and comparator connected and clocked as
+in the circuit, a binary search on the drive, each decision 250 ns after its step), mean 815.3 mV (high, +1.9 % of
+0.8 V) and 511.6 mV (low, +2.3 % of 0.5 V), from the samples' logs in [CI]. The runs B of the cal benches bracket the
+loop's threshold with their trials (`thr_lo_v`, `thr_hi_v`): 0.823–0.862 V (high) and 0.506–0.528 V (low) at tt.
 
 ### The behavioural model
 
@@ -117,8 +140,8 @@ Both are continuous-time Verilog-A, compiled by OpenVAF at build time (`make mod
 tested against the describing function of the tanh cell on an ideal tank (tests/model.test).
 
 The model bench (`benches/model.tcl`, bench `model`) takes every parameter at its corner from runs of the extracted
-core with the other blocks as schematics, in the same run: the threshold per range from the offset deck at zero
-mismatch (detector and comparator, the comparator read 60 ns after its clock); the bank code from an .ac at code 16,
+core with the other blocks as schematics, in the same run: the threshold per range from the offset bench's deck at
+zero mismatch (detector and comparator connected and clocked as in the circuit, a binary search on the drive); the bank code from an .ac at code 16,
 corrected by the capacitance that a drive at the threshold amplitude measures at code 16; gpar and cpar from LP–LN
 driven at the threshold amplitude with the tail off and on; gm(code) from an .ac at each code's balanced bias;
 imax(code) from the same drive at codes 0, 8, 16, 24 and 31, as the tanh cell's fundamental equal to the circuit's,
@@ -126,21 +149,23 @@ through the two codes that bracket the tank's need. It then runs the model's cal
 logic's Verilator build through d_cosim) and the transistors' calibration at the same CAP, and prints
 `err_high_pct`, `err_low_pct`: |A_model − A_transistors| / A_transistors over DONE + 100 ns … + 300 ns.
 
-Model against transistors in [CI] (model bench; thresholds from the schematic detector and comparator at zero
-mismatch; transistors: extracted core):
+Model against transistors in [CI] (model bench; thresholds from the offset bench's deck at zero mismatch, detector and
+comparator as in the circuit; transistors: extracted core):
 
 | range | corner | CAP | model code / amplitude (V) | transistor code / amplitude (V) | err (%) | model t90 (ns) |
 |---|---|---|---|---|---|---|
-| high | tt | 4 | 5 / 0.821 | 6 / 0.812 | 1.08 | 31.1 |
-| high | slow | 2 | 7 / 0.798 | 8 / 0.808 | 1.32 | 29.4 |
-| high | fast | 6 | 3 / 0.799 | 5 / 0.828 | 3.48 | 32.8 |
-| low | tt | 3 | 8 / 0.492 | 11 / 0.513 | 4.10 | 38.3 |
-| low | slow | 2 | 13 / 0.507 | 15 / 0.523 | 3.09 | 33.9 |
-| low | fast | 5 | 6 / 0.498 | 8 / 0.502 | 0.84 | 42.0 |
+| high | tt | 4 | 3 / 0.787 | 5 / 0.823 | 4.48 | 31.1 |
+| high | slow | 2 | 6 / 0.787 | 7 / 0.807 | 2.51 | 29.4 |
+| high | fast | 6 | 2 / 0.818 | 3 / 0.804 | 1.75 | 32.4 |
+| low | tt | 3 | 7 / 0.507 | 10 / 0.518 | 2.17 | 37.9 |
+| low | slow | 2 | 11 / 0.505 | 13 / 0.502 | 0.71 | 34.3 |
+| low | fast | 5 | 4 / 0.490 | 7 / 0.514 | 4.65 | 42.4 |
 
+The model bench's transistor calibrations run at the CAP that its own small-signal choice gives, which can differ from
+run A's (cal_low at tt chose CAP 4, the model bench CAP 3), so their codes and amplitudes differ from the cal benches'.
 The model lands one to three codes below the transistors: near the calibration its amplitude per code is a few
 percent above theirs, and both searches stop at the last code below the same threshold, so the calibrated amplitudes
-differ by 0.8–4.1 %. The cause of the offset in code is not separated by runs (the model drives one amplitude and one
+differ by 0.7–4.7 %. The cause of the offset in code is not separated by runs (the model drives one amplitude and one
 frequency, 2.44 GHz, and leaves out the tank's harmonics). Its start-up is slower (29–42 ns against 16–30 ns); its gm
 is the small-signal conductance at the balanced bias. The model's decks run gear at 4 ps with trtol 1; 34 of the sweeps'
 3 000 draws (23 of them in tt's high range) stopped at a clock edge because the co-simulated logic cannot step back
@@ -184,10 +209,24 @@ the tail's settling after a code step (16.1 % left 20 ns after the step 31 → 0
 fast_hot_slowpass, target 5 %), the VDDL drop at its load (26–32 mV against a 20 mV target) and the comparator's
 decision margin at slow.
 
+`make crossings` was not run again on the current circuit (the tail DAC's interlocks and park line, the detector's
+taps, the power-on reset). What ran there since, each by `signoff sim` at the crossing: the power-on reset's bench at
+all four crossings (trip 0.520–0.729 V, hold 2.46–6.26 µs after 90 % of the rail, both rows met); tail_settle and
+tail_step at slow_cold_hv and fast_hot_lv (schematic tail_settle: settle_step_max_pct 0.44 / 1.82 %, vmax_lv_v 1.369 V
+at slow_cold_hv, set by the EN-rise inverter's node K, MIN drain to bulk, a block-bench figure that the previous
+circuit also read, 1.374 V; tail_step on the extracted core: step_itail_max_pct 4.83 / 15.5 %); and cal_low at
+slow_cold_hv in [CI] (the row `stress_lv_low_cold_hv`). The stress margin aimed at, 50 mV below 1.32 V at every corner
+and crossing, is not reached at slow_cold_hv (24 mV in cal_low there before [CI], set by the logic's representative
+flop, xrep.xff.xn5, drain to source) and is not yet recorded at the other crossings.
+
 ### Mismatch
 
-`make mc` [MC] ran both cal benches at tt over seeds 1 to 8, before the integration change above, with the kit's mismatch models on every device of the
-whole circuit (the core extracted), outside CI; doc/mc.md gives each sample, misses included.
+`make mc` now runs both cal benches over seeds 1 to 8 at tt and at slow (32 samples, scripts/mc.tcl, with each
+sample's step figures and threshold bracket); it was not run on the current circuit, whose step dips are not yet
+mended. The record below and doc/mc.md are those of an earlier circuit: `make mc` [MC] ran both cal benches at tt over
+seeds 1 to 8, before the tail's interlocks, the detector's new taps and the integration change above, with the kit's
+mismatch models on every device of the whole circuit (the core extracted), outside CI; doc/mc.md gives each sample,
+misses included.
 
 - High range: all eight samples calibrated inside their rows' limits: codes 5–8 (7 without mismatch), amplitude
   0.813–0.855 V (window 0.72–0.88 V), t90 13.6–16.9 ns, frequency error at most 0.24 %, envelope ripple at most
@@ -212,8 +251,8 @@ range a spread, not a sigma.
 ![High-range calibration at typical: envelope and tail code](doc/cal_high_tt.png)
 
 *Envelope (cycle peaks of LP − LN) and tail code during the high-range search at tt, extracted core: cal_high at tt
-in [CI] (its envelope.dat drawn by scripts/plot_cal.tcl). The dips at each code step are the tail's gate line
-settling (doc/failures.md, tail settling; design target open).*
+in [CI] (its envelope.dat drawn by scripts/plot_cal.tcl). The dip after the step 16 → 8 is the departing bit turning
+off before the arriving one has taken its gate charge (row `step_dip_high`, open; doc/failures.md).*
 
 ## Pins
 
@@ -229,6 +268,7 @@ settling (doc/failures.md, tail settling; design target open).*
 | CLK | in | CMOS | 10 MHz calibration clock; three cycles a trial |
 | CODE[4:0], DONE | out | 0..VDDDL | calibrated tail code (CODE4 = MSB); DONE high once the LSB trial has ended |
 | CMP | out | 0..VDDLC | comparator decision (1 = amplitude above threshold), observation only |
+| POR_N | out | 0..VDDDL | the power-on reset (xschem/por.sch) into the search logic: low while the logic's rail comes up, then high; every flop of the search resets while it is low, so with EN high through power-up DONE stays low until a search has run |
 
 The benches drive each logic pin through 500 Ω with 200 ps edges; the cal benches add 100 fF on EN, RANGE, CLK and
 each CAP pin, the wire of a logic line on the die.
@@ -242,34 +282,35 @@ gives every figure of the cal, model and offset benches at each corner with its 
 |---|---|---|---|---|---|
 | supply VDD = VDDD | 1.08 | 1.2 | 1.32 | V | specification |
 | temperature | −40 | 27 | 85 | °C | specification |
-| oscillation frequency after calibration, high range | 2.416 | 2.441 | 2.441 | GHz | cal_high |
-| oscillation frequency after calibration, low range | 2.449 | 2.428 | 2.427 | GHz | cal_low |
+| oscillation frequency after calibration, high range | 2.415 | 2.442 | 2.441 | GHz | cal_high |
+| oscillation frequency after calibration, low range | 2.447 | 2.427 | 2.426 | GHz | cal_low |
 | cap code chosen by run A (nearest 2.44 GHz), high / low | 3 / 2 | 4 / 4 | 6 / 6 | — | cal_high, cal_low |
-| amplitude after calibration, high / low | 0.827 / 0.523 | 0.812 / 0.527 | 0.828 / 0.528 | V | cal_high, cal_low |
-| calibrated tail code, high / low | 10 / 15 | 6 / 13 | 5 / 10 | LSB | cal_high, cal_low |
-| tail current after calibration, high / low | 3.60 / 2.30 | 3.53 / 2.46 | 3.71 / 2.58 | mA | cal_high, cal_low |
-| efficiency η = A / (I_tail · R_diff), high / low | 0.85 / 0.81 | 0.83 / 0.77 | 0.80 / 0.74 | — | cal_high, cal_low |
-| tank's differential resistance at the chosen code, R_diff, high range | 271 | 278 | 280 | Ω | cal_high |
-| supply power after calibration, high / low (VDD + VDDD + VREF) | 4.51 / 3.05 | 5.05 / 3.71 | 5.97 / 4.41 | mW | cal_high, cal_low |
-| phase-noise estimate at 1 MHz, high / low | −125.1 / −121.8 | −124.0 / −121.0 | −123.6 / −120.4 | dBc/Hz | cal_high, cal_low (Leeson, .noise) |
+| amplitude after calibration, high / low | 0.790 / 0.502 | 0.823 / 0.507 | 0.804 / 0.511 | V | cal_high, cal_low |
+| calibrated tail code, high / low | 8 / 13 | 5 / 11 | 3 / 8 | LSB | cal_high, cal_low |
+| tail current after calibration, high / low | 3.45 / 2.22 | 3.57 / 2.39 | 3.61 / 2.52 | mA | cal_high, cal_low |
+| efficiency η = A / (I_tail · R_diff), high / low | 0.85 / 0.80 | 0.83 / 0.77 | 0.79 / 0.73 | — | cal_high, cal_low |
+| tank's differential resistance at the chosen code, R_diff, high range | 271 | 279 | 281 | Ω | cal_high |
+| supply power after calibration, high / low (VDD + VDDD + VREF) | 4.38 / 2.99 | 5.13 / 3.64 | 5.88 / 4.35 | mW | cal_high, cal_low |
+| phase-noise estimate at 1 MHz, high / low | −124.8 / −121.5 | −124.1 / −120.7 | −123.4 / −120.2 | dBc/Hz | cal_high, cal_low (Leeson, .noise) |
 | search time, EN to DONE | 1.63 | 1.63 | 1.63 | µs | cal_high (done_ns − 20 ns) |
 | tail reference IREF, high / low (ratio) | 32.4 / 16.3 (0.505) | 35.5 / 18.0 (0.506) | 39.2 / 20.8 (0.530) | µA | tailref, schematic |
 | pair (per side: two quarters of an ABBA quad, 10 devices of 2 × 10 / 0.45 µm each) | | W/L 400 / 0.45 | | µm | xschem/pair.sch, layout/core.tcl |
 | local rails VDDL / VDDDL | 0.99 / 0.89 | 1.10 / 0.98 | 1.21 / 1.08 | V | 0.92 VDD / 0.82 VDDD, unloaded |
-| core area | | 314.54 × 232.01 = 72 976 | | µm × µm = µm² | layout/core.tcl (drawn) |
+| core area | | 314.54 × 286.40 = 90 084 | | µm × µm = µm² | layout/core.tcl (drawn) |
 
 ![The drawn core](doc/core_layout.png)
 
-*The drawn core, 314.54 × 232.01 µm, from build/gds/core.gds as layout/core.tcl draws it: `make layout-png`
+*The drawn core, 314.54 × 286.40 µm, from build/gds/core.gds as layout/core.tcl draws it: `make layout-png`
 (KLayout, kit layer colours). Top: Cc arrays beside the pair's ABBA quad, the gate bias between the Rb above it;
-middle: the TAIL bus with Ctail at both ends and the DAC row; bottom: the tail row and the resistor rows. Placement
+middle: the TAIL bus with Ctail at both ends and the DAC row; bottom: the tail row, the row of the bits'
+break-before-make interlocks and the resistor rows. Placement
 and the extracted figures: doc/layout.md.*
 
 ## Views
 
 | view | state |
 |---|---|
-| schematic (xschem leaves: pair, gbias, tailref, tail, capbank, detector, comparator, vddl, vddlc, vdddl, dbuf) | built |
+| schematic (xschem leaves: pair, gbias, tailref, tail, capbank, detector, comparator, vddl, vddlc, vdddl, dbuf, por) | built |
 | hand SPICE above them (spice/core.spice, spice/timbrel.spice) | built |
 | schematic and extracted simulation, tt / slow / fast, and the four crossings | run; every built row met |
 | layout of the core (Magic Tcl, layout/core.tcl) | drawn; DRC 0 (KLayout deck and Magic), LVS match |
@@ -290,8 +331,8 @@ and the extracted figures: doc/layout.md.*
     make sweeps       # the model's calibration and start-up over 500 offset draws a corner and range: doc/sweeps.md
     make datasheet DATASHEET_RUN="..."   # doc/datasheet.md and its plots from build/signoff/timbrel
 
-Outside CI: `make -j2 crossings` (doc/crossings.md, about 45 minutes), `make mc MC_JOBS=9` (doc/mc.md, more than an
-hour: cal_low's samples repeat run B at reltol 1e-4),
+Outside CI: `make -j2 crossings` (doc/crossings.md, about 45 minutes), `make mc MC_JOBS=4` (doc/mc.md: both cal
+benches over 8 seeds at tt and at slow, 32 samples, about 9 CPU-hours),
 `make layout-png` (doc/core_layout.png).
 
 Needed tools: `signoff` (the project's sign-off; `signoff help`), ngspice 45 with the IHP SG13G2 kit under
@@ -307,24 +348,24 @@ tolerance at 7 with the logic's XSPICE devices present (it lowers it to 1 for th
 trtol 1. Checked against gear at 5 ps on run C at fast/1.08 V/85 C: amplitude +0.1 %, frequency −0.2 % (gear at
 10 ps read −1.9 % and −0.6 %); run B of cal_high there took 575 s in place of 1 507 s (doc/failures.md).
 
-Bench times, minutes, from the benches' own logs (`NAME.tcl: RUN took N s`), one ngspice thread a run:
+Bench times, minutes, from the benches' own logs (`NAME.tcl: RUN took N s`) or the run folders' file times, one
+ngspice thread a run:
 
 | bench | alone (about one run a core) | in [CI] tt / slow / fast | budget |
 |---|---|---|---|
-| cal_high | 13.6 at tt (run A 3.6, run B 9.1, run C 0.9), before run B was cut to 1.96 µs and run C to 250 ns | 19.0 / 20.0 / 18.0 | 8 CPU-minutes |
-| cal_low | — | 16.4 / 19.0 / 17.3 | 8 CPU-minutes |
-| model | 18.6 / 20.5 / 18.0 (`make model-runs`, three at once): each transistor calibration 6.7–8.2, the parameter runs about 1.5 a range | 22.1 / 21.5 / 18.7 | 12 CPU-minutes |
-| offset, a sample | — | 0.23–0.33 a sample (14–20 s from each sample's deck and log file times), 30 samples at tt | 0.3 |
+| cal_high | 14.8 at tt (with the power-on reset, before the tail's interlocks) | 21.7 / 25.2 / 21.6 | 8 CPU-minutes |
+| cal_low | 17.7 at tt | 20.2 / 22.4 / 20.8 | 8 CPU-minutes |
+| model | — | 28.8 / 35.3 / 29.7 | 12 CPU-minutes |
+| offset, a sample | 2.5 (4.8 with gear at reltol 1e-4, as the first rebuilt deck ran) | about 3 a sample, 30 samples at tt | 0.3 |
+| tail_step (extracted core, both ranges) | 1.26 at tt | — | — |
+| por (both ramps) | 0.08 at tt | — | — |
 
-"Alone" is a run with at most one run a core on the machine's 8 cores: `signoff sim ... cal_high --corner tt`, and
-`make model-runs` with the crossings' run B decks beside them. [CI] ran its three configurations at once, timbrel's
-with seven runs at a time, and the model sweeps (`make sweeps`, eight runs at the lowest priority) beside it, so its
-figures are wall times with more runs than cores. The cal benches are at about 1.7 times their budget and the model
-bench at about 1.6 times its budget: run B, 1.96 µs of the whole circuit with the logic, the core extracted, is still
-7–9 minutes of each. **CI's wall time: 4 659 s (78 minutes)** for `make test` in [CI], beside the sweeps; on an idle machine the sign-off benches
-alone are about 205 CPU-minutes (six cal benches, three model benches, the model fault's three model benches, 30
-offset samples), about 29 minutes on seven cores after about 5 minutes of build, tests and DRC, so CI's 30-minute
-aim is not met there either.
+"Alone" is a run with at most one run a core on the machine's 8 cores (`signoff sim ... BENCH --corner tt`). [CI]
+ran its three configurations at once, timbrel's with seven runs at a time, so its figures are wall times with more
+runs than cores. The offset bench now searches the loop's threshold with the detector and comparator clocked as in the
+circuit: 8 trials of 300 ns a range at 2.44 GHz, about 2.5 CPU-minutes a sample against 0.3 before, so its 30 samples
+add about 65 CPU-minutes to CI. **CI's wall time: «CI_WALL»** for `make test` in [CI] on an otherwise idle machine; CI's
+30-minute aim is not met (the model bench per range, run A from an .ac and the other levers are the next work).
 
 ## Files
 

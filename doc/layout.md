@@ -7,11 +7,12 @@ build/netlist/core_lvs.spice; `signoff/core.toml` signs it off.
 
 ![The drawn core](core_layout.png)
 
-*The drawn core, 314.54 x 232.01 um (72 976 um²), from build/gds/core.gds as layout/core.tcl draws it (commit
-0575c7d): `make layout-png` (scripts/layout_png.py, KLayout, kit layer colours). Top: CC2 and CC1 (3 x 3 units
+*The drawn core, 314.54 x 286.40 um (90 084 um²), from build/gds/core.gds as layout/core.tcl draws it (commit
+a93b285): `make layout-png` (scripts/layout_png.py, KLayout, kit layer colours). Top: CC2 and CC1 (3 x 3 units
 each) beside the pair quad, the gate bias between the Rb above the quad. Middle: the TAIL bus with Ctail (2 x 2 units)
-at both ends, the DAC row under it, the tail row (switches, driver, amplifier, pull-up) under the DAC row. Bottom:
-the tail's resistor rows, then CF2, CN and CF.*
+at both ends, the DAC row under it, the tail row (switches, driver, amplifier, pull-up, the park line's diode and
+source) under the DAC row, and under that the interlock row (one break-before-make interlock a bit). Bottom: the
+tail's resistor rows, then CF2, CN and CF.*
 
 ## Placement and what each answers
 
@@ -28,7 +29,9 @@ the tail's resistor rows, then CF2, CN and CF.*
 | gate line GE | a metal3 rail under the whole DAC row; the line diode M6 taps straight into it from the tail row | the short, stiff gate line the driver must hold |
 | line driver | M6D / M6 / M6R / M6 / M6D (the replica diode at the centroid of the line diode, the dummy diode outside), M5 / M5R / M5 likewise, then MSAR, MSA, MSB | GE = V(GM) by scaling: the 12:1 pairs matched by centroid and neighbours |
 | amplifier | MN1 beside MN2, MP3 beside MP4, MLS1 beside MLS2, same orientation; RLS1 and RLS2 in adjacent rows of 280 um between dummy rows | matched pairs side by side: the loop's offset |
-| switches | the TGs' nmos (with each bit's pull-down) and pmos in the tail row's west end, the pmos in one NWell on VDDL; gates from the pin rails (D*, D*B, EN, ENB) | each bit's switch near the links to its gate rail |
+| switches | the TGs' nmos (with each bit's pull-down, whose source is the park line GP) and pmos in the tail row's west end, the pmos in one NWell on VDDL; the NMOS gates from S*, the PMOS and pull-down gates from P* | each bit's switch near the links to its gate rail |
+| interlocks | row C2 under the tail row: for each bit its inverter and the two cross-coupled NOR gates (S*, P*), nmos on a tie strip, pmos in one NWell on VDDL, gates from the D*B pin rails | break-before-make whatever the skew of D and DB: the interlock reads DB alone |
+| park line GP | its four-unit diode M6P and the source M5P (four single-finger cells) in the tail row beside the line driver; MGPD at the row's end | GP tracks a unit's V_GS at the replica's current, about 0.2 V below GE |
 | gate bias | above the quad between the Rb: the replica MR (one pair finger as a diode) near the pair's centre, MSH/MSL in one NWell on VDD; the string R1, R2, R3 in rows between dummy rows, RF and RV; CV (2 x 2 units) beside them | the replica tracks the pair's local threshold; equal neighbours for the divider ratio |
 | ties | substrate strips under the DAC row, under the quad, under each nmos group of the tail row, beside MR; n-tap strips inside each NWell | LU.b: every N+ area within 20 um of a tie |
 | wiring | each terminal straight (metal2) to its net's metal3 rail in the band beside its row; a net with rails in several bands joined by one metal4 link; the script fails on two stubs of different nets closer than 0.21 um | no general router; a slip in a placement is a script error, not a short for LVS to find |
@@ -102,7 +105,9 @@ end
 ## Figures (extracted layout)
 
 From `make layout`, `signoff run signoff/core.toml -j 3` and `signoff extract signoff/core.toml core` (2026-12-25) on
-layout/core.tcl as committed in 0575c7d:
+layout/core.tcl as committed in 0575c7d, before the interlock row and the park line (the area is now 90 084 um²,
+314.54 x 286.40 um; the other figures were not measured again; the README gives the current DRC, LVS and
+core_fullscale from [CI]):
 
 | check or figure | value |
 |---|---|
