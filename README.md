@@ -51,7 +51,7 @@ script and Magic's DRC on the core, then `signoff run` on signoff/timbrel.toml, 
 signoff/crossings.toml, at tt, slow and fast, 30 offset seeds at tt; «CI_WALL» of wall time on an otherwise idle
 machine); **[X]** `make crossings` (doc/crossings.md, an earlier circuit); **[MC]** `make mc` (doc/mc.md, an
 earlier circuit); **[SW]** `make sweeps` (doc/sweeps.md, an earlier circuit's model); **[POR]** `signoff run -j 3` on a
-configuration of the power-on reset's bench and two rows alone, at the commit after a93b285 (below). Rows marked "project row" are
+configuration of the power-on reset's bench and two rows alone, at 141b76b (below). Rows marked "project row" are
 the project's own (the loop's figures, the tail's short bench, the power-on reset), held like the locked rows once
 met. `signoff/pending` lists every row not met, with its figures and reason.
 
@@ -112,7 +112,7 @@ every locked row met at tt, slow and fast; the project's rows `centre_high`, `ce
 `step_itail_*` and `tail_step_settle` missed and open in signoff/pending; «FAULTS». The two rows of the power-on reset
 were not judged there: signoff refused them because the reset's deck never uses the corner's `vdd` (the block is fed
 from VDDD alone) and the rows did not say so. They now say so in their `reason`, and **[POR]**, `signoff run` on a
-configuration that holds only the corners, the por bench and those two rows (the commit after a93b285), ended in
+configuration that holds only the corners, the por bench and those two rows (at 141b76b), ended in
 SIGNOFF PASS with the figures in the table; the whole `.ci/run` was not repeated after that change. `make test` also
 ran the Tcl tests (408 passed), our own script of two kit rules on the core's GDS (LU.b against 20 µm, no wide-metal
 spacing violation) and Magic's full rule set on it (0 errors). Only SIGNOFF PASS is signed off.

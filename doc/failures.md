@@ -543,3 +543,14 @@
   goes on normally on `resume`.
 - Fix: `ngspice_error` (scripts/bench.tcl) passes over exactly that text on the line after "condition met: stop"
   (tests/bench.test). Run: offset at slow: thresholds printed, no error.
+
+## signoff/timbrel.toml, the power-on reset's rows: not judged in the clean-clone CI run at a93b285
+- Bench: `.ci/run` on a clean clone of a93b285: `signoff run signoff/timbrel.toml` gave "error por_release: the deck
+  of bench por never uses {vdd}, which this row or its corners set" (and the same for por_hold), so the spec check
+  ended in error; `signoff sim`, with which the rows had been run at every corner and crossing, does not make that
+  check.
+- Cause: the reset is fed from VDDD alone, so its deck ramps VDDD ({vddd}) and never uses vdd, and the rows did not
+  say why.
+- Fix: each row's `reason` says so. Run: `signoff run -j 3` on a configuration of the corners, the por bench and the
+  two rows alone, at 141b76b: SIGNOFF PASS (trip 0.640 / 0.716 / 0.535 V, hold 4.19 / 9.22 / 1.44 us at tt / slow /
+  fast). The whole `.ci/run` was not repeated after this change.
