@@ -48,8 +48,8 @@ no part of the core and are schematic.
 
 Runs: **[CI]** `.ci/run` on a clean clone of commit a93b285 (2026-12-26; `make test`, i.e. the Tcl tests, our kit-rule
 script and Magic's DRC on the core, then `signoff run` on signoff/timbrel.toml, signoff/core.toml and
-signoff/crossings.toml, at tt, slow and fast, 30 offset seeds at tt; «CI_WALL» of wall time on an otherwise idle
-machine); **[X]** `make crossings` (doc/crossings.md, an earlier circuit); **[MC]** `make mc` (doc/mc.md, an
+signoff/crossings.toml, at tt, slow and fast, 30 offset seeds at tt; started on an otherwise idle machine, its
+planted faults still running 77 minutes in); **[X]** `make crossings` (doc/crossings.md, an earlier circuit); **[MC]** `make mc` (doc/mc.md, an
 earlier circuit); **[SW]** `make sweeps` (doc/sweeps.md, an earlier circuit's model); **[POR]** `signoff run -j 3` on a
 configuration of the power-on reset's bench and two rows alone, at 141b76b (below). Rows marked "project row" are
 the project's own (the loop's figures, the tail's short bench, the power-on reset), held like the locked rows once
@@ -107,9 +107,9 @@ densities at the balanced bias (ngspice has no periodic noise analysis), and say
 
 Verdicts of [CI]: `signoff run signoff/core.toml` ends in **SIGNOFF PASS** (DRC 0 in the kit's KLayout deck, LVS
 match, extraction, `core_fullscale` met at tt, slow and fast on the extracted netlist, the planted layout fault
-caught by LVS); `signoff/crossings.toml` ends in **SIGNOFF PASS**; `signoff/timbrel.toml` ends in **«TIMBREL_VERDICT»**:
+caught by LVS); `signoff/crossings.toml` ends in **SIGNOFF PASS**; `signoff/timbrel.toml` ends in **an error of its spec check (below), not signed off**:
 every locked row met at tt, slow and fast; the project's rows `centre_high`, `centre_low` met; `step_dip_*`,
-`step_itail_*` and `tail_step_settle` missed and open in signoff/pending; «FAULTS». The two rows of the power-on reset
+`step_itail_*` and `tail_step_settle` missed and open in signoff/pending; its planted faults were still running when this page was written. The two rows of the power-on reset
 were not judged there: signoff refused them because the reset's deck never uses the corner's `vdd` (the block is fed
 from VDDD alone) and the rows did not say so. They now say so in their `reason`, and **[POR]**, `signoff run` on a
 configuration that holds only the corners, the por bench and those two rows (at 141b76b), ended in
@@ -364,7 +364,8 @@ ngspice thread a run:
 ran its three configurations at once, timbrel's with seven runs at a time, so its figures are wall times with more
 runs than cores. The offset bench now searches the loop's threshold with the detector and comparator clocked as in the
 circuit: 8 trials of 300 ns a range at 2.44 GHz, about 2.5 CPU-minutes a sample against 0.3 before, so its 30 samples
-add about 65 CPU-minutes to CI. **CI's wall time: «CI_WALL»** for `make test` in [CI] on an otherwise idle machine; CI's
+add about 65 CPU-minutes to CI. **CI's wall time: more than 77 minutes** for `make test` in [CI] on an otherwise idle machine (its planted faults,
+which rerun the model bench at every corner, were still running then); CI's
 30-minute aim is not met (the model bench per range, run A from an .ac and the other levers are the next work).
 
 ## Files
