@@ -216,7 +216,7 @@ tail_step at slow_cold_hv and fast_hot_lv (schematic tail_settle: settle_step_ma
 at slow_cold_hv, set by the EN-rise inverter's node K, MIN drain to bulk, a block-bench figure that the previous
 circuit also read, 1.374 V; tail_step on the extracted core: step_itail_max_pct 4.83 / 15.5 %); and cal_low at
 slow_cold_hv in [CI] (the row `stress_lv_low_cold_hv`). The stress margin aimed at, 50 mV below 1.32 V at every corner
-and crossing, is not reached at slow_cold_hv (24 mV in cal_low there before [CI], set by the logic's representative
+and crossing, is not reached at slow_cold_hv (24 mV in [CI]'s cal_low there, set by the logic's representative
 flop, xrep.xff.xn5, drain to source) and is not yet recorded at the other crossings.
 
 ### Mismatch
