@@ -109,7 +109,7 @@ Verdicts of [CI]: `signoff run signoff/core.toml` ends in **SIGNOFF PASS** (DRC 
 match, extraction, `core_fullscale` met at tt, slow and fast on the extracted netlist, the planted layout fault
 caught by LVS); `signoff/crossings.toml` ends in **SIGNOFF PASS**; `signoff/timbrel.toml` ends in **an error of its spec check (below), not signed off**:
 every locked row met at tt, slow and fast; the project's rows `centre_high`, `centre_low` met; `step_dip_*`,
-`step_itail_*` and `tail_step_settle` missed and open in signoff/pending; its planted faults were still running when this page was written. The two rows of the power-on reset
+`step_itail_*` and `tail_step_settle` missed and open in signoff/pending; of its planted faults, the logic's early read and the tail reference's compensation slip were caught, and the comparator's inputs swapped at the top moved the model rows to 45.7 / 48.6 % at tt, the run still rerunning the model bench at slow and fast when this page was written. The two rows of the power-on reset
 were not judged there: signoff refused them because the reset's deck never uses the corner's `vdd` (the block is fed
 from VDDD alone) and the rows did not say so. They now say so in their `reason`, and **[POR]**, `signoff run` on a
 configuration that holds only the corners, the por bench and those two rows (at 141b76b), ended in
