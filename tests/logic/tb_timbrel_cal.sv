@@ -271,6 +271,24 @@ module tb_timbrel_cal;
     return $sformatf("CODE %0d DONE %b", code, done);
   endfunction
 
+  // Leave the flops as a search without an asynchronous reset could: EN synchronisers 1, 1, DONE 1, CODE 9, the last
+  // trial's counters; 1 ns, forced and released.
+  task automatic stale_flops();
+    force u_dut.en_s1_q = 1'b1;
+    force u_dut.en_s2_q = 1'b1;
+    force u_dut.state_q = u_dut.S_DONE;
+    force u_dut.code_x_q = 5'd9 ^ 5'd16;
+    force u_dut.step_q = 3'd4;
+    force u_dut.hold_q = 2'd2;
+    #1;
+    release u_dut.en_s1_q;
+    release u_dut.en_s2_q;
+    release u_dut.state_q;
+    release u_dut.code_x_q;
+    release u_dut.step_q;
+    release u_dut.hold_q;
+  endtask
+
   task automatic check_rest(input string what);
     check(code === 5'd16 && done === 1'b0, what, "CODE 16 DONE 0", outs());
   endtask
@@ -410,19 +428,7 @@ module tb_timbrel_cal;
     range_i   = (cs % 2 == 0);
     cap_i     = cs[2:0];
     en        = 1'b1;
-    force u_dut.en_s1_q = 1'b1;
-    force u_dut.en_s2_q = 1'b1;
-    force u_dut.state_q = u_dut.S_DONE;
-    force u_dut.code_x_q = 5'd9 ^ 5'd16;
-    force u_dut.step_q = 3'd4;
-    force u_dut.hold_q = 2'd2;
-    #1;
-    release u_dut.en_s1_q;
-    release u_dut.en_s2_q;
-    release u_dut.state_q;
-    release u_dut.code_x_q;
-    release u_dut.step_q;
-    release u_dut.hold_q;
+    stale_flops();
     #1 check(done === 1'b1 && code === 5'd9, "stale state set up", "CODE 9 DONE 1", outs());
     por_n = 1'b0;
     #0.5 check_rest("POR_N low with EN high: rest state at once");
@@ -610,19 +616,7 @@ module tb_timbrel_cal;
     en = 1'b1;
     clk_on = 1'b0;
     #100;
-    force u_dut.en_s1_q = 1'b1;
-    force u_dut.en_s2_q = 1'b1;
-    force u_dut.state_q = u_dut.S_DONE;
-    force u_dut.code_x_q = 5'd9 ^ 5'd16;
-    force u_dut.step_q = 3'd4;
-    force u_dut.hold_q = 2'd2;
-    #1;
-    release u_dut.en_s1_q;
-    release u_dut.en_s2_q;
-    release u_dut.state_q;
-    release u_dut.code_x_q;
-    release u_dut.step_q;
-    release u_dut.hold_q;
+    stale_flops();
     #1 check(code === 5'd9 && done === 1'b1, "stale state set up", "CODE 9 DONE 1", outs());
     thr_mv = thr_for(30);
     en_low_pulse(200.0);
