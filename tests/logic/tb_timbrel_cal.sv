@@ -289,6 +289,18 @@ module tb_timbrel_cal;
     release u_dut.hold_q;
   endtask
 
+  // The search's result on model case cs against its window, and its line for the runner (tag MODEL or POWERUP).
+  task automatic result_in_window(input integer cs, input string tag);
+    real a;
+    bit  known;
+    known = (^code !== 1'bx);
+    a = known ? tab_amp[cs * 32 + code] : -1.0;
+    check(known && a >= win_lo(cs) && a <= win_hi(cs), "amplitude at the result inside the window",
+          $sformatf("%0.3f..%0.3f V", win_lo(cs), win_hi(cs)), $sformatf("%0.4f V at %s", a, outs()));
+    $display("%s %s %s code=%0d amplitude_v=%0.4f threshold_v=%0.4f window_v=%0.3f..%0.3f", tag, corner_of(cs),
+             range_of(cs), code, a, tab_thr[cs], win_lo(cs), win_hi(cs));
+  endtask
+
   task automatic check_rest(input string what);
     check(code === 5'd16 && done === 1'b0, what, "CODE 16 DONE 0", outs());
   endtask
@@ -388,8 +400,7 @@ module tb_timbrel_cal;
   // then the amplitude at the result against the window.
   task automatic model_case(input integer cs);
     integer exp_code;
-    real    a, t_start;
-    bit     known;
+    real    t_start;
     scen     = $sformatf("model %s %s", corner_of(cs), range_of(cs));
     exp_code = sar_result(cs);
     after_edge(35.0);
@@ -404,12 +415,7 @@ module tb_timbrel_cal;
     en = 1'b1;
     t_start = $realtime;
     run_search(exp_code, t_start);
-    known = (^code !== 1'bx);
-    a = known ? tab_amp[cs * 32 + code] : -1.0;
-    check(known && a >= win_lo(cs) && a <= win_hi(cs), "amplitude at the result inside the window",
-          $sformatf("%0.3f..%0.3f V", win_lo(cs), win_hi(cs)), $sformatf("%0.4f V at %s", a, outs()));
-    $display("MODEL %s %s code=%0d amplitude_v=%0.4f threshold_v=%0.4f window_v=%0.3f..%0.3f", corner_of(cs),
-             range_of(cs), code, a, tab_thr[cs], win_lo(cs), win_hi(cs));
+    result_in_window(cs, "MODEL");
     hold_after(2);
   endtask
 
@@ -418,8 +424,7 @@ module tb_timbrel_cal;
   // search has run, then the search on the table and the amplitude at the result against the window.
   task automatic powerup_case(input integer cs);
     integer exp_code;
-    real    a, t_start;
-    bit     known;
+    real    t_start;
     scen     = $sformatf("power-up with EN high, model %s %s", corner_of(cs), range_of(cs));
     exp_code = sar_result(cs);
     after_edge(35.0);
@@ -440,12 +445,7 @@ module tb_timbrel_cal;
     por_n   = 1'b1;
     t_start = $realtime;
     run_search(exp_code, t_start);
-    known = (^code !== 1'bx);
-    a = known ? tab_amp[cs * 32 + code] : -1.0;
-    check(known && a >= win_lo(cs) && a <= win_hi(cs), "amplitude at the result inside the window",
-          $sformatf("%0.3f..%0.3f V", win_lo(cs), win_hi(cs)), $sformatf("%0.4f V at %s", a, outs()));
-    $display("POWERUP %s %s code=%0d amplitude_v=%0.4f threshold_v=%0.4f window_v=%0.3f..%0.3f", corner_of(cs),
-             range_of(cs), code, a, tab_thr[cs], win_lo(cs), win_hi(cs));
+    result_in_window(cs, "POWERUP");
     hold_after(2);
   endtask
 
