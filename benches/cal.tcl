@@ -6,6 +6,7 @@ source [file join $root scripts devices.tcl]
 set bench_name cal.tcl
 source [file join $root scripts bench.tcl]
 source [file join $root scripts caldeck.tcl]
+source [file join $root scripts tank.tcl]
 
 if {[llength $argv] != 1 || [lindex $argv 0] ni {high low}} { die "usage: cal.tcl high|low" }
 set range_name [lindex $argv 0]
@@ -17,73 +18,18 @@ set f0 2.44e9
 set fm 1e6
 set q_inductor 10.0
 
-# ---- run A: frequency of each CAP code at a forced code of 16 --------------------------------------------
-# The codes run in Gray order (0 1 3 2 6 7 5 4), so that each step switches one bit of the bank and the envelope
-# recovers from a small step. CAP 0 is set before EN (start-up at 20 ns, kick at 40 ns). Slot 0 ends at 250 ns: at slow
-# the tail's replica loop and the envelope still drifted 1 % over 125-150 ns after the start. Each later slot lasts
-# 80 ns (the plates settle in about 10 ns, the envelope within about 50 ns), and the one after the MSB switches 160 ns
-# (the largest step: at tt the envelope still drifted 0.9 % 55-80 ns after it). Each slot is read over its last 25 ns,
-# and only if the envelope there is steady: a slot that is not fails the bench, so no frequency comes from a start-up
-# or a settling envelope.
-set runa_code 16
-set gray {0 1 3 2 6 7 5 4}
-set slot0 250e-9
-set slot 80e-9
-set win_a 25e-9
+# ---- the CAP code: the tank's resonance at each code, from an .ac plus one large-signal correction ---------------
+# The tank's admittance at 2.44 GHz from an .ac at each CAP code with the tail on at code 16 (its balanced bias), then
+# LP-LN driven at the range's target amplitude at the code so chosen: what the swing does to the pair's C is added to
+# every code's, and the code nearest 2.44 GHz chosen again (scripts/tank.tcl, tank::cap_choice). fcapK_ghz: the
+# resonance of each code with that correction (an .ac figure free of the transient's integration error; run B's
+# frequency, freq_ghz, stays the frequency rows' figure).
+set fcap_code 16
 set target [expr {$range ? 0.8 : 0.5}]
-# End of slot s (s = 0..7, in Gray order): 80 ns a slot, 160 ns where the step into it switches the MSB.
-proc slot_end {s} {
-    set t $::slot0
-    for {set k 1} {$k <= $s} {incr k} {
-        set msb [expr {([lindex $::gray $k] ^ [lindex $::gray [expr {$k - 1}]]) & 4}]
-        set t [expr {$t + ($msb ? 2 : 1) * $::slot}]
-    }
-    return $t
-}
-set capsrc {}
-for {set b 0} {$b < 3} {incr b} {
-    set pwl "0 0"
-    set level 0
-    for {set k 1} {$k < 8} {incr k} {
-        set want [expr {([lindex $gray $k] >> $b) & 1}]
-        set ts [slot_end [expr {$k - 1}]]
-        if {$want != $level} {
-            append pwl " [format %.4g $ts] [expr {$level ? {{vddd}} : 0}] [format %.4g [expr {$ts + 200e-12}]] [expr {$want ? {{vddd}} : 0}]"
-            set level $want
-        }
-    }
-    lappend capsrc "VCAP$b CAP${b}_s 0 PWL($pwl)\nRCAP$b CAP${b}_s CAP$b 500\nCCAP$b CAP$b 0 100f"
-}
-set tstopA [slot_end 7]
-
-set deck [join [list [common "run A: CAP sweep at code $runa_code" ""] [join $capsrc \n] [static_code $runa_code] \
-    ".include $root/benches/include/load.spice" ".include $root/benches/include/kick.spice" \
-    ".save v(lp) v(ln)" ".control" {*}$tran_vars "tran $tstep $tstopA 0 $tmax" "let vd = v(lp) - v(ln)" \
-    [wrdata_cmds runA.dat vd] ".endc"] \n]
-run_deck runA $deck
-set w [meas::read_wrdata [file join $dir runA.dat]]
-set t [dict get $w time]
-set vd [dict get $w vd]
-puts "runa_code = $runa_code"
-set bestcap -1; set besterr 1e9
-set freqs [dict create]
-for {set s 0} {$s < 8} {incr s} {
-    set k [lindex $gray $s]
-    set t1 [expr {[slot_end $s] - 1e-12}]
-    set t0 [expr {$t1 - $win_a}]
-    if {[catch {meas::steady $t $vd $t0 $t1 [expr {0.5 * $target}] 1.0} st]} {
-        die "run A, CAP $k at code $runa_code: $st"
-    }
-    lassign $st ak drift
-    dict set freqs $k [list [meas::frequency $t $vd $t0 $t1] $ak $drift]
-}
+lassign [tank::cap_choice $range_name $target] bestcap ccap dcap
+puts "fcap_code = $fcap_code"
 for {set k 0} {$k < 8} {incr k} {
-    lassign [dict get $freqs $k] fk ak drift
-    set ek [meas::freq_err_pct $fk $f0]
-    puts "fcap${k}_ghz = [format %.5f [expr {$fk / 1e9}]]"
-    puts "acap${k}_v = [format %.4f $ak]"
-    puts "# CAP $k: envelope drift [format %+.3f $drift] % over the slot's last 25 ns"
-    if {$ek < $besterr} { set besterr $ek; set bestcap $k }
+    puts "fcap${k}_ghz = [format %.5f [expr {[tank::f_res [expr {[lindex $ccap $k] + $dcap}]] / 1e9}]]"
 }
 puts "cap = $bestcap"
 

@@ -1,7 +1,13 @@
 # Procedures shared by the command benches (benches/cal.tcl, benches/core.tcl): environment, deck runs and their
 # logs. A bench sets bench_name (for its messages) and dir (its run folder) before it calls them.
 
-proc die {msg} { puts stderr "$::bench_name: $msg"; exit 1 }
+# A bench that fails ends the runs it started in the background (run_start) before it exits.
+set bench_running {}
+proc die {msg} {
+    puts stderr "$::bench_name: $msg"
+    foreach p $::bench_running { catch {exec kill $p} }
+    exit 1
+}
 proc env_or_die {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { die "$name is not set: run this bench through signoff" }
     return $::env($name)
@@ -82,10 +88,32 @@ proc run_once {name text} {
 # run that printed that line as failed, so the repeat gives figures, not a signed-off run. The collapse's cause is
 # open.
 proc run_deck {name text} {
+    return [run_finish [run_start $name $text]]
+}
+
+# The same in two halves, so that a bench can run independent decks at once (one ngspice thread each): run_start
+# writes the deck and starts ngspice in the background, and returns a handle; run_finish waits for that run, checks
+# its log as run_deck does, and returns the log.
+proc run_start {name text} {
     global dir
+    set deck [file join $dir $name.sp]
+    set f [open $deck w]; puts $f "$text\n.end"; close $f
     set log [file join $dir $name.log]
-    set t0 [clock milliseconds]
-    set out [run_once $name $text]
+    set err [file join $dir $name.err]
+    # (opened for writing: its output goes to the log files; close waits for the run to end)
+    set ch [open |[list ngspice -b $deck > $log 2> $err] w]
+    lappend ::bench_running {*}[pid $ch]
+    return [list $name $text $ch [clock milliseconds]]
+}
+proc run_finish {handle} {
+    global dir
+    lassign $handle name text ch t0
+    # ngspice's exit code is not reliable; the log decides.
+    set pids [pid $ch]
+    catch {close $ch}
+    set ::bench_running [lmap p $::bench_running { expr {$p in $pids ? [continue] : $p} }]
+    set log [file join $dir $name.log]
+    set out "[slurp $log]\n[slurp [file join $dir $name.err]]"
     set loose ".options reltol=1e-3"
     if {[step_collapsed $out] && [string first $loose $text] >= 0} {
         file rename -force $log [file join $dir $name.reltol1e-3.log]

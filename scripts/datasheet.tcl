@@ -424,7 +424,7 @@ proc datasheet::plot_freq_cap {fcap forced png tmp run} {
         }
     }
     lappend plots "$f0_ghz with lines lw 1 dt 3 lc rgb \"#555555\" title \"2.44 GHz\""
-    set title "Frequency against CAP at tail code $forced (cal benches, run A), extracted core\n$run"
+    set title "Tank resonance against CAP (.ac at tail code $forced, large-signal corrected), extracted core\n$run"
     gnuplot [join [list "set terminal pngcairo size 640,380 font \",8\" noenhanced" "set output [gp_string $png]" \
         "set title [gp_string $title]" "set xlabel \"CAP code (7 = most capacitance)\"" \
         "set ylabel \"frequency (GHz)\"" "set xrange \[-0.3:7.3\]" "set xtics 1" "set grid" \
@@ -618,7 +618,7 @@ proc datasheet::compose {folder run} {
         {"start-up t90 from EN at the calibrated code" row startup_R ns 1}
         {"frequency after calibration" log freq_ghz GHz 3}
         {"frequency error from 2.44 GHz" row freq_R % 2}
-        {"CAP code (run A: nearest 2.44 GHz)" log cap "" int}
+        {"CAP code (nearest 2.44 GHz: .ac, large-signal corrected)" log cap "" int}
         {"efficiency \u03b7 = A / (I_tail \u00b7 R_diff)" log eta "" 2}
         {"tank resistance R_diff at that CAP (tail off)" log rdiff_ohm \u03a9 0}
         {"tail reference IREF" tailref iref_R_ua \u00b5A 1}
@@ -676,12 +676,15 @@ proc datasheet::compose {folder run} {
 
     # ---- frequency coverage --------------------------------------------------------------------------------------
     set fcap [dict create]
-    set forced [lsort -unique [concat {*}[lmap r $ranges { lmap c $corners { logfig $logs cal_$r $c runa_code } }]]]
-    if {[llength $forced] != 1} { fail [file join $spec cal_*] "run A forced tail codes [join $forced {, }], not one" }
+    set forced [lsort -unique [concat {*}[lmap r $ranges { lmap c $corners { logfig $logs cal_$r $c fcap_code } }]]]
+    if {[llength $forced] != 1} { fail [file join $spec cal_*] "the CAP choice's tail codes [join $forced {, }], not one" }
     set forced [num $forced int]
     lappend md "" "## Frequency coverage" ""
-    lappend md "Oscillation frequency against the cap-bank code at tail code $forced (the cal benches' run A, each read once\
-        the envelope is steady), extracted core, both ranges at each corner. CAP 7 is the most capacitance."
+    lappend md "Tank resonance against the cap-bank code (the cal benches' CAP choice): the capacitance across LP-LN from\
+        an .ac at each code with the tail on at code $forced (balanced bias), plus what the swing does to it, measured once\
+        with LP-LN driven at the range's target amplitude at the chosen code (a 5 ps step: the integrator's error under\
+        0.05 %). Extracted core, both ranges at each corner. CAP 7 is the most capacitance. Run B's own frequency at the\
+        calibrated code is the frequency rows' figure (Results)."
     set head [list CAP]
     foreach r $ranges { foreach c $corners { lappend head "$r, $c (GHz)" } }
     lappend md "" [tr $head] [tr [lrepeat [llength $head] ---]]
@@ -710,8 +713,8 @@ proc datasheet::compose {folder run} {
     }
     lappend md [tr $row] [tr $row2] [tr $row3]
     lappend md "" "!\[Frequency against CAP code\](freq_cap.png)" ""
-    lappend md "*Frequency against CAP at tail code $forced, tt, slow and fast, both ranges, with the 2.44 GHz line:\
-        extracted core, cal benches' run A, $run.*"
+    lappend md "*Tank resonance against CAP (.ac at tail code $forced, large-signal corrected), tt, slow and fast, both\
+        ranges, with the 2.44 GHz line: extracted core, cal benches' CAP choice, $run.*"
 
     # ---- offset ---------------------------------------------------------------------------------------------------
     lappend md "" "## Detector and comparator offset" ""

@@ -80,6 +80,53 @@ test repeat-other-error {an error that is no collapse fails without a repeat} -b
     list [string match *unknown* $msg] [llength [split [string trim [slurp [file join $dir calls]]] \n]]
 } -result {1 1}
 
+test start-finish-repeat {a run started in the background and collapsed at 1e-3 is repeated at 1e-4 when it is waited for} -body {
+    fresh
+    set h [run_start runF "* deck\n.options reltol=1e-3\n"]
+    set out [run_finish $h]
+    list [string match *done_at* $out] [llength [split [string trim [slurp [file join $dir calls]]] \n]] \
+        [file exists [file join $dir runF.reltol1e-3.log]]
+} -result {1 2 1}
+test start-finish-error {a background run whose log has an error fails when it is waited for, not before} -body {
+    fresh
+    set h [run_start runG "* broken deck\n"]
+    set started 1
+    catch {run_finish $h} msg
+    list $started [string match *unknown* $msg]
+} -result {1 1}
+test start-finish-together {two runs started at once run side by side: both end in about one run's time} -body {
+    fresh
+    set f [open [file join $bin ngspice] w]
+    puts $f {#!/bin/sh
+sleep 1; echo "ran $2"}
+    close $f
+    set t0 [clock milliseconds]
+    set a [run_start runH "* deck\n"]
+    set b [run_start runI "* deck\n"]
+    set la [run_finish $a]
+    set lb [run_finish $b]
+    set ms [expr {[clock milliseconds] - $t0}]
+    list [string match *runH.sp* $la] [string match *runI.sp* $lb] [expr {$ms < 1900}]
+} -result {1 1 1}
+test die-ends-background {a bench that fails ends the runs it started in the background} -body {
+    fresh
+    set f [open [file join $bin ngspice] w]
+    puts $f {#!/bin/sh
+exec sleep 30}
+    close $f
+    set script [file join $dir die.tcl]
+    set f [open $script w]
+    puts $f [list set bench_name die.tcl]
+    puts $f [list source [file join $here .. scripts bench.tcl]]
+    puts $f [list set dir $dir]
+    puts $f {set h [run_start runJ "* deck\n"]; puts [pid [lindex $h 2]]; flush stdout; die "stopped"}
+    close $f
+    catch {exec tclsh $script 2>@1} out
+    set p [lindex [regexp -all -inline {\d+} $out] 0]
+    after 200
+    list [string match *stopped* $out] [catch {exec kill -0 $p}]
+} -result {1 1}
+
 test streams-apart {a note on standard error does not split a line echoed on standard output} -body {
     fresh
     set f [open [file join $bin ngspice] w]
