@@ -59,8 +59,9 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
    * - R5
      - Calibrating before CAP is chosen: each CAP step moves the amplitude by about 3 %
      - major
-     - run A sweeps CAP at a forced code and keeps the nearest; run B sets CAP before EN; the frequency is read in
-       run B's window
+     - the CAP code is chosen before the search (first by run A, a transient sweep of CAP at a forced code; now from
+       an .ac at each code plus one large-signal correction, scripts/tank.tcl); run B sets CAP before EN; the
+       frequency is read in run B's window
      - ``freq_high``, ``freq_low``, ``squegging_high``, ``squegging_low`` at tt, slow, fast [CI]
      - shown
    * - R6
@@ -151,8 +152,10 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - critical
      - switch gates from VDD through hv inverters inside the bank, one switch across the plates with pull-downs, no
        dbuf output carries plate current; unit cells (binary by construction); Q >= 20 at tt, >= 10 at slow
-     - ``capbank_c`` at tt, slow, fast and [X] (each bit's step and Q); run A of the cal benches at every corner [CI]
-     - shown: Q 27 / 19 / 35 at tt / slow / fast, 22.5-36 at the crossings; run A falls monotonically with CAP
+     - ``capbank_c`` at tt, slow, fast and [X] (each bit's step and Q); the cal benches' resonance of each CAP
+       code (``fcapK_ghz``) at every corner
+     - shown: Q 27 / 19 / 35 at tt / slow / fast, 22.5-36 at the crossings; the resonance falls monotonically with
+       CAP (run A's transient sweep did, until the CAP choice moved to an .ac)
    * - C2
      - Efficiency and tank loss cost the slow corner its headroom: the pair took 0.50 mS, 2.5 x its budget; 6.25 mW at tt
      - critical
@@ -218,8 +221,9 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - critical
      - run A in Gray order at code 16, 250 ns for the first slot, 80 ns a slot (160 ns after the MSB); each slot read
        over its last 25 ns only if its envelope is steady (meas::steady: mean above half the target, drift within 1 %),
-       else the bench fails
-     - tests/measure.test ``steady-*``; ``freq_high``, ``freq_low`` at tt, slow, fast [CI]
+       else the bench fails. Superseded: the CAP code now comes from an .ac at each code plus one large-signal
+       correction (scripts/tank.tcl), with no transient slot to read
+     - tests/measure.test ``steady-*``, tests/tank.test; ``freq_high``, ``freq_low`` at tt, slow, fast [CI]
      - shown
    * - R18
      - The cap-bank switch target was too loose (Q = 5)

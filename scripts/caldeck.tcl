@@ -10,7 +10,11 @@ set tmax 14e-12
 # End of a search transient: DONE comes at the 17th clock edge after EN (1.65 us), the amplitude is read until
 # DONE + 300 ns.
 set tstop_search 1.96e-6
-set tran_opts {.options reltol=1e-3 method=trap}
+# KLU, ngspice's sparse solver, for these decks (transients, and the .ac and .op of common's decks): the same
+# figures as its default solver in 10 % less time (run C at tt: peak 0.825922 / 0.825921 V, every point at the same
+# time; the CAP choice's .ac: every admittance to its printed digits). The .noise deck (benches/cal.tcl) keeps the
+# default solver.
+set tran_opts {.options reltol=1e-3 method=trap klu}
 set tran_vars [list {set xtrtol=7}]
 
 set dut_line "XDUT VDD 0 VDDD VDDDL VREF LP LN EN RANGE CAP0 CAP1 CAP2 CLK CODE0 CODE1 CODE2 CODE3 CODE4 CMP ENL RANGEL CAPL0 CAPL1 CAPL2 CLKL POR_N timbrel"
