@@ -554,3 +554,29 @@
 - Fix: each row's `reason` says so. Run: `signoff run -j 3` on a configuration of the corners, the por bench and the
   two rows alone, at 141b76b: SIGNOFF PASS (trip 0.640 / 0.716 / 0.535 V, hold 4.19 / 9.22 / 1.44 us at tt / slow /
   fast). The whole `.ci/run` was not repeated after this change.
+
+## CI: the clean-clone run at 141b76b and later did not end within CI's two hours
+- Run: the project's CI on the commits up to 459c771 stopped at its 7 200 s limit while `signoff run` was still
+  running; the last clean-clone run here (a93b285) had spent more than 77 minutes and was still in its planted faults.
+- Cause: four whole-circuit search transients a corner (each cal bench's run B and the model bench's two transistor
+  calibrations, about 13 minutes each with the machine full), run A's 0.9 us CAP sweep in each cal bench (5 minutes),
+  the model bench's decks one after another (about 30 minutes a corner), the rebuilt offset deck's 30 samples (about
+  75 CPU-minutes), and the model's planted fault, which reruns the whole model bench at every corner after the spec.
+- Fix: the CAP code from an .ac at each code plus one large-signal correction (scripts/tank.tcl, about 1 minute in
+  place of run A's 5); the model bench runs its threshold deck and both transistor calibrations beside its own decks
+  (scripts/bench.tcl, run_start and run_finish; about 20 minutes a corner with the machine full, against 30-36); KLU
+  for the whole-circuit decks (10 % on run C, the same figures). Runs: `signoff sim` of cal_high, cal_low and model at
+  tt, slow and fast and of cal_low at slow_cold_hv (crossings.toml), all at once beside other work: every locked row
+  met with the figures in the README. The floor that remains is run B and the model bench's two searches.
+
+## cal benches, the CAP choice by .ac: CAP 5 at fast in the low range, where CAP 6 sits nearer 2.44 GHz
+- Bench: cal_low at fast with the CAP code chosen from the .ac plus one large-signal correction: CAP 5 (estimate
+  2.452 GHz, CAP 6 2.416), and run B then oscillated at 2.464 GHz (+0.99 %); run A's transient sweep had chosen CAP 6,
+  where run B read 2.426 GHz (-0.56 %).
+- Cause, in part: the estimate reads below run B's frequency in all six cases (by 0.39 / 0.18 / 0.85 % high and
+  0.22 / 0.03 / 0.48 % low at tt / slow / fast; run B itself reads about 0.39 % low from the integrator). The
+  correction is taken at code 16, where the pair's C under the swing is about 13 fF more than at the calibrated code 7
+  (the model bench's drive at fast: 2.0814 against about 2.068 pF), which is 0.3 % of frequency; the rest is not yet
+  separated (the oscillation's harmonics and the tank's common mode are candidates).
+- Fix: none yet; `freq_high` and `freq_low` are met at every corner (at most 0.99 %, limit 2 %). Open with the
+  frequency figures' integrator error (doc/design_review.rst, C15).
