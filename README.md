@@ -141,13 +141,16 @@ tested against the describing function of the tanh cell on an ideal tank (tests/
 
 The model bench (`benches/model.tcl`, bench `model`) takes every parameter at its corner from runs of the extracted
 core with the other blocks as schematics, in the same run: the threshold per range from the offset bench's deck at
-zero mismatch (detector and comparator connected and clocked as in the circuit, a binary search on the drive); the bank code from an .ac at code 16,
-corrected by the capacitance that a drive at the threshold amplitude measures at code 16; gpar and cpar from LP–LN
+zero mismatch (detector and comparator connected and clocked as in the circuit, a binary search on the drive); the bank
+code as the cal benches choose it (scripts/tank.tcl: an .ac at each code with the tail on at code 16, corrected by the
+capacitance that a drive at the range's target amplitude measures at code 16, at a 5 ps step); gpar and cpar from LP–LN
 driven at the threshold amplitude with the tail off and on; gm(code) from an .ac at each code's balanced bias;
 imax(code) from the same drive at codes 0, 8, 16, 24 and 31, as the tanh cell's fundamental equal to the circuit's,
 through the two codes that bracket the tank's need. It then runs the model's calibration (tank, both cells, the
 logic's Verilator build through d_cosim) and the transistors' calibration at the same CAP, and prints
-`err_high_pct`, `err_low_pct`: |A_model − A_transistors| / A_transistors over DONE + 100 ns … + 300 ns.
+`err_high_pct`, `err_low_pct`: |A_model − A_transistors| / A_transistors over DONE + 100 ns … + 300 ns. The threshold
+deck and both transistor calibrations run beside the model's own decks (one ngspice thread each; `run_start` and
+`run_finish` in scripts/bench.tcl), so the bench takes about as long as one search transient.
 
 Model against transistors in [CI] (model bench; thresholds from the offset bench's deck at zero mismatch, detector and
 comparator as in the circuit; transistors: extracted core):
@@ -161,8 +164,8 @@ comparator as in the circuit; transistors: extracted core):
 | low | slow | 2 | 11 / 0.505 | 13 / 0.502 | 0.71 | 34.3 |
 | low | fast | 5 | 4 / 0.490 | 7 / 0.514 | 4.65 | 42.4 |
 
-The model bench's transistor calibrations run at the CAP that its own small-signal choice gives, which can differ from
-run A's (cal_low at tt chose CAP 4, the model bench CAP 3), so their codes and amplitudes differ from the cal benches'.
+The model bench chooses its CAP code as the cal benches do, so its transistor calibrations are the cal benches' run B
+at the same CAP (without the representative logic cells of the stress figures).
 The model lands one to three codes below the transistors: near the calibration its amplitude per code is a few
 percent above theirs, and both searches stop at the last code below the same threshold, so the calibrated amplitudes
 differ by 0.7–4.7 %. The cause of the offset in code is not separated by runs (the model drives one amplitude and one
