@@ -311,8 +311,15 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
    * - C14
      - CI's critical path: the model bench runs both ranges and the model fault reruns it at every corner
      - minor
-     - not yet: one model bench per range, and the levers recorded in the README's run-time table
-     - ``.ci/run``'s printed wall time
+     - in part: the CAP code from an .ac at each code plus one large-signal correction in place of run A's transient
+       sweep (scripts/tank.tcl, about 1 minute against 5); the model bench's threshold deck and both transistor
+       calibrations run beside its own decks (run_start, run_finish in scripts/bench.tcl), so it takes about one
+       search transient's time (15.5 minutes at tt alone, against about 30); KLU for the whole-circuit decks. The
+       locked rows name figures of one bench, ``model.err_high_pct`` and ``model.err_low_pct``, so the two ranges
+       stay in one bench. Open: the four search transients a corner (each cal bench's run B, the model bench's two)
+       are the floor, and CI's 30 minutes is not reached (README, Run time)
+     - ``.ci/run``'s printed wall time; tests/bench.test (runs side by side, a failed bench ends its background runs),
+       tests/tank.test
      - open
    * - C15
      - The frequency figures carry the trapezoidal rule's error, about (w0 h)^2/12 = 0.39 % at 14 ps
