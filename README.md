@@ -354,22 +354,26 @@ trtol 1. Checked against gear at 5 ps on run C at fast/1.08 V/85 C: amplitude +0
 Bench times, minutes, from the benches' own logs (`NAME.tcl: RUN took N s`) or the run folders' file times, one
 ngspice thread a run:
 
-| bench | alone (about one run a core) | in [CI] tt / slow / fast | budget |
-|---|---|---|---|
-| cal_high | 14.8 at tt (with the power-on reset, before the tail's interlocks) | 21.7 / 25.2 / 21.6 | 8 CPU-minutes |
-| cal_low | 17.7 at tt | 20.2 / 22.4 / 20.8 | 8 CPU-minutes |
-| model | — | 28.8 / 35.3 / 29.7 | 12 CPU-minutes |
-| offset, a sample | 2.5 (4.8 with gear at reltol 1e-4, as the first rebuilt deck ran) | about 3 a sample, 30 samples at tt | 0.3 |
-| tail_step (extracted core, both ranges) | 1.26 at tt | — | — |
-| por (both ramps) | 0.08 at tt | — | — |
+| bench | alone at tt (CPU-minutes) | budget |
+|---|---|---|
+| cal_high | 15.9: CAP choice 1.0 (.ac 0.2, the 5 ps drive 0.8), run B 13.5, run C 1.2, the rest 0.1 | 8 CPU-minutes |
+| cal_low | 13.6: CAP choice 1.0, run B 11.4, run C 1.1, the rest 0.1 | 8 CPU-minutes |
+| model | 34.5 CPU-minutes in 15.5 minutes: threshold deck 2.5, CAP choices 2.2, block runs 4.8, the model's own runs 0.3, transistor calibrations 11.6 (high) and 13.1 (low), three lanes at once | 12 CPU-minutes |
+| offset, a sample | 2.5 | 0.3 |
+| tail_step (extracted core, both ranges) | 1.26 | — |
+| por (both ramps) | 0.08 | — |
 
-"Alone" is a run with at most one run a core on the machine's 8 cores (`signoff sim ... BENCH --corner tt`). [CI]
-ran its three configurations at once, timbrel's with seven runs at a time, so its figures are wall times with more
-runs than cores. The offset bench now searches the loop's threshold with the detector and comparator clocked as in the
-circuit: 8 trials of 300 ns a range at 2.44 GHz, about 2.5 CPU-minutes a sample against 0.3 before, so its 30 samples
-add about 65 CPU-minutes to CI. **CI's wall time: more than 77 minutes** for `make test` in [CI] on an otherwise idle machine (its planted faults,
-which rerun the model bench at every corner, were still running then); CI's
-30-minute aim is not met (the model bench per range, run A from an .ac and the other levers are the next work).
+"Alone" is `signoff sim signoff/timbrel.toml BENCH --corner tt` with at most one run a core on the machine's 8 cores
+(the cal benches and the model bench at 0f6b1e6 and after, KLU included). The cal benches' CAP code now comes from an
+.ac at each code plus one large-signal correction (scripts/tank.tcl) in place of run A's 0.9 us transient sweep (5.2
+minutes at tt); KLU, ngspice's sparse solver, runs the whole-circuit decks in 10 % less time with the same figures
+(run C at tt); the offset deck, a small circuit, gains nothing from it (2.52 CPU-minutes a sample either way, same
+thresholds) and keeps the default solver. The model bench runs its threshold deck and both transistor calibrations
+beside its own decks. The floor is the whole-circuit search transient: 1.96 us at the 14 ps step, about 12 minutes,
+four of them a corner (each cal bench's run B and the model bench's two transistor calibrations), and the model's
+planted fault reruns the model bench at the three corners after the spec.
+
+CI_TIME_TEXT
 
 ## Files
 
