@@ -91,27 +91,27 @@ set TAILROW {
 # P = NOR(DL, S) with DL = NOT DB (MNI, MPI), the nmos of all five bits in one group on their tie strip, the pmos
 # (SM, PM the stacks' middle nodes) in one NWell; bit by bit west to east, so each bit's S, P and DL run short.
 set BBMROW {
-    n MNSA0 1.0  0.13 1  S0  D0B VSS
+    n MNSA0 1.0  5.0  1  S0  D0B VSS
     n MNSB0 1.0  0.13 1  S0  P0  VSS
     n MNPA0 1.0  0.13 1  P0  DL0 VSS
     n MNPB0 1.0  0.13 1  P0  S0  VSS
     n MNI0  1.0  0.13 1  DL0 D0B VSS
-    n MNSA1 1.0  0.13 1  S1  D1B VSS
+    n MNSA1 1.0  5.0  1  S1  D1B VSS
     n MNSB1 1.0  0.13 1  S1  P1  VSS
     n MNPA1 1.0  0.13 1  P1  DL1 VSS
     n MNPB1 1.0  0.13 1  P1  S1  VSS
     n MNI1  1.0  0.13 1  DL1 D1B VSS
-    n MNSA2 1.0  0.13 1  S2  D2B VSS
+    n MNSA2 1.0  5.0  1  S2  D2B VSS
     n MNSB2 1.0  0.13 1  S2  P2  VSS
     n MNPA2 1.0  0.13 1  P2  DL2 VSS
     n MNPB2 1.0  0.13 1  P2  S2  VSS
     n MNI2  1.0  0.13 1  DL2 D2B VSS
-    n MNSA3 1.0  0.13 1  S3  D3B VSS
+    n MNSA3 1.0  5.0  1  S3  D3B VSS
     n MNSB3 1.0  0.13 1  S3  P3  VSS
     n MNPA3 1.0  0.13 1  P3  DL3 VSS
     n MNPB3 1.0  0.13 1  P3  S3  VSS
     n MNI3  1.0  0.13 1  DL3 D3B VSS
-    n MNSA4 1.0  0.13 1  S4  D4B VSS
+    n MNSA4 1.0  5.0  1  S4  D4B VSS
     n MNSB4 1.0  0.13 1  S4  P4  VSS
     n MNPA4 1.0  0.13 1  P4  DL4 VSS
     n MNPB4 1.0  0.13 1  P4  S4  VSS
