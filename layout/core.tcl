@@ -111,7 +111,7 @@ set BBMROW {
     n MNPA3 1.0  0.13 1  P3  DL3 VSS
     n MNPB3 1.0  0.13 1  P3  S3  VSS
     n MNI3  1.0  0.13 1  DL3 D3B VSS
-    n MNSA4 1.0  5.0  1  S4  D4B VSS
+    n MNSA4 1.0  3.0  1  S4  D4B VSS
     n MNSB4 1.0  0.13 1  S4  P4  VSS
     n MNPA4 1.0  0.13 1  P4  DL4 VSS
     n MNPB4 1.0  0.13 1  P4  S4  VSS

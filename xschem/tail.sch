@@ -313,8 +313,8 @@ T {and P (the pull-down and the TG PMOS gate) rises only once S has fallen. The 
 T {enters it: Dk drives nothing here (at slow, on the vddl rail, the dbuf's second stage fell 15 ns after the pin, and a bit waiting for it was still on 20 ns after the step).} 1460 3462 0 0 0.2 0.2 {}
 T {P drives the TG PMOS too: with the TG at the line level (0.44-0.6 V) that PMOS conducts only for P below GE - |V_tp| (about 0.1 V) and the pull-down only above V_tn:} 1460 3478 0 0 0.2 0.2 {}
 T {one is off before the other comes on. No static current. NMOS 1/0.13, PMOS 2/0.13 (two in series): S and P drive the bit-4 TG (64 um a side, about 0.2 pF) in about 1 ns at tt.} 1460 3494 0 0 0.2 0.2 {}
-T {MNSAk 1/5 um, the one long device of each interlock: S falls over 2-4 ns, so a leaving bit stays on GE until the arriving bit (the next lower one in a search step) has taken its gate charge, and its TG's edge feeds GE slowly.} 1460 3512 0 0 0.2 0.2 {}
-T {FIGURES_PLACEHOLDER} 1460 3528 0 0 0.2 0.2 {}
+T {MNSAk 1/5 um (MNSA4 1/3 um), the one long device of each interlock: S falls over a few ns, so a leaving bit stays on GE until the arriving bit (the next lower one in a search step) has taken its gate charge, and its TG's edge feeds GE slowly.} 1460 3512 0 0 0.2 0.2 {}
+T {Bit 4 (S4 the most loaded) at 1/3 um: at 1/5 um it was still on 20 ns after 16 -> 8 at slow (tail_step deck, extracted core, low range: 17.3 %; 0.4 % at 1/3 um). Without the delay (1/0.13 um) GE fell to 0.393 V at 16 -> 8 (tt, low).} 1460 3528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3490 0 0 {name=MNSA0 l=5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 3460 0 0 {name=l300 lab=S0}
 C {lab_pin.sym} 1380 3490 0 0 {name=l301 lab=D0B}
@@ -479,7 +479,7 @@ C {lab_pin.sym} 1380 6900 0 0 {name=l425 lab=S3}
 C {lab_pin.sym} 1420 6870 0 0 {name=l426 lab=PM3}
 C {lab_pin.sym} 1420 6900 0 0 {name=l427 lab=VDDL}
 T {Bit 3 interlock: MNSA3, MNSB3, MPSA3, MPSB3 make S3; MNPA3, MNPB3, MPPA3, MPPB3 make P3; MNI3, MPI3 (NMOS 1/0.13 but MNSA3 1/5, PMOS 2/0.13) make DL3.} 1460 6140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 7010 0 0 {name=MNSA4 l=5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 7010 0 0 {name=MNSA4 l=3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 6980 0 0 {name=l428 lab=S4}
 C {lab_pin.sym} 1380 7010 0 0 {name=l429 lab=D4B}
 C {lab_pin.sym} 1420 7040 0 0 {name=l430 lab=VSS}
@@ -519,7 +519,7 @@ C {lab_pin.sym} 1420 7810 0 0 {name=l456 lab=P4}
 C {lab_pin.sym} 1380 7780 0 0 {name=l457 lab=S4}
 C {lab_pin.sym} 1420 7750 0 0 {name=l458 lab=PM4}
 C {lab_pin.sym} 1420 7780 0 0 {name=l459 lab=VDDL}
-T {Bit 4 interlock: MNSA4, MNSB4, MPSA4, MPSB4 make S4; MNPA4, MNPB4, MPPA4, MPPB4 make P4; MNI4, MPI4 (NMOS 1/0.13 but MNSA4 1/5, PMOS 2/0.13) make DL4.} 1460 7020 0 0 0.2 0.2 {}
+T {Bit 4 interlock: MNSA4, MNSB4, MPSA4, MPSB4 make S4; MNPA4, MNPB4, MPPA4, MPPB4 make P4; MNI4, MPI4 (NMOS 1/0.13 but MNSA4 1/3, PMOS 2/0.13) make DL4.} 1460 7020 0 0 0.2 0.2 {}
 T {MPDk half the TG width, in proportion to the bit: with its source on GP (0.26-0.39 V) it has little overdrive at slow (VDDL - GP about 0.54 V there), and 1-2 um left bit 4 on for 20 ns.} 1460 7800 0 0 0.2 0.2 {}
 T {Park line GP for the unselected unit gates (MPDk pull them to GP, not VSS): M6P, four units as a diode, carries M5P = 4 x M5R, so M6R's current a unit (W/L 40 x M6R's),} 1460 7906 0 0 0.2 0.2 {}
 T {and GP sits where a unit carries a small part of its current, 0.20-0.23 V below GE (tail_step, high range, slow and tt), tracking the units' threshold over corners. A bit switched on takes charge for GE - GP only: the dip of GE} 1460 7922 0 0 0.2 0.2 {}

@@ -1,10 +1,12 @@
-* tail_step: the tail current's settling after EN and after each code step, on the drawn core (block core)
+* tail_step: the tail current's settling after EN and after each step of the search, on the drawn core (block core)
 
 * The core as signoff gives it (the netlist extracted from its layout, capacitance only), with the tail reference,
-* the input buffers and the VDDL rail as schematics. LP and LN are held at VDD through ammeters, so the pair carries
-* the tail current and the tail node sits where the pair puts it; the DAC's gate line, bit gates and interlocks are the
-* extracted ones. One instance a range, each with its own rail, reference and buffers; the code pins step through the
-* search's sequence of tail_settle.
+* the input buffers and the VDDL rail as schematics. LP and LN are driven as in oscillation: a 2.44 GHz differential
+* sine about VDD at the range's target amplitude (0.8 V high, 0.5 V low, differential peak), each node through the
+* inductor half's 1.533 ohm, so that the pair conducts in pulses and the tail node sits where it does in the
+* calibrated oscillator, not where a DC drain level would put it. The DAC's gate line, bit gates and interlocks are
+* the extracted ones. One instance a range, each with its own rail, reference and buffers; the code pins step through
+* two of the search's own paths from 16, so that each bit leaves and each bit arrives once.
 
 * ---- include ------------------------------------------------------------------
 .include ../../build/netlist/tailref.spice
@@ -15,7 +17,10 @@
 .option method=gear reltol=1e-4
 
 * ---- parameters ---------------------------------------------------------------
-* vdd, vref from the corner (signoff)
+* vdd, vref from the corner (signoff); f0 and the ranges' target amplitudes (differential peak)
+.param f0=2.44e9
+.param ahigh=0.8
+.param alow=0.5
 
 * ---- sources ------------------------------------------------------------------
 * VDD through 0.5 ohm; VREF through its 1 kohm source into the rppd string 75k / 12.5k / 12.5k: TH = 0.297 V,
@@ -34,24 +39,30 @@ RRGL 0 RGL 500
 * EN pin: rises at 20 ns, 200 ps edge, 500 ohm
 VEN en_s 0 PWL(0 0 20n 0 20.2n {vdd})
 REN en_s ENP 500
-* code pins (CODE4 = MSB), 0..VDD, 200 ps edges, 500 ohm, one slot of 150 ns per code: 16, 24, 16, 8, 12, 13, 12,
-* 31, 0 (EN rises with 16), as tail_settle. 12 -> 31 is no SAR step (the search never adds more than the next bit):
-* it sets up 31 -> 0 and is printed apart (up31_itail_pct).
-VD0 d0_s 0 PWL(0 {0*vdd} 770.0n {0*vdd} 770.2n {1*vdd} 920.0n {1*vdd} 920.2n {0*vdd} 1070.0n {0*vdd} 1070.2n {1*vdd} 1220.0n {1*vdd} 1220.2n {0*vdd})
+* code pins (CODE4 = MSB), 0..VDD, 200 ps edges, 500 ohm, one slot of 120 ns per code (slot k starts at 20 + 120 k ns):
+* 16 (EN rises with it), 8, 12, 10, 11 | 16, 24, 20, 22, 21. Each step but 11 -> 16 is a step of the search: the bit
+* under trial cleared (16 -> 8, 12 -> 10, 24 -> 20, 22 -> 21) or kept (8 -> 12, 10 -> 11, 16 -> 24, 20 -> 22) and the
+* next bit set; 11 -> 16 starts the second path and is printed apart (reset_itail_pct).
+VD0 d0_s 0 PWL(0 {0*vdd} 500.0n {0*vdd} 500.2n {1*vdd} 620.0n {1*vdd} 620.2n {0*vdd} 1100.0n {0*vdd} 1100.2n {1*vdd})
 RD0 d0_s P0 500
-VD1 d1_s 0 PWL(0 {0*vdd} 1070.0n {0*vdd} 1070.2n {1*vdd} 1220.0n {1*vdd} 1220.2n {0*vdd})
+VD1 d1_s 0 PWL(0 {0*vdd} 380.0n {0*vdd} 380.2n {1*vdd} 620.0n {1*vdd} 620.2n {0*vdd} 980.0n {0*vdd} 980.2n {1*vdd} 1100.0n {1*vdd} 1100.2n {0*vdd})
 RD1 d1_s P1 500
-VD2 d2_s 0 PWL(0 {0*vdd} 620.0n {0*vdd} 620.2n {1*vdd} 1220.0n {1*vdd} 1220.2n {0*vdd})
+VD2 d2_s 0 PWL(0 {0*vdd} 260.0n {0*vdd} 260.2n {1*vdd} 380.0n {1*vdd} 380.2n {0*vdd} 860.0n {0*vdd} 860.2n {1*vdd})
 RD2 d2_s P2 500
-VD3 d3_s 0 PWL(0 {0*vdd} 170.0n {0*vdd} 170.2n {1*vdd} 320.0n {1*vdd} 320.2n {0*vdd} 470.0n {0*vdd} 470.2n {1*vdd} 1220.0n {1*vdd} 1220.2n {0*vdd})
+VD3 d3_s 0 PWL(0 {0*vdd} 140.0n {0*vdd} 140.2n {1*vdd} 620.0n {1*vdd} 620.2n {0*vdd} 740.0n {0*vdd} 740.2n {1*vdd} 860.0n {1*vdd} 860.2n {0*vdd})
 RD3 d3_s P3 500
-VD4 d4_s 0 PWL(0 {1*vdd} 470.0n {1*vdd} 470.2n {0*vdd} 1070.0n {0*vdd} 1070.2n {1*vdd} 1220.0n {1*vdd} 1220.2n {0*vdd})
+VD4 d4_s 0 PWL(0 {1*vdd} 140.0n {1*vdd} 140.2n {0*vdd} 620.0n {0*vdd} 620.2n {1*vdd})
 RD4 d4_s P4 500
-* tank nodes held at VDD through 0 V ammeters: the tail current is the sum of each instance's two
-VLPH VDD LPH 0
-VLNH VDD LNH 0
-VLPL VDD LPL 0
-VLNL VDD LNL 0
+* tank nodes: a sine about VDD at the range's amplitude, A/2 on each node in antiphase, through the inductor half's
+* 1.533 ohm; the sources are the ammeters (the pair's drain currents, whose sum is the tail current)
+VLPH VDD LPHS SIN(0 {-ahigh/2} {f0})
+RLPH LPHS LPH 1.533
+VLNH VDD LNHS SIN(0 {ahigh/2} {f0})
+RLNH LNHS LNH 1.533
+VLPL VDD LPLS SIN(0 {-alow/2} {f0})
+RLPL LPLS LPL 1.533
+VLNL VDD LNLS SIN(0 {alow/2} {f0})
+RLNL LNLS LNL 1.533
 
 * ---- DUT ----------------------------------------------------------------------
 * high range: rail, dbufs, reference (OTAO joined to the pass gate), core
@@ -80,52 +91,63 @@ XCOREL LPL LNL IREFL ENL ENBL D0L D1L D2L D3L D4L D0BL D1BL D2BL D3BL D4BL RHL R
 * ---- measures (control section: one per slot and range, each checked) --------
 
 * ---- saves --------------------------------------------------------------------
-* only the ammeters
+* only the tank sources (the pair's drain currents)
 .save i(vlph) i(vlnh) i(vlpl) i(vlnl)
 
 * ---- control ------------------------------------------------------------------
-* Per slot k (start t_k = 20 + 150 k ns; k = 0 is EN's rise): the tail current 20 ns after the slot's start against
-* the mean of the slot's last 20 ns (its settled value), on a 20 ps grid. step_itail_max_pct: the largest over the
-* SAR steps (slots 1-6 and 8) and both ranges; en_itail_pct: slot 0, both ranges. step_dip_itail_pct: the largest
-* over the same steps of 1 - (least current in the 20 ns after the step) / (the lesser of the mean over the 10 ns
-* before the step and the settled value), so that a monotonic step reads 0: the glitch itself, which the figure at
-* 20 ns no longer sees once the line has recovered (printed, no row).
+* The drain currents carry the 2.44 GHz displacement currents of the tank nodes: every current below is a mean over
+* whole periods, on a grid of 20 points a period (20.4918 ps). Per slot k (start t_k = 20 + 120 k ns; k = 0 is EN's
+* rise): the tail current over the period centred 20 ns after the slot's start against the mean of the slot's last
+* 48 periods (19.7 ns, its settled value). step_itail_max_pct: the largest over the search's steps (slots 1-4 and
+* 6-9) and both ranges; en_itail_pct: slot 0, both ranges; reset_itail_pct: slot 5. step_dip_itail_pct: the largest
+* over the same steps of 1 - (least one-period mean in the 20 ns after the step) / (the lesser of the mean over the
+* 10 ns before the step and the settled value), so that a monotonic step reads 0 (printed, no row).
 .control
 set num_threads=1
-tran 20p 1370n 0 100p
+let ts = 1/(20*2.44e9)
+tran 20.4918p 1220n 0 20.4918p
 let ih = i(vlph) + i(vlnh)
 let il = i(vlpl) + i(vlnl)
 linearize ih il
 let npts = length(ih)
-if npts < 68500
+if npts < 59530
   echo "tail_step: the transient ended early ($&npts points)"
   quit 1
 end
 let en_max = 0
 let step_max = 0
-let up31 = 0
+let reset_max = 0
 let dip_max = 0
 let worst = -1
 let worstr = -1
+let dworst = -1
+let dworstr = -1
 let k = 0
-while k < 9
-  let i20 = 2000 + 7500*k
-  let ia = 7500 + 7500*k
-  let ib = 8499 + 7500*k
-  let i0 = 1000 + 7500*k
-  let ip = 500 + 7500*k
+while k < 10
+  let i0 = floor((20e-9 + 120e-9*k)/ts)
+  let i20 = floor((40e-9 + 120e-9*k)/ts) - 10
+  let ib = floor((140e-9 + 120e-9*k)/ts) - 1
+  let ia = ib - 959
+  let ip = i0 - 480
   let r = 1
   while r >= 0
     if r = 1
-      let iset = mean(ih[ia,ib])
-      let inow = ih[i20]
-      let ibef = mean(ih[ip,i0])
-      let imin = vecmin(ih[i0,i20])
+      let iv = ih
     else
-      let iset = mean(il[ia,ib])
-      let inow = il[i20]
-      let ibef = mean(il[ip,i0])
-      let imin = vecmin(il[i0,i20])
+      let iv = il
+    end
+    let iset = mean(iv[ia,ib])
+    let inow = mean(iv[i20,i20+19])
+    let ibef = mean(iv[ip,i0-1])
+    let imin = iset
+    let j = 0
+    while j < 48
+      let ij = i0 + 20*j
+      let ipm = mean(iv[ij,ij+19])
+      if ipm < imin
+        let imin = ipm
+      end
+      let j = j + 1
     end
     if iset < 0.5e-3
       echo "tail_step: slot $&k, range $&r: settled tail current $&iset A, below the pedestal: the core did not turn on"
@@ -138,9 +160,9 @@ while k < 9
         let en_max = e
       end
     end
-    if k = 7
-      if e > up31
-        let up31 = e
+    if k = 5
+      if e > reset_max
+        let reset_max = e
       end
     end
     let iref0 = ibef
@@ -152,10 +174,12 @@ while k < 9
       let dip = 0
     end
     if k > 0
-      if k <> 7
-        echo "* slot $&k range $&r: least current in the 20 ns after the step $&imin A, before $&ibef A, dip $&dip %"
+      if k <> 5
+        echo "* slot $&k range $&r: least one-period current in the 20 ns after the step $&imin A, before $&ibef A, dip $&dip %"
         if dip > dip_max
           let dip_max = dip
+          let dworst = k
+          let dworstr = r
         end
         if e > step_max
           let step_max = e
@@ -170,15 +194,16 @@ while k < 9
 end
 let step_itail_max_pct = step_max
 let en_itail_pct = en_max
-let up31_itail_pct = up31
+let reset_itail_pct = reset_max
 let step_dip_itail_pct = dip_max
-let itail16_high_ma = mean(ih[7500,8499])*1e3
-let itail16_low_ma = mean(il[7500,8499])*1e3
+let itail16_high_ma = mean(ih[floor(120e-9/ts),floor(140e-9/ts)])*1e3
+let itail16_low_ma = mean(il[floor(120e-9/ts),floor(140e-9/ts)])*1e3
 echo "step_itail_max_pct = $&step_itail_max_pct"
-echo "# step_itail_max_pct set by slot $&worst (1: 16->24, 2: 24->16, 3: 16->8, 4: 8->12, 5: 12->13, 6: 13->12, 8: 31->0), range $&worstr (1 high, 0 low)"
+echo "# step_itail_max_pct set by slot $&worst (1: 16->8, 2: 8->12, 3: 12->10, 4: 10->11, 6: 16->24, 7: 24->20, 8: 20->22, 9: 22->21), range $&worstr (1 high, 0 low)"
 echo "en_itail_pct = $&en_itail_pct"
-echo "up31_itail_pct = $&up31_itail_pct"
+echo "reset_itail_pct = $&reset_itail_pct"
 echo "step_dip_itail_pct = $&step_dip_itail_pct"
+echo "# step_dip_itail_pct set by slot $&dworst, range $&dworstr (1 high, 0 low)"
 echo "itail16_high_ma = $&itail16_high_ma"
 echo "itail16_low_ma = $&itail16_low_ma"
 .endc
