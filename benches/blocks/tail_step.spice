@@ -17,7 +17,8 @@
 .option method=gear reltol=1e-4
 
 * ---- parameters ---------------------------------------------------------------
-* vdd, vref from the corner (signoff); f0 and the ranges' target amplitudes (differential peak)
+* vdd, vddd, vref from the corner (signoff); the logic's rail; f0 and the ranges' target amplitudes (differential peak)
+.param vlogic={0.82*vddd}
 .param f0=2.44e9
 .param ahigh=0.8
 .param alow=0.5
@@ -39,20 +40,22 @@ RRGL 0 RGL 500
 * EN pin: rises at 20 ns, 200 ps edge, 500 ohm
 VEN en_s 0 PWL(0 0 20n 0 20.2n {vdd})
 REN en_s ENP 500
-* code pins (CODE4 = MSB), 0..VDD, 200 ps edges, 500 ohm, one slot of 120 ns per code (slot k starts at 20 + 120 k ns):
+* code pins (CODE4 = MSB) as the search logic drives them (benches/include/logic.spice): 0..VDDDL (0.82 VDDD, the
+* logic's rail), 150 ps edges, through an X1 cell's 1.5 kohm; at slow that level (0.886 V) leaves the dbuf's hv input
+* little overdrive, so the bits move several ns after the pin, as in the whole circuit. One slot of 120 ns per code (slot k starts at 20 + 120 k ns):
 * 16 (EN rises with it), 8, 12, 10, 11 | 16, 24, 20, 22, 21. Each step but 11 -> 16 is a step of the search: the bit
 * under trial cleared (16 -> 8, 12 -> 10, 24 -> 20, 22 -> 21) or kept (8 -> 12, 10 -> 11, 16 -> 24, 20 -> 22) and the
 * next bit set; 11 -> 16 starts the second path and is printed apart (reset_itail_pct).
-VD0 d0_s 0 PWL(0 {0*vdd} 500.0n {0*vdd} 500.2n {1*vdd} 620.0n {1*vdd} 620.2n {0*vdd} 1100.0n {0*vdd} 1100.2n {1*vdd})
-RD0 d0_s P0 500
-VD1 d1_s 0 PWL(0 {0*vdd} 380.0n {0*vdd} 380.2n {1*vdd} 620.0n {1*vdd} 620.2n {0*vdd} 980.0n {0*vdd} 980.2n {1*vdd} 1100.0n {1*vdd} 1100.2n {0*vdd})
-RD1 d1_s P1 500
-VD2 d2_s 0 PWL(0 {0*vdd} 260.0n {0*vdd} 260.2n {1*vdd} 380.0n {1*vdd} 380.2n {0*vdd} 860.0n {0*vdd} 860.2n {1*vdd})
-RD2 d2_s P2 500
-VD3 d3_s 0 PWL(0 {0*vdd} 140.0n {0*vdd} 140.2n {1*vdd} 620.0n {1*vdd} 620.2n {0*vdd} 740.0n {0*vdd} 740.2n {1*vdd} 860.0n {1*vdd} 860.2n {0*vdd})
-RD3 d3_s P3 500
-VD4 d4_s 0 PWL(0 {1*vdd} 140.0n {1*vdd} 140.2n {0*vdd} 620.0n {0*vdd} 620.2n {1*vdd})
-RD4 d4_s P4 500
+VD0 d0_s 0 PWL(0 {0*vlogic} 500n {0*vlogic} 500.15n {1*vlogic} 620n {1*vlogic} 620.15n {0*vlogic} 1100n {0*vlogic} 1100.15n {1*vlogic})
+RD0 d0_s P0 1.5k
+VD1 d1_s 0 PWL(0 {0*vlogic} 380n {0*vlogic} 380.15n {1*vlogic} 620n {1*vlogic} 620.15n {0*vlogic} 980n {0*vlogic} 980.15n {1*vlogic} 1100n {1*vlogic} 1100.15n {0*vlogic})
+RD1 d1_s P1 1.5k
+VD2 d2_s 0 PWL(0 {0*vlogic} 260n {0*vlogic} 260.15n {1*vlogic} 380n {1*vlogic} 380.15n {0*vlogic} 860n {0*vlogic} 860.15n {1*vlogic})
+RD2 d2_s P2 1.5k
+VD3 d3_s 0 PWL(0 {0*vlogic} 140n {0*vlogic} 140.15n {1*vlogic} 620n {1*vlogic} 620.15n {0*vlogic} 740n {0*vlogic} 740.15n {1*vlogic} 860n {1*vlogic} 860.15n {0*vlogic})
+RD3 d3_s P3 1.5k
+VD4 d4_s 0 PWL(0 {1*vlogic} 140n {1*vlogic} 140.15n {0*vlogic} 620n {0*vlogic} 620.15n {1*vlogic})
+RD4 d4_s P4 1.5k
 * tank nodes: a sine about VDD at the range's amplitude, A/2 on each node in antiphase, through the inductor half's
 * 1.533 ohm; the sources are the ammeters (the pair's drain currents, whose sum is the tail current)
 VLPH VDD LPHS SIN(0 {-ahigh/2} {f0})

@@ -554,3 +554,60 @@
 - Fix: each row's `reason` says so. Run: `signoff run -j 3` on a configuration of the corners, the por bench and the
   two rows alone, at 141b76b: SIGNOFF PASS (trip 0.640 / 0.716 / 0.535 V, hold 4.19 / 9.22 / 1.44 us at tt / slow /
   fast). The whole `.ci/run` was not repeated after this change.
+
+## tail, tail_step: the bench held LP and LN at VDD and judged a step the search never makes
+- Bench: tail_step (extracted core) at 459c771: step_itail_max_pct 6.97 / 101.5 / 3.19 % at tt / slow / fast, worst at
+  31 -> 0 (tt) and at slow with the tail node at 0.08-0.15 V; the whole circuit at the same commit read 0.8-1.0 % at
+  tt (cal benches, run B).
+- Cause: with the drains held at VDD the pair conducts all the time and puts the tail node one V_GS below the gate
+  bias, far below where it sits in oscillation (the pair conducts in pulses at the peaks), so the DAC's units sat in
+  triode at slow; and 31 -> 0, which the search never makes, set the figure at tt.
+- Fix: LP and LN driven by a 2.44 GHz differential sine about VDD at the range's target amplitude (0.8 / 0.5 V
+  differential peak), each node through the inductor half's 1.533 ohm; every current a mean over whole periods; the
+  code pins step through two of the search's paths from 16 (16 -> 8 -> 12 -> 10 -> 11, 16 -> 24 -> 20 -> 22 -> 21),
+  so each bit leaves and arrives once; EN's own settling and the restart 11 -> 16 printed apart. Run: the deck cut to
+  its low-range instance and first four slots at 459c771, extracted core: 16 -> 8 0.12 % (tt) and 4.46 % (slow) 20 ns
+  after the step, least one-period current 8.2 % (tt) below settled, GE down to 0.393 V at tt, as in the whole
+  circuit (0.394 V). The drive costs run time: about 4.5 CPU-minutes for one range and four steps (tt, extracted).
+
+## tail, cal_low run B, tt: the envelope dipped 22 % after 16 -> 8 (a leaving bit left as the arriving one charged)
+- Bench: cal_low at tt, extracted core, at 459c771: step_dip_pct 22.0 % (16 -> 8), and 15.7 / 13.2 / 19.3 % (high),
+  20.2 / 26.8 % (low) at the other corners (review C7's remainder).
+- Cause, separated on tail_step's deck (low-range instance, extracted core, tt): at 16 -> 8 S4 fell about 1 ns after S3
+  rose, so bit 4's TG let go of GE while bit 3 took its gate charge (GE - GP) from GE, and S4's falling edge pulled GE
+  down with it (the TG NMOS's channel and overlap charge, and on the drawn core S4's wiring; not separated by runs):
+  GE 0.435 -> 0.393 V, the DAC current 8.2 % under its settled value for 5-10 ns (the schematic core: 0.406 V, 3.1 %);
+  the oscillator's envelope dipped 22 % against the deck's 8.2 % of current.
+- Fix (xschem/tail.sch, layout/core.tcl): each interlock's S pull-down MNSAk at 1/5 um instead of 1/0.13 um (MNSA4
+  1/3 um, below): S falls over a few ns, so the leaving bit holds GE until the arriving one has its charge, and its TG
+  lets go slowly; P still rises only once S has fallen, so break-before-make stands. Run: cal_low at tt with 1/5 um on
+  every bit (e5cf11f): step_dip_pct 5.28 % (8 -> 12; 16 -> 8 5.05 %), step_itail_pct 0.76 %, code 11, amp_v 0.507 V,
+  t90_ns 18.4.
+
+## tail, tail_step's deck at slow (extracted core): with MNSA4 at 1/5 um bit 4 was still on 20 ns after 16 -> 8
+- Bench: tail_step's deck, low-range instance, first four slots (then 150 ns each), extracted core at e5cf11f: 17.3 %
+  20 ns after 16 -> 8 at slow (4.5 % with 1/0.13 um, 3.6 % with 1/2 um).
+- Cause: at slow the dbuf's DkB rises late (its hv PMOS on VDDL has little overdrive), S4 carries the largest load
+  (the 64 um TG and its wiring) and MPD4 pulls GB4 down to GP slowly: P4 rose 15-17 ns after the pin and GB4 reached
+  GP only after 20 ns.
+- Fix: MNSA4 at 1/3 um, the other bits at 1/5 um (their S loads are half and less). Run: the same deck (120 ns slots)
+  at e67538e, slow: 16 -> 8 0.40 % 20 ns after the step, 8 -> 12 3.64 %, 12 -> 10 3.18 %.
+  In the whole circuit at e67538e (cal_low, extracted core): tt step_dip_pct 9.56 % (16 -> 8; 5.05 % with 1/5 um on
+  bit 4), step_itail_pct 0.74 %, t90_ns 18.4; slow below.
+
+## tail, cal_low run B, slow: 16 -> 8 dips 17.8 % and the tail current is 13.4 % low 20 ns after it (open)
+- Bench: cal_low at slow, extracted core, e67538e: step_dip_pct 17.76 %, step_itail_pct 13.39 % (both at 16 -> 8; at
+  459c771 20.2 % and 16.7 %); 8 -> 12 reads 5.67 % 20 ns after it. code 13, amp_v 0.502 V, t90_ns 29.2.
+- Cause, from run B's record of the same run (runB.dat: the gate line, the bit gates and the tail node, one-period
+  means): the bits move late and slowly. GB3 leaves the park level only about 9 ns after the step's time stamp, and
+  20 ns after it GB3 is still 36 mV short of GE (0.469 against 0.505 V) and GB4 32 mV above GP (0.394 against
+  0.362 V); GB3 is within 4 mV only at +40 ns. GE stays within 14 mV and the tail node at 0.24-0.27 V throughout (not
+  the headroom). The code pins moved at the step's time stamp: the bits lag because the logic drives the pins at its
+  rail VDDDL (0.82 VDDD, 0.886 V at slow) through 1.5 kohm, which leaves the dbuf's hv input NMOS (V_T near 0.86 V
+  at ss/-40 C) little overdrive; tail_step's deck drove them at VDD through 500 ohm and read 0.4 % for the same step.
+- Fix of the bench (not of the circuit): tail_step's code pins at 0.82 VDDD through 1.5 kohm with 150 ps edges, as
+  benches/include/logic.spice drives them.
+- State: open (signoff/pending). Next: a faster arriving bit at slow, where the TG's NMOS (gate VDDL, source near
+  0.5 V) and PMOS (|V_GS| about 0.5 V, body on VDDL) are both near threshold in the last tens of mV: the TG PMOS's
+  body on GE (about 0.08 V less |V_tp| at slow), wider pull-downs MPDk for the leaving bit, or a dbuf whose input
+  stage is lv (the code pins come from the logic's rail, not from a pin at VDD).
