@@ -314,7 +314,7 @@ T {enters it: Dk drives nothing here (at slow, on the vddl rail, the dbuf's seco
 T {P drives the TG PMOS too: with the TG at the line level (0.44-0.6 V) that PMOS conducts only for P below GE - |V_tp| (about 0.1 V) and the pull-down only above V_tn:} 1460 3478 0 0 0.2 0.2 {}
 T {one is off before the other comes on. No static current. NMOS 1/0.13, PMOS 2/0.13 (two in series): S and P drive the bit-4 TG (64 um a side, about 0.2 pF) in about 1 ns at tt.} 1460 3494 0 0 0.2 0.2 {}
 T {MNSAk 1/5 um (MNSA4 1/3 um), the one long device of each interlock: S falls over a few ns, so a leaving bit stays on GE until the arriving bit (the next lower one in a search step) has taken its gate charge, and its TG's edge feeds GE slowly.} 1460 3512 0 0 0.2 0.2 {}
-T {Bit 4 (S4 the most loaded) at 1/3 um: at 1/5 um it was still on 20 ns after 16 -> 8 at slow (tail_step deck, extracted core, low range: 17.3 %; 0.4 % at 1/3 um). Without the delay (1/0.13 um) GE fell to 0.393 V at 16 -> 8 (tt, low).} 1460 3528 0 0 0.2 0.2 {}
+T {Bit 4 (S4 the most loaded) at 1/3 um: at 1/5 um it was still on 20 ns after 16 -> 8 at slow (tail_step's deck with the code pins then at VDD, extracted core, low range: 17.3 %; 0.4 % at 1/3 um). Without the delay (1/0.13 um) GE fell to 0.393 V at 16 -> 8 (tt, low).} 1460 3528 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3490 0 0 {name=MNSA0 l=5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 3460 0 0 {name=l300 lab=S0}
 C {lab_pin.sym} 1380 3490 0 0 {name=l301 lab=D0B}
