@@ -566,7 +566,7 @@
   differential peak), each node through the inductor half's 1.533 ohm; every current a mean over whole periods; the
   code pins step through two of the search's paths from 16 (16 -> 8 -> 12 -> 10 -> 11, 16 -> 24 -> 20 -> 22 -> 21),
   so each bit leaves and arrives once; EN's own settling and the restart 11 -> 16 printed apart. Run: the deck cut to
-  its low-range instance and first four slots at 459c771, extracted core: 16 -> 8 0.12 % (tt) and 4.46 % (slow) 20 ns
+  its low-range instance and first four slots (150 ns each, code pins then at VDD) at 459c771, extracted core: 16 -> 8 0.12 % (tt) and 4.46 % (slow) 20 ns
   after the step, least one-period current 8.2 % (tt) below settled, GE down to 0.393 V at tt, as in the whole
   circuit (0.394 V). The drive costs run time: about 4.5 CPU-minutes for one range and four steps (tt, extracted).
 
@@ -606,7 +606,10 @@
   rail VDDDL (0.82 VDDD, 0.886 V at slow) through 1.5 kohm, which leaves the dbuf's hv input NMOS (V_T near 0.86 V
   at ss/-40 C) little overdrive; tail_step's deck drove them at VDD through 500 ohm and read 0.4 % for the same step.
 - Fix of the bench (not of the circuit): tail_step's code pins at 0.82 VDDD through 1.5 kohm with 150 ps edges, as
-  benches/include/logic.spice drives them.
+  benches/include/logic.spice drives them. Run: `signoff sim signoff/timbrel.toml tail_step --corner slow` at 3e63466
+  (extracted core, 28 CPU-minutes): step_itail_max_pct 23.4 % (high range, 16 -> 8, 20 ns after the step the current
+  still 23 % high: bit 4 not yet off), 16 -> 24 12.1 % (high) and 9.7 % (low), 24 -> 20 9.9 % (high), 8 -> 12 7.5 %
+  (high) and 6.1 % (low), 16 -> 8 4.1 % (low); en_itail_pct 12.9 %. The bench now fails where the circuit does.
 - State: open (signoff/pending). Next: a faster arriving bit at slow, where the TG's NMOS (gate VDDL, source near
   0.5 V) and PMOS (|V_GS| about 0.5 V, body on VDDL) are both near threshold in the last tens of mV: the TG PMOS's
   body on GE (about 0.08 V less |V_tp| at slow), wider pull-downs MPDk for the leaving bit, or a dbuf whose input
