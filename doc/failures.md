@@ -610,6 +610,9 @@
   (extracted core, 28 CPU-minutes): step_itail_max_pct 23.4 % (high range, 16 -> 8, 20 ns after the step the current
   still 23 % high: bit 4 not yet off), 16 -> 24 12.1 % (high) and 9.7 % (low), 24 -> 20 9.9 % (high), 8 -> 12 7.5 %
   (high) and 6.1 % (low), 16 -> 8 4.1 % (low); en_itail_pct 12.9 %. The bench now fails where the circuit does.
+  The same bench at tt (30 CPU-minutes): step_itail_max_pct 2.65 % (high, 16 -> 8), en_itail_pct 4.40 %, least
+  one-period current 7.9 % under the level before the step at 16 -> 24 (low; 7.0 % high), the arriving bit's charge
+  from GE with nothing leaving. Not run at fast.
 - State: open (signoff/pending). Next: a faster arriving bit at slow, where the TG's NMOS (gate VDDL, source near
   0.5 V) and PMOS (|V_GS| about 0.5 V, body on VDDL) are both near threshold in the last tens of mV: the TG PMOS's
   body on GE (about 0.08 V less |V_tp| at slow), wider pull-downs MPDk for the leaving bit, or a dbuf whose input
