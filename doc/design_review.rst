@@ -245,15 +245,18 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - each bit's switches break before they make whatever the skew between Dk and DkB: a cross-coupled NOR interlock
        a bit on VDDL reads DkB alone and drives the pass gate and the pull-down; the off unit gates are parked on a
        line GP that tracks about 0.2 V below GE, so a bit switched on takes the charge of GE - GP only (xschem/tail.sch,
-       layout/core.tcl); run B records every code step
+       layout/core.tcl); each interlock's S pull-down at 1/5 um (bit 4 1/3 um), so a leaving bit stays on GE until
+       the arriving one has taken its gate charge; run B records every code step
      - ``step_dip_high``, ``step_dip_low``, ``step_itail_high``, ``step_itail_low`` (run B, every code step) at tt,
-       slow, fast [CI]; ``tail_step_settle`` (bench ``tail_step``, extracted core) [CI]; ``tail_settle`` at tt, slow,
-       fast; tests/measure.test ``step-*``, ``search-record-*``
-     - partly: no step collapses the tail any more (16 -> 8 at tt, low range: least envelope 0.342 V against 0.595 ->
-       0.010 V before; the tail 20 ns after every step within 1 % at tt and fast), but the envelope still dips
-       13-27 % after the step 16 -> 8 (the departing bit turns off before the arriving one has its charge) and at slow
-       the tail current 20 ns after a step reads 7.6 % (high) and 16.7 % (low) off; ``tail_step_settle`` fails at tt
-       and slow; all in signoff/pending
+       slow, fast [CI]; ``tail_step_settle`` (bench ``tail_step``, extracted core, LP and LN driven at the range's
+       amplitude, the code pins driven as the logic drives them, the search's own steps) [CI]; ``tail_settle`` at tt,
+       slow, fast; tests/measure.test ``step-*``, ``search-record-*``
+     - partly: no step collapses the tail any more (16 -> 8 at tt, low range: before the interlock 0.595 -> 0.010 V);
+       with the delayed turn-off the envelope dips 5.9 / 10.8 / 7.3 % (high) and 9.6 / 17.8 / 12.3 % (low) at tt /
+       slow / fast (limit 10 %), the tail 20 ns after every step is within 1 % at tt and fast, but at slow it reads
+       26.8 % (high: the leaving bit still on) and 13.4 % (low: the arriving bit late); ``tail_step_settle`` 2.65 % at
+       tt, 23.4 % at slow; the planted fault of the switching order waits for a row it can fail; all in
+       signoff/pending (the code pins' edges at slow, doc/failures.md)
    * - C8
      - The loop's threshold is not the offset deck's: from run B's trials the low range's threshold lay in
        0.527-0.550 V at tt against the deck's 0.514 V, so the low range calibrated 5 % high
@@ -289,8 +292,8 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - major
      - a power-on reset (xschem/por.sch, on VDDDL): a level detector of two matched currents and a hold timer behind a
        Schmitt trigger; POR_N resets every flop of the search asynchronously (rtl/timbrel_cal.sv)
-     - ``por_release``, ``por_hold`` (bench ``por``, VDDD ramped in 1 us and 10 us) at tt, slow, fast (README: [POR];
-       not judged in [CI], whose configuration lacked the rows' reason) and at the four crossings; ``logic_bench`` (power-up with EN high, DONE low until a search has run) and ``logic_reset``
+     - ``por_release``, ``por_hold`` (bench ``por``, VDDD ramped in 1 us and 10 us) at tt, slow, fast [CI] and at the
+       four crossings; ``logic_bench`` (power-up with EN high, DONE low until a search has run) and ``logic_reset``
        [CI]
      - shown at the block and in the logic: the block alone on transistors with VDDD ramped in 1 us and 10 us; no
        whole-circuit power-up transient (transistors and d_cosim) has been run

@@ -10,12 +10,13 @@ analog block is transistors on the kit and the search logic runs in the whole-ci
 Rb, Ctail, gate bias, tail DAC) is drawn, passes DRC and LVS, and its extracted netlist (capacitance only) stands in
 the calibration benches. The behavioural model (a tanh negative-resistance cell and a threshold cell, Verilog-A
 through OpenVAF) takes its parameters from the extracted core at each corner. Every locked row of the specification
-is met at tt, slow and fast. The loop's own rows are partly met: the tail DAC's bit switches now break before they
-make, so no code step collapses the tail any more, but the envelope still dips 13-27 % after the search's step
-16 -> 8 (limit 10 %) and at slow the tail current 20 ns after a step is 8-17 % off (limit 5 %); those rows stand in
-`signoff/pending` with their figures. The loop's threshold is measured as the loop sees it (the offset bench
-rebuilt) and the calibrated amplitude lands within 3 % of its target at every corner; a power-on reset makes the
-search independent of EN's state at power-up.
+is met at tt, slow and fast. The loop's own rows are partly met: the tail DAC's bit switches break before they make,
+so no code step collapses the tail any more, and a leaving bit now stays on until the arriving one has its gate
+charge, so the envelope dips 6-12 % after a search step at tt and fast (it dipped 16-26 % before); but at slow the
+bits' edges are slow (the code pins come at the logic's rail into the input buffers), the envelope dips 11-18 % and
+the tail current 20 ns after a step is 13-27 % off (limits 10 % and 5 %); those rows stand in `signoff/pending` with
+their figures. The loop's threshold is measured as the loop sees it (the offset bench rebuilt) and the calibrated
+amplitude lands within 3 % of its target at every corner; a power-on reset makes the search independent of EN's state at power-up.
 
 ```
                           VDD (centre tap)                      VREF --rppd string--+-- taps: detector, tailref
@@ -46,60 +47,59 @@ logic build. The cal benches (every row below but the offset,
 tail reference and logic rows) and `core_fullscale` simulate the extracted core; the offset deck and `tailref` hold
 no part of the core and are schematic.
 
-Runs: **[CI]** `.ci/run` on a clean clone of commit a93b285 (2026-12-26; `make test`, i.e. the Tcl tests, our kit-rule
-script and Magic's DRC on the core, then `signoff run` on signoff/timbrel.toml, signoff/core.toml and
-signoff/crossings.toml, at tt, slow and fast, 30 offset seeds at tt; started on an otherwise idle machine, its
-planted faults still running 77 minutes in); **[X]** `make crossings` (doc/crossings.md, an earlier circuit); **[MC]** `make mc` (doc/mc.md, an
-earlier circuit); **[SW]** `make sweeps` (doc/sweeps.md, an earlier circuit's model); **[POR]** `signoff run -j 3` on a
-configuration of the power-on reset's bench and two rows alone, at 141b76b (below). Rows marked "project row" are
+Runs: **[CI]** `.ci/run` on a clean clone of commit 2e52b32 (2026-12-26, with an empty HOME; `make test`, i.e. the Tcl
+tests, our kit-rule script and Magic's DRC on the core, then `signoff run` on signoff/timbrel.toml, signoff/core.toml
+and signoff/crossings.toml, at tt, slow and fast, 30 offset seeds at tt; on an otherwise idle machine);
+**[X]** `make crossings` (doc/crossings.md, an earlier circuit); **[MC]** `make mc` (doc/mc.md, an earlier circuit);
+**[SW]** `make sweeps` (doc/sweeps.md, an earlier circuit's model). Rows marked "project row" are
 the project's own (the loop's figures, the tail's short bench, the power-on reset), held like the locked rows once
 met. `signoff/pending` lists every row not met, with its figures and reason.
 
 | row | limit | tt | slow | fast | source | run | state |
 |---|---|---|---|---|---|---|---|
 | `function_tt` | 0.72–0.88 V (tt only) | 0.823 | — | — | extracted | [CI] | met |
-| `fullscale_high` | ≤ 27 LSB | 5 | 8 | 3 | extracted | [CI] | met |
-| `fullscale_low` | ≤ 27 LSB | 11 | 13 | 8 | extracted | [CI] | met |
-| `amp_high` | 0.72–0.88 V | 0.823 | 0.790 | 0.804 | extracted | [CI] | met |
-| `amp_low` | 0.44–0.56 V | 0.507 | 0.502 | 0.511 | extracted | [CI] | met |
+| `fullscale_high` | ≤ 27 LSB | 5 | 7 | 3 | extracted | [CI] | met |
+| `fullscale_low` | ≤ 27 LSB | 11 | 13 | 7 | extracted | [CI] | met |
+| `amp_high` | 0.72–0.88 V | 0.823 | 0.807 | 0.804 | extracted | [CI] | met |
+| `amp_low` | 0.44–0.56 V | 0.507 | 0.502 | 0.514 | extracted | [CI] | met |
 | `offset_high` | σ ≤ 5 mV (30 seeds, tt) | 3.632 | — | — | schematic | [CI] | met |
 | `offset_low` | σ ≤ 5 mV (30 seeds, tt) | 4.516 | — | — | schematic | [CI] | met |
-| `startup_high` | ≤ 150 ns | 19.43 | 25.12 | 17.01 | extracted | [CI] | met |
-| `startup_low` | ≤ 150 ns | 18.35 | 29.17 | 17.30 | extracted | [CI] | met |
-| `freq_high` | ≤ 2 % | 0.063 | 1.040 | 0.021 | extracted | [CI] | met |
-| `freq_low` | ≤ 2 % | 0.539 | 0.303 | 0.557 | extracted | [CI] | met |
+| `startup_high` | ≤ 150 ns | 19.44 | 24.73 | 17.01 | extracted | [CI] | met |
+| `startup_low` | ≤ 150 ns | 18.36 | 29.18 | 17.49 | extracted | [CI] | met |
+| `freq_high` | ≤ 2 % | 0.063 | 0.882 | 0.021 | extracted | [CI] | met |
+| `freq_low` | ≤ 2 % | 0.539 | 0.303 | 0.989 | extracted | [CI] | met |
 | `power_high` | ≤ 7 mW (tt only) | 5.134 | — | — | extracted | [CI] | met |
-| `stress_hv_high` | ≤ 3.3 V | 1.805 | 1.616 | 1.964 | extracted | [CI] | met |
-| `stress_hv_low` | ≤ 3.3 V | 1.571 | 1.383 | 1.791 | extracted | [CI] | met |
-| `stress_lv_high` | ≤ 1.32 V | 1.166 | 1.076 | 1.250 | extracted | [CI] | met |
-| `stress_lv_low` | ≤ 1.32 V | 1.166 | 1.107 | 1.247 | extracted | [CI] | met |
-| `triode_high` | ≥ 0.5 | 1.284 | 1.702 | 1.179 | extracted | [CI] | met |
-| `triode_low` | ≥ 0.5 | 2.656 | 3.552 | 2.131 | extracted | [CI] | met |
-| `squegging_high` | ≤ 5 % | 0.412 | 0.559 | 0.502 | extracted | [CI] | met |
-| `squegging_low` | ≤ 5 % | 0.668 | 0.519 | 0.813 | extracted | [CI] | met |
+| `stress_hv_high` | ≤ 3.3 V | 1.805 | 1.643 | 1.964 | extracted | [CI] | met |
+| `stress_hv_low` | ≤ 3.3 V | 1.571 | 1.383 | 1.815 | extracted | [CI] | met |
+| `stress_lv_high` | ≤ 1.32 V | 1.166 | 1.076 | 1.249 | extracted | [CI] | met |
+| `stress_lv_low` | ≤ 1.32 V | 1.166 | 1.105 | 1.247 | extracted | [CI] | met |
+| `triode_high` | ≥ 0.5 | 1.283 | 1.627 | 1.181 | extracted | [CI] | met |
+| `triode_low` | ≥ 0.5 | 2.656 | 3.552 | 2.143 | extracted | [CI] | met |
+| `squegging_high` | ≤ 5 % | 0.384 | 0.241 | 0.506 | extracted | [CI] | met |
+| `squegging_low` | ≤ 5 % | 0.672 | 0.516 | 0.671 | extracted | [CI] | met |
 | `tailref_high` | ≥ 60° | 82.40 | 83.53 | 81.00 | schematic | [CI] | met |
 | `tailref_low` | ≥ 60° | 86.83 | 87.57 | 90.55 | schematic | [CI] | met |
 | `pn_high` | ≤ −118 dBc/Hz (stretch, estimate) | −124.1 | −124.8 | −123.4 | extracted | [CI] | met |
-| `pn_low` | ≤ −113 dBc/Hz (stretch, estimate) | −120.7 | −121.5 | −120.2 | extracted | [CI] | met |
-| `ode_high` | ≤ 0 dB | −11.89 | −11.78 | −12.43 | extracted | [CI] | met |
-| `ode_low` | ≤ 0 dB | −13.81 | −13.24 | −14.35 | extracted | [CI] | met |
-| `step_dip_high` | ≤ 10 % (project row) | 15.68 | 13.23 | 19.32 | extracted | [CI] | open (signoff/pending) |
-| `step_dip_low` | ≤ 10 % (project row) | 22.03 | 20.21 | 26.79 | extracted | [CI] | open (signoff/pending) |
-| `step_itail_high` | ≤ 5 % (project row) | 0.807 | 7.593 | 0.993 | extracted | [CI] | open (signoff/pending) |
-| `step_itail_low` | ≤ 5 % (project row) | 0.947 | 16.66 | 1.444 | extracted | [CI] | open (signoff/pending) |
-| `centre_high` | ≤ 4 % (project row) | 2.926 | 1.215 | 0.463 | extracted | [CI] | met |
-| `centre_low` | ≤ 4 % (project row) | 1.323 | 0.346 | 2.241 | extracted | [CI] | met |
-| `tail_step_settle` | ≤ 5 % (project row) | 6.971 | 101.5 | 3.185 | extracted | [CI] | open (signoff/pending) |
-| `por_release` | 0.50–0.75 V (project row) | 0.640 | 0.716 | 0.535 | schematic | [POR] | met in [POR]; not judged in [CI] (below) |
-| `por_hold` | ≥ 1 µs (project row) | 4.19 | 9.22 | 1.44 | schematic | [POR] | met in [POR]; not judged in [CI] (below) |
+| `pn_low` | ≤ −113 dBc/Hz (stretch, estimate) | −120.7 | −121.5 | −120.1 | extracted | [CI] | met |
+| `ode_high` | ≤ 0 dB | −11.89 | −11.47 | −12.43 | extracted | [CI] | met |
+| `ode_low` | ≤ 0 dB | −13.81 | −13.24 | −14.19 | extracted | [CI] | met |
+| `step_dip_high` | ≤ 10 % (project row) | 5.880 | 10.84 | 7.326 | extracted | [CI] | open (signoff/pending) |
+| `step_dip_low` | ≤ 10 % (project row) | 9.558 | 17.76 | 12.29 | extracted | [CI] | open (signoff/pending) |
+| `step_itail_high` | ≤ 5 % (project row) | 0.259 | 26.77 | 0.951 | extracted | [CI] | open (signoff/pending) |
+| `step_itail_low` | ≤ 5 % (project row) | 0.744 | 13.39 | 0.546 | extracted | [CI] | open (signoff/pending) |
+| `centre_high` | ≤ 4 % (project row) | 2.927 | 0.864 | 0.464 | extracted | [CI] | met |
+| `centre_low` | ≤ 4 % (project row) | 1.324 | 0.347 | 2.841 | extracted | [CI] | met |
+| `tail_step_settle` | ≤ 5 % (project row) | 2.647 | 23.45 | 2.540 | extracted | [CI] | open (signoff/pending) |
+| `por_release` | 0.50–0.75 V (project row) | 0.640 | 0.716 | 0.535 | schematic | [CI] | met |
+| `por_hold` | ≥ 1 µs (project row) | 4.189 | 9.217 | 1.439 | schematic | [CI] | met |
 | `stress_lv_low_cold_hv` (signoff/crossings.toml) | ≤ 1.32 V at ss, 1.32 V, −40 °C, wcs | 1.296 at slow_cold_hv | — | — | extracted | [CI] | met |
 | `core_fullscale` (signoff/core.toml) | ≥ 1.0 (A at tail code 27 / target, worse range) | 1.693 | 1.564 | 1.799 | extracted | [CI] | met |
-| `model_high` | ≤ 8 % | 4.479 | 2.508 | 1.745 | model against extracted | [CI] | met |
-| `model_low` | ≤ 8 % | 2.169 | 0.715 | 4.652 | model against extracted | [CI] | met |
+| `model_high` | ≤ 8 % | 4.493 | 2.562 | 1.746 | model against extracted | [CI] | met |
+| `model_low` | ≤ 8 % | 1.483 | 0.722 | 4.655 | model against extracted | [CI] | met |
 | `logic_bench` | 0 failures | 0 | — | — | logic (Icarus), with the model's amplitude against code at tt, slow and fast | [CI], no corners | met |
 | `logic_reset` | 0 unknown | 0 | — | — | logic (Icarus) | [CI], no corners | met |
 | `flow_routed` | 0 violations | 0 | — | — | logic (stock flow) | [CI], the flow's corners | met |
-| `flow_setup` | ≥ 0 ns (worst of slow, fast) | 43.0 | — | — | logic (stock flow) | [CI], the flow's corners | met |
+| `flow_setup` | ≥ 0 ns (worst of slow, fast) | 42.97 | — | — | logic (stock flow) | [CI], the flow's corners | met |
 | `flow_hold` | ≥ 0 ns (worst of slow, fast) | 0.339 | — | — | logic (stock flow) | [CI], the flow's corners | met |
 
 Each row's figure in the unit of its limit. Power is a row at tt only (slow and fast in the datasheet). Stretch rows (phase noise) gate nothing; the phase noise is a Leeson estimate from .noise device
@@ -107,15 +107,14 @@ densities at the balanced bias (ngspice has no periodic noise analysis), and say
 
 Verdicts of [CI]: `signoff run signoff/core.toml` ends in **SIGNOFF PASS** (DRC 0 in the kit's KLayout deck, LVS
 match, extraction, `core_fullscale` met at tt, slow and fast on the extracted netlist, the planted layout fault
-caught by LVS); `signoff/crossings.toml` ends in **SIGNOFF PASS**; `signoff/timbrel.toml` ends in **an error of its spec check (below), not signed off**:
-every locked row met at tt, slow and fast; the project's rows `centre_high`, `centre_low` met; `step_dip_*`,
-`step_itail_*` and `tail_step_settle` missed and open in signoff/pending; of its planted faults, the logic's early read and the tail reference's compensation slip were caught, and the comparator's inputs swapped at the top moved the model rows to 45.7 / 48.6 % at tt, the run still rerunning the model bench at slow and fast when this page was written. The two rows of the power-on reset
-were not judged there: signoff refused them because the reset's deck never uses the corner's `vdd` (the block is fed
-from VDDD alone) and the rows did not say so. They now say so in their `reason`, and **[POR]**, `signoff run` on a
-configuration that holds only the corners, the por bench and those two rows (at 141b76b), ended in
-SIGNOFF PASS with the figures in the table; the whole `.ci/run` was not repeated after that change. `make test` also
-ran the Tcl tests (408 passed), our own script of two kit rules on the core's GDS (LU.b against 20 µm, no wide-metal
-spacing violation) and Magic's full rule set on it (0 errors). Only SIGNOFF PASS is signed off.
+caught by LVS); `signoff/crossings.toml` ends in **SIGNOFF PASS**; `signoff/timbrel.toml` ends in **SIGNOFF OPEN, not
+signed off**: every locked row met at tt, slow and fast; of the project's rows `centre_*`, `por_release` and
+`por_hold` met, `step_dip_*`, `step_itail_*` and `tail_step_settle` missed (each at slow, `step_dip_low` at fast too)
+and open in signoff/pending, the only items that failed; its three planted faults caught (the logic's early read by
+`logic_bench`, 365 failures; the tail reference's compensation slip by `tailref_high`, −35.4° at fast; the
+comparator's inputs swapped at the top by `model_high`, 43.5–45.7 % at the three corners). `make test` also ran the
+Tcl tests (420 passed), our own script of two kit rules on the core's GDS (LU.b against 20 µm, no wide-metal spacing
+violation) and Magic's full rule set on it (0 errors). Only SIGNOFF PASS is signed off.
 
 The core bench (`core`, extracted core at tail code 27 on the IP's own tank) in [CI]:
 
@@ -157,12 +156,12 @@ comparator as in the circuit; transistors: extracted core):
 
 | range | corner | CAP | model code / amplitude (V) | transistor code / amplitude (V) | err (%) | model t90 (ns) |
 |---|---|---|---|---|---|---|
-| high | tt | 4 | 3 / 0.787 | 5 / 0.823 | 4.48 | 31.1 |
-| high | slow | 2 | 6 / 0.787 | 7 / 0.807 | 2.51 | 29.4 |
+| high | tt | 4 | 3 / 0.786 | 5 / 0.823 | 4.49 | 31.1 |
+| high | slow | 2 | 6 / 0.786 | 7 / 0.807 | 2.56 | 29.4 |
 | high | fast | 6 | 2 / 0.818 | 3 / 0.804 | 1.75 | 32.4 |
-| low | tt | 3 | 7 / 0.507 | 10 / 0.518 | 2.17 | 37.9 |
-| low | slow | 2 | 11 / 0.505 | 13 / 0.502 | 0.71 | 34.3 |
-| low | fast | 5 | 4 / 0.490 | 7 / 0.514 | 4.65 | 42.4 |
+| low | tt | 4 | 8 / 0.499 | 11 / 0.507 | 1.48 | 39.0 |
+| low | slow | 2 | 11 / 0.505 | 13 / 0.502 | 0.72 | 34.3 |
+| low | fast | 5 | 4 / 0.490 | 7 / 0.514 | 4.66 | 42.4 |
 
 The model bench chooses its CAP code as the cal benches do, so its transistor calibrations are the cal benches' run B
 at the same CAP (without the representative logic cells of the stress figures).
@@ -254,8 +253,8 @@ range a spread, not a sigma.
 ![High-range calibration at typical: envelope and tail code](doc/cal_high_tt.png)
 
 *Envelope (cycle peaks of LP − LN) and tail code during the high-range search at tt, extracted core: cal_high at tt
-in [CI] (its envelope.dat drawn by scripts/plot_cal.tcl). The dip after the step 16 → 8 is the departing bit turning
-off before the arriving one has taken its gate charge (row `step_dip_high`, open; doc/failures.md).*
+in [CI] (its envelope.dat drawn by scripts/plot_cal.tcl). With each bit's turn-off delayed the envelope dips at most
+5.9 % after a step here (row `step_dip_high`, met at tt and fast, 10.8 % at slow: open; doc/failures.md).*
 
 ## Pins
 
@@ -360,7 +359,7 @@ ngspice thread a run:
 | cal_low | 13.6: CAP choice 1.0, run B 11.4, run C 1.1, the rest 0.1 | 8 CPU-minutes |
 | model | 34.5 CPU-minutes in 15.5 minutes: threshold deck 2.5, CAP choices 2.2, block runs 4.8, the model's own runs 0.3, transistor calibrations 11.6 (high) and 13.1 (low), three lanes at once | 12 CPU-minutes |
 | offset, a sample | 2.5 | 0.3 |
-| tail_step (extracted core, both ranges) | 1.26 | — |
+| tail_step (extracted core, both ranges) | about 30 (LP and LN driven at the range's 2.44 GHz sine over 1.22 us, gear at reltol 1e-4, 20 ps step; 1.26 with LP and LN held at VDD before) | — |
 | por (both ramps) | 0.08 | — |
 
 "Alone" is `signoff sim signoff/timbrel.toml BENCH --corner tt` with at most one run a core on the machine's 8 cores
@@ -373,7 +372,13 @@ beside its own decks. The floor is the whole-circuit search transient: 1.96 us a
 four of them a corner (each cal bench's run B and the model bench's two transistor calibrations), and the model's
 planted fault reruns the model bench at the three corners after the spec.
 
-CI_TIME_TEXT
+**CI's wall time in [CI]: 5 496 s (92 minutes)** for `make test` on an otherwise idle machine with 8 cores, against
+more than two hours before these levers (CI's limit, 7 200 s, was reached). signoff/timbrel.toml's spec took 3 469 s:
+the six cal runs at once first (about 20 minutes), then the 30 offset samples, then the model bench at the three
+corners and tail_step, whose LP and LN now carry the range's sine (about 30 minutes a corner; it started 27 minutes
+in and ended the spec). Its planted faults took 1 978 s more, nearly all of it the model bench rerun under the
+comparator fault at tt and slow and then at fast. CI's 30-minute aim is not met; the floor is set by the search
+transients and tail_step.
 
 ## Files
 
