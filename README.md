@@ -284,16 +284,16 @@ gives every figure of the cal, model and offset benches at each corner with its 
 |---|---|---|---|---|---|
 | supply VDD = VDDD | 1.08 | 1.2 | 1.32 | V | specification |
 | temperature | −40 | 27 | 85 | °C | specification |
-| oscillation frequency after calibration, high range | 2.415 | 2.442 | 2.441 | GHz | cal_high |
-| oscillation frequency after calibration, low range | 2.447 | 2.427 | 2.426 | GHz | cal_low |
-| cap code chosen by run A (nearest 2.44 GHz), high / low | 3 / 2 | 4 / 4 | 6 / 6 | — | cal_high, cal_low |
-| amplitude after calibration, high / low | 0.790 / 0.502 | 0.823 / 0.507 | 0.804 / 0.511 | V | cal_high, cal_low |
-| calibrated tail code, high / low | 8 / 13 | 5 / 11 | 3 / 8 | LSB | cal_high, cal_low |
-| tail current after calibration, high / low | 3.45 / 2.22 | 3.57 / 2.39 | 3.61 / 2.52 | mA | cal_high, cal_low |
-| efficiency η = A / (I_tail · R_diff), high / low | 0.85 / 0.80 | 0.83 / 0.77 | 0.79 / 0.73 | — | cal_high, cal_low |
-| tank's differential resistance at the chosen code, R_diff, high range | 271 | 279 | 281 | Ω | cal_high |
-| supply power after calibration, high / low (VDD + VDDD + VREF) | 4.38 / 2.99 | 5.13 / 3.64 | 5.88 / 4.35 | mW | cal_high, cal_low |
-| phase-noise estimate at 1 MHz, high / low | −124.8 / −121.5 | −124.1 / −120.7 | −123.4 / −120.2 | dBc/Hz | cal_high, cal_low (Leeson, .noise) |
+| oscillation frequency after calibration, high range | 2.462 | 2.442 | 2.441 | GHz | cal_high |
+| oscillation frequency after calibration, low range | 2.447 | 2.427 | 2.464 | GHz | cal_low |
+| cap code chosen (.ac plus one large-signal correction, nearest 2.44 GHz), high / low | 2 / 2 | 4 / 4 | 6 / 5 | — | cal_high, cal_low |
+| amplitude after calibration, high / low | 0.807 / 0.502 | 0.823 / 0.507 | 0.804 / 0.514 | V | cal_high, cal_low |
+| calibrated tail code, high / low | 7 / 13 | 5 / 11 | 3 / 7 | LSB | cal_high, cal_low |
+| tail current after calibration, high / low | 3.33 / 2.22 | 3.57 / 2.39 | 3.61 / 2.43 | mA | cal_high, cal_low |
+| efficiency η = A / (I_tail · R_diff), high / low | 0.85 / 0.80 | 0.83 / 0.77 | 0.79 / 0.74 | — | cal_high, cal_low |
+| tank's differential resistance at the chosen code, R_diff, high range | 284 | 279 | 281 | Ω | cal_high |
+| supply power after calibration, high / low (VDD + VDDD + VREF) | 4.25 / 2.99 | 5.13 / 3.64 | 5.88 / 4.24 | mW | cal_high, cal_low |
+| phase-noise estimate at 1 MHz, high / low | −124.8 / −121.5 | −124.1 / −120.7 | −123.4 / −120.1 | dBc/Hz | cal_high, cal_low (Leeson, .noise) |
 | search time, EN to DONE | 1.63 | 1.63 | 1.63 | µs | cal_high (done_ns − 20 ns) |
 | tail reference IREF, high / low (ratio) | 32.4 / 16.3 (0.505) | 35.5 / 18.0 (0.506) | 39.2 / 20.8 (0.530) | µA | tailref, schematic |
 | pair (per side: two quarters of an ABBA quad, 10 devices of 2 × 10 / 0.45 µm each) | | W/L 400 / 0.45 | | µm | xschem/pair.sch, layout/core.tcl |

@@ -30,7 +30,7 @@ tail's resistor rows, then CF2, CN and CF.*
 | line driver | M6D / M6 / M6R / M6 / M6D (the replica diode at the centroid of the line diode, the dummy diode outside), M5 / M5R / M5 likewise, then MSAR, MSA, MSB | GE = V(GM) by scaling: the 12:1 pairs matched by centroid and neighbours |
 | amplifier | MN1 beside MN2, MP3 beside MP4, MLS1 beside MLS2, same orientation; RLS1 and RLS2 in adjacent rows of 280 um between dummy rows | matched pairs side by side: the loop's offset |
 | switches | the TGs' nmos (with each bit's pull-down, whose source is the park line GP) and pmos in the tail row's west end, the pmos in one NWell on VDDL; the NMOS gates from S*, the PMOS and pull-down gates from P* | each bit's switch near the links to its gate rail |
-| interlocks | row C2 under the tail row: for each bit its inverter and the two cross-coupled NOR gates (S*, P*), nmos on a tie strip, pmos in one NWell on VDDL, gates from the D*B pin rails | break-before-make whatever the skew of D and DB: the interlock reads DB alone |
+| interlocks | row C2 under the tail row: for each bit its inverter and the two cross-coupled NOR gates (S*, P*), nmos on a tie strip, pmos in one NWell on VDDL, gates from the D*B pin rails | break-before-make whatever the skew of D and DB: the interlock reads DB alone; each S pull-down (MNSAk) drawn 1/5 um (bit 4 1/3 um), so a leaving bit stays on until the arriving one has its gate charge |
 | park line GP | its four-unit diode M6P and the source M5P (four single-finger cells) in the tail row beside the line driver; MGPD at the row's end | GP tracks a unit's V_GS at the replica's current, about 0.2 V below GE |
 | gate bias | above the quad between the Rb: the replica MR (one pair finger as a diode) near the pair's centre, MSH/MSL in one NWell on VDD; the string R1, R2, R3 in rows between dummy rows, RF and RV; CV (2 x 2 units) beside them | the replica tracks the pair's local threshold; equal neighbours for the divider ratio |
 | ties | substrate strips under the DAC row, under the quad, under each nmos group of the tail row, beside MR; n-tap strips inside each NWell | LU.b: every N+ area within 20 um of a tie |
