@@ -66,19 +66,30 @@ proc step_collapsed {text} {
     return [regexp {Timestep too small} [ngspice_error $text]]
 }
 
-# Run ngspice once on a deck written to the bench's folder: standard output to NAME.log, standard error to NAME.err
-# (kept apart, so that a note on one stream cannot split a line echoed on the other); returns the log, then the
-# error stream's text.
-proc run_once {name text} {
+# Write a deck to the bench's folder as NAME.sp and start ngspice on it in the background: standard output to
+# NAME.log, standard error to NAME.err (kept apart, so that a note on one stream cannot split a line echoed on the
+# other). Returns the pipe's channel (opened for writing: the output goes to the files; closing it waits for the run).
+proc ngspice_launch {name text} {
     global dir
     set deck [file join $dir $name.sp]
     set f [open $deck w]; puts $f "$text\n.end"; close $f
-    set log [file join $dir $name.log]
-    set err [file join $dir $name.err]
-    if {[catch {exec ngspice -b $deck > $log 2> $err} msg]} {
-        # ngspice's exit code is not reliable; the log decides.
-    }
-    return "[slurp $log]\n[slurp $err]"
+    set ch [open |[list ngspice -b $deck > [file join $dir $name.log] 2> [file join $dir $name.err]] w]
+    lappend ::bench_running {*}[pid $ch]
+    return $ch
+}
+# Wait for a run that ngspice_launch started; returns its log, then the error stream's text. ngspice's exit code is
+# not reliable: the log decides.
+proc ngspice_collect {name ch} {
+    global dir
+    set pids [pid $ch]
+    catch {close $ch}
+    set ::bench_running [lmap p $::bench_running { expr {$p in $pids ? [continue] : $p} }]
+    return "[slurp [file join $dir $name.log]]\n[slurp [file join $dir $name.err]]"
+}
+
+# Run ngspice once on a deck written to the bench's folder and wait for it; returns the log, then the error stream.
+proc run_once {name text} {
+    return [ngspice_collect $name [ngspice_launch $name $text]]
 }
 
 # Run ngspice on a deck in the bench's folder; fail on any error line of its log. A deck at reltol 1e-3 whose step
@@ -95,25 +106,13 @@ proc run_deck {name text} {
 # writes the deck and starts ngspice in the background, and returns a handle; run_finish waits for that run, checks
 # its log as run_deck does, and returns the log.
 proc run_start {name text} {
-    global dir
-    set deck [file join $dir $name.sp]
-    set f [open $deck w]; puts $f "$text\n.end"; close $f
-    set log [file join $dir $name.log]
-    set err [file join $dir $name.err]
-    # (opened for writing: its output goes to the log files; close waits for the run to end)
-    set ch [open |[list ngspice -b $deck > $log 2> $err] w]
-    lappend ::bench_running {*}[pid $ch]
-    return [list $name $text $ch [clock milliseconds]]
+    return [list $name $text [ngspice_launch $name $text] [clock milliseconds]]
 }
 proc run_finish {handle} {
     global dir
     lassign $handle name text ch t0
-    # ngspice's exit code is not reliable; the log decides.
-    set pids [pid $ch]
-    catch {close $ch}
-    set ::bench_running [lmap p $::bench_running { expr {$p in $pids ? [continue] : $p} }]
+    set out [ngspice_collect $name $ch]
     set log [file join $dir $name.log]
-    set out "[slurp $log]\n[slurp [file join $dir $name.err]]"
     set loose ".options reltol=1e-3"
     if {[step_collapsed $out] && [string first $loose $text] >= 0} {
         file rename -force $log [file join $dir $name.reltol1e-3.log]
