@@ -21,7 +21,7 @@ set vlogic [expr {0.82 * $vddd}]   ;# VDDDL unloaded (xschem/vdddl.sch)
 
 # The decks run in three lanes at once, one ngspice thread each: the threshold deck; each range's transistor
 # calibration, started once its CAP code is known; and the model's block runs and calibrations in turn. The
-# figures do not depend on the lanes: each deck is the one the bench ran in series before.
+# figures do not depend on the lanes: each deck runs as it would one after another.
 
 # ---- threshold: the loop's threshold at zero mismatch (benches/offset.spice with this corner's models) ------------
 # The deck as it stands: the detector and comparator clocked as in the circuit, a binary search on the drive inside one

@@ -90,6 +90,8 @@ set TAILROW {
 # Interlock row (row C2, xschem/tail.sch), as above: each bit's cross-coupled NOR pair, S = NOR(DB, P) and
 # P = NOR(DL, S) with DL = NOT DB (MNI, MPI), the nmos of all five bits in one group on their tie strip, the pmos
 # (SM, PM the stacks' middle nodes) in one NWell; bit by bit west to east, so each bit's S, P and DL run short.
+# MNSAk 1/5 um (MNSA4 1/3 um): S falls over a few ns, so a leaving bit holds GE until the arriving one has its gate
+# charge (xschem/tail.sch gives the runs).
 set BBMROW {
     n MNSA0 1.0  5.0  1  S0  D0B VSS
     n MNSB0 1.0  0.13 1  S0  P0  VSS
