@@ -19,15 +19,14 @@ set fm 1e6
 set q_inductor 10.0
 
 # ---- the CAP code: the tank's resonance at each code, from an .ac plus one large-signal correction ---------------
-# The tank's admittance at 2.44 GHz from an .ac at each CAP code with the tail on at code 16 (its balanced bias), then
-# LP-LN driven at the range's target amplitude at the code so chosen: what the swing does to the pair's C is added to
-# every code's, and the code nearest 2.44 GHz chosen again (scripts/tank.tcl, tank::cap_choice). fcapK_ghz: the
+# The tank's admittance at 2.44 GHz from an .ac at each CAP code with the tail on at code 16 (tank::cap_code, its
+# balanced bias), then LP-LN driven at the range's target amplitude at the code so chosen: what the swing does to the
+# pair's C is added to every code's, and the code nearest 2.44 GHz chosen again (tank::cap_choice). fcapK_ghz: the
 # resonance of each code with that correction (an .ac figure free of the transient's integration error; run B's
 # frequency, freq_ghz, stays the frequency rows' figure).
-set fcap_code 16
 set target [expr {$range ? 0.8 : 0.5}]
 lassign [tank::cap_choice $range_name $target] bestcap ccap dcap
-puts "fcap_code = $fcap_code"
+puts "fcap_code = $tank::cap_code"
 for {set k 0} {$k < 8} {incr k} {
     puts "fcap${k}_ghz = [format %.5f [expr {[tank::f_res [expr {[lindex $ccap $k] + $dcap}]] / 1e9}]]"
 }

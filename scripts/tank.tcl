@@ -8,6 +8,8 @@ namespace eval tank {
     variable l_d 2e-9
     variable r_d 3.066
     variable f0 2.44e9
+    # The tail code at which the CAP code is chosen: mid-scale, its balanced bias in both ranges.
+    variable cap_code 16
 }
 
 # Admittance {g b} of the inductor branch at angular frequency w.
@@ -101,9 +103,9 @@ proc tank::drive {range_name amp cap codes ten name {step ""}} {
     return $out
 }
 
-# The CAP code of a range: the tank's admittance at f0 at each code from an .ac (tail on at code 16, its balanced
+# The CAP code of a range: the tank's admittance at f0 at each code from an .ac (tail on at tank::cap_code, its balanced
 # bias), the capacitance across LP-LN of all but the inductor; the code nearest f0 by it; then LP-LN driven at the
-# amplitude amp at that code and code 16 (the large-signal correction: what the swing does to the pair's C), and the
+# amplitude amp at that code and tank::cap_code (the large-signal correction: what the swing does to the pair's C), and the
 # code chosen again with that difference added to every code's C. The drive's step is 5 ps, so that the trapezoidal
 # rule's error in the capacitor currents, (w0 h)^2 / 12 = 0.05 %, stays below the 0.1 % that a frequency figure may
 # carry (at the benches' 14 ps it is 0.38 %). Returns {cap ccap dc}: the code, the small-signal C of each code, and the
@@ -117,17 +119,17 @@ proc tank::cap_choice {range_name amp} {
             "let yi = imag(y)" "echo \"ycap$k \$&yr \$&yi\""
     }
     set deck [join [list [common "tank against CAP, $range_name range" "" 1] [static_cap 0] \
-        [static_code 16] ".include $root/benches/include/load.spice" "IAC LN LP dc 0 ac 1" \
+        [static_code $tank::cap_code] ".include $root/benches/include/load.spice" "IAC LN LP dc 0 ac 1" \
         ".control" {*}$ctl ".endc"] \n]
     set tags {}; for {set k 0} {$k < 8} {incr k} { lappend tags ycap$k }
     set e [echoed [run_deck capsel_$range_name $deck] $tags]
     set ccap {}
     for {set k 0} {$k < 8} {incr k} { lappend ccap [lindex [y_rest {*}[dict get $e ycap$k]] 1] }
     set cap [nearest_cap $ccap 0.0]
-    set yl [drive $range_name $amp $cap {16} 12e-9 pre 5e-12]
+    set yl [drive $range_name $amp $cap [list $tank::cap_code] 12e-9 pre 5e-12]
     set dc [expr {[lindex $yl 1 1] - [lindex $ccap $cap]}]
     set cap2 [nearest_cap $ccap $dc]
-    puts "# $range_name range: CAP $cap by the small signal; C under a swing of [format %.3f $amp] V at code 16\
+    puts "# $range_name range: CAP $cap by the small signal; C under a swing of [format %.3f $amp] V at code $tank::cap_code\
         differs by [format %+.4f [expr {$dc * 1e12}]] pF: CAP $cap2"
     return [list $cap2 $ccap $dc]
 }
