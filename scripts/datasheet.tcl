@@ -588,8 +588,15 @@ proc datasheet::compose {folder run} {
         "comparator at the last (the bit is cleared when the amplitude is above the threshold). DONE rises at the" \
         "${last_edge}th rising edge after EN, at most [format %.1f $tmax_us] ${mu}s after EN, and CODE then holds the" \
         "calibrated code. A change of RANGE or CAP while EN is high restarts the search (DONE low within two cycles);" \
-        "EN low clears it, and so does the power-on reset (POR_N, xschem/por.sch) while the logic's rail comes up, so a search" \
-        "also runs after power-up with EN already high. Constants from rtl/timbrel_cal.sv."] " "]
+        "EN low clears it, and so does the power-on reset (POR_N, xschem/por.sch) while the logic's rail comes up." \
+        "With EN held high through power-up, the power-on reset starts a search once the logic's rail is up. That" \
+        "search is valid only when VDD and VDDD reach their range within 10 ${mu}s: bench por ramps VDDD alone, in" \
+        "1 ${mu}s and 10 ${mu}s, and POR_N rises at least 1 ${mu}s after VDDDL reaches 90 % of its settled level" \
+        "(row por_hold); no power-up of the whole circuit has been simulated. After a slower ramp, take EN low and" \
+        "then high again once VDD is within 1.08 to 1.32 V. With EN held high through a slower ramp the search" \
+        "fails: the reset watches VDDDL alone and releases a hold time after the rail passes its trip level (row" \
+        "por_release), whatever the ramp, so the search ends while VDD is still below its range and holds a code" \
+        "far too high. Constants from rtl/timbrel_cal.sv."] " "]
     lappend md "" [tr [list range {*}[lmap c $corners { set x "$c (ns)" }] source]] [tr {--- --- --- --- ---}]
     foreach r $ranges {
         set row [list "EN to DONE, $r range"]
