@@ -295,8 +295,8 @@ configuration in ``signoff/``: tt, slow and fast, 30 offset seeds at tt); **[X]*
      - ``por_release``, ``por_hold`` (bench ``por``, VDDD ramped in 1 us and 10 us) at tt, slow, fast [CI] and at the
        four crossings; ``logic_bench`` (power-up with EN high, DONE low until a search has run) and ``logic_reset``
        [CI]
-     - partly: VDDD ramps of 1 us and 10 us (block alone) and the logic; with EN high through a slower ramp the
-       search ends before VDD is in range (datasheet: toggle EN); no whole-circuit power-up transient has been run
+     - partly: VDDD ramps of 1 us and 10 us (block alone) and the logic; a slower ramp with EN high counts as
+       failed (the search can end before VDD is in range; datasheet: toggle EN); no whole-circuit power-up run
    * - C12
      - The ODE row cannot fail: Leeson's estimate from .noise at the balanced bias gives ODE <= 0 dB by algebra
      - major

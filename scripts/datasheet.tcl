@@ -589,14 +589,7 @@ proc datasheet::compose {folder run} {
         "${last_edge}th rising edge after EN, at most [format %.1f $tmax_us] ${mu}s after EN, and CODE then holds the" \
         "calibrated code. A change of RANGE or CAP while EN is high restarts the search (DONE low within two cycles);" \
         "EN low clears it, and so does the power-on reset (POR_N, xschem/por.sch) while the logic's rail comes up." \
-        "With EN held high through power-up, the power-on reset starts a search once the logic's rail is up. That" \
-        "search is valid only when VDD and VDDD reach their range within 10 ${mu}s: bench por ramps VDDD alone, in" \
-        "1 ${mu}s and 10 ${mu}s, and POR_N rises at least 1 ${mu}s after VDDDL reaches 90 % of its settled level" \
-        "(row por_hold); no power-up of the whole circuit has been simulated. After a slower ramp, take EN low and" \
-        "then high again once VDD is within 1.08 to 1.32 V. With EN held high through a slower ramp the search" \
-        "fails: the reset watches VDDDL alone and releases a hold time after the rail passes its trip level (row" \
-        "por_release), whatever the ramp, so the search ends while VDD is still below its range and holds a code" \
-        "far too high. Constants from rtl/timbrel_cal.sv."] " "]
+        "Constants from rtl/timbrel_cal.sv."] " "]
     lappend md "" [tr [list range {*}[lmap c $corners { set x "$c (ns)" }] source]] [tr {--- --- --- --- ---}]
     foreach r $ranges {
         set row [list "EN to DONE, $r range"]
@@ -612,6 +605,15 @@ proc datasheet::compose {folder run} {
     lappend md "*Envelope (cycle peaks of LP $minus LN) and tail code during the high-range search at tt, extracted\
         core: drawn by scripts/plot_cal.tcl from a cal_high run at tt (`make cal`, or a sign-off run's envelope.dat);\
         its title names the run.*"
+    lappend md "" [join [list \
+        "**Power-up with EN held high.** The power-on reset starts a search once the logic's rail is up. That search" \
+        "is valid only when VDD and VDDD reach their range within 10 ${mu}s: bench por ramps VDDD alone, in 1 ${mu}s" \
+        "and 10 ${mu}s, and its row por_hold (judged on the schematic at tt, slow and fast) asks that POR_N stay low" \
+        "for at least 1 ${mu}s after VDDDL reaches 90 % of its settled level; no power-up of the whole circuit has" \
+        "been simulated. After a slower ramp, take EN low and then high again once VDD is within 1.08 to 1.32 V. With" \
+        "EN held high through a slower ramp the search counts as failed: the reset watches VDDDL alone and releases a" \
+        "hold time after the rail passes its trip level (row por_release), whatever the ramp, so on a slow ramp the" \
+        "search ends while VDD is still below its range and holds a code far too high."] " "]
 
     # ---- per range ---------------------------------------------------------------------------------------------
     set lines {

@@ -18,10 +18,9 @@ the tail current 20 ns after a step is 13-27 % off (limits 10 % and 5 %); those 
 their figures. The loop's threshold is measured as the loop sees it (the offset bench rebuilt) and the calibrated
 amplitude lands within 3 % of its target at every corner. With EN held high through power-up, a power-on reset
 starts a search once the logic's rail is up; that search is valid only when VDD and VDDD reach their range within
-10 µs (bench por ramps VDDD alone, in 1 µs and 10 µs; no power-up of the whole circuit has been simulated). After a
-slower ramp, take EN low and then high again once VDD is within 1.08–1.32 V: with EN held high through a slower ramp
-the search fails, since the reset watches VDDDL alone and releases while VDD is still below its range, and the
-search holds a code far too high (doc/datasheet.md, calibration sequence).
+10 µs. After a slower ramp, take EN low and then high again once VDD is within 1.08–1.32 V: with EN held high
+through a slower ramp the search counts as failed (on a slow ramp it ends with VDD below its range and a code far
+too high; doc/datasheet.md, "Power-up with EN held high").
 
 ```
                           VDD (centre tap)                      VREF --rppd string--+-- taps: detector, tailref

@@ -26,7 +26,7 @@ The analog top's ports in the order of spice/timbrel.spice, each group's level a
 
 ## Calibration sequence and timing
 
-Set RANGE and CAP[2:0], then raise EN with CLK running at 10 MHz. While EN is low the tail is off (the bias stays on), CODE holds 16 and DONE is 0. EN's release passes 2 flops; the search then tries the 5 bits MSB first, each trial holding CODE for 3 rising CLK edges and reading the comparator at the last (the bit is cleared when the amplitude is above the threshold). DONE rises at the 17th rising edge after EN, at most 1.7 µs after EN, and CODE then holds the calibrated code. A change of RANGE or CAP while EN is high restarts the search (DONE low within two cycles); EN low clears it, and so does the power-on reset (POR_N, xschem/por.sch) while the logic's rail comes up. With EN held high through power-up, the power-on reset starts a search once the logic's rail is up. That search is valid only when VDD and VDDD reach their range within 10 µs: bench por ramps VDDD alone, in 1 µs and 10 µs, and POR_N rises at least 1 µs after VDDDL reaches 90 % of its settled level (row por_hold); no power-up of the whole circuit has been simulated. After a slower ramp, take EN low and then high again once VDD is within 1.08 to 1.32 V. With EN held high through a slower ramp the search fails: the reset watches VDDDL alone and releases a hold time after the rail passes its trip level (row por_release), whatever the ramp, so the search ends while VDD is still below its range and holds a code far too high. Constants from rtl/timbrel_cal.sv.
+Set RANGE and CAP[2:0], then raise EN with CLK running at 10 MHz. While EN is low the tail is off (the bias stays on), CODE holds 16 and DONE is 0. EN's release passes 2 flops; the search then tries the 5 bits MSB first, each trial holding CODE for 3 rising CLK edges and reading the comparator at the last (the bit is cleared when the amplitude is above the threshold). DONE rises at the 17th rising edge after EN, at most 1.7 µs after EN, and CODE then holds the calibrated code. A change of RANGE or CAP while EN is high restarts the search (DONE low within two cycles); EN low clears it, and so does the power-on reset (POR_N, xschem/por.sch) while the logic's rail comes up. Constants from rtl/timbrel_cal.sv.
 
 | range | tt (ns) | slow (ns) | fast (ns) | source |
 | --- | --- | --- | --- | --- |
@@ -36,6 +36,8 @@ Set RANGE and CAP[2:0], then raise EN with CLK running at 10 MHz. While EN is lo
 ![High-range calibration at typical: envelope and tail code](cal_high_tt.png)
 
 *Envelope (cycle peaks of LP − LN) and tail code during the high-range search at tt, extracted core: drawn by scripts/plot_cal.tcl from a cal_high run at tt (`make cal`, or a sign-off run's envelope.dat); its title names the run.*
+
+**Power-up with EN held high.** The power-on reset starts a search once the logic's rail is up. That search is valid only when VDD and VDDD reach their range within 10 µs: bench por ramps VDDD alone, in 1 µs and 10 µs, and its row por_hold (judged on the schematic at tt, slow and fast) asks that POR_N stay low for at least 1 µs after VDDDL reaches 90 % of its settled level; no power-up of the whole circuit has been simulated. After a slower ramp, take EN low and then high again once VDD is within 1.08 to 1.32 V. With EN held high through a slower ramp the search counts as failed: the reset watches VDDDL alone and releases a hold time after the rail passes its trip level (row por_release), whatever the ramp, so on a slow ramp the search ends while VDD is still below its range and holds a code far too high.
 
 ## High range (0.8 V, RANGE = 1)
 
